@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers with no part in it, each working concrete cases
+through it. Every finding below holds a failing case, what was done about it, and the test or run that covers
+it now. Where nothing covers a finding yet, the row says which part will. Rows R1 to R12 come from the first
+review of the architecture. Rows S1 to S4 come from a second reading of the plan, made without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - On the 10 dB line h-1/h0 is 0.03 to 0.05, under one segment, so the best pre is 0. A rule that fails
+       training on any code at the end of its range parked every segment at every corner. Short mode has
+       post 0, and phase codes 0 and 31 are neighbours.
+     - serious
+     - Only pu and pd fail at the ends of their range. Phase wraps modulo 32, ties break on the total error
+       count, and a search with no error-free point has its own fail status.
+     - Nothing yet. The logic bench will carry the cases pre 0 optimum, an eye straddling phase 0 and no eye
+       at all (pending rows logic_failures and logic_cases).
+   * - R2
+     - 5-bit trims of +-25 % miss the kit's corners. The poly moves by x1.18 at ss and x0.83 at ff, the switch
+       by about x1.5 and x0.65, so the leg needs about +27 % and -26 % and calibration ends on a range limit.
+     - serious
+     - 6-bit trims spanning about +35 % to -30 % in steps of at most 2 %.
+     - Bench leg_sweep at tt, ss and ff, rows leg_trim_headroom and leg_trim_step.
+   * - R3
+     - The ZQ comparator's offset lands on the pull-down. A 30 mV offset moves pd by 6.7 %, and the pull-up
+       inherits it, so pd reaches 44.8 or 55.3 ohm.
+     - serious
+     - Each search runs twice with the comparator inputs swapped by chop_switch, and the mean code is kept.
+     - Nothing yet. The zq bench with 10 mismatch samples will (pending rows on zq).
+   * - R4
+     - Block runs have no mismatch, so every lane's sampler sat at 0 mV in the model. A 30 mV offset on a
+       120 mV eye halves the width.
+     - serious
+     - The model draws a sampler offset per lane with sigma of a third of the sampler row's limit, the worst
+       lane at 3 sigma, and prints it. The sampler row is +-20 mV.
+     - Row sampler_offset (bench sampler, 20 samples). Row assumed_offset waits for the model.
+   * - R5
+     - Two aggressors at -26 dB put about 59 mV of far-end crosstalk on the victim, peaking on their edges,
+       which is 0.20 UI rather than the 0.05 UI budgeted.
+     - serious
+     - Crosstalk budgeted at 0.20 UI, duty errors tightened to +-1 %, sampler offset to +-20 mV.
+     - Row far_end_crosstalk on the channel bench. Row timing_margin waits for the nine-pair model.
+   * - R6
+     - Four 800 ohm clock segments launch +-0.36 V, which arrives as about 145 mV, and nothing coupled a
+       neighbour to the clock pair.
+     - serious
+     - Each clock segment is four legs wide (50 ohm a side, +-0.9 V). The bench ladder is aggressor, DQ,
+       aggressor, clock, and the model's holds nine pairs with the clock at the byte's edge.
+     - The lane bench (clk_fwd with 4 x 4 legs, four-pair ladder). The nine-pair ladder is built; the model
+       that uses it is pending.
+   * - R7
+     - The model's only eye was at 1e-12 with jitter and noise while the transistor eye is a short noiseless
+       run, so the width error was at least 19 % before any modelling error.
+     - serious
+     - The model also prints a plain eye under the lane's own conditions, measured by the same code.
+     - Nothing yet. Rows model_eye_height and model_eye_width wait for the model; the eye code that both will
+       use is meas/lane.cpp with its unit tests.
+   * - R8
+     - Segment responses taken from the seg_drv input miss about 0.7 ns of cursor_path at ss, which puts the
+       replayed phase 0.4 UI off centre.
+     - serious
+     - Responses are timed from the ck1g edge at the cursor_path input, and the clock path from the
+       phase-coded ck1g edge.
+     - Nothing yet. Row prbs_every_corner with trained codes will.
+   * - R9
+     - About 5,000 BSIM4 devices at 250 steps a bit is 2.5 to 5 CPU seconds a bit, so one corner could pass
+       30 minutes.
+     - serious
+     - Budget measured on the first lane and redone from its figure.
+     - The lane bench prints cpu_seconds_per_bit; the README holds the budget.
+   * - R10
+     - Opposing taps draw current through each side's own legs, so the driver draws 13.2 mA over data, not
+       9 mA.
+     - minor
+     - Energy budgeted from the mean current at the trained taps.
+     - Row energy_long on the lane bench.
+   * - R11
+     - Post 0 to 7 of 16 scaled to 12 segments maps two code pairs onto one circuit, and counts of error-free
+       points tie.
+     - minor
+     - Search in 1/12 steps, break ties on total errors, then compare the winner with its two nearest post
+       settings in long mode.
+     - Nothing yet. A logic bench case on a known pulse response will.
+   * - R12
+     - A lane fault reruns its row at every corner, about 16 minutes more.
+     - minor
+     - Lane fault aimed at prbs_typical, model fault at the model bench, CI time recorded with the faults.
+     - Nothing yet. The faults are pending.
+   * - S1
+     - The byte has one clock pair and so one phase code, but training centred the phase per lane and the
+       margin row read each lane's eye width. With lane 0 centred at code 8 and lane 7 at code 11, lane 7
+       samples 0.19 UI off centre while the model still prints 0.39 UI.
+     - serious
+     - One phase code for the byte from the overlap of all lanes' error-free ranges. The margin is twice
+       the smallest distance from that sampling instant to any lane's eye edge. The rule stands in
+       doc/logic_and_model.md.
+     - Nothing yet. The model and the logic will (pending item byte_phase_code).
+   * - S2
+     - A checker that predicts each bit from those received accepts a one-bit slip, reached by moving the
+       clock 16 codes, and a dead link that returns all zeros.
+     - serious
+     - Decisions are compared with the sent sequence, with latency only in whole 2-UI steps, so even bits
+       must arrive on the even sampler. Stuck outputs fail.
+     - The lane's comparison in meas/lane.cpp, with unit tests for a slip, stuck outputs and a dead clock.
+       The logic's checker is pending (item prbs_checker_reference).
+   * - S3
+     - Eight lanes leaving reset with one PRBS7 seed send identical bits, so crosstalk becomes a fixed shift
+       and a true margin of 0.2 UI prints as about 0.4.
+     - serious
+     - Each lane's generator starts from its own well separated seed, and the logic bench checks that
+       neighbours differ. The rule stands in doc/logic_and_model.md.
+     - Nothing yet. The logic bench will (pending item lane_seeds).
+   * - S4
+     - d[7:0] is launched on clk_ser and taken by ck250 latches closing on both phases. A slow-corner
+       arrival at 2.3 ns can pass a 4 ns period, and the two latch edges then take different words, so
+       the bit order changes with the corner.
+     - serious
+     - Every 8:4 input latch closes on the ck250 falling edge, and d[7:0] must change 0.2 to 1.6 ns after
+       the ck250 rising edge. The lane drives even words at 0.2 ns and odd words at 1.6 ns.
+     - The lane bench at every corner. The flow's output delays are pending (item gearbox_timing_flow).

@@ -1,0 +1,27 @@
+# This fragment is read before the top Makefile names `all`, so keep that the default goal.
+.DEFAULT_GOAL := all
+
+MEAS_FLAGS   := -std=c++17 -I.
+MEAS_LIBRARY := $(addprefix $(OBJ)/meas/,options.o bits.o pwl.o waveform.o lane.o tools.o)
+MEAS_TESTS   := $(addprefix build/test/,test_meas_bits test_meas_waveform test_meas_lane)
+
+PROGRAMS += $(BIN)/prbs_pwl $(BIN)/lane_measure
+TESTS    += $(MEAS_TESTS)
+
+$(OBJ)/meas/%.o: meas/%.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MEAS_FLAGS) -MMD -MP -c $< -o $@
+
+$(OBJ)/tests/meas/%.o: tests/meas/%.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MEAS_FLAGS) -MMD -MP -c $< -o $@
+
+$(BIN)/prbs_pwl $(BIN)/lane_measure: $(BIN)/%: $(OBJ)/meas/%.o $(MEAS_LIBRARY)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(MEAS_TESTS): build/test/%: $(OBJ)/tests/meas/%.o $(OBJ)/tests/meas/check.o $(MEAS_LIBRARY)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+-include $(wildcard $(OBJ)/meas/*.d $(OBJ)/tests/meas/*.d)

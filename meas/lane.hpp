@@ -1,0 +1,91 @@
+#pragma once
+
+#include <cstddef>
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+#include "meas/waveform.hpp"
+
+namespace meas {
+
+struct LaneSettings {
+  std::string clock = "clk";
+  std::string even = "q_even";
+  std::string odd = "q_odd";
+  std::string vdiff = "vdiff";
+  std::vector<std::string> currents;
+  double vdd = 1.8;
+  double bitrate = 2e9;
+  double skip = 0;  // s
+  long min_bits = 254;
+  long latency_min = 0;
+  long latency_max = 62;
+};
+
+// PRBS7 repeats after 127 bits, so a one-bit slip looks aligned 63 or 64 cycles away.
+constexpr long max_latency_span = 62;
+
+struct ClockEdges {
+  std::vector<double> rising;
+  std::vector<double> falling;
+};
+
+ClockEdges find_clock_edges(const std::vector<double>& time, const std::vector<double>& clock, double vdd);
+
+struct Cycle {
+  double rise;
+  double fall;
+  double next_rise;
+  int even;
+  int odd;
+  bool usable;
+};
+
+std::vector<Cycle> read_decisions(const Waveform& wave, const LaneSettings& settings);
+
+struct BitError {
+  std::size_t cycle;
+  bool odd;
+  int got;
+  long bit;
+};
+
+struct Alignment {
+  long latency = 0;
+  long errors = 0;
+  long errors_even = 0;
+  long errors_odd = 0;
+  long bits = 0;
+  std::size_t first = 0;  // compared cycles, inclusive
+  std::size_t last = 0;
+  std::vector<BitError> error_list;
+};
+
+Alignment align_record(const std::vector<Cycle>& cycles, const std::vector<int>& record, const LaneSettings& settings);
+
+struct Eye {
+  double height = 0;  // V
+  double width = 0;   // UI
+  double center = 0;  // s from the clock edge
+};
+
+Eye measure_eye(const Trace& signal, const std::vector<double>& edges, const std::vector<int>& labels, double ui,
+                double step = 1e-12);
+Eye worse_eye(const Eye& even, const Eye& odd);
+
+double mean_supply_current(const Waveform& wave, const std::vector<std::string>& names, double from, double to);
+
+struct LaneResult {
+  Alignment alignment;
+  Eye even;
+  Eye odd;
+  Eye worst;
+  double current = 0;  // A
+  double energy = 0;   // J per bit
+};
+
+LaneResult measure_lane(const Waveform& wave, const std::vector<int>& record, const LaneSettings& settings);
+void print_lane_figures(const LaneResult& result, std::ostream& out);
+
+}  // namespace meas

@@ -1,0 +1,656 @@
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "check.hpp"
+#include "meas/bits.hpp"
+#include "meas/lane.hpp"
+#include "meas/tools.hpp"
+#include "meas/waveform.hpp"
+
+namespace {
+
+const double vdd = 1.8;
+const double pi = 3.14159265358979323846;
+
+struct Supply {
+  std::string name;
+  double before;  // A, ngspice sign
+  double after;
+  double switch_time = 0;
+  double ripple = 0;
+};
+
+// Half-rate lane with ideal samplers, each bit of vdiff centred on the clock edge that samples it
+struct Lane {
+  std::vector<int> record = meas::prbs7_bits(0x5a, 400);
+  long latency = 5;
+  long cycles = 200;
+  double ui = 500e-12;
+  double step = 1e-12;
+  double clock_start = 1e-9;
+  double clock_edge = 20e-12;
+  double data_edge = 40e-12;
+  double jitter = 0;  // boundaries with m % 3 == 0 late, the others early
+  double duty = 0;    // even bits last UI + duty
+  std::function<double(long, int)> level = [](long, int bit) { return bit ? 0.3 : -0.3; };
+  double latch_delay = 150e-12;
+  std::vector<long> flip_even;
+  std::vector<long> flip_odd;
+  int slip = 0;
+  bool invert_q = false;
+  int stuck_even = -1;
+  int stuck_odd = -1;
+  bool dead_clock = false;
+  bool parked_clock = false;
+  bool invert_clock = false;
+  bool invert_vdiff = false;
+  std::vector<Supply> supplies{{"i(vdd)", -5e-3, -5e-3}};
+
+  int bit(long m) const
+  {
+    long size = static_cast<long>(record.size());
+    return record[static_cast<std::size_t>(((m % size) + size) % size)];
+  }
+
+  double boundary(long m) const
+  {
+    double base = clock_start + 2 * static_cast<double>(latency) * ui;
+    double sign = ((m % 3) + 3) % 3 == 0 ? 1 : -1;
+    return base + static_cast<double>(m) * ui - ui / 2 + (m % 2 == 0 ? -duty / 2 : duty / 2) + sign * jitter;
+  }
+
+  double vdiff(double t) const
+  {
+    double base = clock_start + 2 * static_cast<double>(latency) * ui;
+    long nearest = static_cast<long>(std::floor((t - base) / ui + 0.5));
+    double value = 0;
+    for (long m = nearest - 1; m <= nearest + 1; ++m) {
+      double edge = boundary(m);
+      if (std::fabs(t - edge) < data_edge / 2) {
+        double before = level(m - 1, bit(m - 1));
+        double after = level(m, bit(m));
+        value = before + (t - edge + data_edge / 2) / data_edge * (after - before);
+        break;
+      }
+      if (t >= edge && t < boundary(m + 1))
+        value = level(m, bit(m));
+    }
+    return invert_vdiff ? -value : value;
+  }
+
+  double clock(double t) const
+  {
+    if (dead_clock)
+      return 0;
+    double period = 2 * ui;
+    if (parked_clock)
+      return vdd / 2 + 0.05 * std::sin(2 * pi * t / period);
+    double value = 0;
+    if (t >= clock_start - clock_edge / 2) {
+      double phase = std::fmod(t - clock_start + period, period);
+      if (phase < clock_edge / 2)
+        value = vdd * (0.5 + phase / clock_edge);
+      else if (phase > period - clock_edge / 2)
+        value = vdd * (0.5 - (period - phase) / clock_edge);
+      else if (std::fabs(phase - period / 2) < clock_edge / 2)
+        value = vdd * (0.5 - (phase - period / 2) / clock_edge);
+      else
+        value = phase < period / 2 ? vdd : 0;
+    }
+    return invert_clock ? vdd - value : value;
+  }
+
+  int decision(long cycle, bool odd) const
+  {
+    int value = bit(2 * (cycle - latency) + (odd ? 1 : 0) + slip);
+    const auto& flips = odd ? flip_odd : flip_even;
+    for (long flipped : flips)
+      if (flipped == cycle)
+        value = !value;
+    if (invert_q)
+      value = !value;
+    int stuck = odd ? stuck_odd : stuck_even;
+    return stuck >= 0 ? stuck : value;
+  }
+
+  double q(double t, bool odd) const
+  {
+    double period = 2 * ui;
+    double start = clock_start + latch_delay + (odd ? ui : 0);
+    if (t < start)
+      return 0;
+    return decision(static_cast<long>(std::floor((t - start) / period)), odd) ? vdd : 0;
+  }
+
+  meas::Waveform wave() const
+  {
+    meas::Waveform wave;
+    wave.source = "synthetic lane";
+    wave.names = {"clk", "q_even", "q_odd", "vdiff"};
+    for (const auto& supply : supplies)
+      wave.names.push_back(supply.name);
+    wave.columns.resize(wave.names.size());
+
+    double end = clock_start + (static_cast<double>(cycles) + 0.75) * 2 * ui;
+    std::size_t rows = static_cast<std::size_t>(std::floor(end / step + 1e-9)) + 1;
+    for (std::size_t i = 0; i < rows; ++i) {
+      double t = static_cast<double>(i) * step;
+      wave.time.push_back(t);
+      wave.columns[0].push_back(clock(t));
+      wave.columns[1].push_back(q(t, false));
+      wave.columns[2].push_back(q(t, true));
+      wave.columns[3].push_back(vdiff(t));
+      for (std::size_t s = 0; s < supplies.size(); ++s) {
+        const Supply& supply = supplies[s];
+        double current = t < supply.switch_time ? supply.before : supply.after;
+        wave.columns[4 + s].push_back(current + supply.ripple * std::sin(2 * pi * t / (2 * ui)));
+      }
+    }
+    return wave;
+  }
+};
+
+meas::LaneSettings settings_for(const Lane& lane)
+{
+  meas::LaneSettings settings;
+  for (const auto& supply : lane.supplies)
+    settings.currents.push_back(supply.name);
+  return settings;
+}
+
+meas::LaneResult measure(const Lane& lane)
+{
+  return meas::measure_lane(lane.wave(), lane.record, settings_for(lane));
+}
+
+meas::LaneResult measure(const Lane& lane, const meas::LaneSettings& settings)
+{
+  return meas::measure_lane(lane.wave(), lane.record, settings);
+}
+
+std::vector<int> repeated(const std::string& pattern, std::size_t count)
+{
+  std::vector<int> bits;
+  while (bits.size() < count)
+    for (char c : pattern)
+      bits.push_back(c - '0');
+  bits.resize(count);
+  return bits;
+}
+
+// DECISIONS AND LATENCY
+
+void test_clean_lane()
+{
+  Lane lane;
+  meas::LaneResult result = measure(lane);
+  CHECK(result.alignment.errors == 0);
+  CHECK(result.alignment.latency == 5);
+  CHECK(result.alignment.bits == 390);
+  CHECK(result.alignment.first == 5 && result.alignment.last == 199);
+  CHECK_NEAR(result.worst.height, 0.6, 1e-6);
+  CHECK_NEAR(result.worst.width, 1.0, 2e-3);
+  CHECK_NEAR(result.worst.center, 0.0, 1e-12);
+  CHECK_NEAR(result.energy, 4.5e-12, 1e-17);
+}
+
+void test_known_latency()
+{
+  for (long latency : {0L, 1L, 7L, 40L, 62L}) {
+    Lane lane;
+    lane.latency = latency;
+    lane.cycles = 200 + latency;
+    meas::LaneResult result = measure(lane);
+    CHECK(result.alignment.latency == latency);
+    CHECK(result.alignment.errors == 0);
+    CHECK(result.alignment.bits == 2 * (lane.cycles - latency));
+  }
+
+  Lane late;
+  late.latency = 70;
+  late.cycles = 270;
+  CHECK_ERROR(measure(late), "no latency from 0 to 62 cycles aligns");
+  meas::LaneSettings range = settings_for(late);
+  range.latency_min = 40;
+  range.latency_max = 100;
+  CHECK(measure(late, range).alignment.latency == 70);
+  range.latency_max = 103;
+  CHECK_ERROR(measure(late, range), "one-bit slip");
+}
+
+void test_smallest_of_equal_latencies()
+{
+  Lane lane;
+  lane.record = repeated("1100", 400);
+  lane.latency = 6;
+  CHECK(measure(lane).alignment.latency == 0);
+  meas::LaneSettings settings = settings_for(lane);
+  settings.latency_min = 3;
+  CHECK(measure(lane, settings).alignment.latency == 4);
+}
+
+void test_one_flipped_bit()
+{
+  Lane even;
+  even.flip_even = {50};
+  meas::LaneResult result = measure(even);
+  CHECK(result.alignment.errors == 1);
+  CHECK(result.alignment.errors_even == 1 && result.alignment.errors_odd == 0);
+  CHECK(result.alignment.error_list.size() == 1 && result.alignment.error_list[0].cycle == 50 &&
+        !result.alignment.error_list[0].odd && result.alignment.error_list[0].bit == 90);
+  CHECK_NEAR(result.worst.height, 0.6, 1e-6);
+
+  Lane odd;
+  odd.flip_odd = {61};
+  result = measure(odd);
+  CHECK(result.alignment.errors == 1);
+  CHECK(result.alignment.errors_even == 0 && result.alignment.errors_odd == 1);
+  CHECK(result.alignment.error_list.size() == 1 && result.alignment.error_list[0].odd &&
+        result.alignment.error_list[0].bit == 113);
+}
+
+void test_skip_and_record_ends()
+{
+  Lane lane;
+  lane.flip_even = {12};
+  meas::LaneSettings settings = settings_for(lane);
+  settings.skip = 20.5e-9;
+  meas::LaneResult result = measure(lane, settings);
+  CHECK(result.alignment.errors == 0);
+  CHECK(result.alignment.first == 20);
+  CHECK(result.alignment.bits == 2 * (200 - 20));
+
+  lane.flip_even = {25};
+  CHECK(measure(lane, settings).alignment.errors == 1);
+
+  Lane short_record;
+  short_record.record = meas::prbs7_bits(0x5a, 300);
+  result = measure(short_record);
+  CHECK(result.alignment.bits == 300);
+  CHECK(result.alignment.last == 154);
+
+  meas::LaneSettings exact = settings_for(short_record);
+  exact.min_bits = 300;
+  CHECK(measure(short_record, exact).alignment.bits == 300);
+  exact.min_bits = 302;
+  CHECK_ERROR(measure(short_record, exact), "at most 300 bits can be compared");
+}
+
+void test_slip_never_aligns()
+{
+  for (int slip : {1, -1}) {
+    Lane lane;
+    lane.slip = slip;
+    lane.latency = 20;
+    lane.cycles = 260;
+    CHECK_ERROR(measure(lane), "no latency from 0 to 62 cycles aligns");
+  }
+}
+
+void test_inverted_data()
+{
+  Lane lane;
+  lane.invert_q = true;
+  CHECK_ERROR(measure(lane), "no latency");
+
+  Lane sign;
+  sign.invert_vdiff = true;
+  meas::LaneResult result = measure(sign);
+  CHECK(result.alignment.errors == 0);
+  CHECK_NEAR(result.worst.width, 0.0, 0);
+  CHECK_NEAR(result.worst.height, -0.6, 1e-6);
+}
+
+void test_stuck_outputs()
+{
+  for (int level : {0, 1}) {
+    Lane even;
+    even.stuck_even = level;
+    CHECK_ERROR(measure(even), "q_even is stuck at " + std::to_string(level));
+    Lane odd;
+    odd.stuck_odd = level;
+    CHECK_ERROR(measure(odd), "q_odd is stuck at " + std::to_string(level));
+    Lane both;
+    both.stuck_even = level;
+    both.stuck_odd = level;
+    CHECK_ERROR(measure(both), "q_odd is stuck at " + std::to_string(level));
+  }
+}
+
+void test_bad_clocks()
+{
+  Lane dead;
+  dead.dead_clock = true;
+  CHECK_ERROR(measure(dead), "clk has no rising edge through 0.9 V");
+
+  Lane parked;
+  parked.parked_clock = true;
+  CHECK_ERROR(measure(parked), "clk has no rising edge");
+
+  Lane lane;
+  meas::LaneSettings slow = settings_for(lane);
+  slow.bitrate = 1e9;
+  CHECK_ERROR(measure(lane, slow), "not the 2 UI");
+}
+
+void test_clock_edges()
+{
+  // Ringing across vdd/2 inside the band gives no extra edge, and each edge is timed at its last crossing.
+  std::vector<double> time{0, 1, 2, 3, 4, 5, 6, 7, 8, 9};
+  std::vector<double> clock{0, 0.8, 1.0, 0.85, 1.0, 1.8, 1.8, 0.95, 0.0, 0.0};
+  meas::ClockEdges edges = meas::find_clock_edges(time, clock, vdd);
+  CHECK(edges.rising.size() == 1 && edges.falling.size() == 1);
+  CHECK_NEAR(edges.rising[0], 3 + 0.05 / 0.15, 1e-12);
+  CHECK_NEAR(edges.falling[0], 7 + 0.05 / 0.95, 1e-12);
+}
+
+void test_inverted_clock()
+{
+  // The decisions still pair up and only the eye shows it, with each window holding its bit one UI early.
+  Lane lane;
+  lane.invert_clock = true;
+  lane.duty = 30e-12;
+  lane.jitter = 20e-12;
+  meas::LaneResult result = measure(lane);
+  CHECK(result.alignment.errors == 0 && result.alignment.latency == 5);
+  CHECK_NEAR(result.even.width, 0.49, 2e-3);
+  CHECK_NEAR(result.even.center, -377.5e-12, 1e-12);
+  CHECK_NEAR(result.odd.width, 0.43, 2e-3);
+  CHECK_NEAR(result.odd.center, -392.5e-12, 1e-12);
+  CHECK_NEAR(result.worst.width, 0.43, 2e-3);
+  CHECK_NEAR(result.worst.center, -392.5e-12, 1e-12);
+}
+
+// EYE
+
+void test_eye_width_with_jitter_and_duty()
+{
+  Lane lane;
+  lane.jitter = 20e-12;
+  lane.duty = 30e-12;
+  meas::LaneResult result = measure(lane);
+  CHECK_NEAR(result.even.width, 0.98, 2e-3);
+  CHECK_NEAR(result.odd.width, 0.86, 2e-3);
+  CHECK_NEAR(result.worst.width, 0.86, 2e-3);
+  CHECK_NEAR(result.even.center, 0.0, 1e-12);
+  CHECK_NEAR(result.odd.center, 0.0, 1e-12);
+  CHECK_NEAR(result.even.height, 0.6, 1e-6);
+
+  lane.duty = -30e-12;
+  result = measure(lane);
+  CHECK_NEAR(result.even.width, 0.86, 2e-3);
+  CHECK_NEAR(result.odd.width, 0.98, 2e-3);
+  CHECK_NEAR(result.worst.width, 0.86, 2e-3);
+}
+
+void test_eye_height_even_and_odd()
+{
+  Lane lane;
+  lane.level = [](long m, int bit) { return (bit ? 1 : -1) * (m % 2 == 0 ? 0.3 : 0.4); };
+  meas::LaneResult result = measure(lane);
+  CHECK_NEAR(result.even.height, 0.6, 1e-6);
+  CHECK_NEAR(result.odd.height, 0.8, 1e-6);
+  CHECK_NEAR(result.worst.height, 0.6, 1e-6);
+
+  lane.level = [](long m, int bit) { return (bit ? 1 : -1) * (m % 2 == 0 ? 0.4 : 0.3); };
+  result = measure(lane);
+  CHECK_NEAR(result.even.height, 0.8, 1e-6);
+  CHECK_NEAR(result.odd.height, 0.6, 1e-6);
+  CHECK_NEAR(result.worst.height, 0.6, 1e-6);
+}
+
+void test_eye_lowest_one_highest_zero()
+{
+  // Ones at 0.4 then 0.2 and zeros at -0.25 then -0.45, and the reverse, give 450 mV either way.
+  const long middle = 200;
+  for (bool small_first : {false, true}) {
+    Lane lane;
+    lane.level = [=](long m, int bit) {
+      bool first = m < middle;
+      if (bit)
+        return first != small_first ? 0.4 : 0.2;
+      return first != small_first ? -0.25 : -0.45;
+    };
+    meas::LaneResult result = measure(lane);
+    CHECK_NEAR(result.even.height, 0.45, 1e-6);
+    CHECK_NEAR(result.odd.height, 0.45, 1e-6);
+  }
+}
+
+void test_worse_eye_order()
+{
+  meas::Eye narrow{0.5, 0.6, -10e-12};
+  meas::Eye low{0.2, 0.9, 15e-12};
+  for (bool swap : {false, true}) {
+    meas::Eye worst = swap ? meas::worse_eye(low, narrow) : meas::worse_eye(narrow, low);
+    CHECK_NEAR(worst.height, 0.2, 0);
+    CHECK_NEAR(worst.width, 0.6, 0);
+    CHECK_NEAR(worst.center, -10e-12, 0);
+  }
+}
+
+void test_closed_eye_offset()
+{
+  // An eye that is clear of itself but not of zero reports no positive height.
+  Lane lane;
+  lane.level = [](long, int bit) { return bit ? 0.5 : 0.1; };
+  meas::LaneResult result = measure(lane);
+  CHECK_NEAR(result.worst.width, 0.0, 0);
+  CHECK_NEAR(result.worst.height, 0.0, 0);
+
+  lane.level = [](long, int bit) { return bit ? -0.1 : 0.2; };
+  result = measure(lane);
+  CHECK_NEAR(result.worst.height, -0.3, 1e-6);
+}
+
+void test_eye_single_pulse()
+{
+  // One pulse of one UI with 100 ps edges against a flat zero.
+  meas::Waveform wave;
+  wave.source = "one pulse";
+  wave.names = {"v"};
+  wave.columns.resize(1);
+  for (int i = 0; i <= 4000; ++i) {
+    double t = i * 1e-12;
+    wave.time.push_back(t);
+    double up = std::min(std::max((t - 1.70e-9) / 100e-12, 0.0), 1.0);
+    double down = std::min(std::max((t - 2.20e-9) / 100e-12, 0.0), 1.0);
+    wave.columns[0].push_back(-0.3 + 0.6 * (up - down));
+  }
+  meas::Trace trace(wave, "v");
+  meas::Eye eye = meas::measure_eye(trace, {2.0e-9, 3.2e-9}, {1, 0}, 500e-12);
+  CHECK_NEAR(eye.width, 1.0, 2e-3);
+  CHECK_NEAR(eye.center, 0.0, 1e-12);
+  CHECK_NEAR(eye.height, 0.6, 1e-9);
+
+  eye = meas::measure_eye(trace, {2.1e-9, 3.2e-9}, {1, 0}, 500e-12);
+  CHECK_NEAR(eye.width, 1.0, 2e-3);
+  CHECK_NEAR(eye.center, -100e-12, 1e-12);
+
+  CHECK_ERROR(meas::measure_eye(trace, {2.0e-9}, {1}, 500e-12), "ones and zeros");
+  CHECK_ERROR(meas::measure_eye(trace, {0.2e-9, 3.2e-9}, {1, 0}, 500e-12), "outside");
+}
+
+// ENERGY
+
+void test_energy()
+{
+  Lane lane;
+  lane.supplies = {{"i(vdd)", -10e-3, -10e-3}};
+  CHECK_NEAR(measure(lane).energy, 9e-12, 1e-17);
+
+  lane.supplies = {{"i(vtx)", -3e-3, -3e-3}, {"i(vrx)", -2e-3, -2e-3, 0, 1e-3}};
+  meas::LaneResult result = measure(lane);
+  CHECK_NEAR(result.energy, 4.5e-12, 1e-17);
+  CHECK_NEAR(result.current, 5e-3, 1e-9);
+
+  lane.supplies = {{"i(vdd)", 5e-3, 5e-3}};
+  CHECK_NEAR(measure(lane).energy, 4.5e-12, 1e-17);
+
+  lane.supplies = {{"i(vdd)", -50e-3, -5e-3, 15e-9}};
+  meas::LaneSettings settings = settings_for(lane);
+  settings.skip = 20.5e-9;
+  CHECK_NEAR(measure(lane, settings).energy, 4.5e-12, 1e-17);
+  settings.vdd = 1.71;
+  CHECK_NEAR(measure(lane, settings).energy, 1.71 * 5e-3 / 2e9, 1e-17);
+  settings.vdd = vdd;
+  settings.bitrate = 2.2e9;
+  CHECK_NEAR(measure(lane, settings).energy, 1.8 * 5e-3 / 2.2e9, 1e-17);
+
+  settings.currents = {"i(vcc)"};
+  CHECK_ERROR(measure(lane, settings), "column 'i(vcc)' was not read");
+}
+
+// COMMAND LINE
+
+struct Run {
+  int status;
+  std::string out;
+  std::string err;
+  std::map<std::string, double> figures;
+};
+
+Run lane_measure(const std::vector<std::string>& args)
+{
+  std::ostringstream out;
+  std::ostringstream err;
+  Run run;
+  run.status = meas::lane_measure_main(args, out, err);
+  run.out = out.str();
+  run.err = err.str();
+  std::istringstream lines(run.out);
+  std::string name;
+  std::string equals;
+  double value;
+  while (lines >> name >> equals >> value)
+    if (equals == "=")
+      run.figures[name] = value;
+  return run;
+}
+
+void write_wave(const meas::Waveform& wave, const std::string& path, std::size_t rows)
+{
+  std::ofstream file(path);
+  file << " time           ";
+  for (const auto& name : wave.names)
+    file << " " << name;
+  file << "\n";
+  char number[32];
+  for (std::size_t i = 0; i < rows && i < wave.time.size(); ++i) {
+    std::snprintf(number, sizeof number, " %.8e", wave.time[i]);
+    file << number;
+    for (const auto& column : wave.columns) {
+      std::snprintf(number, sizeof number, " %.8e", column[i]);
+      file << number;
+    }
+    file << " \n";
+  }
+}
+
+void test_command_line()
+{
+  Lane lane;
+  lane.cycles = 160;
+  lane.step = 2e-12;
+  lane.record = meas::prbs7_bits(0x5a, 300);
+  lane.supplies = {{"i(vdd)", -5e-3, -5e-3}, {"vdd_rx#branch", -1e-3, -1e-3}};
+  meas::Waveform wave = lane.wave();
+  std::string wave_path = check::temp_path("lane.txt");
+  std::string bits_path = check::temp_path("lane_bits.txt");
+  write_wave(wave, wave_path, wave.time.size());
+  check::write_text(bits_path, meas::bit_string(lane.record) + "\n");
+
+  const std::vector<std::string> base{"--wave", wave_path, "--bits", bits_path, "--current", "i(vdd)",
+                                      "--current", "i(vdd_rx)"};
+  Run run = lane_measure(base);
+  CHECK(run.status == 0);
+  CHECK(run.figures.size() == 16);
+  CHECK(run.figures["prbs_errors"] == 0);
+  CHECK(run.figures["bits_checked"] == 300);
+  CHECK(run.figures["latency_cycles"] == 5);
+  CHECK_NEAR(run.figures["eye_height_mv"], 600, 0.01);
+  CHECK_NEAR(run.figures["eye_width_ui"], 1.0, 4e-3);
+  CHECK_NEAR(run.figures["eye_center_ps"], 0, 0.5);
+  CHECK_NEAR(run.figures["supply_current_ma"], 6, 1e-4);
+  CHECK_NEAR(run.figures["energy_pj_per_bit"], 5.4, 1e-4);
+  CHECK(run.err.empty());
+
+  std::vector<std::string> with_vdd = base;
+  with_vdd.insert(with_vdd.end(), {"--vdd", "1.71", "--skip-ns", "19.5"});
+  Run corner = lane_measure(with_vdd);
+  CHECK(corner.status == 0 && corner.figures["bits_checked"] == 272);
+  CHECK_NEAR(corner.figures["energy_pj_per_bit"], 1.71 * 6e-3 / 2e9 * 1e12, 1e-4);
+
+  // FAILURES PRINT NO FIGURE
+  auto fails = [&](const std::vector<std::string>& args, const std::string& message) {
+    Run failed = lane_measure(args);
+    CHECK(failed.status != 0);
+    CHECK(failed.figures.empty());
+    if (failed.err.find(message) == std::string::npos)
+      CHECK(failed.err + " lacks " + message == "");
+  };
+  fails({"--wave", check::temp_path("none.txt"), "--bits", bits_path, "--current", "i(vdd)"}, "cannot open waveform");
+  fails({"--wave", wave_path, "--bits", check::temp_path("none.txt"), "--current", "i(vdd)"}, "cannot open bit record");
+  fails({"--wave", wave_path, "--bits", check::case_path("bits_garbled.txt"), "--current", "i(vdd)"}, "character 'x'");
+  fails({"--wave", wave_path, "--bits", bits_path}, "no --current");
+  fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vcc)"}, "no column 'i(vcc)'");
+  fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vdd)", "--q-odd", "q_odd2"}, "no column 'q_odd2'");
+  fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vdd)", "--latency-max", "80"}, "one-bit slip");
+  fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vdd)", "--vdd", "1.8v"}, "not a number");
+  fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vdd)", "--skew", "1"}, "unknown option");
+
+  std::string cut = check::temp_path("lane_cut.txt");
+  write_wave(wave, cut, wave.time.size() / 2);
+  fails({"--wave", cut, "--bits", bits_path, "--current", "i(vdd)"}, "bits can be compared");
+
+  std::ifstream whole(wave_path);
+  std::string text((std::istreambuf_iterator<char>(whole)), std::istreambuf_iterator<char>());
+  check::write_text(cut, text.substr(0, text.size() / 2 + 7));
+  fails({"--wave", cut, "--bits", bits_path, "--current", "i(vdd)"}, "values where the header names");
+
+  Lane stuck = lane;
+  stuck.stuck_odd = 1;
+  std::string stuck_path = check::temp_path("lane_stuck.txt");
+  write_wave(stuck.wave(), stuck_path, wave.time.size());
+  fails({"--wave", stuck_path, "--bits", bits_path, "--current", "i(vdd)"}, "q_odd is stuck at 1");
+
+  Lane flipped = lane;
+  flipped.flip_odd = {40};
+  std::string flipped_path = check::temp_path("lane_flipped.txt");
+  write_wave(flipped.wave(), flipped_path, wave.time.size());
+  Run one = lane_measure({"--wave", flipped_path, "--bits", bits_path, "--current", "i(vdd)"});
+  CHECK(one.status == 0 && one.figures["prbs_errors"] == 1 && one.figures["prbs_errors_odd"] == 1);
+  CHECK(one.err.find("cycle 40 on q_odd read") != std::string::npos);
+}
+
+}  // namespace
+
+int main()
+{
+  check::run("clean lane", test_clean_lane);
+  check::run("known latency", test_known_latency);
+  check::run("smallest of equal latencies", test_smallest_of_equal_latencies);
+  check::run("one flipped bit on each sampler", test_one_flipped_bit);
+  check::run("warm-up and record ends", test_skip_and_record_ends);
+  check::run("one-bit slip never aligns", test_slip_never_aligns);
+  check::run("inverted data and inverted vdiff", test_inverted_data);
+  check::run("stuck sampler outputs", test_stuck_outputs);
+  check::run("dead, parked and wrong-rate clocks", test_bad_clocks);
+  check::run("clock edges through ringing", test_clock_edges);
+  check::run("inverted clock", test_inverted_clock);
+  check::run("eye width with jitter and duty error", test_eye_width_with_jitter_and_duty);
+  check::run("eye height of even and odd", test_eye_height_even_and_odd);
+  check::run("lowest one and highest zero in both orders", test_eye_lowest_one_highest_zero);
+  check::run("worse eye in both orders", test_worse_eye_order);
+  check::run("closed eyes", test_closed_eye_offset);
+  check::run("eye of a single pulse", test_eye_single_pulse);
+  check::run("energy", test_energy);
+  check::run("command line", test_command_line);
+  return check::finish("test_meas_lane");
+}

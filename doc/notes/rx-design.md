@@ -1,0 +1,91 @@
+# DRAM-end receiver
+
+The receiving end of the slice is built from three leaf cells. The clock receiver `clk_rx` turns the forwarded 1 GHz pair into two complementary CMOS clocks, `clk` and `clkb`. Two `strongarm` samplers sit on the data pair, the even one clocked by `clk` and the odd one by `clkb`, and each drives its own `sr_latch`, which holds the decision for a full clock period. The same `strongarm` is used as the ZQ comparator.
+
+| Cell | Ports | Devices |
+|---|---|---|
+| strongarm | inp inn clk outp outn vdd vss | 11 MOS, 5 wire loads |
+| sr_latch | s_n r_n q qb vdd vss | 8 MOS, 4 wire loads |
+| clk_rx | inp inn clk clkb vdd vss | 36 MOS, 14 wire loads |
+
+All devices are nfet_01v8 and pfet_01v8. No cell needs nfet_01v8_lvt, since the regular devices meet the slow corner at the lowest input common mode of 0.86 V.
+
+## Sampler
+
+The sampler is a plain StrongARM latch. Its outputs and the drains of the input pair are precharged high while `clk` is low. After the rising edge, `outn` falls when `inp` is above `inn` and `outp` falls otherwise.
+
+The input pair (W=10 L=0.4) sets the offset. The kit's mismatch model gives it 1.9 mV of Vt sigma a device. We shifted each gate in turn by 10 mV to see how much of each device's offset reaches the input: all of it for the pair, a tenth for the cross-coupled nfets and a hundredth for the pfets. The precharge devices do not contribute. The first sizing had a 4 µm tail and 2 µm latch pfets. It took 261 ps from clock to output for 10 mV at ss, and the falling output was still at 0.25 V 360 ps after the edge. An 8 µm tail and 1 µm latch pfets, with the larger input pair, bring this to 206 ps.
+
+The SR latch is two NANDs driven directly by `outn` (set) and `outp` (reset). Each input drives the lower nfet of its stack and a 1 µm pfet, so the load on the sampler outputs hardly depends on the held state. The first version showed hysteresis, described in `rx-sampler-hysteresis.md`.
+
+## Clock receiver
+
+The input stage is a pair of self-biased complementary differential amplifiers, each an nfet pair and a pfet pair sharing their drains, with both tails driven from the amplifier's own diode side. Amplifier A sees `inp` and `inn`, amplifier B sees them swapped. There is no separate bias network. Each amplifier is followed by three inverter stages (conversion, pre-driver and output driver), and every stage has a cross-coupled inverter pair between the A and B paths.
+
+The two paths are identical and driven in antiphase, so the rising edge of `clk` and the falling edge of `clkb` come from opposite edges of the two paths. The coupling pairs pull each of those edges to the mean of the two, which cancels the rise and fall asymmetry of a single path and keeps the duty error within a few tenths of a percent at every corner, common mode and amplitude. The coupling at the outputs matters most. Without it the duty error reached 0.8 % at ss, and a pair stronger than 1.5/3 µm pushed it past -0.4 % at ff.
+
+The amplifier devices are 12 µm (nfet) and 24 µm (pfet) at L=0.15, which is wide for the current they draw. They were widened to bring down the duty error that mismatch causes, as described in `rx-clock-duty-mismatch.md`. The output drivers (4/8 µm) give 45 ps edges at ss into one sampler clock input (15 fF) and 5 fF of wire.
+
+## Benches
+
+Every bench is a plain deck that signoff runs at a corner, for example `signoff sim CONFIG strongarm --corner ss`. The data and clock pairs are driven through 25 Ω a side, which is the line in parallel with the 50 Ω termination. The sampler benches clock the strongarm from a pulse source through 50 Ω and two bench inverters, and load each SR latch output with a small inverter.
+
+| Bench | What it does |
+|---|---|
+| strongarm | Twelve decisions at each input common mode (0.86 V and 0.95 V), with ±10 mV inputs after ±200 mV and after each other. A decision counts as an error unless `q` is right and the outputs are 80 % of vdd apart 450 ps after the clock edge. Also prints delays, reset time, kickback, power, clock charge and the input capacitance of two held copies at 1 GHz. |
+| strongarm_aperture | An input step that slips 2 ps a cycle against the clock, at five offsets. The cycle where the decision flips gives the time at which the input before the step carries 10, 30, 50, 70 and 90 % of the weight. |
+| sampler | Offset search on one strongarm: a coarse rising ramp of 2 mV a cycle, then a rising and a falling ramp of 0.2 mV a cycle around the crossing. A run keeps its mismatch sample across reset. |
+| clk_rx | Sine input at 0.3 V and 1 V differential amplitude, at 0.86 V and 0.95 V common mode, into clk_rx loaded by both samplers and their SR latches. Four periods are measured after 10 ns. |
+| clk_rx_mismatch | One case (0.3 V amplitude, 0.9 V common mode), run with mismatch samples. |
+
+The offset is the differential input (`inp` minus `inn`) at which the decision changes, taken as the mean of the rising and falling crossings. The duty error is the high time of `clk` or `clkb` at vdd/2 over the period, minus 50 %. Skew is the `clkb` edge minus the opposite `clk` edge. Delay is taken from the rising zero crossing of the input pair to the rising edge of `clk`. The clk_rx input capacitance is the fundamental of the input current over that of the pin voltage, so it includes the large-signal switching of the amplifiers.
+
+## Results
+
+All figures are from the schematics with estimated wire loads.
+
+| Sampler figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| decision errors at ±10 mV | 0 | 0 | 0 | strongarm |
+| clock to output, 10 mV (ps) | 177 | 206 | 151 | strongarm |
+| clock to q, 10 mV (ps) | 325 | 391 | 277 | strongarm |
+| output back to 90 % after the clock falls (ps) | 204 | 250 | 179 | strongarm |
+| kickback at the pins, differential peak (mV) | 8.0 | 7.6 | 8.4 | strongarm |
+| kickback at the pins, common-mode peak (mV) | 4.4 | 7.0 | 3.1 | strongarm |
+| charge drawn by `inp` around the clock edge (fC) | 16.9 | 15.4 | 17.4 | strongarm |
+| strongarm power at 1 GHz (µW) | 158 | 155 | 161 | strongarm |
+| SR latch power at 1 GHz (µW) | 13.8 | 12.8 | 14.9 | strongarm |
+| clock input, charge over vdd (fF) | 15.1 | 14.9 | 15.3 | strongarm |
+| `inp` capacitance while precharged (fF) | 10.2 | 10.3 | 10.5 | strongarm |
+| `inp` capacitance once decided (fF) | 33.0 | 32.1 | 34.0 | strongarm |
+| aperture, 10 to 90 % of the input weight (ps) | 86 | 96 | 78 | strongarm_aperture |
+| sample point after the `clk` crossing (ps) | 58 | 66 | 51 | strongarm_aperture |
+| input-referred noise, estimated (mV rms) | 0.31 | 0.37 | 0.26 | strongarm_aperture |
+| offset without mismatch (mV) | 0 | 0 | 0 | sampler |
+| hysteresis (mV) | 0.8 | 0.4 | 1.2 | sampler |
+
+With 20 mismatch samples at tt the sampler bench gives offsets from -7.1 to +7.7 mV with a sigma of 3.46 mV. The mean ±3 sigma is -10.2 to +10.6 mV against the ±20 mV of the `sampler_offset` row.
+
+The noise figure is an estimate and not a simulation, because ngspice has no device noise in a transient. It is 4kT/gm times the integral of the squared input weight, with γ taken as 1, gm that of one input device at the tail voltage of the sample point (1.41 mS at tt), and a Gaussian weight of the measured aperture. It covers the input pair only.
+
+| Clock receiver figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| duty error, worst signed (%) | -0.14 | +0.11 | -0.29 | clk_rx |
+| skew between `clk` and `clkb`, worst signed (ps) | -1.4 | +1.1 | +2.9 | clk_rx |
+| delay, input crossing to `clk` (ps) | 247 to 269 | 295 to 333 | 199 to 205 | clk_rx |
+| `clk` edge, 20 to 80 % (ps) | 38.5 | 45.3 | 31.6 | clk_rx |
+| supply current (µA) | 716 | 696 | 802 | clk_rx |
+| power (µW) | 1288 | 1191 | 1516 | clk_rx |
+| input capacitance at 1 GHz, each pin (fF) | 105 | 101 | 107 | clk_rx |
+
+With 20 mismatch samples at tt the clk_rx_mismatch bench gives duty errors with a sigma of 0.38 %, and a mean ±3 sigma of -1.11 to +1.18 %. At 1 V amplitude the same offsets move the duty about three times less.
+
+## Use as the ZQ comparator
+
+The comparator draws about 17 fC from `inp` at each rising clock edge and returns it in the precharge half. Behind the 25 Ω of a terminated line this gives the spike of about 8 mV in the table. Behind a high-impedance divider it settles with the divider's own time constant, so `vref_div` must be sized for it or decoupled.
+
+## Open problems
+
+- The clock duty error under mismatch is 1.2 % at 3 sigma for the smallest amplitude, above the ±1 % that the clock path has in the timing budget. A trim of the amplifier balance or a duty-cycle loop would be needed to meet it at every sample.
+- The measured aperture of 86 ps at tt (96 ps at ss) is larger than the 0.05 UI that the timing budget holds for it. The budget line should be taken from the measured aperture.
+- Wire loads are estimates until the cells are drawn.
