@@ -69,8 +69,10 @@ Ct2 t2 0 20p
 * DRAM END
 Xdram dqp dqn ckp ckn q_even q_odd clk clkb vrx 0 dram_end
 
+* KLU for the channel's sparse matrix. A 10 ps maximum step moved the eye by 1 mV and 0.001 UI
+* against 5 ps at tt, for 17 % less CPU time (note "Lane bring-up").
 .options klu
-.tran 2p {tstop} 0 5p
+.tran 2p {tstop} 0 10p
 
 .control
 set num_threads=1

@@ -1,8 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers with no part in it, each working concrete cases
-through it. Every finding below holds a failing case, what was done about it, and the test or run that covers
+The plan was read against the specification, working concrete cases through it. Every finding below holds a failing case, what was done about it, and the test or run that covers
 it now. Where nothing covers a finding yet, the row says which part will. Rows R1 to R12 come from the first
 review of the architecture. Rows S1 to S4 come from a second reading of the plan, made without simulation.
 
@@ -48,7 +47,8 @@ review of the architecture. Rows S1 to S4 come from a second reading of the plan
        which is 0.20 UI rather than the 0.05 UI budgeted.
      - serious
      - Crosstalk budgeted at 0.20 UI, duty errors tightened to +-1 %, sampler offset to +-20 mV.
-     - Row far_end_crosstalk on the channel bench. Row timing_margin waits for the nine-pair model.
+     - Row far_end_crosstalk on the channel bench. The lane launches its aggressors on the DQ's own edges
+       at every corner. Row timing_margin waits for the nine-pair model.
    * - R6
      - Four 800 ohm clock segments launch +-0.36 V, which arrives as about 145 mV, and nothing coupled a
        neighbour to the clock pair.
@@ -75,7 +75,9 @@ review of the architecture. Rows S1 to S4 come from a second reading of the plan
      - About 5,000 BSIM4 devices at 250 steps a bit is 2.5 to 5 CPU seconds a bit, so one corner could pass
        30 minutes.
      - serious
-     - Budget measured on the first lane and redone from its figure.
+     - Budget measured on the first lane and redone from its figure. The first lane took 5.4 s a bit; the
+       bench now folds segments that share a select code into one of N legs and steps at most 10 ps,
+       which brings it under 2 s a bit with no circuit changed (note "Lane bring-up").
      - The lane bench prints cpu_seconds_per_bit; the README holds the budget.
    * - R10
      - Opposing taps draw current through each side's own legs, so the driver draws 13.2 mA over data, not
@@ -102,7 +104,7 @@ review of the architecture. Rows S1 to S4 come from a second reading of the plan
      - serious
      - One phase code for the byte from the overlap of all lanes' error-free ranges. The margin is twice
        the smallest distance from that sampling instant to any lane's eye edge. The rule stands in
-       doc/logic_and_model.md.
+       "Logic and link model".
      - Nothing yet. The model and the logic will (pending item byte_phase_code).
    * - S2
      - A checker that predicts each bit from those received accepts a one-bit slip, reached by moving the
@@ -117,7 +119,7 @@ review of the architecture. Rows S1 to S4 come from a second reading of the plan
        and a true margin of 0.2 UI prints as about 0.4.
      - serious
      - Each lane's generator starts from its own well separated seed, and the logic bench checks that
-       neighbours differ. The rule stands in doc/logic_and_model.md.
+       neighbours differ. The rule stands in "Logic and link model".
      - Nothing yet. The logic bench will (pending item lane_seeds).
    * - S4
      - d[7:0] is launched on clk_ser and taken by ck250 latches closing on both phases. A slow-corner
@@ -127,3 +129,57 @@ review of the architecture. Rows S1 to S4 come from a second reading of the plan
      - Every 8:4 input latch closes on the ck250 falling edge, and d[7:0] must change 0.2 to 1.6 ns after
        the ck250 rising edge. The lane drives even words at 0.2 ns and odd words at 1.6 ns.
      - The lane bench at every corner. The flow's output delays are pending (item gearbox_timing_flow).
+
+Review of the driver change
+---------------------------
+
+The first lane showed that the planned seg_drv, which switched each trim branch through its own gate, cost
+321 fJ a pad edge and 124 MOS, with pre and post one gate slower than main (note "Driver redesign"). The
+plan was changed to one data switch a half-leg with static series trim switches, a select tree in seg_drv, and
+pre and post taken from the complement outputs of their cursor paths. The changed plan was then read against
+the requirements in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The energy budget still booked seg_drv at 1.0 pJ/bit. At 144 fJ an edge the 32 data and 8 four-leg
+       clock drivers take 13.8 mW, and the slice lands at 34.4 pJ/bit at pre 1 and post 4, 35.7 at pre 3 and
+       post 7, against 35.
+     - serious
+     - The budget in the README now books the drivers at their measured energy. The taps the lane uses are
+       printed with its energy.
+     - Row energy_long on the lane at tt. Benches segment and segment_clock print the energy an edge.
+   * - C2
+     - The changed seg_drv has no inverting input, so a clock pair fed from one single-ended ck1g on both
+       sides would swing in phase, with no differential clock at all.
+     - serious
+     - Already handled: clk_fwd holds a fourth cursor_path (e high, o low) on the phase-coded ck1g, whose out
+       and outb drive the P-side and N-side clock segments, delay-matched to the data.
+     - The lane at every corner, whose samplers take their clock from that pair.
+   * - C3
+     - The wiring of pre and post was ambiguous. If both sides took pre.outb, a pre segment would move both
+       pads together and give no differential tap. Margin mode also needs each side's own select code.
+     - minor
+     - P side: main.out, pre.outb, post.outb. N side: main.outb, pre.out, post.out. Every seg_drv has its own
+       sel[2:0], 32 for data and 8 for the clock (levels/tx_slice.sp, levels/clk_fwd.sp).
+     - The lane with post 4. The margin bench is pending.
+   * - C4
+     - With a shared switch the step in ohms shrinks as the code rises. Counted against 800 ohm the 0 to 1
+       step is 2.25 %, over the 2 % of the plan.
+     - minor
+     - The step is held to 2 % of the leg's own resistance at that code, which is how the leg_sweep bench
+       counts it. The codes in use lie 5 or more steps from each end at every corner.
+     - Rows trim_step_pu, trim_step_pd and the trim_headroom rows on leg_sweep at tt, ss and ff.
+   * - C5
+     - In short mode the drivers add 6.9 mW, so the slice lands near 21.8 pJ/bit, not the 18.4 planned,
+       against the 20 of the stretch row.
+     - minor
+     - None yet. The estimate is carried in the README's budget until the short-mode bench measures it.
+     - Nothing yet. Row energy_short on lane_short (pending).

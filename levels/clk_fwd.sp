@@ -1,10 +1,11 @@
 * CLOCK SEGMENT: ONE SEG_DRV AND ONE LEG FOUR LEGS WIDE ON EACH SIDE, SO 200 OHM EACH WAY
+* The driver uses legs=4. legs=4N stands for N segments on one select code, as in tx_segment.
 .subckt clk_segment ck_p ck_n selp2 selp1 selp0 seln2 seln1 seln0
-+ pun5 pun4 pun3 pun2 pun1 pun0 pd5 pd4 pd3 pd2 pd1 pd0 padp padn vdd vss
-Xdrvp ck_p vss vss selp2 selp1 selp0 gp hp vdd vss seg_drv legs=4
-Xlegp gp hp pun5 pun4 pun3 pun2 pun1 pun0 pd5 pd4 pd3 pd2 pd1 pd0 padp vdd vss sst_leg legs=4
-Xdrvn ck_n vss vss seln2 seln1 seln0 gn hn vdd vss seg_drv legs=4
-Xlegn gn hn pun5 pun4 pun3 pun2 pun1 pun0 pd5 pd4 pd3 pd2 pd1 pd0 padn vdd vss sst_leg legs=4
++ pun5 pun4 pun3 pun2 pun1 pun0 pd5 pd4 pd3 pd2 pd1 pd0 padp padn vdd vss legs=4
+Xdrvp ck_p vss vss selp2 selp1 selp0 gp hp vdd vss seg_drv legs={legs}
+Xlegp gp hp pun5 pun4 pun3 pun2 pun1 pun0 pd5 pd4 pd3 pd2 pd1 pd0 padp vdd vss sst_leg legs={legs}
+Xdrvn ck_n vss vss seln2 seln1 seln0 gn hn vdd vss seg_drv legs={legs}
+Xlegn gn hn pun5 pun4 pun3 pun2 pun1 pun0 pd5 pd4 pd3 pd2 pd1 pd0 padn vdd vss sst_leg legs={legs}
 .ends clk_segment
 
 * FORWARDED CLOCK: A 1010 PATTERN FROM A FINAL MUX, SO THE CLOCK SEES THE DATA PATH'S OWN DELAY

@@ -61,6 +61,9 @@ def main():
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.output)
+    # A 64-colour palette keeps the committed PNG small.
+    from PIL import Image
+    Image.open(args.output).convert("RGB").convert("P", palette=Image.ADAPTIVE, colors=64).save(args.output, optimize=True)
 
 
 if __name__ == "__main__":

@@ -34,6 +34,6 @@ The second driver puts the trims in the leg and leaves seg_drv with two switch g
 | MOS in the lane's drivers and legs | 5,856 | 2,200 | cell count |
 | seg_drv bench, transient CPU time | 99.9 s (1,168 MOS) | 29.7 s (504 MOS) | seg_drv with rusage, tt, schematic |
 
-With the new drivers the slice comes to about 34.5 pJ/bit, inside the 35 of energy_long by a small margin. The two switch gates take 62 fJ of the 144 fJ per edge. Their size is set by the step limit of 2 %, which holds the data switches at 17 % and 14 % of the leg (see driver-trim-sweep.md).
+With the new drivers the slice comes to about 34.5 pJ/bit, inside the 35 of energy_long by a small margin. The two switch gates take 62 fJ of the 144 fJ per edge. Their size is set by the step limit of 2 %, which holds the data switches at 17 % and 14 % of the leg (see the note "Driver leg trim sweep").
 
 The drivers still cost about 11 to 15 CPU seconds a bit in the lane, at 9.4 us per MOS and iteration (seg_drv with rusage, tt, schematic) and the same iteration rate. The CPU budget of 2 seconds a bit cannot be met by the driver cells alone.

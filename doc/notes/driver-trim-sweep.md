@@ -25,7 +25,7 @@ Resistances are design values at tt from the kit's res_high_po formula and the s
 | 1 | 2 | 0.54 | 0.35 x 12.55 | 20800 | 0.42 | 0.35 x 20.42 | 23100 |
 | 0 | 1 | 0.42 | 0.35 x 31.34 | 41600 | 0.42 | 0.35 x 43.66 | 46200 |
 
-Every branch is res_high_po (see driver-xhigh-po.md), and the wide switches are fingers written with m (see driver-finger-bins.md).
+Every branch is res_high_po (see the note "res_xhigh_po in the leg trims"), and the wide switches are fingers written with m (see the note "Multi-finger switches at ff").
 
 ## Code sweep
 

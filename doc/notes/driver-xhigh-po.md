@@ -12,4 +12,4 @@ The kit's res_xhigh_po body resistance carries a voltage factor 1.1228 - 0.1228 
 
 ## Fix
 
-Every branch is now res_high_po, which has a plain sheet resistance. Branches 0 to 2 grow to 15, 30 and 63 um (0.35 um wide) and add about 2 fF of poly capacitance at the pad for each pull-up and each pull-down. The same reduced bench then solved to 0.90 V on the parked pad at tt, and the code sweep in driver-trim-sweep.md is from the res_high_po leg.
+Every branch is now res_high_po, which has a plain sheet resistance. Branches 0 to 2 grow to 15, 30 and 63 um (0.35 um wide) and add about 2 fF of poly capacitance at the pad for each pull-up and each pull-down. The same reduced bench then solved to 0.90 V on the parked pad at tt, and the code sweep in the note "Driver leg trim sweep" is from the res_high_po leg.

@@ -16,7 +16,7 @@ The sampler is a plain StrongARM latch. Its outputs and the drains of the input 
 
 The input pair (W=10 L=0.4) sets the offset. The kit's mismatch model gives it 1.9 mV of Vt sigma a device. We shifted each gate in turn by 10 mV to see how much of each device's offset reaches the input: all of it for the pair, a tenth for the cross-coupled nfets and a hundredth for the pfets. The precharge devices do not contribute. The first sizing had a 4 µm tail and 2 µm latch pfets. It took 261 ps from clock to output for 10 mV at ss, and the falling output was still at 0.25 V 360 ps after the edge. An 8 µm tail and 1 µm latch pfets, with the larger input pair, bring this to 206 ps.
 
-The SR latch is two NANDs driven directly by `outn` (set) and `outp` (reset). Each input drives the lower nfet of its stack and a 1 µm pfet, so the load on the sampler outputs hardly depends on the held state. The first version showed hysteresis, described in `rx-sampler-hysteresis.md`.
+The SR latch is two NANDs driven directly by `outn` (set) and `outp` (reset). Each input drives the lower nfet of its stack and a 1 µm pfet, so the load on the sampler outputs hardly depends on the held state. The first version showed hysteresis, described in the note "Sampler hysteresis from the SR latch".
 
 ## Clock receiver
 
@@ -24,7 +24,7 @@ The input stage is a pair of self-biased complementary differential amplifiers, 
 
 The two paths are identical and driven in antiphase, so the rising edge of `clk` and the falling edge of `clkb` come from opposite edges of the two paths. The coupling pairs pull each of those edges to the mean of the two, which cancels the rise and fall asymmetry of a single path and keeps the duty error within a few tenths of a percent at every corner, common mode and amplitude. The coupling at the outputs matters most. Without it the duty error reached 0.8 % at ss, and a pair stronger than 1.5/3 µm pushed it past -0.4 % at ff.
 
-The amplifier devices are 12 µm (nfet) and 24 µm (pfet) at L=0.15, which is wide for the current they draw. They were widened to bring down the duty error that mismatch causes, as described in `rx-clock-duty-mismatch.md`. The output drivers (4/8 µm) give 45 ps edges at ss into one sampler clock input (15 fF) and 5 fF of wire.
+The amplifier devices are 12 µm (nfet) and 24 µm (pfet) at L=0.15, which is wide for the current they draw. They were widened to bring down the duty error that mismatch causes, as described in the note "Clock receiver duty error under mismatch". The output drivers (4/8 µm) give 45 ps edges at ss into one sampler clock input (15 fF) and 5 fF of wire.
 
 ## Benches
 

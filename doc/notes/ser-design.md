@@ -93,14 +93,14 @@ The worst hold is 78 ps at ff, between the ffe_retime taps and the cursor muxes.
 
 Each has its own note.
 
-- `ser-duty-split.md`: duty error from the first ck1g split, and a rise-to-fall error that moved over the corners.
-- `ser-stack-order.md`: data-dependent edge spread from the order of the mux stack.
-- `ser-latch-storage.md`: 100 ps of settling on the `ser2_latch_mux` storage nodes at tt.
-- `ser-timestep.md`: ngspice stopped at a ck1g breakpoint with a timestep too small.
-- `ser-duty-mismatch.md`: duty error of the cursor path under mismatch, which stays open.
+- the note "Cursor path duty and the ck1g split": duty error from the first ck1g split, and a rise-to-fall error that moved over the corners.
+- the note "Mux stack order and data-dependent edge timing": data-dependent edge spread from the order of the mux stack.
+- the note "Storage node settling in ser2_latch_mux": 100 ps of settling on the `ser2_latch_mux` storage nodes at tt.
+- the note "Timestep too small at a ck1g breakpoint": ngspice stopped at a ck1g breakpoint with a timestep too small.
+- the note "Cursor path duty error under mismatch": duty error of the cursor path under mismatch, which stays open.
 
 ## Open points
 
 - The cursor paths are checked with `seg_load`, not with `seg_drv`, and the forwarded-clock generator is loaded like a data cursor.
 - Inputs that reach a cursor mux while its output switches raise the data-dependent spread. With the inputs 330 ps after the ck1g source edge the bench `cursor_path` gives 20 ps at ss, against 6 ps at 400 ps. In the chain the ffe_retime taps arrive late enough that `serializer` shows 7 ps at ss.
-- The duty error under mismatch is above the ±1 % budget (`ser-duty-mismatch.md`).
+- The duty error under mismatch is above the ±1 % budget (the note "Cursor path duty error under mismatch").

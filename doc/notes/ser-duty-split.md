@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first `cursor_path` made ckn with one inverter and ckp with two, and drove out and outb from one mux through two inverters and an inverter more. In the bench `cursor_path` at tt the forwarded-clock pattern came out 3 % short of the ck1g low time. After the change of stack order in the muxes (`ser-stack-order.md`) the rise-to-fall error of the output moved from +9.6 ps at ss to -7.2 ps at ff.
+The first `cursor_path` made ckn with one inverter and ckp with two, and drove out and outb from one mux through two inverters and an inverter more. In the bench `cursor_path` at tt the forwarded-clock pattern came out 3 % short of the ck1g low time. After the change of stack order in the muxes (the note "Mux stack order and data-dependent edge timing") the rise-to-fall error of the output moved from +9.6 ps at ss to -7.2 ps at ff.
 
 ## Cause
 
