@@ -7,6 +7,7 @@ run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 bin=$root/build/bin
+source "$root/benches/run_deck.sh"
 
 # CODES SET BY HAND UNTIL TRAINING EXISTS
 # pu, pd: the code nearest 800 ohm a leg in the leg_sweep bench at this corner. The legs take the
@@ -66,10 +67,11 @@ code_bits() { local value=$1 width=$2 out="" i; for ((i = width - 1; i >= 0; i--
 # tx_slice and clk_fwd wire the same sub-levels one segment at a time. Folding cuts the
 # lane's MOS count about threefold and its CPU time with it (R9).
 main=$((16 - pre - post))
+trims="$(code_bits $((63 - pu)) 6)$(code_bits $pd 6)"
 seg_group() {   # name legs select-code
   [ "$2" -gt 0 ] || return 0
   printf 'X%s tx_main_p tx_pre_p tx_post_p tx_main_n tx_pre_n tx_post_n%s%s\n' "$1" "$(code_bits $3 3)" "$(code_bits $3 3)"
-  printf '+%s%s txp txn vtx 0 tx_segment legs=%d\n' "$(code_bits $((63 - pu)) 6)" "$(code_bits $pd 6)" "$2"
+  printf '+%s txp txn vtx 0 tx_segment legs=%d\n' "$trims" "$2"
 }
 
 {
@@ -84,36 +86,18 @@ seg_group() {   # name legs select-code
   echo "Xpadn txn vtx 0 io_pad"
   echo "Xck_pattern vtx 0 ckph ck_p ck_n vtx 0 cursor_path"
   printf 'Xck_seg ck_p ck_n%s%s\n' "$(code_bits 1 3)" "$(code_bits 1 3)"
-  printf '+%s%s ckp_tx ckn_tx vtx 0 clk_segment legs=16\n' "$(code_bits $((63 - pu)) 6)" "$(code_bits $pd 6)"
+  printf '+%s ckp_tx ckn_tx vtx 0 clk_segment legs=16\n' "$trims"
   echo "Xck_padp ckp_tx vtx 0 io_pad"
   echo "Xck_padn ckn_tx vtx 0 io_pad"
 } > codes.sp
 
 # DECK
-[ "${SIGNOFF_HEADER:?}" -ef header.spice ] || cp "$SIGNOFF_HEADER" header.spice
-[ "${SIGNOFF_NETLIST:?}" -ef cells.spice ] || cp "$SIGNOFF_NETLIST" cells.spice
 awk '/^\.subckt sky130_fd_sc_hd__(clkbuf_8|buf_4) /,/^\.ends/' \
   "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > kit_buffers.spice
 [ "$(grep -c '^\.subckt' kit_buffers.spice)" -eq 2 ] || { echo "lane: kit buffers not found" >&2; exit 1; }
-cp "$root"/levels/tx_slice.sp "$root"/levels/clk_fwd.sp "$root"/levels/dram_end.sp .
 cp "$root"/build/channel/long4.sp .
-cp "$root"/benches/lane.sp lane.sp
-
-# The kit keeps its model bins inside each device's subcircuit, and without the HSPICE
-# compatibility mode ngspice expands them once an instance, which takes minutes on the lane.
-cat > .spiceinit <<'INIT'
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-INIT
-
 rm -f lane.txt
-/usr/bin/time -f '%U %S' -o cpu.txt ngspice -b lane.sp > ngspice.log 2>&1 || {
-  echo "lane: ngspice failed, see $run/ngspice.log" >&2; tail -20 ngspice.log >&2; exit 1; }
-if grep -qiE '^(error|.*fatal)' ngspice.log; then
-  echo "lane: ngspice reported an error, see $run/ngspice.log" >&2; exit 1
-fi
+run_deck lane benches/lane.sp
 [ -s lane.txt ] || { echo "lane: no waveform written" >&2; exit 1; }
 
 # MEASUREMENTS

@@ -7,6 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image
 
 UI = 500e-12
 
@@ -62,7 +63,6 @@ def main():
     figure.tight_layout()
     figure.savefig(args.output)
     # A 64-colour palette keeps the committed PNG small.
-    from PIL import Image
     Image.open(args.output).convert("RGB").convert("P", palette=Image.ADAPTIVE, colors=64).save(args.output, optimize=True)
 
 

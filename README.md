@@ -28,6 +28,8 @@ The whole slice on transistors at each corner: PRBS7 at 2 Gb/s through the long 
 
 The trim codes are those nearest 800 Ω a leg in the leg_sweep bench, the taps come from the long channel's pulse response, and each phase code is the middle of the error-free codes of a phase scan at that corner (note "Lane bring-up"). `benches/lane.sh` states each with its reason; the logic will train them.
 
+The lane runs segments that share a select code as one segment of N legs, to keep its CPU time in budget. The bench `levels` drives the levels `tx_slice` and `clk_fwd`, segment by segment, beside those folded groups at every corner, so that the levels stay checked although the lane no longer instantiates them.
+
 ### Rows of the specification
 
 | Row | What | Limit | Figure (where) | Status, bench |
@@ -76,6 +78,10 @@ The trim codes are those nearest 800 Ω a leg in the leg_sweep bench, the taps c
 
 | Row | What | Limit | Figure (where) | Status, bench |
 |---|---|---|---|---|
+| level_data_match | mean differential pad difference, tx_slice against the lane's folded groups, all four select codes | ≤ 20 mV | 3.666 (tt); 4.176 (ss); 2.657 (ff) | met, `levels` |
+| level_clock_match | mean differential pad difference, clk_fwd against the lane's folded clock segment, one segment parked | ≤ 20 mV | 0.656 (tt); 0.685 (ss); 0.521 (ff) | met, `levels` |
+| level_data_swing | differential swing of tx_slice into 50 ohm a pad, so that two dead forms cannot agree | ≥ 1000 mV | 1803.3 (tt); 1568.9 (ss); 2065.0 (ff) | met, `levels` |
+| level_clock_swing | differential swing of clk_fwd into 50 ohm a pad, so that two dead forms cannot agree | ≥ 1000 mV | 1533.2 (tt); 1314.0 (ss); 1783.6 (ff) | met, `levels` |
 | serial_order | main cursor carries d0 to d7 of each word in order | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `serializer` |
 | pre_cursor_order | pre cursor one UI ahead of main | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `serializer` |
 | post_cursor_order | post cursor one UI behind main | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `serializer` |
@@ -113,6 +119,8 @@ The trim codes are those nearest 800 Ω a leg in the leg_sweep bench, the taps c
 | chop_routing | outputs more than 1 mV from their sources, straight and crossed | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `passives` |
 | chop_kick | disturbance of ref at a swap, under a ninth of a ZQ step | ≤ 1 mV | 0.61 (tt); 0.541 (ss); 0.702 (ff) | met, `passives` |
 
+The four level rows come from `signoff sim signoff/wphy.toml levels`, run after the sign-off run above when the bench was added; CI runs it with the rest.
+
 Every row, cell and fault that is not built or not met stands in `signoff/pending` with its reason, and CI prints that list after the sign-off.
 
 Plots: `doc/plots/channel_loss.png` (loss and far-end crosstalk of both channels, made by `scripts/plot_channel.py` from the channel bench) and `doc/plots/lane_eye_tt.png` (the lane's eye at the sampler inputs at tt, made by `scripts/plot_eye.py` from the `lane.txt` of the run above).
@@ -142,4 +150,4 @@ The architecture budgeted the transistor lane at 2 CPU seconds a bit (R9) and as
 
 In the sign-off run above the lane took 1.84, 1.71 and 1.79 s a bit at tt, ss and ff. The MOS count includes 160 MOS of the bench's kit buffers; the slice itself holds 928 in the folded lane. The note "Lane bring-up" says where the time goes and what was cut: the kit's BSIM4 devices cost 3 to 9 µs each a Newton iteration and the lane takes 1,100 to 1,400 iterations a nanosecond, while the channel costs under 0.1 s a bit. Folding runs segments on one select code as one segment of N legs; no circuit changed.
 
-Redone from these figures: a lane run of 336 bits (40 words and 8 ns of warm-up) costs about 11 CPU minutes at one corner, 33 for the three corners, which run side by side. The block benches, with their mismatch runs of 10 and 20 samples, take most of the rest. `signoff run signoff/wphy.toml` took 596 s of wall time on this machine's 8 cores; the build and unit tests that `.ci/run` adds take about a minute, so CI stays inside the 30 minutes that the specification aims at. The model, the logic and its flow, the short-mode lane, the zq and margin benches and the faults are not built yet and will add to this; the architecture's estimate of 2 minutes for the model's block runs and 1 minute for nine-pair training stands until they exist.
+Redone from these figures: a lane run of 336 bits (40 words and 8 ns of warm-up) costs about 11 CPU minutes at one corner, 33 for the three corners, which run side by side. The block benches, with their mismatch runs of 10 and 20 samples, take most of the rest. `signoff run signoff/wphy.toml` took 596 s of wall time on this machine's 8 cores before the levels bench was added, which takes about 85 CPU seconds a corner; the build and unit tests that `.ci/run` adds take about a minute, so CI stays inside the 30 minutes that the specification aims at. The model, the logic and its flow, the short-mode lane, the zq and margin benches and the faults are not built yet and will add to this; the architecture's estimate of 2 minutes for the model's block runs and 1 minute for nine-pair training stands until they exist.

@@ -20,7 +20,7 @@ What broke on the way:
 - **The first driver.** Its energy, device count and tap skew failed at the lane level and led to the driver redesign (note "Driver redesign").
 - **Slow-corner phase.** At ss the lane made 17 errors in 308 bits at code 17, the code set at tt, with an eye 0.61 UI wide. The clock path and the samplers are slower at ss than the data path, so the eye centre sits about 80 ps later against the sampler clock than at tt. The phase scan below sets a code for each corner.
 - **Aggressors off the victim's edges.** The bench aggressors first launched 250 ps after the ck1g grid at every corner. The DQ path from ck1g to the pad takes about 0.97 ns at tt, 1.29 ns at ss and 0.76 ns at ff (mean pad crossings, short runs at each corner), so at the far end the aggressor crossings fell 206 ps from the DQ crossings at tt, and within 25 ps of them at ss and ff. At tt the crosstalk therefore landed in the middle of the eye: 338 mV and 0.670 UI, against 486 mV and 0.596 UI at ss. Lanes of one byte launch from one ck1g, so their crosstalk lands on each other's edges, as the budget counts it (R5). The bench now sets the aggressor delay at each corner from those crossings: 455 ps at tt, 280 ps at ss and 235 ps at ff.
-- **A top-level node named like a parameter.** A check deck that named its supply node `vdd`, beside the header's `.param vdd`, left every high node inside tx_slice at 0.80 V, and the operating point listed a node `{vdd}` at that voltage beside `vdd` at 1.8 V. The cause inside ngspice was not traced; the lane's decks name their supplies `vtx`, `vrx` and `vbench`. With the node named `vtx`, as in the lane, the unfolded tx_slice gave the same pad levels as sixteen separate segments (0.6651 V against 0.6651 V) and as the folded groups (0.6623 V).
+- **A top-level node named like a parameter.** A check deck that named its supply node `vdd`, beside the header's `.param vdd`, left every high node inside tx_slice at 0.80 V, and the operating point listed a node `{vdd}` at that voltage beside `vdd` at 1.8 V. The cause inside ngspice was not traced; the lane's decks name their supplies `vtx`, `vrx` and `vbench`. With the node named `vtx`, as in the lane, the unfolded tx_slice gave the same pad levels as sixteen separate segments (0.6651 V against 0.6651 V) and as the folded groups (0.6623 V). The bench `levels` now makes this comparison at every corner, in a transient with all four select codes in use: the folded groups differ from tx_slice by 2.7 to 4.2 mV on average and from clk_fwd by 0.5 to 0.7 mV, while one segment wired to the wrong cursor polarity in a copy of tx_slice moved the data figure to 97 mV at tt (rows level_data_match and level_clock_match, at most 20 mV).
 
 ## CPU time
 
