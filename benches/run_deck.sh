@@ -25,3 +25,30 @@ INIT
     echo "$bench: ngspice reported an error, see $PWD/ngspice.log" >&2; exit 1
   fi
 }
+
+# kit_buffers CELL... writes kit_buffers.spice with those sky130_fd_sc_hd cells. Fingers that the kit
+# draws as separate identical devices between the same nodes (drain and source either way round) are
+# written as one device with m, which is the same circuit and costs ngspice one evaluation, not eight.
+kit_buffers() {
+  local pattern
+  pattern=$(printf '%s|' "$@")
+  awk -v cells="^\\\\.subckt sky130_fd_sc_hd__(${pattern%|}) " '
+    $0 ~ cells { inside = 1; count = 0; print; next }
+    inside && /^\.ends/ {
+      for (i = 1; i <= count; i++)
+        printf "XM%d %s m=%d\n", i, key[i], fingers[key[i]]
+      print; inside = 0; delete fingers; next
+    }
+    inside && /^X/ {
+      drain = $2; source = $4
+      if (drain > source) { swap = drain; drain = source; source = swap }
+      device = drain " " $3 " " source " " $5 " " $6 " " $7 " " $8
+      if (!(device in fingers)) key[++count] = device
+      fingers[device]++
+      next
+    }
+    inside { print }
+  ' "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > kit_buffers.spice
+  [ "$(grep -c '^\.subckt' kit_buffers.spice)" -eq $# ] || {
+    echo "kit_buffers: not every one of $* was found in the kit" >&2; return 1; }
+}

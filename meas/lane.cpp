@@ -309,17 +309,27 @@ Eye measure_eye(const Trace& signal, const std::vector<double>& edges, const std
   eye.width = (stop - start) / ui;
   eye.center = 0.5 * (start + stop);
 
+  eye.height = height_at(signal, edges, labels, eye.center);
+  return eye;
+}
+
+double height_at(const Trace& signal, const std::vector<double>& edges, const std::vector<int>& labels, double offset)
+{
+  if (edges.size() != labels.size())
+    throw Error("eye needs one label for each clock edge");
+  const double infinity = std::numeric_limits<double>::infinity();
   double low = infinity;
   double high = -infinity;
   for (std::size_t w = 0; w < edges.size(); ++w) {
-    double v = signal.at(edges[w] + eye.center);
+    double v = signal.at(edges[w] + offset);
     if (labels[w])
       low = std::min(low, v);
     else
       high = std::max(high, v);
   }
-  eye.height = low - high;
-  return eye;
+  if (low == infinity || high == -infinity)
+    throw Error("eye of " + signal.name() + " needs sampled ones and zeros");
+  return low - high;
 }
 
 Eye worse_eye(const Eye& even, const Eye& odd)
@@ -330,6 +340,43 @@ Eye worse_eye(const Eye& even, const Eye& odd)
   worst.width = std::min(even.width, odd.width);
   worst.center = odd_narrower ? odd.center : even.center;
   return worst;
+}
+
+double crossing_phase(const std::vector<double>& time, const std::vector<double>& value, double ui, double from)
+{
+  if (!(ui > 0) || time.size() != value.size())
+    throw Error("crossing phase needs a positive UI and one value for each time");
+
+  // CIRCULAR MEAN OF THE CROSSINGS
+  const double pi = 3.14159265358979323846;
+  double sum_cos = 0;
+  double sum_sin = 0;
+  long crossings = 0;
+  for (std::size_t i = 1; i < time.size(); ++i) {
+    if (time[i - 1] < from || (value[i - 1] < 0) == (value[i] < 0))
+      continue;
+    double t = time[i - 1] + value[i - 1] / (value[i - 1] - value[i]) * (time[i] - time[i - 1]);
+    double angle = 2 * pi * std::fmod(t, ui) / ui;
+    sum_cos += std::cos(angle);
+    sum_sin += std::sin(angle);
+    ++crossings;
+  }
+  if (crossings < 4)
+    throw Error("fewer than four zero crossings to time");
+  if (std::hypot(sum_cos, sum_sin) < 0.5 * static_cast<double>(crossings))
+    throw Error("zero crossings are spread over the whole UI, so they have no mean instant");
+  double phase = std::atan2(sum_sin, sum_cos) / (2 * pi) * ui;
+  return phase < 0 ? phase + ui : phase;
+}
+
+double phase_offset(double phase, double reference, double ui)
+{
+  double offset = std::fmod(phase - reference, ui);
+  if (offset < -ui / 2)
+    offset += ui;
+  if (offset >= ui / 2)
+    offset -= ui;
+  return offset;
 }
 
 double mean_supply_current(const Waveform& wave, const std::vector<std::string>& names, double from, double to)
@@ -376,10 +423,34 @@ LaneResult measure_lane(const Waveform& wave, const std::vector<int>& record, co
   result.odd = measure_eye(vdiff, odd_edges, odd_labels, ui);
   result.worst = worse_eye(result.even, result.odd);
 
+  // SAMPLER'S OWN INSTANT
+  if (settings.at_instant) {
+    if (!(std::fabs(settings.instant) < ui))
+      throw Error("the sampler's instant must lie within one UI of the clock edge");
+    result.has_instant = true;
+    result.instant_height = std::min(height_at(vdiff, even_edges, even_labels, settings.instant),
+                                     height_at(vdiff, odd_edges, odd_labels, settings.instant));
+  }
+
+  // AGGRESSOR CROSSINGS AGAINST THE DQ'S
+  if (!settings.aggressors.empty()) {
+    const double from = cycles[alignment.first].rise;
+    const double reference = crossing_phase(wave.time, wave.column(settings.vdiff), ui, from);
+    result.has_aggressors = true;
+    for (const auto& name : settings.aggressors) {
+      double offset = phase_offset(crossing_phase(wave.time, wave.column(name), ui, from), reference, ui);
+      if (std::fabs(offset) > std::fabs(result.aggressor_offset))
+        result.aggressor_offset = offset;
+    }
+  }
+
   // ENERGY
-  result.current =
-      mean_supply_current(wave, settings.currents, cycles[alignment.first].rise, cycles[alignment.last].next_rise);
-  result.energy = settings.vdd * result.current / settings.bitrate;
+  if (!settings.currents.empty()) {
+    result.has_energy = true;
+    result.current =
+        mean_supply_current(wave, settings.currents, cycles[alignment.first].rise, cycles[alignment.last].next_rise);
+    result.energy = settings.vdd * result.current / settings.bitrate;
+  }
   return result;
 }
 
@@ -402,8 +473,14 @@ void print_lane_figures(const LaneResult& result, std::ostream& out)
     figure(("eye_center" + std::string(suffix) + "_ps").c_str(), eye->center * 1e12, "%.2f");
   }
 
-  figure("supply_current_ma", result.current * 1e3, "%.4f");
-  figure("energy_pj_per_bit", result.energy * 1e12, "%.4f");
+  if (result.has_instant)
+    figure("eye_height_sampler_mv", result.instant_height * 1e3, "%.2f");
+  if (result.has_aggressors)
+    figure("aggressor_offset_ps", result.aggressor_offset * 1e12, "%.2f");
+  if (result.has_energy) {
+    figure("supply_current_ma", result.current * 1e3, "%.4f");
+    figure("energy_pj_per_bit", result.energy * 1e12, "%.4f");
+  }
 }
 
 }  // namespace meas

@@ -15,12 +15,15 @@ struct LaneSettings {
   std::string odd = "q_odd";
   std::string vdiff = "vdiff";
   std::vector<std::string> currents;
+  std::vector<std::string> aggressors;  // far-end differential columns whose crossings must sit on the DQ's
   double vdd = 1.8;
   double bitrate = 2e9;
   double skip = 0;  // s
   long min_bits = 254;
   long latency_min = 0;
   long latency_max = 62;
+  bool at_instant = false;  // also read the eye at the sampler's own instant
+  double instant = 0;       // s after each clock edge
 };
 
 // PRBS7 repeats after 127 bits, so a one-bit slip looks aligned 63 or 64 cycles away.
@@ -73,6 +76,12 @@ struct Eye {
 Eye measure_eye(const Trace& signal, const std::vector<double>& edges, const std::vector<int>& labels, double ui,
                 double step = 1e-12);
 Eye worse_eye(const Eye& even, const Eye& odd);
+double height_at(const Trace& signal, const std::vector<double>& edges, const std::vector<int>& labels, double offset);
+
+// Mean crossing instant of a differential signal through zero, as a phase within one UI (s, in [0, ui)).
+double crossing_phase(const std::vector<double>& time, const std::vector<double>& value, double ui, double from);
+// Offset of one crossing phase against another, folded into [-ui/2, ui/2).
+double phase_offset(double phase, double reference, double ui);
 
 double mean_supply_current(const Waveform& wave, const std::vector<std::string>& names, double from, double to);
 
@@ -81,6 +90,11 @@ struct LaneResult {
   Eye even;
   Eye odd;
   Eye worst;
+  double instant_height = 0;  // V, worse of even and odd at settings.instant
+  bool has_instant = false;
+  bool has_energy = false;
+  bool has_aggressors = false;
+  double aggressor_offset = 0;  // s, the aggressor whose crossings sit farthest from the DQ's
   double current = 0;  // A
   double energy = 0;   // J per bit
 };

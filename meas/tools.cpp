@@ -21,7 +21,8 @@ const char* prbs_pwl_usage =
     "       prbs_pwl bits   --seed S --bits N\n";
 
 const char* lane_measure_usage =
-    "usage: lane_measure --wave FILE --bits FILE --current NAME [--current NAME ...]\n"
+    "usage: lane_measure --wave FILE --bits FILE [--current NAME ...] [--instant-ps T]\n"
+    "                    [--aggressor NAME ...]\n"
     "                    [--clk clk] [--q-even q_even] [--q-odd q_odd] [--vdiff vdiff]\n"
     "                    [--vdd 1.8] [--bitrate 2e9] [--skip-ns 0] [--min-bits 254]\n"
     "                    [--latency-min 0] [--latency-max 62]\n";
@@ -109,8 +110,8 @@ int lane_measure_main(const std::vector<std::string>& args, std::ostream& out, s
   try {
     Options options(args,
                     {"--wave", "--bits", "--clk", "--q-even", "--q-odd", "--vdiff", "--current", "--vdd", "--bitrate",
-                     "--skip-ns", "--min-bits", "--latency-min", "--latency-max"},
-                    {"--current"});
+                     "--skip-ns", "--min-bits", "--latency-min", "--latency-max", "--instant-ps", "--aggressor"},
+                    {"--current", "--aggressor"});
 
     LaneSettings settings;
     settings.clock = options.text("--clk", settings.clock);
@@ -118,14 +119,17 @@ int lane_measure_main(const std::vector<std::string>& args, std::ostream& out, s
     settings.odd = options.text("--q-odd", settings.odd);
     settings.vdiff = options.text("--vdiff", settings.vdiff);
     settings.currents = options.all("--current");
+    settings.aggressors = options.all("--aggressor");
     settings.vdd = options.number("--vdd", settings.vdd);
     settings.bitrate = options.number("--bitrate", settings.bitrate);
     settings.skip = options.number("--skip-ns", 0) * 1e-9;
     settings.min_bits = options.integer("--min-bits", settings.min_bits);
     settings.latency_min = options.integer("--latency-min", settings.latency_min);
     settings.latency_max = options.integer("--latency-max", settings.latency_max);
-    if (settings.currents.empty())
-      throw Error("no --current column given for the energy");
+    if (options.has("--instant-ps")) {
+      settings.at_instant = true;
+      settings.instant = options.number("--instant-ps") * 1e-12;
+    }
     if (!(settings.vdd > 0) || !(settings.bitrate > 0))
       throw Error("--vdd and --bitrate must be positive");
     if (settings.min_bits < 2)
@@ -133,6 +137,7 @@ int lane_measure_main(const std::vector<std::string>& args, std::ostream& out, s
 
     std::vector<std::string> columns{settings.clock, settings.even, settings.odd, settings.vdiff};
     columns.insert(columns.end(), settings.currents.begin(), settings.currents.end());
+    columns.insert(columns.end(), settings.aggressors.begin(), settings.aggressors.end());
     const std::vector<int> record = read_bit_file(options.text("--bits"));
     const Waveform wave = read_wrdata(options.text("--wave"), columns);
     const LaneResult result = measure_lane(wave, record, settings);

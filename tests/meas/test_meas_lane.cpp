@@ -477,6 +477,95 @@ void test_eye_single_pulse()
   CHECK_ERROR(meas::measure_eye(trace, {0.2e-9, 3.2e-9}, {1, 0}, 500e-12), "outside");
 }
 
+void test_height_at_instant()
+{
+  // A pulse that rises in 100 ps and falls in 200 ps, so early and late instants differ.
+  meas::Waveform wave;
+  wave.source = "slow fall";
+  wave.names = {"v"};
+  wave.columns.resize(1);
+  for (int i = 0; i <= 4000; ++i) {
+    double t = i * 1e-12;
+    wave.time.push_back(t);
+    double up = std::min(std::max((t - 1.70e-9) / 100e-12, 0.0), 1.0);
+    double down = std::min(std::max((t - 2.20e-9) / 200e-12, 0.0), 1.0);
+    wave.columns[0].push_back(-0.3 + 0.6 * (up - down));
+  }
+  meas::Trace trace(wave, "v");
+  const std::vector<double> edges{2.0e-9, 3.2e-9};
+  CHECK_NEAR(meas::height_at(trace, edges, {1, 0}, 0), 0.6, 1e-9);
+  CHECK_NEAR(meas::height_at(trace, edges, {1, 0}, 250e-12), 0.45, 1e-9);
+  CHECK_NEAR(meas::height_at(trace, edges, {1, 0}, 300e-12), 0.3, 1e-9);
+  CHECK_NEAR(meas::height_at(trace, edges, {1, 0}, -300e-12), 0.0, 1e-9);
+  CHECK_ERROR(meas::height_at(trace, edges, {1, 1}, 0), "ones and zeros");
+  CHECK_ERROR(meas::height_at(trace, edges, {1}, 0), "one label");
+}
+
+// AGGRESSOR CROSSINGS
+
+void test_crossing_phase()
+{
+  // A random NRZ sequence whose crossings sit 100 ps into each UI, then 10 ps either side of the wrap.
+  const double ui = 500e-12;
+  for (double at : {100e-12, 490e-12}) {
+    std::vector<double> time;
+    std::vector<double> value;
+    std::vector<int> bits = meas::prbs7_bits(0x21, 60);
+    for (int i = 0; i < 60 * 500; ++i) {
+      double t = i * 1e-12;
+      long m = static_cast<long>(std::floor((t - at) / ui));
+      double wrap = (i / 500) % 2 == 0 ? 20e-12 : 0;  // alternate UIs cross 20 ps later
+      if (at < 400e-12)
+        wrap = 0;
+      double level = bits[static_cast<std::size_t>(std::max(m, 0L))] ? 0.3 : -0.3;
+      double before = bits[static_cast<std::size_t>(std::max(m - 1, 0L))] ? 0.3 : -0.3;
+      double into = t - (at + static_cast<double>(m) * ui) - wrap;
+      time.push_back(t);
+      value.push_back(into < 0 ? before : level);
+    }
+    double phase = meas::crossing_phase(time, value, ui, 0);
+    if (at < 400e-12)
+      CHECK_NEAR(phase, 100e-12, 1.5e-12);
+    else
+      CHECK(phase > 495e-12 || phase < 5e-12);
+  }
+
+  CHECK_NEAR(meas::phase_offset(100e-12, 480e-12, ui), 120e-12, 1e-18);
+  CHECK_NEAR(meas::phase_offset(480e-12, 100e-12, ui), -120e-12, 1e-18);
+  CHECK_NEAR(meas::phase_offset(130e-12, 100e-12, ui), 30e-12, 1e-18);
+
+  std::vector<double> flat(100, 0.2);
+  std::vector<double> steps(100);
+  for (std::size_t i = 0; i < steps.size(); ++i)
+    steps[i] = static_cast<double>(i);
+  CHECK_ERROR(meas::crossing_phase(steps, flat, ui, 0), "fewer than four");
+  CHECK_ERROR(meas::crossing_phase(steps, std::vector<double>(3, 0.0), ui, 0), "one value for each time");
+}
+
+void test_aggressor_offset_worst()
+{
+  // Aggressors 10 ps late and 30 ps early against the DQ: the early one is reported, either way round.
+  Lane lane;
+  meas::Waveform wave = lane.wave();
+  const double shifts[2] = {10e-12, -30e-12};
+  for (bool swap : {false, true}) {
+    meas::Waveform with = wave;
+    for (int a = 0; a < 2; ++a) {
+      double shift = shifts[swap ? 1 - a : a];
+      with.names.push_back("agg" + std::to_string(a));
+      std::vector<double> column;
+      for (double t : with.time)
+        column.push_back(lane.vdiff(t - shift));
+      with.columns.push_back(column);
+    }
+    meas::LaneSettings settings = settings_for(lane);
+    settings.aggressors = {"agg0", "agg1"};
+    meas::LaneResult result = meas::measure_lane(with, lane.record, settings);
+    CHECK(result.has_aggressors);
+    CHECK_NEAR(result.aggressor_offset, -30e-12, 1e-12);
+  }
+}
+
 // ENERGY
 
 void test_energy()
@@ -587,6 +676,19 @@ void test_command_line()
   CHECK(corner.status == 0 && corner.figures["bits_checked"] == 272);
   CHECK_NEAR(corner.figures["energy_pj_per_bit"], 1.71 * 6e-3 / 2e9 * 1e12, 1e-4);
 
+  // SAMPLER'S INSTANT, AND NO SUPPLY COLUMN
+  // Data edges take 40 ps around each boundary, so 240 ps after the clock edge reads a quarter of the way through.
+  std::vector<std::string> at_instant = base;
+  at_instant.insert(at_instant.end(), {"--instant-ps", "240"});
+  Run late = lane_measure(at_instant);
+  CHECK(late.status == 0 && late.figures.size() == 17);
+  CHECK_NEAR(late.figures["eye_height_sampler_mv"], 300, 0.01);
+  CHECK_NEAR(late.figures["eye_height_mv"], 600, 0.01);
+  Run plain = lane_measure({"--wave", wave_path, "--bits", bits_path, "--instant-ps", "0"});
+  CHECK(plain.status == 0 && plain.figures.size() == 15);
+  CHECK_NEAR(plain.figures["eye_height_sampler_mv"], 600, 0.01);
+  CHECK(plain.figures.count("energy_pj_per_bit") == 0);
+
   // FAILURES PRINT NO FIGURE
   auto fails = [&](const std::vector<std::string>& args, const std::string& message) {
     Run failed = lane_measure(args);
@@ -598,7 +700,7 @@ void test_command_line()
   fails({"--wave", check::temp_path("none.txt"), "--bits", bits_path, "--current", "i(vdd)"}, "cannot open waveform");
   fails({"--wave", wave_path, "--bits", check::temp_path("none.txt"), "--current", "i(vdd)"}, "cannot open bit record");
   fails({"--wave", wave_path, "--bits", check::case_path("bits_garbled.txt"), "--current", "i(vdd)"}, "character 'x'");
-  fails({"--wave", wave_path, "--bits", bits_path}, "no --current");
+  fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vdd)", "--instant-ps", "600"}, "within one UI");
   fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vcc)"}, "no column 'i(vcc)'");
   fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vdd)", "--q-odd", "q_odd2"}, "no column 'q_odd2'");
   fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vdd)", "--latency-max", "80"}, "one-bit slip");
@@ -634,6 +736,9 @@ void test_command_line()
 int main()
 {
   check::run("clean lane", test_clean_lane);
+  check::run("height at the sampler's instant", test_height_at_instant);
+  check::run("crossing phase", test_crossing_phase);
+  check::run("worst aggressor offset", test_aggressor_offset_worst);
   check::run("known latency", test_known_latency);
   check::run("smallest of equal latencies", test_smallest_of_equal_latencies);
   check::run("one flipped bit on each sampler", test_one_flipped_bit);

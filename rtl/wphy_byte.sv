@@ -1,0 +1,342 @@
+// Logic of one byte: registers, ZQ calibration, training and eight lanes.
+module wphy_byte
+  import wphy_pkg::*;
+#(
+  parameter int LANES = 8
+) (
+  input  logic                  clk_word,
+  input  logic                  clk_ser,
+  input  logic                  rst_n,
+  input  logic [5:0]            reg_addr,
+  input  logic [15:0]           reg_wdata,
+  input  logic                  reg_we,
+  output logic [15:0]           reg_rdata,
+  input  logic [LANES*16-1:0]   word,
+  input  logic [LANES*16-1:0]   rx_word,
+  output logic [LANES*8-1:0]    d,
+  output logic [LANES*32*3-1:0] sel,
+  output logic [8*3-1:0]        clk_sel,
+  output logic [5:0]            pun,
+  output logic [5:0]            pd,
+  output logic [4:0]            phase,
+  output logic                  zq_pd_on,
+  output logic                  zq_pu_on,
+  output logic                  zq_swap,
+  output logic                  zq_strobe,
+  input  logic                  zq_high
+);
+
+  // ADDRESSES
+  localparam logic [5:0] AddrCtrl         = 6'h00;
+  localparam logic [5:0] AddrStatus       = 6'h01;
+  localparam logic [5:0] AddrTrim         = 6'h02;
+  localparam logic [5:0] AddrPhase        = 6'h03;
+  localparam logic [5:0] AddrOffset       = 6'h04;
+  localparam logic [5:0] AddrLanes        = 6'h05;
+  localparam logic [5:0] AddrSettle       = 6'h06;
+  localparam logic [5:0] AddrTaps         = 6'h08;
+  localparam logic [5:0] AddrErrors       = 6'h10;
+  localparam logic [5:0] AddrSeed         = 6'h18;
+  localparam logic [5:0] AddrTimeoutZq    = 6'h20;
+  localparam logic [5:0] AddrTimeoutFfe   = 6'h21;
+  localparam logic [5:0] AddrTimeoutPhase = 6'h22;
+  localparam logic [5:0] AddrBits         = 6'h23;
+  localparam logic [5:0] AddrLatency      = 6'h28;
+
+  localparam logic [15:0] BitsLeast = 16'd254;
+
+  // REGISTERS
+  mode_e             mode_q;
+  logic              override_q;
+  logic              prbs_q;
+  logic [5:0]        pu_q;
+  logic [5:0]        pd_q;
+  logic [4:0]        phase_q;
+  logic signed [3:0] offset_q;
+  logic [LANES-1:0]  lanes_q;
+  logic [7:0]        settle_words_q;
+  logic [3:0]        settle_zq_q;
+  logic [1:0]        pre_q [LANES];
+  logic [2:0]        post_q [LANES];
+  logic [6:0]        seed_q [LANES];
+  logic [15:0]       timeout_zq_q;
+  logic [15:0]       timeout_ffe_q;
+  logic [15:0]       timeout_phase_q;
+  logic [15:0]       bits_q;
+  logic              loaded_q;           // training has loaded codes since the last start
+
+  logic              write_ctrl;
+  logic              start;
+  logic              editable;           // codes writable by software
+
+  // TRAINING AND ZQ
+  logic                train_busy;
+  mode_e               link_mode;
+  logic [LANES*2-1:0]  link_pre;
+  logic [LANES*3-1:0]  link_post;
+  logic signed [3:0]   link_offset;
+  logic [4:0]          link_phase;
+  step_e               step;
+  logic                train_done;
+  logic [2:0]          train_fail;
+  logic                load_link;
+  logic [LANES*2-1:0]  result_pre;
+  logic [LANES*3-1:0]  result_post;
+  logic [4:0]          result_phase;
+  logic                zq_start;
+  logic                zq_busy;
+  logic                zq_done;
+  logic [2:0]          zq_fail;
+  logic [5:0]          zq_pu;
+  logic [5:0]          zq_pd;
+  logic                check_start;
+  logic [LANES-1:0]    check_busy;
+  logic [LANES-1:0]    check_done;
+  logic [LANES*16-1:0] errors;
+  logic [LANES*6-1:0]  latency;
+  logic [12:0]         check_words;
+
+  assign write_ctrl  = reg_we && (reg_addr == AddrCtrl);
+  assign start       = write_ctrl && reg_wdata[0] && !reg_wdata[3] && !override_q && !train_busy;
+  assign editable    = override_q;
+  assign check_words = 13'((17'(bits_q) + 17'd15) >> 4);
+
+  // REGISTER WRITES
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      mode_q          <= ModeLong;
+      override_q      <= 1'b0;
+      prbs_q          <= 1'b0;
+      pu_q            <= 6'd32;
+      pd_q            <= 6'd32;
+      phase_q         <= '0;
+      offset_q        <= '0;
+      lanes_q         <= '1;
+      settle_words_q  <= 8'd8;
+      settle_zq_q     <= 4'd4;
+      timeout_zq_q    <= 16'd4;
+      timeout_ffe_q   <= 16'd4096;
+      timeout_phase_q <= 16'd64;
+      bits_q          <= BitsLeast;
+      loaded_q        <= 1'b0;
+      for (int l = 0; l < LANES; l++) begin
+        pre_q[l]  <= '0;
+        post_q[l] <= '0;
+        seed_q[l] <= lane_seed(l);
+      end
+    end else begin
+      // TRAINING RESULTS
+      if (zq_done) begin
+        pu_q <= zq_pu;
+        pd_q <= zq_pd;
+      end
+      if (start) begin
+        loaded_q <= 1'b0;
+      end
+      if (load_link) begin
+        loaded_q <= 1'b1;
+        phase_q  <= result_phase;
+        for (int l = 0; l < LANES; l++) begin
+          if (lanes_q[l]) begin
+            pre_q[l]  <= result_pre[l*2 +: 2];
+            post_q[l] <= result_post[l*3 +: 3];
+          end
+        end
+      end
+
+      // SOFTWARE WRITES
+      if (reg_we) begin
+        unique case (reg_addr)
+          AddrCtrl: begin
+            mode_q     <= mode_e'(reg_wdata[2:1]);
+            override_q <= reg_wdata[3];
+            prbs_q     <= reg_wdata[4];
+          end
+          AddrTrim: begin
+            if (editable) begin
+              pu_q <= reg_wdata[5:0];
+              pd_q <= reg_wdata[13:8];
+            end
+          end
+          AddrPhase: begin
+            if (editable) phase_q <= reg_wdata[4:0];
+          end
+          AddrOffset: begin
+            if (editable) begin
+              if ($signed(reg_wdata) > 16'sd4) begin
+                offset_q <= 4'sd4;
+              end else if ($signed(reg_wdata) < -16'sd4) begin
+                offset_q <= -4'sd4;
+              end else begin
+                offset_q <= reg_wdata[3:0];
+              end
+            end
+          end
+          AddrLanes:        lanes_q <= reg_wdata[LANES-1:0];
+          AddrSettle: begin
+            settle_words_q <= reg_wdata[7:0];
+            settle_zq_q    <= reg_wdata[11:8];
+          end
+          AddrTimeoutZq:    timeout_zq_q    <= reg_wdata;
+          AddrTimeoutFfe:   timeout_ffe_q   <= reg_wdata;
+          AddrTimeoutPhase: timeout_phase_q <= reg_wdata;
+          AddrBits:         bits_q <= (reg_wdata < BitsLeast) ? BitsLeast : reg_wdata;
+          default: ;
+        endcase
+        for (int l = 0; l < LANES; l++) begin
+          if (editable && reg_addr == AddrTaps + 6'(l)) begin
+            pre_q[l]  <= reg_wdata[1:0];
+            post_q[l] <= reg_wdata[6:4];
+          end
+          // Seed 0 would send all zeros, which a dead link returns, so it becomes 1.
+          if (reg_addr == AddrSeed + 6'(l)) begin
+            seed_q[l] <= (reg_wdata[6:0] == 7'd0) ? 7'd1 : reg_wdata[6:0];
+          end
+        end
+      end
+    end
+  end
+
+  // REGISTER READS
+  always_comb begin
+    reg_rdata = '0;
+    unique case (reg_addr)
+      AddrCtrl:         reg_rdata = {11'd0, prbs_q, override_q, mode_q, 1'b0};
+      AddrStatus:       reg_rdata = {7'd0, loaded_q, train_fail, train_done, train_busy, step};
+      AddrTrim:         reg_rdata = {2'd0, pd_q, 2'd0, pu_q};
+      AddrPhase:        reg_rdata = {11'd0, phase_q};
+      AddrOffset:       reg_rdata = {{12{offset_q[3]}}, offset_q};
+      AddrLanes:        reg_rdata = 16'(lanes_q);
+      AddrSettle:       reg_rdata = {4'd0, settle_zq_q, settle_words_q};
+      AddrTimeoutZq:    reg_rdata = timeout_zq_q;
+      AddrTimeoutFfe:   reg_rdata = timeout_ffe_q;
+      AddrTimeoutPhase: reg_rdata = timeout_phase_q;
+      AddrBits:         reg_rdata = bits_q;
+      default: ;
+    endcase
+    for (int l = 0; l < LANES; l++) begin
+      if (reg_addr == AddrTaps + 6'(l))    reg_rdata = {9'd0, post_q[l], 2'd0, pre_q[l]};
+      if (reg_addr == AddrErrors + 6'(l))  reg_rdata = errors[l*16 +: 16];
+      if (reg_addr == AddrSeed + 6'(l))    reg_rdata = {9'd0, seed_q[l]};
+      if (reg_addr == AddrLatency + 6'(l)) reg_rdata = {10'd0, latency[l*6 +: 6]};
+    end
+  end
+
+  // ZQ CALIBRATION
+  wphy_zq u_zq (
+    .clk       (clk_word),
+    .rst_n     (rst_n),
+    .start     (zq_start),
+    .settle    (settle_zq_q),
+    .timeout   (timeout_zq_q),
+    .zq_high   (zq_high),
+    .zq_pd_on  (zq_pd_on),
+    .zq_pu_on  (zq_pu_on),
+    .zq_swap   (zq_swap),
+    .zq_strobe (zq_strobe),
+    .pu        (zq_pu),
+    .pd        (zq_pd),
+    .busy      (zq_busy),
+    .done      (zq_done),
+    .fail      (zq_fail)
+  );
+
+  // TRAINING SEQUENCER
+  wphy_train #(
+    .Lanes(LANES)
+  ) u_train (
+    .clk           (clk_word),
+    .rst_n         (rst_n),
+    .start         (start),
+    .mode          (mode_e'(reg_wdata[2:1])),
+    .lanes         (lanes_q),
+    .settle_words  (settle_words_q),
+    .timeout_ffe   (timeout_ffe_q),
+    .timeout_phase (timeout_phase_q),
+    .free_check    (prbs_q),
+    .zq_start      (zq_start),
+    .zq_done       (zq_done),
+    .zq_pu_on      (zq_pu_on),
+    .zq_fail       (zq_fail),
+    .check_start   (check_start),
+    .check_busy    (check_busy),
+    .check_done    (check_done),
+    .errors        (errors),
+    .busy          (train_busy),
+    .link_mode     (link_mode),
+    .link_pre      (link_pre),
+    .link_post     (link_post),
+    .link_offset   (link_offset),
+    .link_phase    (link_phase),
+    .step          (step),
+    .done          (train_done),
+    .fail          (train_fail),
+    .load_link     (load_link),
+    .result_pre    (result_pre),
+    .result_post   (result_post),
+    .result_phase  (result_phase)
+  );
+
+  // SETTINGS ON THE LINK
+  // Override hands every code to the registers. Otherwise training drives the link while it runs, and after it
+  // the registers do, with every segment parked until training has loaded codes.
+  logic              from_training;
+  mode_e             mode_out;
+  logic              parked;
+  logic signed [3:0] offset_out;
+
+  assign from_training = train_busy && !override_q;
+
+  always_comb begin
+    mode_out = mode_q;
+    if (from_training) mode_out = link_mode;
+  end
+
+  assign parked        = !override_q && !train_busy && !loaded_q;
+  assign offset_out    = from_training ? link_offset : offset_q;
+
+  assign pun   = ~((zq_busy && !override_q) ? zq_pu : pu_q);
+  assign pd    = (zq_busy && !override_q) ? zq_pd : pd_q;
+  assign phase = from_training ? link_phase : phase_q;
+
+  // CLOCK SEGMENTS
+  always_comb begin
+    for (int k = 0; k < 4; k++) begin
+      sel_e code;
+      if (parked || mode_out == ModeCalibrate || (mode_out == ModeShort && k >= 2)) begin
+        code = SelPark;
+      end else begin
+        code = SelMain;
+      end
+      clk_sel[k*3 +: 3]     = code;
+      clk_sel[(4+k)*3 +: 3] = code;
+    end
+  end
+
+  // LANES
+  for (genvar l = 0; l < LANES; l++) begin : g_lane
+    wphy_lane u_lane (
+      .clk_word    (clk_word),
+      .clk_ser     (clk_ser),
+      .rst_n       (rst_n),
+      .word        (word[l*16 +: 16]),
+      .rx_word     (rx_word[l*16 +: 16]),
+      .send_prbs   (train_busy || prbs_q),
+      .seed        (seed_q[l]),
+      .check_start (check_start),
+      .check_words (check_words),
+      .check_busy  (check_busy[l]),
+      .check_done  (check_done[l]),
+      .errors      (errors[l*16 +: 16]),
+      .latency     (latency[l*6 +: 6]),
+      .mode        (mode_out),
+      .park        (parked || (!override_q && !lanes_q[l])),
+      .pre         (from_training ? link_pre[l*2 +: 2] : pre_q[l]),
+      .post        (from_training ? link_post[l*3 +: 3] : post_q[l]),
+      .offset      (offset_out),
+      .d           (d[l*8 +: 8]),
+      .sel         (sel[l*32*3 +: 32*3])
+    );
+  end
+
+endmodule

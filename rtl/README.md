@@ -1,0 +1,151 @@
+# Logic of the byte
+
+`wphy_byte` is the synthesisable logic of one byte: a register block, one ZQ calibration FSM (`wphy_zq`), one training sequencer (`wphy_train`, with the run finder `wphy_arc`) and eight lanes (`wphy_lane`). Each lane holds its word register, a PRBS7 source, the 16:8 gearbox, a checker (`wphy_check`) and the select map of its 16 segments (`wphy_segments`). Shared types, fail codes and the PRBS7 step are in the package `wphy_pkg`. Everything runs on `clk_word` except the gearbox, which runs on `clk_ser`.
+
+Training is byte-wide. The byte has one pair of trim codes and one phase code, and every lane keeps its own taps, seed, error counter and latency.
+
+## Ports
+
+| Port | Dir | Width | Clock | Meaning |
+|---|---|---|---|---|
+| clk_word | in | 1 | | 125 MHz |
+| clk_ser | in | 1 | | 250 MHz, rising edges aligned with clk_word |
+| rst_n | in | 1 | | asserted asynchronously, released just after a clk_word rising edge |
+| reg_addr, reg_wdata, reg_we | in | 6, 16, 1 | clk_word | register write on the rising edge |
+| reg_rdata | out | 16 | none | combinational read of reg_addr |
+| word | in | 8 x 16 | clk_word | user word of lane l at [l*16 +: 16], bit 0 first on the line |
+| rx_word | in | 8 x 16 | clk_word | returned decisions of lane l, bit 0 earliest, bit 2k from the even sampler |
+| d | out | 8 x 8 | clk_ser | lane l at [l*8 +: 8], d[0] first, changes after clk_ser rising edges |
+| sel | out | 8 x 32 x 3 | static | lane l, side s at [(l*32+s)*3 +: 3]; s = 0 to 15 is side P of segment s, 16 to 31 side N |
+| clk_sel | out | 8 x 3 | static | clock segment k side P at [k*3 +: 3], side N at [(4+k)*3 +: 3] |
+| pun, pd | out | 6, 6 | static | trim codes, pull-up active-low (pun = ~pu) |
+| phase | out | 5 | static | forwarded-clock phase code |
+| zq_pd_on, zq_pu_on, zq_swap, zq_strobe | out | 1 each | clk_word | replica enables (one-hot), comparator chop and comparator clock |
+| zq_high | in | 1 | clk_word | comparator output, 1 when its + input is above its - input |
+
+Every output comes from a flop or from static logic on flops, and every flop has an asynchronous reset, so no output is unknown after reset (Icarus reset test). Nothing depends on X.
+
+## Gearbox and latency
+
+The lane registers its word (PRBS7 or `word`) on clk_word. The clk_ser side copies it on the clk_ser edge in the middle of the clk_word cycle and sends bits [7:0] in the clk_ser cycle that starts with the next clk_word edge and bits [15:8] in the one after. That middle edge is found by sampling a clk_word toggle flop on falling clk_ser edges. No flop therefore samples a signal on the edge that changes it, and the result is the same whichever of the two clocks a simulator evaluates first (checked with clk_word 10 ps ahead of and behind clk_ser). The flow must time two falling-edge flops a lane, a half-cycle (2 ns) path from clk_word.
+
+Number the line bits n = 8e + j for d[j] after clk_ser rising edge e, and the returned bits m = 16w + j for rx_word[j] registered at clk_word rising edge w, with e = 2w on a shared edge. Returned bit m must then be line bit m - D, and the checker finds D as long as it is even and 16 ≤ D ≤ 140. LATENCY_n reads k = (D - 16) / 2. Inside, the checker tries 63 latencies of 32 + 2k bits from the word register to the rx register, k = 0 to 62. A 126-bit span stays under the 127-bit period of PRBS7, so a one-bit slip (odd D) aliases outside the window and counts errors.
+
+## Registers
+
+Registers are 16 bits, written on a clk_word rising edge with `reg_we`, and read combinationally. Unlisted addresses read 0.
+
+| Address | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0x00 | CTRL | [0] start, [2:1] mode, [3] override, [4] prbs | 0x0000 | read-write, start reads 0 |
+| 0x01 | STATUS | [2:0] step, [3] busy, [4] done, [7:5] fail, [8] loaded | 0x0000 | read-only |
+| 0x02 | TRIM | [5:0] pu, [13:8] pd | 0x2020 | writable under override, loaded by ZQ |
+| 0x03 | PHASE | [4:0] phase code | 0 | writable under override, loaded by training |
+| 0x04 | OFFSET | [3:0] signed offset code, reads sign-extended | 0 | writable under override, clamped to -4 to +4 |
+| 0x05 | LANES | [7:0] lanes taking part | 0x00FF | read-write |
+| 0x06 | SETTLE | [7:0] words settled before each point, [11:8] ZQ settle cycles | 0x0408 | read-write, ZQ settle 0 acts as 1 |
+| 0x08 + n | TAPS_n | [1:0] pre, [6:4] post of lane n | 0 | writable under override, loaded by training |
+| 0x10 + n | ERRORS_n | [15:0] errors of lane n in its last point, saturating | 0 | read-only |
+| 0x18 + n | SEED_n | [6:0] PRBS7 seed of lane n | see below | read-write, 0 is written as 1 |
+| 0x20 | TIMEOUT_ZQ | units of 256 cycles a ZQ step, 0 = no limit | 4 | read-write |
+| 0x21 | TIMEOUT_FFE | units of 256 cycles for search and comparison, 0 = no limit | 4096 | read-write |
+| 0x22 | TIMEOUT_PHASE | units of 256 cycles for scan, centring and last point, 0 = no limit | 64 | read-write |
+| 0x23 | BITS_PER_POINT | bits counted a point, rounded up to whole words | 254 | read-write, writes under 254 give 254 |
+| 0x28 + n | LATENCY_n | [5:0] k of lane n in its last point, D = 16 + 2k | 0 | read-only |
+
+Mode is 0 long, 1 short, 2 margin, 3 calibrate. Step is 0 idle, 1 ZQ pull-down, 2 ZQ pull-up, 3 FFE search, 4 long-mode comparison, 5 phase scan, 6 centring and last point. Done is set when a training ends, good or failed, and cleared by the next start. Loaded is set when training has loaded taps and phase, and cleared by the next start.
+
+The reset seeds are the PRBS7 states 16n bits after seed 0x01, so lane n sends lane 0's sequence one word ahead per lane: 0x01, 0x14, 0x16, 0x3E, 0x12, 0x6F, 0x4B, 0x15. The seed is the seven bits before bit 0, newest in bit 0, as in the measurement code's Prbs7. A seed of 0 is refused because it sends all zeros, which a dead link returns.
+
+With CTRL.prbs set and training idle, every lane sends PRBS7 from its seed and the checker runs points back to back, so ERRORS_n and LATENCY_n always hold the last complete point. With it clear, lanes send `word` once training is idle.
+
+### Use
+
+- Train: write CTRL = 0x0001 (long mode, start). Poll STATUS until done (bit 4) is set. Fail (bits 7:5) is 0 on success and loaded (bit 8) is then set.
+- Read the codes: TRIM gives pu [5:0] and pd [13:8], PHASE the byte's phase, TAPS_n pre [1:0] and post [6:4] of lane n on 16 segments. ERRORS_n and LATENCY_n belong to the last point, which runs at the trained codes.
+- Set codes by hand: write CTRL with override (bit 3) and the mode, then TRIM, PHASE, TAPS_n and OFFSET. Under override these drive the outputs directly and no segment is parked by the training state. CTRL.start is ignored under override.
+
+## Modes and segment map
+
+Select codes are 0, 6 and 7 park, 1 main, 2 pre, 3 post, 4 high and 5 low. Data segments use the same code on both sides, because the cursor paths give each side its own polarity.
+
+| Mode | Data segments of each lane | Clock segments |
+|---|---|---|
+| long | pre on segments 0 to pre-1 (pre 0 to 3), post on 16-post to 15 (post 0 to 7), main on the rest | 1 on all |
+| margin | data set 0 to 11: pre on 0 to pre-1 (at most 2), post on 12-post to 11 (at most 5), main on the rest; offset set 12 to 15 as below | 1 on all |
+| short | pre on 0 to pre-1 (at most 3), main up to 7, 8 to 15 parked, no post | 0 and 1 at 1, 2 and 3 parked |
+| calibrate | all parked | all parked |
+
+In margin mode TAPS_n are read as codes of the 12-segment data set and clamped to those limits. An offset code c drives |c| segments from 12 up: side P high and side N low for c > 0, the reverse for c < 0. The unused offset segments are held in pairs, one with both sides high and one with both sides low, so the impedance and the common mode stay put. At c = ±1 and ±3 one unused segment is left without a partner. Held, it would move the common mode by about 56 mV with no DC path at the termination to take it, and parked, it would raise the impedance by 1/15. We send main on it instead (segment 15), so it joins the data set. The impedance and the common mode are unchanged and only the data swing grows by one segment (13 of 16 instead of 12) at the odd codes, which the margin bench must count when it reads the offset steps.
+
+| Offset code | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|
+| 0 | high, high | low, low | high, high | low, low |
+| +1 | high, low | high, high | low, low | main |
+| +2 | high, low | high, low | high, high | low, low |
+| +3 | high, low | high, low | high, low | main |
+| +4 | high, low | high, low | high, low | high, low |
+
+Negative codes swap high and low on the active segments only (side P first in each cell).
+
+Every data and clock segment is parked after reset, after a failed training and during a training's ZQ steps, until training has loaded codes, unless override is set. A lane outside LANES stays parked unless override is set.
+
+## Training
+
+CTRL.start runs the sequence of the mode written with it. Long mode runs every step below, short mode runs ZQ and then steps 5 and 6 with pre 0 and post 0 in the short map, and margin and calibrate modes run ZQ only. Each point changes the link, waits SETTLE words, takes two words to align every lane, tries 8 latency candidates a cycle for 8 cycles, and then counts errors over BITS_PER_POINT bits in every lane at once.
+
+1. ZQ pull-down. `zq_pd_on` is set and pd is found by a 6-bit successive approximation, run with zq_swap 0 and then 1. The decision is above = zq_high ^ zq_swap, and above raises pd. The mean of the two runs, rounded half up, is kept.
+2. ZQ pull-up. `zq_pu_on` is set (and `zq_pd_on` cleared) and pu is found the same way against the new pd. Above lowers pu.
+3. FFE search in margin mode. All lanes take every (pre 0 to 2, post 0 to 5) together and, for each, every phase 0 to 31 and offset -4 to +4. A setting scores its error-free points, and the lower total error count breaks a tie. A full tie keeps the earlier setting (pre first, then post, both ascending).
+4. Long-mode comparison. The winner maps to 16 segments as pre16 = round(pre x 16/12) and post16 = round(post x 16/12), half up (pre 0, 1, 3 and post 0, 1, 3, 4, 5, 7). It is compared with post16 - 1 and post16 + 1 where legal, each by a scan of the 32 phase codes, on most error-free codes and then lowest total. The mapped post goes first, so a full tie keeps it.
+5. Phase scan in long mode at each lane's final taps, giving each lane's error-free codes.
+6. Centring. Each lane's range is its longest circular run of error-free codes (modulo 32, ties to the run that ends first counting from code 0). The byte's code is the centre of the longest circular run of the overlap of all participating lanes' ranges, rounded down, and 16 if every code is in the overlap. The last point then runs at the trained codes and the codes are loaded.
+
+ZQ compares take settle + 2 cycles (the strobe is high for one cycle, and zq_high is sampled at the edge that ends the cycle after it). A ZQ step is therefore 12 compares. A training point takes S + W + 13 cycles, with S = SETTLE[7:0] and W = ceil(BITS_PER_POINT / 16).
+
+| Mode | Points | Cycles at reset settings | Time at 125 MHz |
+|---|---|---|---|
+| long | 5,184 + 96 + 32 + 1 | 197,344 (5,313 x 37 + ZQ 145 + centring and step changes about 620) | 1.58 ms |
+| short | 32 + 1 | 1,963 | 15.7 µs |
+| calibrate, margin | ZQ only | 147 | 1.2 µs |
+
+The figures were measured from the CTRL write to done in a Verilator run of the byte around a behavioural link with eight lanes. The reset FFE time-out (4,096 units, 1,048,576 cycles) covers steps 3 and 4 more than five times over, and so still covers BITS_PER_POINT up to about 2,800. The phase time-out (64 units) covers steps 5 and 6 about eight times over.
+
+## Fail codes
+
+| Code | Name | Cause |
+|---|---|---|
+| 0 | FailNone | |
+| 1 | FailPdEnd | pd at 0 or 63, in the mean or in either chopped run |
+| 2 | FailPuEnd | pu at 0 or 63, in the mean or in either chopped run |
+| 3 | FailZqTimeout | a ZQ step ran out of TIMEOUT_ZQ |
+| 4 | FailFfeTimeout | steps 3 and 4 ran out of TIMEOUT_FFE |
+| 5 | FailPhaseTimeout | steps 5 and 6 ran out of TIMEOUT_PHASE |
+| 6 | FailNoErrorFree | a participating lane had no error-free point in step 3, no error-free phase code in step 4, or no error-free run in step 6 |
+| 7 | FailNoOverlap | the participating lanes' ranges do not overlap |
+
+Only pu and pd fail at an end of their range. Tap code 0 and phase codes 0 and 31 are ordinary results. A ZQ step takes at most 12 x 17 = 204 cycles, under one unit, so code 3 guards against a stalled FSM and cannot be reached by a healthy one. Any fail parks every segment until the next training loads codes.
+
+## The ZQ FSM alone
+
+`wphy_zq` is also instantiated on its own in the ZQ bench, compiled after `wphy_pkg.sv`. Its ports are clk, rst_n, start (one-cycle pulse), settle[3:0], timeout[15:0] (units of 256 cycles, 0 = no limit), zq_high, zq_pd_on, zq_pu_on, zq_swap, zq_strobe, pu[5:0] and pd[5:0] (logical codes, higher is stronger), busy, done and fail[2:0] (codes 0 to 3 above). A code change and its settle cycles begin on the same edge, and the first trial of each run is code 32. Done stays set until the next start.
+
+## Checks
+
+| Check | Command | Result |
+|---|---|---|
+| lint | `make rtl` (`verilator --lint-only -Wall`) | no warning |
+| synthesis | `make rtl` (Yosys with read_slang to sky130_fd_sc_hd tt, netlist and log in build/rtl/) | 36,793 cells, 5,153 flops, 0.335 mm², no latch, about 80 s |
+| reset | `bash benches/reset.sh FOLDER` (Icarus, tests/logic/reset_tb.sv) | reset_unknown_outputs = 0 |
+
+The synthesis fails on any latch cell and on any combinational loop (`check -assert`), because read_slang builds an incomplete always_comb as a loop rather than a latch. The reset test counts X and Z bits of every output and of every register read, during reset, for 32 cycles after release, and for 400 cycles of a long-mode training started after that. With the reset of the gearbox register removed in a copy it reported 64, and with the reset of the checker's latency register removed, 48.
+
+## Changes from the architecture
+
+- Registers SETTLE (0x06) and LATENCY_n (0x28 to 0x2F) were added, so that benches can set the settle time and see each lane's loop delay. CTRL gained the prbs bit so the model can check the trained link, and STATUS gained loaded.
+- There is no separate fail code for latency alignment. Every point aligns before it counts, and a lane that cannot align counts errors, so it ends as FailNoErrorFree. That keeps the field at 3 bits with the seven codes above.
+- Either chopped ZQ run at 0 or 63 also fails. A comparator stuck at one level sends the two runs to opposite ends and their mean to mid-range, which passed before (note "ZQ chopping and a stuck comparator").
+- Time-outs of 0 mean no limit. The FFE time-out covers the search and the long-mode comparison, and the phase time-out the scan, the centring and the last point.
+- Start in margin mode calibrates ZQ only. The margin map is used by training's search and by benches under override.
+- Training ends with one point at the trained codes, so ERRORS_n and LATENCY_n describe them rather than the last code of the scan (note "Errors after training").
+- Under override every code comes from the registers, and start is ignored, because training needs the outputs.
