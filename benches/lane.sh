@@ -92,9 +92,7 @@ seg_group() {   # name legs select-code
 } > codes.sp
 
 # DECK
-awk '/^\.subckt sky130_fd_sc_hd__(clkbuf_8|buf_4) /,/^\.ends/' \
-  "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > kit_buffers.spice
-[ "$(grep -c '^\.subckt' kit_buffers.spice)" -eq 2 ] || { echo "lane: kit buffers not found" >&2; exit 1; }
+kit_buffers clkbuf_8 buf_4
 cp "$root"/build/channel/long4.sp .
 rm -f lane.txt
 run_deck lane benches/lane.sp

@@ -10,8 +10,11 @@
 .include codes.sp
 
 * SUPPLIES
-* The slice's own rails carry every current that energy_pj_per_bit counts.
-Vtx vtx 0 {vdd}
+* The slice's own rails carry every current that energy_pj_per_bit counts. The slice powers up over
+* the first nanosecond, so the operating point holds no latch state and the channel's slow
+* dielectric branches start uncharged; from a latched operating point they decay over about 35 ns
+* and bias the eye by tens of millivolts (note "Lane bring-up").
+Vtx vtx 0 PWL(0 0 1n {vdd})
 Vrx vrx 0 {vdd}
 Vbench vbench 0 {vdd}
 
@@ -76,14 +79,16 @@ Xdram dqp dqn ckp ckn q_even q_odd clk clkb vrx 0 dram_end
 
 .control
 set num_threads=1
-save dqp dqn clk q_even q_odd vtx#branch vrx#branch
+save dqp dqn clk q_even q_odd vtx#branch vrx#branch a1p_far a1n_far a2p_far a2n_far
 run
 let vdiff = v(dqp) - v(dqn)
+let agg1 = v(a1p_far) - v(a1n_far)
+let agg2 = v(a2p_far) - v(a2n_far)
 let itx = -i(vtx)
 let irx = -i(vrx)
 set wr_singlescale
 set wr_vecnames
-wrdata lane.txt vdiff clk q_even q_odd itx irx
+wrdata lane.txt vdiff clk q_even q_odd itx irx agg1 agg2
 quit
 .endc
 .end
