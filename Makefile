@@ -11,7 +11,7 @@ TESTS    :=
 # BLOCK FRAGMENTS
 include $(wildcard */build.mk)
 
-.PHONY: all unit test lane signoff clean
+.PHONY: all unit test lane signoff clean crossed
 all: $(PROGRAMS)
 
 unit: $(TESTS)
@@ -33,3 +33,7 @@ test: all unit
 
 lane: all
 	signoff sim signoff/wphy.toml lane --corner tt
+
+# CROSSED CORNERS, OUTSIDE CI: every deck bench at the four crossings of the specification's ranges
+crossed: all
+	bash benches/crossed/run.sh build/crossed

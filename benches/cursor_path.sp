@@ -4,8 +4,10 @@ vclk vdd_clk 0 {vdd}
 vinv vdd_inv 0 {vdd}
 vdat vdd_dat 0 {vdd}
 vbench vbench 0 {vdd}
+vseg vseg 0 {vdd}
+vterm term 0 {vdd/2}
 
-* BENCH BUFFER AND SEG_DRV LOAD
+* BENCH BUFFER
 .subckt bench_buffer in out vdd vss
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -13,11 +15,15 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.15 ad=2.175 as=2.175 pd=15
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
-* Stands in for 16 seg_drv cursor inputs of 4 fF and 40 fF of wire until seg_drv exists.
-.subckt seg_load in vdd vss
-xp y in vdd vdd sky130_fd_pr__pfet_01v8 W=2.2 L=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=16
-xn y in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-xw in vss sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4
+* SEGMENT LOAD
+* One seg_drv pin group of the lane: the segments of one side on one select code, folded into
+* one seg_drv of that many legs as the lane folds them. Each drives its own sst_leg into
+* 800/legs ohm at vdd/2 at the tt trim codes (pu 20, pd 21), so its gate nodes swing as in the lane.
+.subckt segment_load cursor sel2 sel1 sel0 term vdd vss legs=16
+xdrv cursor vss vss sel2 sel1 sel0 pg ng vdd vss seg_drv legs={legs}
+xleg pg ng vdd vss vdd vss vdd vdd vss vdd vss vdd vss vdd pad vdd vss sst_leg legs={legs}
+rterm pad term {800/legs}
+cpad pad vss {12.5e-15*legs}
 .ends
 
 * CK1G
@@ -36,17 +42,24 @@ vo o 0 pwl(0 0 1875p 0 1925p {vdd} 2875p {vdd} 2925p 0 5875p 0 5925p {vdd} 6875p
 xclock vdd_clk 0 ck clk clkb vdd_clk 0 cursor_path
 xinverse 0 vdd_inv ck inv invb vdd_inv 0 cursor_path
 xdata e o ck out outb vdd_dat 0 cursor_path
-xl1 clk vbench 0 seg_load
-xl2 clkb vbench 0 seg_load
-xl3 inv vbench 0 seg_load
-xl4 invb vbench 0 seg_load
-xl5 out vbench 0 seg_load
-xl6 outb vbench 0 seg_load
+
+* LOADS AS IN THE LANE
+* The clock pattern and its complement feed the 16 legs of the forwarded-clock segments on
+* select 1. xdata stands for the main cursor at the lane's taps (pre 0, post 4): 12 legs on
+* select 1 take it through to their data buffer, and 4 legs on select 3 stop it at main_mux.
+xl1 clk 0 0 vseg term vseg 0 segment_load legs=16
+xl2 clkb 0 0 vseg term vseg 0 segment_load legs=16
+xl3 inv 0 0 vseg term vseg 0 segment_load legs=16
+xl4 invb 0 0 vseg term vseg 0 segment_load legs=16
+xl5 out 0 0 vseg term vseg 0 segment_load legs=12
+xl5p out 0 vseg vseg term vseg 0 segment_load legs=4
+xl6 outb 0 0 vseg term vseg 0 segment_load legs=12
+xl6p outb 0 vseg vseg term vseg 0 segment_load legs=4
 
 * CAPACITANCE PROBES
 vcl sload 0 pulse(0 {vdd} 30.25n 50p 50p 2n 4n)
 vml sload load 0
-xl7 load vbench 0 seg_load
+xl7 load 0 0 vseg term vseg 0 segment_load legs=16
 vce se 0 pulse(0 {vdd} 30.25n 50p 50p 2n 4n)
 vme se ecap 0
 vhi hi 0 {vdd}
@@ -64,14 +77,15 @@ linearize
 
 * CROSSING GRID
 * Crossings are placed by linear interpolation on the 1 ps grid. The window leaves out the
-* first 6 ns and has its ends away from every output edge at all corners.
+* first 6 ns. Its ends sit 0.32 ns after a ck1g edge, in the widest gap between the output
+* edges over the three corners and the crossed ones, so no 20-80 % edge straddles an end.
 let supply = mean(v(vbench))
 let half = supply/2
 let points = length(time)
 let dt = time[1] - time[0]
 let tnext = time[1,points-1]
 let far = 1
-let steady = (tnext gt 6.39n)*(tnext lt 28.89n)
+let steady = (tnext gt 6.32n)*(tnext lt 28.82n)
 let x0 = v(ck)[0,points-2]
 let x1 = v(ck)[1,points-1]
 let up = (x0 lt half)*(x1 ge half)*steady

@@ -6,20 +6,20 @@
 * Multi-finger devices carry shared-diffusion junctions, drain in the middle.
 
 * AMPLIFIER A, HIGH WHEN INP > INN
-Xpair_n1_a bias_a inp tail_n_a vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74   $ 3.6 mV Vt sigma, sets the duty spread
-Xpair_n2_a amp_a inn tail_n_a vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74   $ matches pair_n1
-Xpair_p1_a bias_a inp tail_p_a vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9   $ twice the nfet, balanced near 0.9 V
-Xpair_p2_a amp_a inn tail_p_a vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9   $ matches pair_p1
-Xtail_n_a tail_n_a bias_a vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9   $ self-biased tail
-Xtail_p_a tail_p_a bias_a vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22   $ self-biased tail
+Xpair_n1_a bias_a inp tail_n_a vss sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32   $ 2.9 mV Vt sigma, sets the duty spread
+Xpair_n2_a amp_a inn tail_n_a vss sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32   $ matches pair_n1
+Xpair_p1_a bias_a inp tail_p_a vdd sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06   $ twice the nfet, balanced near 0.9 V
+Xpair_p2_a amp_a inn tail_p_a vdd sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06   $ matches pair_p1
+Xtail_n_a tail_n_a bias_a vss vss sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06   $ self-biased tail
+Xtail_p_a tail_p_a bias_a vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=0.15 nf=24 ad=10.44 as=11.31 pd=78.96 ps=85.54   $ self-biased tail
 
 * AMPLIFIER B, HIGH WHEN INN > INP
-Xpair_n1_b bias_b inn tail_n_b vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74   $ 3.6 mV Vt sigma, sets the duty spread
-Xpair_n2_b amp_b inp tail_n_b vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74   $ matches pair_n1
-Xpair_p1_b bias_b inn tail_p_b vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9   $ twice the nfet, balanced near 0.9 V
-Xpair_p2_b amp_b inp tail_p_b vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9   $ matches pair_p1
-Xtail_n_b tail_n_b bias_b vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9   $ self-biased tail
-Xtail_p_b tail_p_b bias_b vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22   $ self-biased tail
+Xpair_n1_b bias_b inn tail_n_b vss sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32   $ 2.9 mV Vt sigma, sets the duty spread
+Xpair_n2_b amp_b inp tail_n_b vss sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32   $ matches pair_n1
+Xpair_p1_b bias_b inn tail_p_b vdd sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06   $ twice the nfet, balanced near 0.9 V
+Xpair_p2_b amp_b inp tail_p_b vdd sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06   $ matches pair_p1
+Xtail_n_b tail_n_b bias_b vss vss sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06   $ self-biased tail
+Xtail_p_b tail_p_b bias_b vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=0.15 nf=24 ad=10.44 as=11.31 pd=78.96 ps=85.54   $ self-biased tail
 
 * CMOS CONVERSION
 Xconvert_a_n convert_a amp_a vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ overdrives its coupling pair 3:1

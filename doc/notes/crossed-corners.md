@@ -1,0 +1,102 @@
+# Crossed corners
+
+The sign-off corners pair the slow process with the low supply and 105 °C, and the fast process with the high supply and -40 °C, with the poly and capacitors moving with the process. The specification's range (1.8 V ±5 %, -40 to 105 °C) also allows the other pairings. We ran every deck bench of the sign-off configuration once at four crossings of that range, without mismatch. The lane and levels benches were left out. Both are command benches that run whole levels, and the lane alone takes about 11 CPU minutes a corner. All figures are from the schematic.
+
+## Crossings
+
+| Crossing | Process | Supply | Temperature | Poly and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 °C | high |
+| ff_hot_low | ff | 1.71 V | 105 °C | low |
+| ss_rc_low | ss | 1.8 V | 27 °C | low |
+| ff_rc_high | ff | 1.8 V | 27 °C | high |
+
+The configuration `benches/crossed/wphy_crossed.toml` includes the sign-off configuration, so the benches, cells and rows are those of CI, and adds the four crossings as corners. It sits outside signoff/, so CI never runs it. Each crossing was run with
+
+    signoff sim benches/crossed/wphy_crossed.toml pad sampler serializer ser2_mux ser_retime cursor leg_sweep segment segment_clock sampler_decision sampler_aperture clk_rx clk_rx_mismatch rx_term passives --corner CROSSING --samples 0 -j 1 --out /work/runs/repairs/crossed_CROSSING
+
+which took 12 to 13 minutes a crossing on one core, 50 CPU minutes in all. The cursor figures come from the same command for the cursor bench alone, after its window was moved (run cursor_final_crossed), and equal those of the first runs.
+
+## Results
+
+A row named in the last column missed or gave no value. "Mismatch row only" marks a bench whose only row needs mismatch samples, so nothing was judged.
+
+| Bench | Crossing | Figures | Rows held |
+|---|---|---|---|
+| pad | ss_cold | cap_ff 283 | all met |
+| pad | ff_hot_low | cap_ff 228 | all met |
+| pad | ss_rc_low | cap_ff 263 | all met |
+| pad | ff_rc_high | cap_ff 247 | all met |
+| sampler | ss_cold | offset_mv 0, hysteresis_mv 0.4 | mismatch row only, not run |
+| sampler | ff_hot_low | offset_mv 0, hysteresis_mv 1.2 | mismatch row only, not run |
+| sampler | ss_rc_low | offset_mv 0, hysteresis_mv 0.4 | mismatch row only, not run |
+| sampler | ff_rc_high | offset_mv 0, hysteresis_mv 1.2 | mismatch row only, not run |
+| serializer | ss_cold | ser_errors 0, setup_slack_ns 0.214, hold_slack_ns 0.132, duty_error_pct 0.166 | all met |
+| serializer | ff_hot_low | ser_errors 0, setup_slack_ns 0.302, hold_slack_ns 0.0904, duty_error_pct 1.08 | serial_duty missed |
+| serializer | ss_rc_low | ser_errors 0, setup_slack_ns 0.239, hold_slack_ns 0.123, duty_error_pct 0.406 | all met |
+| serializer | ff_rc_high | ser_errors 0, setup_slack_ns 0.319, hold_slack_ns 0.0858, duty_error_pct 0.493 | all met |
+| ser2_mux | ss_cold | setup_ps 120, hold_ps -105 | no row |
+| ser2_mux | ff_hot_low | setup_ps 95, hold_ps -70 | no row |
+| ser2_mux | ss_rc_low | setup_ps 115, hold_ps -90 | no row |
+| ser2_mux | ff_rc_high | setup_ps 85, hold_ps -60 | no row |
+| ser_retime | ss_cold | ffe_errors 0, setup_ps 0, hold_ps 25 | no row |
+| ser_retime | ff_hot_low | ffe_errors 0, setup_ps -15, hold_ps 20 | no row |
+| ser_retime | ss_rc_low | ffe_errors 0, setup_ps -5, hold_ps 20 | no row |
+| ser_retime | ff_rc_high | ffe_errors 0, setup_ps -10, hold_ps 25 | no row |
+| cursor | ss_cold | delay_ps 611, duty_error_pct -1.49, duty_error_b_pct -0.924, ddj_ps 13.1 | mismatch row only, not run |
+| cursor | ff_hot_low | delay_ps 462, duty_error_pct 0.621, duty_error_b_pct 0.459, ddj_ps 2.06 | mismatch row only, not run |
+| cursor | ss_rc_low | delay_ps 566, duty_error_pct -1.08, duty_error_b_pct -0.715, ddj_ps 10 | mismatch row only, not run |
+| cursor | ff_rc_high | delay_ps 420, duty_error_pct 0.00275, duty_error_b_pct -0.00638, ddj_ps 1.04 | mismatch row only, not run |
+| leg_sweep | ss_cold | pu_code_800 35, pd_code_800 27, pu_max_step_pct 1.79, pd_max_step_pct 1.96 | all met |
+| leg_sweep | ff_hot_low | pu_code_800 13, pd_code_800 18, pu_max_step_pct 1.84, pd_max_step_pct 1.66 | all met |
+| leg_sweep | ss_rc_low | pu_code_800 14, pd_code_800 13, pu_max_step_pct 1.63, pd_max_step_pct 1.76 | all met |
+| leg_sweep | ff_rc_high | pu_code_800 26, pd_code_800 28, pu_max_step_pct 2.06, pd_max_step_pct 1.95 | trim_step_pu missed |
+| segment | ss_cold | function_errors 0, park_errors 0, make_up_ps 15.7, make_down_ps 37.5 | all met |
+| segment | ff_hot_low | function_errors 0, park_errors 0, make_up_ps 11.7, make_down_ps 3.04 | all met |
+| segment | ss_rc_low | function_errors 0, park_errors 0, make_up_ps 9.1, make_down_ps 32 | all met |
+| segment | ff_rc_high | function_errors 0, park_errors 0, make_up_ps 6.97, make_down_ps 3.6 | all met |
+| segment_clock | ss_cold | function_errors 0, park_errors 0, make_up_ps 15.7, make_down_ps 37.3 | all met |
+| segment_clock | ff_hot_low | function_errors 0, park_errors 0, make_up_ps 11.8, make_down_ps 3.07 | all met |
+| segment_clock | ss_rc_low | function_errors 0, park_errors 0, make_up_ps 9.13, make_down_ps 32 | all met |
+| segment_clock | ff_rc_high | function_errors 0, park_errors 0, make_up_ps 6.95, make_down_ps 3.67 | all met |
+| sampler_decision | ss_cold | errors 0 | all met |
+| sampler_decision | ff_hot_low | errors 0 | all met |
+| sampler_decision | ss_rc_low | errors 0 | all met |
+| sampler_decision | ff_rc_high | errors 0 | all met |
+| sampler_aperture | ss_cold | aperture_ps 104, noise_mv 0.248 | no row |
+| sampler_aperture | ff_hot_low | aperture_ps 70.2, noise_mv 0.403 | no row |
+| sampler_aperture | ss_rc_low | aperture_ps 102, noise_mv 0.301 | no row |
+| sampler_aperture | ff_rc_high | aperture_ps 74.2, noise_mv 0.324 | no row |
+| clk_rx | ss_cold | no output, the receiver stops toggling | clock_duty not measured |
+| clk_rx | ff_hot_low | duty_error_pct 0.173, delay_min_ps 198, delay_max_ps 214 | all met |
+| clk_rx | ss_rc_low | duty_error_pct -0.266, delay_min_ps 290, delay_max_ps 352 | all met |
+| clk_rx | ff_rc_high | duty_error_pct -0.109, delay_min_ps 195, delay_max_ps 203 | all met |
+| clk_rx_mismatch | ss_cold | no output, the receiver stops toggling | mismatch row only, not run |
+| clk_rx_mismatch | ff_hot_low | duty_error_pct 0.097 | mismatch row only, not run |
+| clk_rx_mismatch | ss_rc_low | duty_error_pct -0.126 | mismatch row only, not run |
+| clk_rx_mismatch | ff_rc_high | duty_error_pct -0.0851 | mismatch row only, not run |
+| rx_term | ss_cold | term_ohm_p 55.5, term_cm_corner_mhz 78.2 | all met |
+| rx_term | ff_hot_low | term_ohm_p 44.4, term_cm_corner_mhz 124 | all met |
+| rx_term | ss_rc_low | term_ohm_p 42.9, term_cm_corner_mhz 128 | all met |
+| rx_term | ff_rc_high | term_ohm_p 56.8, term_cm_corner_mhz 76.3 | all met |
+| passives | ss_cold | vref_ratio_error_pct 0, chop_ron_ohm 39918, chop_settle_ns 23.8, chop_ref_kick_mv 0.475 | chop_on_resistance missed; chop_settling missed |
+| passives | ff_hot_low | vref_ratio_error_pct 0, chop_ron_ohm 2714, chop_settle_ns 0.782, chop_ref_kick_mv 0.701 | all met |
+| passives | ss_rc_low | vref_ratio_error_pct 0, chop_ron_ohm 7862, chop_settle_ns 2.65, chop_ref_kick_mv 0.666 | all met |
+| passives | ff_rc_high | vref_ratio_error_pct 0, chop_ron_ohm 2561, chop_settle_ns 0.79, chop_ref_kick_mv 0.558 | all met |
+
+## Failures
+
+- **clk_rx at ss_cold.** The receiver stops toggling at 0.9 and 0.95 V input common mode with 0.3 V of amplitude, so clock_duty gets no value there and clk_rx_mismatch prints nothing. At 0.86 V it still toggles, with a duty error of up to -0.85 % (0.3 V, still drifting after 10 ns) and -0.55 % (1 V), but its delay grows to 742 and 489 ps against 241 to 257 ps at tt. Cold, slow and at 1.71 V, the self-biased amplifiers run starved: at 0.9 V common mode amp_a swings only from 1.00 to 1.24 V (rail to rail at ss and 105 °C), never reaching the converter's trip point near 0.72 V, so the cross-coupled converters hold their state. The receiver as it was before the T6 sizing fails the same way (run clkrx_orig_sscold), so the sizing did not cause it. Two quick changes did not mend it. With lvt nfet tails clk_rx_mismatch toggled (-0.79 %) but clk_rx still stopped at one condition (run clkrx_v1_sscold). With lvt nfet pairs and tails it toggled everywhere, with a duty error of -19 % at one condition (run clkrx_v2_sscold). The amplifier needs a redesign for headroom at this crossing, which is more than a repair.
+- **chop_switch at ss_cold.** chop_on_resistance is 39.9 kΩ (limit 10 kΩ) and chop_settling 23.8 ns (limit 3 ns), because both devices of each transmission gate sit near threshold at vdd/2 when cold and slow. The ZQ settle count must cover this, or the gates need wider or lvt devices.
+- **serializer at ff_hot_low.** serial_duty is 1.08 % (limit 1 %). The serializer bench still loads the cursor paths with the stand-in. On the real load the cursor bench shows +0.62 % for the clock pattern at this crossing.
+- **leg_sweep at ff_rc_high.** trim_step_pu is 2.06 % (limit 2 %). The step between the pull-up branches grows when high poly meets fast switches.
+
+Close to their limits without missing: rx_term at ss_rc_low (42.9 Ω against 40), chop_settling at ss_rc_low (2.65 ns against 3), and the serializer hold slack at ff_rc_high (0.086 ns against 0.05). The cursor path's nominal duty error reaches -1.49 % at ss_cold and -1.08 % at ss_rc_low on the real load, which the duty corrector's range must cover. The sampler aperture widens to 104 ps at ss_cold.
+
+## Make target
+
+The runs are repeated by `make crossed`, which runs every deck bench of `signoff/wphy.toml` at each crossing and writes one folder and one log a crossing under build/crossed. It runs every crossing even after a failure, and exits non-zero when any crossing missed a row or could not run a bench. It takes about 30 minutes on two cores.
+
+    .PHONY: crossed
+    crossed:
+    	bash benches/crossed/run.sh build/crossed
