@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Lane bench: transistor slice, long channel, both aggressors switching.
+# Lane bench: block runs, training on the model, then the transistor slice with the codes it found.
 set -euo pipefail
 
 root=$(pwd)
@@ -9,30 +9,6 @@ vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 bin=$root/build/bin
 source "$root/benches/run_deck.sh"
 
-# CODES SET BY HAND UNTIL TRAINING EXISTS
-# pu, pd: the code nearest 800 ohm a leg in the leg_sweep bench at this corner. The legs take the
-# pull-up code active-low.
-# pre, post: segments of 16 on the inverted pre and post cursors, from the long channel's pulse
-# response (channel bench, tt): h1 is 0.26 of the cursor, so post 4 (0.25); h-1 is 0.058, under one
-# segment's 0.0625, so pre 0.
-# phase: forwarded-clock code in 1/16-UI steps, the middle of the error-free codes of the phase
-# scan at this corner (note "Lane bring-up"). signoff sim ... lane --at phase=N,M repeats the run at
-# other codes for that scan.
-# agg: launch delay of the bench aggressors against the ck1g grid. Lanes of one byte launch from
-# one ck1g, so the aggressors' edges reach the far end with the DQ's own edges and their crosstalk
-# lands there (R5). The DQ path's delay moves with the corner, so the delay is set from the mean
-# far-end crossing of DQ and of the aggressors in a run at each corner (note "Lane bring-up").
-case $corner in
-  tt) pu=20; pd=21; pre=0; post=4; phase=14; agg=455e-12 ;;
-  ss) pu=36; pd=45; pre=0; post=4; phase=10; agg=280e-12 ;;
-  ff) pu=7;  pd=5;  pre=0; post=4; phase=16; agg=235e-12 ;;
-  *) echo "lane: no codes for corner $corner" >&2; exit 1 ;;
-esac
-phase=${SIGNOFF_PHASE:-$phase}
-[[ $phase =~ ^([0-9]+)(\.0*)?$ ]] && [ "${BASH_REMATCH[1]}" -lt 32 ] || {
-  echo "lane: phase code '$phase' is not a whole number from 0 to 31" >&2; exit 1; }
-phase=$((10#${BASH_REMATCH[1]}))
-
 # STIMULUS
 words=40                          # 320 bits, so 254 or more compared after warm-up
 ui=500e-12
@@ -41,20 +17,62 @@ seed_dq=0x01
 seed_agg1=0x5a
 seed_agg2=0x33
 
-for tool in prbs_pwl lane_measure; do
+for tool in prbs_pwl lane_measure wphy_model; do
   [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing; run make first" >&2; exit 1; }
 done
 [ -f "$root/build/channel/long4.sp" ] || { echo "lane: build/channel/long4.sp is missing; run make first" >&2; exit 1; }
 
+# value NAME FILE prints the number a tool printed as "NAME = number", and stops the bench without one
+value() {
+  local found
+  found=$(sed -n "s/^$1 = \(-\{0,1\}[0-9][0-9.]*\(e[-+]\{0,1\}[0-9]*\)\{0,1\}\)\$/\1/p" "$2" | tail -n 1)
+  [ -n "$found" ] || { echo "lane: no $1 in $2" >&2; exit 1; }
+  printf '%s' "$found"
+}
+
+# step NAME COMMAND... runs one part, keeping its user and system CPU in cpu_NAME.txt
+step() {
+  local name=$1
+  shift
+  /usr/bin/time -f '%U %S' -o "$run/cpu_$name.txt" "$@" || { echo "lane: the $name step failed" >&2; exit 1; }
+}
+
 mkdir -p "$run"
 cd "$run"
+"$bin/prbs_pwl" bits --seed $seed_dq --bits $((words * 8)) > sent.txt
+
+# BLOCK RUNS AND TRAINING ON THE MODEL
+# The lane's own setup, one lane in LANES with the bench aggressors on the four-pair ladder, is
+# trained by the logic on the model, with block runs made here at the corner. No code or delay is
+# typed per corner: pu and pd come from the ZQ loop on the leg table, pre, post and phase from
+# training, and the aggressors launch so that their far-end crossings fall on the DQ's (R5, V2).
+blocks=$run/blocks
+step legs bash -c "cd '$root' && bash benches/block_runs.sh '$blocks' --ladder long4 --pu 32 --pd 32 --runs legs"
+step zq "$bin/wphy_model" zq --legs "$blocks/legs.txt" > zq.txt
+pu=$(value pu_code zq.txt)
+pd=$(value pd_code zq.txt)
+step blocks bash -c "cd '$root' && bash benches/block_runs.sh '$blocks' --ladder long4 --pu $pu --pd $pd \
+  --runs edges,clock,sampler,aggressor"
+step training "$bin/wphy_model" lane --blocks "$blocks" --bits sent.txt > training.txt
+[ "$(value pu_code training.txt)" = "$pu" ] && [ "$(value pd_code training.txt)" = "$pd" ] || {
+  echo "lane: training found other trim codes than the ZQ loop that set the block runs" >&2; exit 1; }
+pre=$(value pre training.txt)
+post=$(value post training.txt)
+phase=$(value phase_code training.txt)
+phase=${SIGNOFF_PHASE:-$phase}
+[[ $phase =~ ^([0-9]+)(\.0*)?$ ]] && [ "${BASH_REMATCH[1]}" -lt 32 ] || {
+  echo "lane: phase code '$phase' is not a whole number from 0 to 31" >&2; exit 1; }
+phase=$((10#${BASH_REMATCH[1]}))
+agg=$(awk -v launch="$(value launch_s "$blocks/edges.keys")" -v dq="$(value dq_far_cross_s "$blocks/aggressor.keys")" \
+  -v far="$(value agg_far_cross_s "$blocks/aggressor.keys")" 'BEGIN { printf "%.4e", launch + dq - far }')
+
+# STIMULUS
 "$bin/prbs_pwl" words --seed $seed_dq --words $words --period 4e-9 --early 0.2e-9 --late 1.6e-9 \
   --edge 50e-12 --prefix d --amplitude vdd > stimulus.sp
 "$bin/prbs_pwl" serial --seed $seed_agg1 --bits $((words * 8 + 16)) --ui $ui --edge 60e-12 --delay $agg \
   --name agg1 --amplitude vdd >> stimulus.sp
 "$bin/prbs_pwl" serial --seed $seed_agg2 --bits $((words * 8 + 16)) --ui $ui --edge 60e-12 --delay $agg \
   --name agg2 --amplitude vdd >> stimulus.sp
-"$bin/prbs_pwl" bits --seed $seed_dq --bits $((words * 8)) > sent.txt
 
 # STATIC CODES AS TIES TO THE SLICE'S RAILS
 tie() { if [ "$1" -ne 0 ]; then printf 'vtx'; else printf '0'; fi; }
@@ -99,7 +117,34 @@ run_deck lane benches/lane.sp
 [ -s lane.txt ] || { echo "lane: no waveform written" >&2; exit 1; }
 
 # MEASUREMENTS
+# The eye is also read at the sampler's own instant, its aperture centre after the clock edge (V3).
+instant=$(awk -v a="$(value aperture_s "$blocks/sampler.keys")" 'BEGIN { printf "%.2f", a * 1e12 }')
 "$bin/lane_measure" --wave lane.txt --bits sent.txt --vdd "$vdd" --current itx --current irx \
-  --skip-ns 12 --bitrate 2e9 > measure.txt
+  --aggressor agg1 --aggressor agg2 --instant-ps "$instant" --skip-ns 12 --bitrate 2e9 > measure.txt
 grep -E '^[a-z_]+ = ' measure.txt
+
+# MODEL UNDER THE LANE'S OWN CONDITIONS
+# Same codes, bits and aggressor streams, no jitter, noise or offset, measured by the same code (R7).
+step model_wave "$bin/wphy_model" lane --blocks "$blocks" --bits sent.txt --pre "$pre" --post "$post" \
+  --phase "$phase" --wave model.txt > model_wave.txt
+"$bin/lane_measure" --wave model.txt --bits sent.txt --vdd "$vdd" --instant-ps "$instant" --skip-ns 12 \
+  --bitrate 2e9 > model_measure.txt
+awk -v h="$(value eye_height_mv measure.txt)" -v w="$(value eye_width_ui measure.txt)" \
+  -v mh="$(value eye_height_mv model_measure.txt)" -v mw="$(value eye_width_ui model_measure.txt)" 'BEGIN {
+  if (h <= 0 || w <= 0) { print "lane: the transistor eye is closed, so the model has nothing to match" > "/dev/stderr"; exit 1 }
+  printf "model_eye_height_mv = %.2f\nmodel_eye_width_ui = %.4f\n", mh, mw
+  printf "model_eye_height_error_pct = %.2f\n", 100 * (mh > h ? mh - h : h - mh) / h
+  printf "model_eye_width_error_pct = %.2f\n", 100 * (mw > w ? mw - w : w - mw) / w
+}'
+printf 'model_prbs_errors = %s\nmodel_eye_height_sampler_mv = %s\n' "$(value prbs_errors model_measure.txt)" \
+  "$(value eye_height_sampler_mv model_measure.txt)"
+
+# CODES AND CPU
+printf 'pu_code = %s\npd_code = %s\npre = %s\npost = %s\nphase_code = %s\naggressor_delay_ps = %.1f\n' \
+  "$pu" "$pd" "$pre" "$post" "$phase" "$(awk -v a="$agg" 'BEGIN { print a * 1e12 }')"
 awk -v bits=$((words * 8)) '{ printf "cpu_seconds_per_bit = %.3f\n", ($1 + $2) / bits }' cpu.txt
+for part in legs zq blocks training model_wave; do
+  awk -v part=$part 'NF == 2 { printf "cpu_%s_s = %.2f\n", part, $1 + $2 }' "$run/cpu_$part.txt"
+done
+awk 'NF == 2 { printf "cpu_transistor_s = %.2f\n", $1 + $2 }' cpu.txt
+printf 'model_cpu_seconds_per_lane_bit = %s\n' "$(value cpu_seconds_per_lane_bit training.txt)"

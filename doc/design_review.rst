@@ -183,3 +183,94 @@ the requirements in the same way.
      - minor
      - None yet. The estimate is carried in the README's budget until the short-mode bench measures it.
      - Nothing yet. Row energy_short on lane_short (pending).
+
+Review of the first lane and of the plan for the logic, model, corrector, layout and flow
+------------------------------------------------------------------------------------------
+
+The landed lane was read as netlists, benches, measurement code and waveforms (V rows), and the plan for the
+next stages by a reader who had no part in it (T rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The clock-pattern cursor_path shows about +-4 % of duty error at 3 sigma. The channel passes DC better
+       than 1 GHz, so about 6.6 % reaches the DRAM, 0.13 UI against 0.04 budgeted for TX and RX together.
+     - serious
+     - A duty trim in cursor_path with a detector read by the chopped comparator, set by the logic before
+       training. Not built yet. Until then the model assumes the measured spread, and the lane bench loads
+       cursor_path with its real segments (V4), which moved the spread to -4.82 to +3.42 %.
+     - Row cursor_duty_mismatch (pending, waits for the corrector). Row timing_margin on the model bench
+       carries the measured spread (pending, note "Link model against the transistor lane").
+   * - V2
+     - The aggressor launch delays were typed per corner from earlier runs. A crossed corner or a circuit
+       change moves the DQ delay unnoticed, and 206 ps off the DQ edges gave 338 mV against 457 mV aligned.
+     - serious
+     - The lane derives the delay from the edges and aggressor block runs at the corner (launch plus DQ far-end
+       crossing less the aggressor's own), and lane_measure prints the far-end crossing offset of the
+       aggressors against the DQ.
+     - Row aggressor_alignment on the lane at every corner.
+   * - V3
+     - The eye height was read at the centre of the widest open run, about 60 ps from the sampler's instant.
+     - minor
+     - The lane and the model's waveform also print the height at the sampler's aperture centre after the
+       clock edge (eye_height_sampler_mv), from the sampler block run.
+     - The lane at every corner.
+   * - V4
+     - The cursor_path bench drove inverters and a MIM while both duty rows read it.
+     - minor
+     - Every cursor_path output now drives the folded seg_drv at the lane's legs, each with its own sst_leg.
+       serial_duty still comes from the serializer bench's stand-in load, which is listed.
+     - Row cursor_duty_mismatch on bench cursor (note "Cursor path bench on the lane's segment load"); pending item
+       serializer_load.
+   * - V5
+     - pu and pd were copied from leg_sweep and the phase set from three-point scans.
+     - minor
+     - The lane makes its own block runs, the logic on the model sets pu and pd by ZQ and pre, post and phase
+       by training, and the transistor lane runs exactly those codes.
+     - Rows prbs_typical and prbs_every_corner with the codes the lane prints.
+   * - V6
+     - ser2_mux, ser_retime and sampler_aperture printed figures that no row held.
+     - minor
+     - ser2_mux and ser_retime are dropped, because the serializer bench runs the same latches in place under
+       its slack and order rows. sampler_aperture keeps a noise row against the 1 mV the model assumes.
+     - Row sampler_noise (note "Block benches without rows").
+   * - T1
+     - 5,184 points of at least 16 words need 82,944 cycles, beyond a 16-bit count of single cycles.
+     - serious
+     - Time-outs count units of 256 clk_word cycles. Full eight-lane training takes 197,344 cycles with the
+       default settings, inside the default TIMEOUT_FFE of 4,096 units.
+     - Logic bench cases on the full-size search and on a time-out that expires.
+   * - T2
+     - At the slow Liberty d arrives near 1.9 ns against a capture window that ends at 1.6 ns.
+     - serious
+     - Not built yet: the flow and its SDC come with the logic's OpenROAD run.
+     - Pending item gearbox_timing_flow.
+   * - T3
+     - A transistor closed loop of the duty corrector would take about 28 CPU minutes, and the model had no
+       detector data.
+     - serious
+     - Not built yet: the corrector, its detector block run and its tt-only loop come together.
+     - Row cursor_duty_mismatch (pending).
+   * - T4
+     - The short-mode lane costs as much as the long one.
+     - minor
+     - Not built yet.
+     - Pending item lane_short.
+   * - T5
+     - At offset codes +-1 and +-3 one unused offset segment has no partner.
+     - minor
+     - The unpaired segment joins the data set as a main segment, so impedance and common mode stay and only
+       the data swing grows by one segment (the logic's segment map, "Logic of the byte").
+     - The logic's segment map; the margin bench that shows it is pending (item margin).
+   * - T6
+     - clk_rx sits at the DRAM end, untrimmed, and the TX detector cannot see it.
+     - minor
+     - The input pairs and their tails are 1.5 times the area. clock_duty_mismatch reads -0.94 to +0.96 %.
+     - Row clock_duty_mismatch (note "Clock receiver duty error under mismatch").

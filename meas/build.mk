@@ -25,3 +25,5 @@ $(MEAS_TESTS): build/test/%: $(OBJ)/tests/meas/%.o $(OBJ)/tests/meas/check.o $(M
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 -include $(wildcard $(OBJ)/meas/*.d $(OBJ)/tests/meas/*.d)
+
+include meas/blocks.mk

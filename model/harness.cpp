@@ -1,0 +1,274 @@
+#include "model/harness.hpp"
+
+#include <array>
+
+#include "Vwphy_byte.h"
+#include "model/tables.hpp"
+#include "verilated.h"
+
+namespace model {
+
+namespace {
+
+constexpr int lanes_of_logic = 8;
+constexpr long decision_delay = 2;  // clk_word cycles from a window of decisions to its rx_word
+
+unsigned field(const std::uint32_t* words, int position, int width)
+{
+  unsigned value = 0;
+  for (int i = 0; i < width; ++i) {
+    int bit = position + i;
+    value |= ((words[bit / 32] >> (bit % 32)) & 1u) << i;
+  }
+  return value;
+}
+
+}  // namespace
+
+Status decode_status(int value)
+{
+  Status status;
+  status.step = value & 7;
+  status.busy = (value >> 3) & 1;
+  status.done = (value >> 4) & 1;
+  status.fail = (value >> 5) & 7;
+  status.loaded = (value >> 8) & 1;
+  return status;
+}
+
+const char* fail_name(int code)
+{
+  static const char* names[] = {"none",          "pd_range_end",  "pu_range_end",     "zq_timeout",
+                                "ffe_timeout",   "phase_timeout", "no_error_free",    "no_overlap"};
+  return code >= 0 && code < 8 ? names[code] : "unknown";
+}
+
+struct Harness::Top {
+  VerilatedContext context;
+  Vwphy_byte logic{&context, "wphy_byte"};
+};
+
+Harness::Harness(ByteLink* link, const ZqLoop& zq) : top_(std::make_unique<Top>()), link_(link), zq_(zq)
+{
+  if (link_ && link_->lanes() != lanes_of_logic)
+    throw Error("the analog byte has " + std::to_string(link_->lanes()) + " lanes, the logic 8");
+  last_even_.assign(lanes_of_logic, 0);
+  last_odd_.assign(lanes_of_logic, 0);
+  auto& logic = top_->logic;
+  logic.clk_word = 0;
+  logic.clk_ser = 0;
+  logic.rst_n = 1;
+  logic.reg_we = 0;
+  logic.reg_addr = 0;
+  logic.reg_wdata = 0;
+  logic.zq_high = 0;
+  for (int i = 0; i < 4; ++i) {
+    logic.word[i] = 0;
+    logic.rx_word[i] = 0;
+  }
+  logic.eval();
+}
+
+Harness::~Harness()
+{
+  top_->logic.final();
+}
+
+void Harness::reset()
+{
+  auto& logic = top_->logic;
+  logic.rst_n = 0;
+  logic.eval();
+  cycle();
+  cycle();
+  logic.rst_n = 1;
+  logic.eval();
+}
+
+void Harness::cycle()
+{
+  auto& logic = top_->logic;
+  present_decisions();
+
+  // SHARED RISING EDGE
+  logic.clk_word = 1;
+  logic.clk_ser = 1;
+  logic.eval();
+  take_line_bits();
+  take_settings();
+
+  logic.clk_ser = 0;
+  logic.eval();
+
+  // MIDDLE CLK_SER EDGE
+  logic.clk_ser = 1;
+  logic.clk_word = 0;
+  logic.eval();
+  take_line_bits();
+
+  logic.clk_ser = 0;
+  logic.eval();
+  ++cycle_;
+}
+
+void Harness::write(int address, int data)
+{
+  auto& logic = top_->logic;
+  logic.reg_addr = static_cast<CData>(address);
+  logic.reg_wdata = static_cast<SData>(data);
+  logic.reg_we = 1;
+  logic.eval();
+  cycle();
+  logic.reg_we = 0;
+  logic.eval();
+}
+
+int Harness::read(int address)
+{
+  auto& logic = top_->logic;
+  logic.reg_addr = static_cast<CData>(address);
+  logic.eval();
+  return logic.reg_rdata;
+}
+
+void Harness::set_word(int lane, unsigned word)
+{
+  auto& logic = top_->logic;
+  const int position = lane * 16;
+  std::uint32_t& target = logic.word[position / 32];
+  const int shift = position % 32;
+  target = (target & ~(0xffffu << shift)) | ((word & 0xffffu) << shift);
+}
+
+int Harness::pu() const
+{
+  return ~top_->logic.pun & 63;
+}
+
+int Harness::pd() const
+{
+  return top_->logic.pd & 63;
+}
+
+int Harness::select(int lane, int side) const
+{
+  const auto& logic = top_->logic;
+  if (lane == lanes_of_logic && side >= 0 && side < 8)
+    return static_cast<int>((logic.clk_sel >> (3 * side)) & 7u);
+  if (lane < 0 || lane >= lanes_of_logic || side < 0 || side >= 32)
+    throw Error("no segment side " + std::to_string(side) + " on lane " + std::to_string(lane));
+  return static_cast<int>(field(logic.sel.data(), (lane * 32 + side) * 3, 3));
+}
+
+// The 16 decisions of eight clock periods, even sampler in the even bits, two windows behind the edge,
+// so every sample they hold depends only on bits already read from d.
+void Harness::present_decisions()
+{
+  auto& logic = top_->logic;
+  if (!link_ || !deciding_)
+    return;
+  const long first = lanes_of_logic * (cycle_ - decision_delay);
+  std::array<std::uint32_t, 4> rx{};
+  if (first >= 0)
+    for (int lane = 0; lane < lanes_of_logic; ++lane) {
+      if (!link_->on_ladder(lane))
+        continue;
+      unsigned word = 0;
+      for (int sampler = 0; sampler < 2; ++sampler) {
+        auto& last = sampler == even_sampler ? last_even_ : last_odd_;
+        for (int k = 0; k < 8; ++k) {
+          if (link_->clocked())
+            last[static_cast<std::size_t>(lane)] = link_->decide(lane, sampler, first + k);
+          word |= static_cast<unsigned>(last[static_cast<std::size_t>(lane)]) << (2 * k + sampler);
+        }
+      }
+      rx[static_cast<std::size_t>(lane / 2)] |= word << (16 * (lane % 2));
+    }
+  for (int i = 0; i < 4; ++i)
+    logic.rx_word[i] = rx[static_cast<std::size_t>(i)];
+}
+
+void Harness::take_line_bits()
+{
+  const auto d = top_->logic.d;
+  if (link_) {
+    for (int lane = 0; lane < lanes_of_logic; ++lane)
+      for (int j = 0; j < 8; ++j)
+        link_->push_bit(lane, static_cast<int>((d >> (8 * lane + j)) & 1));
+  }
+  line_bits_ += 8;
+  ++clk_ser_cycle_;
+  if (link_)
+    link_->extend_background(line_bits_);
+}
+
+void Harness::take_settings()
+{
+  auto& logic = top_->logic;
+
+  // ZQ COMPARATOR
+  // It evaluates while zq_strobe is high and its latch holds the decision until the next strobe.
+  if (logic.zq_strobe) {
+    zq_high_ = zq_high(zq_, logic.zq_pd_on, logic.zq_pu_on, logic.zq_swap, pu(), pd());
+    logic.zq_high = static_cast<CData>(zq_high_);
+    logic.eval();
+  }
+
+  if (!link_)
+    return;
+
+  // SEGMENTS, CLOCK AND PHASE
+  std::vector<std::uint32_t> now(logic.sel.data(), logic.sel.data() + 24);
+  now.push_back(logic.clk_sel);
+  now.push_back(logic.phase);
+  if (now != settings_) {
+    end_point();
+    settings_ = now;
+    for (int lane = 0; lane < lanes_of_logic; ++lane) {
+      std::array<int, 32> sides{};
+      for (int s = 0; s < 32; ++s)
+        sides[static_cast<std::size_t>(s)] =
+            static_cast<int>(field(logic.sel.data(), (lane * 32 + s) * 3, 3));
+      link_->set_lane(lane, data_cursors(sides));
+    }
+    std::array<int, 8> clock_sides{};
+    for (int s = 0; s < 8; ++s)
+      clock_sides[static_cast<std::size_t>(s)] = static_cast<int>((logic.clk_sel >> (3 * s)) & 7u);
+    link_->set_clock(clock_cursors(clock_sides));
+    link_->set_phase(logic.phase & 31);
+    if (recording_) {
+      Point point;
+      point.first_cycle = cycle_;
+      point.step = status().step;
+      point.phase = link_->phase();
+      for (int lane = 0; lane < lanes_of_logic; ++lane)
+        point.lanes.push_back(link_->lane_cursors(lane));
+      points_.push_back(point);
+    }
+  }
+
+  // The segment responses hold only at the trim codes of the edges run.
+  bool driving = false;
+  for (int lane = 0; lane < lanes_of_logic; ++lane) {
+    const Cursors& cursors = link_->lane_cursors(lane);
+    driving = driving || (link_->on_ladder(lane) && cursors.main + cursors.pre + cursors.post > 0);
+  }
+  const Edges& edges = link_->blocks().edges;
+  if (driving && (pu() != edges.pu_code || pd() != edges.pd_code)) {
+    ++mismatch_cycles_;
+    mismatch_pu_ = pu();
+    mismatch_pd_ = pd();
+  }
+}
+
+void Harness::end_point()
+{
+  if (!recording_ || points_.empty() || points_.back().cycles != 0)
+    return;
+  Point& point = points_.back();
+  point.cycles = cycle_ - point.first_cycle;
+  for (int lane = 0; lane < lanes_of_logic; ++lane)
+    point.errors.push_back(read(reg::errors + lane));
+}
+
+}  // namespace model

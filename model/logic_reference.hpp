@@ -1,0 +1,43 @@
+#pragma once
+
+#include <cstdint>
+#include <vector>
+
+namespace model {
+
+// Longest circular run of set codes in a mask of the 32 phase codes, as the logic's run finder takes it.
+// A run across code 0 is seen whole, and of equal runs the one that ends first counting from code 0 wins,
+// a run across code 0 ending in the second lap.
+struct Arc {
+  int length = 0;
+  int first = 0;
+  int centre = 0;         // first + (length - 1) / 2 modulo 32, and 16 when every code is set
+  std::uint32_t run = 0;  // codes of the run
+};
+
+Arc longest_arc(std::uint32_t mask);
+
+// Error-free points and total errors of one tap setting, the total saturating at 24 bits as in the logic
+struct Score {
+  int error_free = 0;
+  long total = 0;
+
+  void add(int errors);
+};
+
+// Most error-free points, then the lowest total; a full tie keeps the earlier setting. -1 if none is error-free.
+int search_winner(const std::vector<Score>& settings);
+
+// The first candidate stands, and a later legal one replaces it with more error-free points, or as many and a
+// lower total.
+int compare_winner(const std::vector<Score>& candidates, const std::vector<bool>& legal);
+
+// Tap code of the 12-segment data set on 16 segments, round(code x 16 / 12) half up
+int long_tap(int code);
+
+// Loop delay in line bits that the checker must find. Returned bit m of clock period p is 2p + 32 + s (rx_word
+// of clk_word edge w holds periods 8(w - 2) to 8(w - 2) + 7), and the even sampler of period p, at `instant`
+// into the period, takes line bit 2p + floor((instant - launch - crossing) / UI).
+int loop_delay(double instant, double launch, double crossing);
+
+}  // namespace model

@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+
+# CHANNEL
+# One segment's far-end step: 1 ns of flight, a 100 ps raised-cosine edge carrying half the swing and a
+# first-order tail of 800 ps carrying the other half. The tail gives strong post-cursor ISI and there is no
+# precursor, so the best pre tap is 0 and a post tap opens the eye. No pair couples to another, so lanes
+# differ only by the model's own duty errors, sampler offsets and noise.
+LEVEL = 0.025          # V, level_per_segment_v
+FLIGHT = 1.0e-9
+EDGE = 100e-12
+TAIL_SHARE = 0.5
+TAIL = 800e-12
+END = 12.0e-9
+GRID = 1e-12
+LAUNCH = 2.0e-9        # ck1g rising edge that launches line bit 0
+PAIRS = 9
+OWN_PAIR = 5
+
+# ZQ legs: one leg is 800 ohm between codes 31 and 32 for the pull-down, and the pull-up a third of a step
+# weaker, so the logic settles on pd 31 and then pu 31 with an ideal comparator.
+TRIM_CODE = 31
+
+# CLOCK
+# clock.keys puts the byte's error-free codes (10 to 21) mid-range. clock_wrap.keys moves the clock 18 codes
+# earlier, so that the same eye straddles code 0 and the centre of its run wraps past code 31.
+CLK_RISE = 0.8125e-9
+WRAP_SHIFT = 18
+PHASE_STEP = 31.25e-12
+
+
+def step(t):
+    if t <= 0:
+        return 0.0
+    edge = 0.5 - 0.5 * math.cos(math.pi * min(t, EDGE) / EDGE)
+    tail = 1 - math.exp(-t / TAIL)
+    return 2 * LEVEL * ((1 - TAIL_SHARE) * edge + TAIL_SHARE * tail)
+
+
+def offset_name(offset):
+    if offset == 0:
+        return "0"
+    return ("m" if offset < 0 else "p") + str(abs(offset))
+
+
+def number(value):
+    return "0" if value == 0 else "%.6g" % value
+
+
+def write_edges(folder):
+    offsets = range(1 - OWN_PAIR, PAIRS - OWN_PAIR + 1)
+    names = ["time_s"]
+    for offset in offsets:
+        for kind in ("rise_even_", "fall_even_", "rise_odd_", "fall_odd_"):
+            names.append(kind + offset_name(offset))
+    others = " 0" * (4 * (len(offsets) - 1))
+    before = " 0" * (4 * (0 - offsets[0]))
+    after = " 0" * (4 * offsets[-1])
+    rows = int(round(END / GRID))
+    with open(os.path.join(folder, "edges.txt"), "w") as table:
+        table.write("# synthetic channel of the logic bench, written by make_tables.py\n")
+        table.write(" ".join(names) + "\n")
+        for i in range(rows + 1):
+            t = i * GRID
+            v = step(t - FLIGHT)
+            own = " ".join(number(x) for x in (v, -v, v, -v))
+            table.write("%s%s %s%s\n" % (number(t), before, own, after))
+    assert len(others) == len(before) + len(after)
+    with open(os.path.join(folder, "edges.keys"), "w") as keys:
+        keys.write("# synthetic channel of the logic bench, written by make_tables.py\n")
+        keys.write("launch_s = %g\n" % LAUNCH)
+        keys.write("pu_code = %d\npd_code = %d\n" % (TRIM_CODE, TRIM_CODE))
+        keys.write("pairs = %d\nown_pair = %d\n" % (PAIRS, OWN_PAIR))
+        keys.write("level_per_segment_v = %g\n" % LEVEL)
+
+
+def write_legs(folder):
+    with open(os.path.join(folder, "legs.txt"), "w") as table:
+        table.write("# synthetic trim legs of the logic bench, written by make_tables.py\n")
+        table.write("code pu_ohm pd_ohm\n")
+        for code in range(64):
+            pd = 800 * (1 + 0.01 * (TRIM_CODE + 0.5 - code))
+            pu = 800 * (1 + 0.01 * (TRIM_CODE + 0.8 - code))
+            table.write("%d %.4f %.4f\n" % (code, pu, pd))
+
+
+def write_clock(folder, name, rise):
+    rise = rise % 1e-9
+    with open(os.path.join(folder, name), "w") as keys:
+        keys.write("# synthetic sampler clocks of the logic bench, written by make_tables.py\n")
+        keys.write("clk_rise_s = %.6g\n" % rise)
+        keys.write("clk_fall_s = %.6g\n" % ((rise + 0.5e-9) % 1e-9))
+        keys.write("clkb_rise_s = %.6g\n" % ((rise + 0.5e-9) % 1e-9))
+        keys.write("clk_slope_v_per_s = 5e9\n")
+        keys.write("clk_far_amplitude_v = 0.3\n")
+
+
+def write_sampler(folder):
+    with open(os.path.join(folder, "sampler.keys"), "w") as keys:
+        keys.write("# synthetic sampler of the logic bench, written by make_tables.py\n")
+        keys.write("aperture_s = 20e-12\naperture_width_s = 15e-12\ndecision_s = 120e-12\n")
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+    os.makedirs(folder, exist_ok=True)
+    write_edges(folder)
+    write_legs(folder)
+    write_sampler(folder)
+    write_clock(folder, "clock.keys", CLK_RISE)
+    write_clock(folder, "clock_wrap.keys", CLK_RISE - WRAP_SHIFT * PHASE_STEP)
+
+
+if __name__ == "__main__":
+    main()

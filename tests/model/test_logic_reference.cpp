@@ -1,0 +1,120 @@
+#include <cmath>
+#include <stdexcept>
+#include <vector>
+
+#include "check.hpp"
+#include "model/logic_reference.hpp"
+
+using namespace model;
+
+namespace {
+
+std::uint32_t codes(int first, int length)
+{
+  std::uint32_t mask = 0;
+  for (int k = 0; k < length; ++k)
+    mask |= 1u << ((first + k) % 32);
+  return mask;
+}
+
+Score score(int error_free, long total)
+{
+  Score s;
+  s.error_free = error_free;
+  s.total = total;
+  return s;
+}
+
+}  // namespace
+
+int main()
+{
+  check::run("longest run and its centre", [] {
+    const Arc arc = longest_arc(codes(3, 7) | codes(20, 2));
+    CHECK(arc.length == 7);
+    CHECK(arc.first == 3);
+    CHECK(arc.centre == 6);
+    CHECK(arc.run == codes(3, 7));
+  });
+
+  check::run("even run rounds its centre down", [] {
+    const Arc arc = longest_arc(codes(4, 4));
+    CHECK(arc.centre == 5);
+  });
+
+  check::run("run across code 0 is seen whole", [] {
+    const Arc arc = longest_arc(codes(28, 8) | codes(10, 5));
+    CHECK(arc.length == 8);
+    CHECK(arc.first == 28);
+    CHECK(arc.centre == 31);
+    CHECK(arc.run == codes(28, 8));
+  });
+
+  check::run("equal runs go to the one that ends first", [] {
+    CHECK(longest_arc(codes(2, 4) | codes(10, 4)).first == 2);
+    CHECK(longest_arc(codes(10, 4) | codes(20, 4)).first == 10);
+    // A run across code 0 ends in the second lap, after every other.
+    CHECK(longest_arc(codes(30, 4) | codes(10, 4)).first == 10);
+    CHECK(longest_arc(codes(30, 4) | codes(10, 3)).first == 30);
+  });
+
+  check::run("every code and no code", [] {
+    const Arc all = longest_arc(0xffffffffu);
+    CHECK(all.length == 32);
+    CHECK(all.centre == 16);
+    CHECK(longest_arc(0).length == 0);
+    CHECK(longest_arc(1u << 31).centre == 31);
+  });
+
+  check::run("scores count error-free points and saturate", [] {
+    Score s;
+    for (int errors : {0, 5, 0, 12})
+      s.add(errors);
+    CHECK(s.error_free == 2);
+    CHECK(s.total == 17);
+    Score full;
+    for (int i = 0; i < 300; ++i)
+      full.add(65535);
+    CHECK(full.total == 0xffffff);
+    CHECK_ERROR(s.add(-1), "outside");
+    CHECK_ERROR(s.add(70000), "outside");
+  });
+
+  check::run("search takes the most error-free points in either order", [] {
+    CHECK(search_winner({score(3, 10), score(5, 900)}) == 1);
+    CHECK(search_winner({score(5, 900), score(3, 10)}) == 0);
+  });
+
+  check::run("search ties break on the total, then keep the earlier", [] {
+    CHECK(search_winner({score(4, 90), score(4, 30)}) == 1);
+    CHECK(search_winner({score(4, 30), score(4, 90)}) == 0);
+    CHECK(search_winner({score(4, 30), score(4, 30)}) == 0);
+    CHECK(search_winner({score(0, 0), score(0, 5)}) == -1);
+    CHECK(search_winner({score(0, 0), score(1, 5000)}) == 1);
+  });
+
+  check::run("comparison keeps the first candidate unless a legal one beats it", [] {
+    CHECK(compare_winner({score(10, 5), score(12, 50), score(11, 0)}, {true, true, true}) == 1);
+    CHECK(compare_winner({score(10, 5), score(12, 50), score(11, 0)}, {true, false, true}) == 2);
+    CHECK(compare_winner({score(10, 5), score(10, 5), score(10, 4)}, {true, true, true}) == 2);
+    CHECK(compare_winner({score(10, 5), score(10, 5), score(9, 0)}, {true, true, true}) == 0);
+    CHECK_ERROR(compare_winner({score(1, 1)}, {true, false}), "legality");
+  });
+
+  check::run("taps of 12 segments on 16", [] {
+    const int wanted[6] = {0, 1, 3, 4, 5, 7};
+    for (int code = 0; code < 6; ++code)
+      CHECK(long_tap(code) == wanted[code]);
+    CHECK_ERROR(long_tap(6), "outside");
+  });
+
+  check::run("loop delay from the sampler instant", [] {
+    // 0.3 ns into the eye of an even bit: slot -6, so 38 bits; half a UI later the odd bit, 37 bits
+    CHECK(loop_delay(0.3e-9 + 0.08e-9, 2e-9, 1.08e-9) == 38);
+    CHECK(loop_delay(0.8e-9 + 0.08e-9, 2e-9, 1.08e-9) == 37);
+    CHECK(loop_delay(1.3e-9 + 0.08e-9, 2e-9, 1.08e-9) == 36);
+    CHECK_ERROR(loop_delay(std::nan(""), 2e-9, 1e-9), "finite");
+  });
+
+  return check::finish("test_logic_reference");
+}
