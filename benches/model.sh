@@ -22,12 +22,20 @@ step() {
 # LEGS, THEN ZQ BY THE LOGIC
 # The leg run takes no trim codes, but the block-run script asks for a ladder and codes with every call.
 step legs bash "$root/benches/block_runs.sh" "$blocks" --ladder long9 --pu 32 --pd 32 --runs legs
-# A calibration that ends at a range limit is a result, not a failure of the bench: the logic parks
-# the byte, and the byte step below reports it as lanes that did not train.
+# A calibration that ends at a range limit is a result, not a failure of the bench. The logic then
+# parks every segment, so no block run at those codes would describe a working byte, and the bench
+# reports that no lane trained.
 status=0
 /usr/bin/time -f '%U %S' -o "$run/cpu_zq.txt" "$bin/wphy_model" zq --legs "$blocks/legs.txt" > "$run/zq.txt" ||
   status=$?
 [ $status -eq 0 ] || [ $status -eq 3 ] || { echo "model: the zq step failed" >&2; exit 1; }
+if [ $status -eq 3 ]; then
+  echo "model: ZQ calibration failed, so no lane trains:" >&2
+  cat "$run/zq.txt" >&2
+  printf 'lanes_trained = 0\ntiming_margin_ui = 0\n'
+  grep -E '^(pu_code|pd_code|zq_fail_code) = ' "$run/zq.txt"
+  exit 0
+fi
 pu=$(sed -n 's/^pu_code = \([0-9][0-9]*\)$/\1/p' "$run/zq.txt")
 pd=$(sed -n 's/^pd_code = \([0-9][0-9]*\)$/\1/p' "$run/zq.txt")
 [ -n "$pu" ] && [ -n "$pd" ] || { echo "model: no pu_code or pd_code in $run/zq.txt" >&2; exit 1; }

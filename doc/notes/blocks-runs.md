@@ -41,7 +41,7 @@ The aggressor source edge is the centre of its PWL edge, as `prbs_pwl` writes it
 
 ## Results
 
-Schematic, hand codes of the lane (pu/pd 20/21 at tt, 36/45 at ss, 7/5 at ff), runs `final_blocks4_*` (four-pair ladder, all runs) and `final_blocks9_*` (nine-pair ladder, edges) in the development configuration, with the clock and sampler runs repeated after their last change (`final2_*`).
+Schematic, hand codes of the lane (pu/pd 20/21 at tt, 36/45 at ss, 7/5 at ff). The runs are `final_blocks4_tt` and `_ff` and `final2_blocks4_ss` (four-pair ladder, every run), `final_blocks9_*` (nine-pair ladder, edges) and `final2_clocks_tt` and `_ff` (clock and sampler after their last change), all from a development configuration that adds the script to a copy of `signoff/wphy.toml`.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -50,25 +50,25 @@ Schematic, hand codes of the lane (pu/pd 20/21 at tt, 36/45 at ss, 7/5 at ff), r
 | level_per_segment_v | 50.17 mV | 53.50 mV | 46.65 mV |
 | half the fall step at 12 ns | 49.00 mV | 52.35 mV | 45.45 mV |
 | edges_tail_drift_mv, last 2 ns of any window | 0.99 | 1.00 | 1.00 |
-| clk_rise_s | 519.9 ps | CLKRISE_SS | CLKRISE_FF |
-| clk_fall_s | 974.0 ps | CLKFALL_SS | CLKFALL_FF |
-| clkb_rise_s | 974.5 ps | CLKB_SS | CLKB_FF |
-| clk_far_amplitude_v | 0.344 V | AMP_SS | AMP_FF |
-| aperture_s | 59.6 ps | APER_SS | APER_FF |
-| aperture_width_s | 92.4 ps | WIDTH_SS | WIDTH_FF |
-| decision_s | 148 ps | DEC_SS | DEC_FF |
-| agg_far_cross_s | 913.9 ps | AGG_SS | 913.9 ps |
+| clk_rise_s | 519.9 ps | 893.8 ps | 262.5 ps |
+| clk_fall_s | 974.0 ps | 349.5 ps | 714.0 ps |
+| clkb_rise_s | 974.5 ps | 348.3 ps | 716.6 ps |
+| clk_far_amplitude_v | 0.344 V | 0.345 V | 0.334 V |
+| aperture_s | 59.6 ps | 81.5 ps | 40.4 ps |
+| aperture_width_s | 92.4 ps | 126.9 ps | 65.4 ps |
+| decision_s | 148 ps | 211 ps | 100 ps |
+| agg_far_cross_s | 913.9 ps | 914.0 ps | 913.9 ps |
 | pull-up leg at code 0, 32, 63 | 1080, 706, 560 Ω | 1273, 829, 656 Ω | 904, 594, 473 Ω |
 | pull-down leg at code 0, 32, 63 | 1080, 712, 560 Ω | 1299, 885, 711 Ω | 871, 551, 420 Ω |
 
 The own-pair figures of the two ladders agree to 0.01 mV and 0.03 ps. On the nine-pair ladder a segment puts a far-end crosstalk peak of 4.1 mV on each neighbour at 1.59 ns (tt), 0.12 mV on the second neighbours and nothing on the third. The bench aggressor peaks at 69.5 mV on the DQ far end, 0.69 ns after its source edge.
 
-With these figures the lane's aggressor delay of the note "Lane bring-up" follows from dq_far_cross_s - agg_far_cross_s modulo one UI: 436 ps at tt against the 455 ps set by hand, 242 ps at ss (280), 233 ps at ff (235).
+With these figures the lane's aggressor delay of the note "Lane bring-up" follows as dq_far_cross_s less agg_far_cross_s, modulo one UI: 435 ps at tt against the 455 ps set by hand, 242 ps at ss (280 ps) and 233 ps at ff (235 ps).
 
 ## What the tables leave out
 
-- The long channel's step is not settled at 12 ns. The own far end still moves by about 1 mV over the last 2 ns of each window, and in a development run of the ladder alone, stepped by a 50 Ω source, 6 % of the step was still to come at 12 ns and 2 % at 40 ns. Each step after the first also carries the tail of the one before it, which is why the fall ends 1.2 mV a segment short of the rise at tt.
-- The forwarded clock at the samplers is high for 454 ps of the 1 ns period at tt. A 150 ns development run of the clock deck settled at 450 ps, with the far-end differential clock 43 mV below zero on average. The clock tables carry this as it is.
+- The long channel's step is not settled at 12 ns. The own far end still moves by about 1 mV over the last 2 ns of each window, and in a development run of the ladder alone, stepped by a 50 Ω source, 6 % of the step was still to come at 13 ns and 3 % at 40 ns. Each step after the first also carries the tail of the one before it, which is one reason why half the fall step comes out 1.2 mV under half the rise step at tt.
+- The forwarded clock at the samplers is high for 454 ps of the 1 ns period at tt, 456 ps at ss and 452 ps at ff. A 150 ns development run of the clock deck settled at 450 ps at tt, with the far-end differential clock 43 mV below zero on average. The clock tables carry this as it is.
 
 ## CPU
 
@@ -77,10 +77,10 @@ CPU seconds of ngspice, user plus system, on this machine with other benches run
 | Run | tt | ss | ff |
 |---|---|---|---|
 | legs | 0.6 | 0.7 | 1.3 |
-| edges, four-pair ladder | 307 | SS4 | 334 |
+| edges, four-pair ladder | 307 | 302 | 334 |
 | edges, nine-pair ladder | 483 | 476 | 499 |
-| clock | 91 | CLK_SS_CPU | CLK_FF_CPU |
-| sampler | 29 | SAMP_SS_CPU | SAMP_FF_CPU |
-| aggressor | 34 | AGG_SS_CPU | 34 |
+| clock | 91 | 80 | 106 |
+| sampler | 29 | 25 | 29 |
+| aggressor | 34 | 37 | 34 |
 
-The edges run misses the two minutes by a factor of 2.5 on the four-pair ladder and 4 on the nine-pair one. Its 54 ns hold about 950 MOS (474 in the serialiser and cursor paths, 330 in the three segment groups, 140 in the bench buffers) at about 4 CPU s a nanosecond, 7 with the nine-pair ladder, plus about 20 s of operating point. We measured two ways to go faster and kept neither: a 20 ps maximum step cut the transient by 40 %, and bypass of unchanged devices saved 17 % on a 6 ns run but nothing on the whole run (tables within 0.1 mV of each other).
+The edges run misses the two minutes by a factor of 2.5 on the four-pair ladder and 4 on the nine-pair one. It simulates 54 ns of about 950 MOS (474 in the serialiser and cursor paths, 330 in the three segment groups, 140 in the bench buffers), at about 5 CPU s a nanosecond on the four-pair ladder and 8 on the nine-pair one, plus about 20 s for the operating point. Two ways to go faster were tried and neither is in the deck. A 20 ps maximum step cut a 6 ns development run by 40 %, but its effect on the tables has not been measured, and the lane runs at 10 ps. Bypass of unchanged devices saved 17 % on the 6 ns run and nothing on a whole tt run, whose table it moved by under 0.1 mV.
