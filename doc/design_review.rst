@@ -21,8 +21,8 @@ review of the architecture. Rows S1 to S4 come from a second reading of the plan
      - serious
      - Only pu and pd fail at the ends of their range. Phase wraps modulo 32, ties break on the total error
        count, and a search with no error-free point has its own fail status.
-     - Nothing yet. The logic bench will carry the cases pre 0 optimum, an eye straddling phase 0 and no eye
-       at all (pending rows logic_failures and logic_cases).
+     - Logic bench cases pre_zero_optimum, eye_across_code_0 and the three no-eye cases (rows logic_failures
+       and logic_cases).
    * - R2
      - 5-bit trims of +-25 % miss the kit's corners. The poly moves by x1.18 at ss and x0.83 at ff, the switch
        by about x1.5 and x0.65, so the leg needs about +27 % and -26 % and calibration ends on a range limit.
@@ -34,14 +34,15 @@ review of the architecture. Rows S1 to S4 come from a second reading of the plan
        inherits it, so pd reaches 44.8 or 55.3 ohm.
      - serious
      - Each search runs twice with the comparator inputs swapped by chop_switch, and the mean code is kept.
-     - Nothing yet. The zq bench with 10 mismatch samples will (pending rows on zq).
+     - Bench zq, the real ZQ FSM through d_cosim on transistors, at every corner and 10 mismatch samples
+       (rows pullup_impedance, pulldown_impedance and their mismatch rows).
    * - R4
      - Block runs have no mismatch, so every lane's sampler sat at 0 mV in the model. A 30 mV offset on a
        120 mV eye halves the width.
      - serious
      - The model draws a sampler offset per lane with sigma of a third of the sampler row's limit, the worst
        lane at 3 sigma, and prints it. The sampler row is +-20 mV.
-     - Row sampler_offset (bench sampler, 20 samples). Row assumed_offset waits for the model.
+     - Row sampler_offset (bench sampler, 20 samples) and row assumed_offset on the model bench.
    * - R5
      - Two aggressors at -26 dB put about 59 mV of far-end crosstalk on the victim, peaking on their edges,
        which is 0.20 UI rather than the 0.05 UI budgeted.
@@ -62,15 +63,15 @@ review of the architecture. Rows S1 to S4 come from a second reading of the plan
        run, so the width error was at least 19 % before any modelling error.
      - serious
      - The model also prints a plain eye under the lane's own conditions, measured by the same code.
-     - Nothing yet. Rows model_eye_height and model_eye_width wait for the model; the eye code that both will
-       use is meas/lane.cpp with its unit tests.
+     - Rows model_eye_height and model_eye_width on the lane, both eyes read by lane_measure. The height is
+       missed at tt and pending (note "Link model against the transistor lane").
    * - R8
      - Segment responses taken from the seg_drv input miss about 0.7 ns of cursor_path at ss, which puts the
        replayed phase 0.4 UI off centre.
      - serious
      - Responses are timed from the ck1g edge at the cursor_path input, and the clock path from the
        phase-coded ck1g edge.
-     - Nothing yet. Row prbs_every_corner with trained codes will.
+     - Row prbs_every_corner with the codes trained on the model at each corner.
    * - R9
      - About 5,000 BSIM4 devices at 250 steps a bit is 2.5 to 5 CPU seconds a bit, so one corner could pass
        30 minutes.
@@ -91,12 +92,14 @@ review of the architecture. Rows S1 to S4 come from a second reading of the plan
      - minor
      - Search in 1/12 steps, break ties on total errors, then compare the winner with its two nearest post
        settings in long mode.
-     - Nothing yet. A logic bench case on a known pulse response will.
+     - Logic bench cases trained_byte and pre_zero_optimum on a synthetic pulse response, which rebuild the
+       winner from the logic's own error counts.
    * - R12
      - A lane fault reruns its row at every corner, about 16 minutes more.
      - minor
      - Lane fault aimed at prbs_typical, model fault at the model bench, CI time recorded with the faults.
-     - Nothing yet. The faults are pending.
+     - fault_logic and fault_circuit_model. The circuit fault fails calibration in the model bench within
+       seconds a corner. The CI time with the faults is in the README.
    * - S1
      - The byte has one clock pair and so one phase code, but training centred the phase per lane and the
        margin row read each lane's eye width. With lane 0 centred at code 8 and lane 7 at code 11, lane 7
@@ -105,22 +108,23 @@ review of the architecture. Rows S1 to S4 come from a second reading of the plan
      - One phase code for the byte from the overlap of all lanes' error-free ranges. The margin is twice
        the smallest distance from that sampling instant to any lane's eye edge. The rule stands in
        "Logic and link model".
-     - Nothing yet. The model and the logic will (pending item byte_phase_code).
+     - Logic bench case trained_byte (the byte's code at the centre of the lanes' overlap) and row
+       timing_margin on the model bench, which measures at that one code.
    * - S2
      - A checker that predicts each bit from those received accepts a one-bit slip, reached by moving the
        clock 16 codes, and a dead link that returns all zeros.
      - serious
      - Decisions are compared with the sent sequence, with latency only in whole 2-UI steps, so even bits
        must arrive on the even sampler. Stuck outputs fail.
-     - The lane's comparison in meas/lane.cpp, with unit tests for a slip, stuck outputs and a dead clock.
-       The logic's checker is pending (item prbs_checker_reference).
+     - The lane's comparison in meas/lane.cpp, with unit tests for a slip, stuck outputs and a dead clock,
+       and the logic bench cases one_bit_slip, no_eye_stuck_low, no_eye_stuck_high and no_eye_dead_clock.
    * - S3
      - Eight lanes leaving reset with one PRBS7 seed send identical bits, so crosstalk becomes a fixed shift
        and a true margin of 0.2 UI prints as about 0.4.
      - serious
      - Each lane's generator starts from its own well separated seed, and the logic bench checks that
        neighbours differ. The rule stands in "Logic and link model".
-     - Nothing yet. The logic bench will (pending item lane_seeds).
+     - Logic bench case lane_streams.
    * - S4
      - d[7:0] is launched on clk_ser and taken by ck250 latches closing on both phases. A slow-corner
        arrival at 2.3 ns can pass a 4 ns period, and the two latch edges then take different words, so

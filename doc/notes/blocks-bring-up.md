@@ -24,6 +24,10 @@ The fix starts the line near its own mean. The clock segment is written as two g
 
 The fine sampler passes first covered 60 ps around points placed 40 ps either side of the centre, from the 80 to 100 ps aperture that the bench `sampler_aperture` measures with ±20 mV steps. At ss the 10 % point of the ±10 mV step fell more than 70 ps ahead of the centre, the 10 % pass saw no flip, and the table failed as it must. The 10 and 90 % passes now cover 10 to 130 ps either side of the centre at 3 ps a cycle.
 
+## Undecided cycles at the flip
+
+With the wider windows the 90 % pass at ss stopped on a cycle in which neither strongarm output fell before the clock went low: with the step at the flip the weighted input is near zero, and at ss the latch had not regenerated in half a period. Such a cycle carries no decision, and it lies exactly at the flip. The measurement now counts it as undecided and places the flip between the last one and the first zero around it. It still fails on more than two undecided cycles, or on one away from the flip. The unit test "sampler aperture by vernier" holds both cases.
+
 ## A failed measurement that did not stop the script
 
 That ss failure showed that `block_runs.sh` did not stop at the failing `block_table` call. Each run was started as `( run ) || ...`, and bash switches errexit off for every command inside a subshell whose status an `||` list tests. The script then failed later, on the missing table. Each run now starts in a subshell of its own with errexit set inside, and its status is read afterwards.

@@ -11,7 +11,7 @@ The script runs from the project root inside a command bench. It reads `$SIGNOFF
 | Run | Deck | Circuit | Writes |
 |---|---|---|---|
 | legs | `benches/blocks/legs.sp` | one sst_leg, legs=1, both trims swept 0 to 63 in DC, pad held at vdd/2 | legs.txt |
-| edges | `benches/blocks/edges.sp` | word bits and bench clocks as in the lane, tx_front, one tx_segment (legs=1) on the main cursor, 15 static legs (8 high, 7 low), pads, the ladder, far ends in pads, rx_term and both samplers in reset; idle pairs in 50 Ω to mid-rail with pads | edges.txt, edges.keys |
+| edges | `benches/blocks/edges.sp` | word bits and bench clocks as in the lane, tx_front, one tx_segment (legs=1) on the main cursor, 15 static segments (8 high, 7 low), pads, the ladder, far ends in pads, rx_term and both samplers in reset, idle pairs in 50 Ω to mid-rail with pads | edges.txt, edges.keys |
 | clock | `benches/blocks/clock.sp` | phase code 0 through 50 Ω and clkbuf_8, the clock cursor_path, 16 clock legs, pads, the four-pair ladder, dram_end | clock.keys |
 | sampler | `benches/blocks/sampler.sp` | dram_end, its clock pads driven at 0.3 V differential through 50 Ω, a data step through 50 Ω that slips against the clock | sampler.keys |
 | aggressor | `benches/blocks/aggressor.sp` | two copies of the four-pair ladder, one bench aggressor (50 Ω a side, 60 ps edge, vdd a side) stepping on pair 1 in one and on pair 3 in the other, DQ and clock pairs idle | aggressor.txt, aggressor.keys |

@@ -56,3 +56,30 @@ Errors in 306 to 310 compared bits against the phase code, at each corner, with 
 | ff | 250 ps | 9: 43, 11: 4, 13: 0, 17: 0, 19: 0, 21: 1 | 13 to 19 | |
 
 Each code is 31.25 ps, so the error-free range is about 10 codes (0.6 UI) at tt and 7 to 9 codes at ss and ff. The code set is the middle of the range. At 19 and 21 at ss the clock had moved far enough that the even sampler took odd bits, and the comparison refused to align, as it must. The scan counts errors in about 300 bits only, so its edges are those of this pattern and not of a 1e-12 eye; the timing margin row waits for the model.
+
+## Operating point and the channel's slow branches
+
+Merging the kit buffers' parallel fingers into one device each (the same circuit) moved the tt eye from
+457.25 mV and 0.5697 UI to 431.13 mV and 0.4848 UI, although a lone clkbuf_8 gave the same edges to the
+femtosecond either way. The two runs differed by 0.93 V in vdiff in their first nanoseconds, and the difference
+decayed over about 35 ns (83 mV rms between 10 and 20 ns, 8 mV at 90 ns). The serialiser's latches start in
+whatever state the operating point finds, so the driver sits at some DC level at time zero, and the channel's
+slow dielectric branches hold that level and let it go over tens of nanoseconds, well into the compared bits.
+
+The slice now powers up over its first nanosecond (vtx ramps from 0 V), so the operating point holds no latch
+state and the slow branches start uncharged. Runs at tt, `signoff sim signoff/wphy.toml lane --corner tt`,
+schematic, before training existed (codes pu 20, pd 21, pre 0, post 4, phase 14), with the other blocks of the
+project's workers sharing the machine:
+
+| lane at tt | eye height | eye width | energy | CPU |
+|---|---|---|---|---|
+| as committed before, kit buffers as drawn | 457.25 mV | 0.5697 UI | 29.915 pJ/bit | 4.68 s/bit |
+| buffers' fingers merged | 431.13 mV | 0.4848 UI | 29.911 pJ/bit | 4.08 s/bit |
+| power-up ramp, kit buffers as drawn | 486.92 mV | 0.5782 UI | 29.934 pJ/bit | 4.98 s/bit |
+| power-up ramp, fingers merged (kept) | 487.05 mV | 0.5778 UI | 29.934 pJ/bit | 4.61 s/bit |
+| power-up ramp, fingers merged, 20 ps maximum step | 484.65 mV | 0.5767 UI | 29.956 pJ/bit | 4.18 s/bit |
+
+With the ramp, merging the fingers moves the eye by 0.13 mV and 0.0004 UI and saves 7 % of the CPU, so it is
+kept. The 20 ps step saves another 9 % but moves the eye by 2.4 mV, more than the 1 mV accepted, so the step stays
+at 10 ps. The CPU per bit is about twice the 1.64 to 2.05 s/bit of the first lane because up to eight other
+simulations shared the cores during these runs.
