@@ -2,7 +2,7 @@
 
 tailored-write-phy is the write-direction DQ slice of a memory controller's DRAM interface on SKY130 at 1.8 V, carrying 2 Gb/s NRZ on one differential pair. All equalisation and margining sit on the controller side. A segmented source-series-terminated (SST) driver of 16 segments per side forms a three-tap FFE, the same segments regroup into data and offset sets for a transmitter-side margining offset, and a four-segment copy of the driver forwards a 1 GHz clock. The DRAM end holds a 100 Ω termination, a clock receiver and two half-rate StrongARM samplers with SR latches.
 
-This first cut has every block of the lane's data and clock paths on transistors (`cells/`, one leaf a file, with the levels `tx_slice`, `clk_fwd` and `dram_end` in `levels/`), the channel generator (`channel/`), and the lane's measurements in C++ (`meas/`). The control logic `wphy_ctrl`, the link model, ZQ calibration, the margining and short-mode benches and every layout are not built yet; `signoff/pending` lists them.
+Every block of the lane's data and clock paths is on transistors (`cells/`, one leaf a file, with the levels `tx_slice`, `clk_fwd`, `dram_end` and `zq_cal` in `levels/`), beside the channel generator (`channel/`), the lane's measurements in C++ (`meas/`), the logic of the byte in SystemVerilog (`rtl/`, described in its own README) and a bit-by-bit C++ link model around the Verilated logic (`model/`, described in `doc/model.md`). The logic calibrates the driver by ZQ and trains the taps and the forwarded-clock phase on the model, and the transistor lane runs with the codes it found. The duty-cycle corrector, the drawn cursor_path, the logic's OpenROAD flow, the margining and short-mode benches and the datasheet are not built yet; `signoff/pending` lists them.
 
 ```
  word bits d[7:0] @250M -> 8:4 (ck250) -> 4:2 (ck500) -> ffe_retime (ck1g) -> cursor_path x3 (pre, main, post)
@@ -130,8 +130,13 @@ Plots: `doc/plots/channel_loss.png` (loss and far-end crosstalk of both channels
 | Command | What it does |
 |---|---|
 | `make test` | builds everything from source, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
-| `make lane` | runs the transistor lane at the typical corner and prints its figures |
-| `signoff sim signoff/wphy.toml lane --corner ss --at phase=7,10,13` | repeats the lane at other phase codes, as the phase scans of the note "Lane bring-up" did |
+| `make all` | builds the channel netlists, the measurement and block-table tools, the Verilated model (`build/bin/wphy_model`), the logic bench and the logic's synthesis (`make rtl`: Verilator lint, then Yosys to sky130hd cells, failing on any latch or combinational loop) |
+| `make lane` | runs the lane at the typical corner: block runs, training on the model, the transistor lane and the comparison |
+| `signoff sim signoff/wphy.toml model --corner tt` | the eight-lane byte on the model: block runs at the corner, ZQ and training by the logic, the timing margin at an estimated 1e-12 |
+| `signoff sim signoff/wphy.toml lane --corner ss --at phase=7,10,13` | repeats the lane with the forwarded clock at other phase codes than the trained one |
+| `bash benches/reset.sh FOLDER` | the Icarus reset test of the logic alone |
+| `make crossed` | every deck bench at the four crossed corners, outside CI (note "Crossed corners") |
+| `python3 scripts/plot_training.py TRACE`, `python3 scripts/plot_bathtub.py BATHTUB` | the training-trace and bathtub plots from a model bench run's trace.txt and bathtub.txt |
 
 `.ci/run` installs what the build needs and runs `make test`.
 
