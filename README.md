@@ -14,116 +14,143 @@ Every block of the lane's data and clock paths is on transistors (`cells/`, one 
 
 ## Results
 
-Every figure here comes from the schematic, from one run of `signoff run signoff/wphy.toml` on this machine on 2026-12-20 (the sign-off as CI runs it, which ended SIGNOFF OPEN). No block is drawn yet, so no figure comes from a layout, and the link model is not built, so none comes from the model.
+Figures come from `signoff sim signoff/wphy.toml BENCH --corner C` runs of the committed benches on this machine on 2026-12-20, each naming its source: the schematic (transistors) or the model (the C++ link model on block runs of the schematic at that corner). No block is drawn yet, so no figure comes from an extracted layout. The sign-off table that closes this section is the one `signoff run` wrote in the clean-clone CI run, and it repeats every figure below.
 
-### The lane
+### The lane with trained codes
 
-The whole slice on transistors at each corner: PRBS7 at 2 Gb/s through the long channel, both aggressors switching on the DQ's edges, bits compared with those sent over both samplers, eye at the sampler inputs, energy from the slice's supply currents (`benches/lane.sh`).
+The lane bench makes its own block runs at the corner, lets the logic calibrate and train the lane's own setup on the model (one lane, the bench aggressors, the four-pair ladder), and then runs the whole slice on transistors with exactly those codes: PRBS7 at 2 Gb/s through the long channel, both aggressors switching, bits compared with those sent over both samplers, eye at the sampler inputs, energy from the slice's supply currents (`benches/lane.sh`, schematic).
 
-| corner | codes set by hand: pu, pd, pre, post, phase | errors / bits | eye height | eye width | energy | CPU |
+| corner | codes from training: pu, pd, pre, post, phase | errors / bits | eye height | eye width | height at the sampler's instant | aggressors against DQ | energy | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 °C | 20, 21, 0, 3, 13 | 0 / 306 | 401.7 mV | 0.533 UI | 295.6 mV | -32.0 ps | 29.49 pJ/bit | 4.64 s/bit |
+| ss, 1.71 V, 105 °C | 36, 45, 0, 5, 8 | 0 / 308 | 449.2 mV | 0.553 UI | 235.3 mV | -10.8 ps | 27.26 pJ/bit | 4.03 s/bit |
+| ff, 1.89 V, -40 °C | 8, 5, 0, 4, 15 | 0 / 306 | 457.9 mV | 0.558 UI | 341.7 mV | -8.1 ps | 33.45 pJ/bit | 4.40 s/bit |
+
+The model's ZQ loop on the leg table lands within one step of the transistor zq bench: pu and pd 20, 21 against 20, 21 at tt, 36, 45 against 36, 46 at ss, and 8, 5 against 7, 4 at ff. The aggressors launch at the delay that the edges and aggressor block runs give (the launch instant plus the DQ's far-end crossing less the aggressor's), and the last column is the measured mean offset of their far-end crossings from the DQ's (row aggressor_alignment).
+
+### The model against the transistors
+
+The lane bench also writes the model's waveform under the lane's own conditions and measures it with the same code (model, at each corner's block runs):
+
+| corner | model eye height | model eye width | height error | width error |
+|---|---|---|---|---|
+| tt | 512.7 mV | 0.621 UI | 27.6 % | 16.5 % |
+| ss | 401.1 mV | 0.478 UI | 10.7 % | 13.7 % |
+| ff | 488.6 mV | 0.606 UI | 6.7 % | 8.7 % |
+
+The height at tt misses the 20 % of the specification and stands in `signoff/pending`. The model's crossings lead the transistors' by about 64 ps at tt, because the edges block run holds fifteen segments at a level, so its cursor_path drives the pass gates of one segment instead of sixteen and every step response starts about 77 ps early. A fix tried in a copy of the tree brought the tt height error to 3.4 % and is not in the tree yet (notes "Link model against the transistor lane" and "Timing of the link model against the transistor lane").
+
+### The byte on the model
+
+Eight lanes and the forwarded clock on the nine-pair ladder, calibrated and trained by the Verilated logic, then the eye at an estimated 1e-12 from 32,766 bits a lane with Gaussian tails for 2 ps rms of random jitter and 1 mV rms of noise, each lane's sampler offset drawn with sigma 6.7 mV and the worst set to 20 mV, and TX and RX duty errors of 4.14 % and 1.18 % with signs alternating between lanes (`benches/model.sh`, model):
+
+| corner | lanes trained | pu, pd | phase | post of lanes 0 to 7 (pre 0 on all) | error-free codes in the lanes' overlap | timing margin |
 |---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 °C | 20, 21, 0, 4, 14 | 0 / 306 | 457.3 mV | 0.570 UI | 29.92 pJ/bit | 1.84 s/bit |
-| ss, 1.71 V, 105 °C | 36, 45, 0, 4, 10 | 0 / 308 | 516.3 mV | 0.590 UI | 26.71 pJ/bit | 1.71 s/bit |
-| ff, 1.89 V, -40 °C | 7, 5, 0, 4, 16 | 0 / 306 | 444.2 mV | 0.604 UI | 33.21 pJ/bit | 1.79 s/bit |
+| tt | 8 | 20, 21 | 12 | 3 3 4 3 3 3 3 4 | 6 | 0.136 UI |
+| ss | 8 | 36, 45 | 9 | 3 3 3 3 3 3 4 3 | 6 | 0.101 UI |
+| ff | 8 | 8, 5 | 15 | 3 4 3 3 3 3 3 3 | 7 | 0.204 UI |
 
-The trim codes are those nearest 800 Ω a leg in the leg_sweep bench, the taps come from the long channel's pulse response, and each phase code is the middle of the error-free codes of a phase scan at that corner (note "Lane bring-up"). `benches/lane.sh` states each with its reason; the logic will train them.
+The timing margin misses the 0.3 UI of the specification at every corner. The TX duty spread of the uncorrected cursor_path takes most of it: with both duty errors at the 1 % that the corrector is to reach, the tt margin is 0.254 UI, and 0.291 UI with none. Lane 2's odd sampler is the worst at every corner. Plots: `doc/plots/model_training_tt.png` (error-free points of each tap setting, each lane's phase range and the overlap) and `doc/plots/model_bathtub_tt.png`.
 
-The lane runs segments that share a select code as one segment of N legs, to keep its CPU time in budget. The bench `levels` drives the levels `tx_slice` and `clk_fwd`, segment by segment, beside those folded groups at every corner, so that the levels stay checked although the lane no longer instantiates them.
+### Calibration, logic and blocks
 
-### Rows of the specification
+| bench | what | figures |
+|---|---|---|
+| zq | the logic's ZQ FSM through d_cosim on the zq_cal level, then one 16-segment side | pull-up 49.33, 48.55, 50.47 Ω and pull-down 50.59, 48.31, 50.80 Ω at tt, ss, ff; 47.44 to 51.24 Ω and 48.58 to 50.73 Ω over 10 mismatch samples (schematic) |
+| logic | Icarus reset test, then 14 self-checking cases around the model | 0 unknown outputs after reset, 0 failures in 14 cases, full eight-lane training in 197,345 clk_word cycles |
+| clk_rx_mismatch | clock receiver duty under mismatch, input pairs 1.5 times the area | -0.94 to +0.96 % at 3 sigma of 20 samples (schematic) |
+| cursor | clock-pattern cursor path on its real segment load | -4.82 to +3.42 % at 3 sigma of 10 samples, still missed until the corrector exists (schematic) |
 
-| Row | What | Limit | Figure (where) | Status, bench |
-|---|---|---|---|---|
-| prbs_typical | PRBS7 bit errors at 2 Gb/s, transistors, typical corner | ≤ 0  | 0 (tt) | met, `lane` |
-| prbs_every_corner | PRBS7 bit errors at 2 Gb/s with both aggressors switching, transistors | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `lane` |
-| bits_compared | bits compared with those sent, over both samplers | ≥ 254  | 306 (tt); 308 (ss); 306 (ff) | met, `lane` |
-| eye_height_slow | differential eye height at the sampler inputs | ≥ 120 mV | 516.3 (ss) | met on the schematic, `lane`; the specification states it on the extracted layout, which waits for the drawn cursor_path (pending item cursor_path_layout) |
-| eye_width_slow | eye width at the sampler inputs | ≥ 0.5 UI | 0.59 (ss) | met (stretch), `lane` |
-| energy_long | energy per bit in long mode, whole slice including the clock path | ≤ 35 pJ/bit | 29.92 (tt) | met, `lane` |
-| model_eye_height | model against transistors, eye height at the sampler inputs | ≤ 20 % | — | not built: in signoff/pending |
-| model_eye_width | model against transistors, eye width at the sampler inputs | ≤ 20 % | — | not built: in signoff/pending |
-| short_eye_height | short-mode differential eye height at the receiver pad | ≥ 200 mV | — | not built: in signoff/pending |
-| short_prbs | PRBS7 bit errors in short mode on the short channel | ≤ 0  | — | not built: in signoff/pending |
-| energy_short | energy per bit in short mode, whole slice including the clock path | ≤ 20 pJ/bit | — | not built: in signoff/pending |
-| pullup_impedance | pull-up impedance per side after calibration | ≥ 45, ≤ 55 ohm | — | not built: in signoff/pending |
-| pulldown_impedance | pull-down impedance per side after calibration | ≥ 45, ≤ 55 ohm | — | not built: in signoff/pending |
-| pullup_impedance_mismatch | pull-up impedance after calibration, mismatch samples | ≥ 45, ≤ 55 ohm | — | not built: in signoff/pending |
-| pulldown_impedance_mismatch | pull-down impedance after calibration, mismatch samples | ≥ 45, ≤ 55 ohm | — | not built: in signoff/pending |
-| offset_positive | largest positive differential offset at the receiver pad | ≥ 120 mV | — | not built: in signoff/pending |
-| offset_negative | largest negative differential offset at the receiver pad, as a magnitude | ≥ 120 mV | — | not built: in signoff/pending |
-| offset_monotonic | steps of the offset code that move the receiver pad the wrong way | ≤ 0  | — | not built: in signoff/pending |
-| sampler_offset | StrongARM sampler input offset, mean +- 3 sigma | ≥ -20, ≤ 20 mV | -10.16 (tt, 3sigma of 20 samples); 10.61 (tt, 3sigma of 20 samples) | met, `sampler` |
-| pad_capacitance | pad and ESD capacitance at each end | ≥ 200 fF | 255.4 (tt); 294.0 (ss); 216.6 (ff) | met, `pad` |
-| long_channel_loss | long channel differential loss at 1 GHz | ≥ 10 dB | 10.43 (tt) | met, `channel` |
-| short_channel_loss | short channel differential loss at 1 GHz | ≥ 3 dB | 3.288 (tt) | met, `channel` |
-| far_end_crosstalk | long channel far-end crosstalk per neighbour at 1 GHz | ≥ -26 dB | -25.45 (tt) | met, `channel` |
-| channel_pulse | transient pulse response against the inverse transform of the AC response | ≤ 5 % | 0.526 (tt) | met, `channel` |
-| timing_margin | worst of eight trained lanes, eye width at an estimated 1e-12 | ≥ 0.3 UI | — | not built: in signoff/pending |
-| lanes_trained | lanes that finished training | ≥ 8  | — | not built: in signoff/pending |
-| assumed_jitter | random jitter that the estimate assumes, rms | ≥ 1 ps | — | not built: in signoff/pending |
-| assumed_offset | sampler offset of the worst lane that the estimate assumes, at least the sampler row's 3 sigma limit | ≥ 20 mV | — | not built: in signoff/pending |
-| assumed_noise | input-referred noise that the estimate assumes, rms |  mV | — | not built: in signoff/pending |
-| logic_failures | failed checks of the self-checking bench around the model | ≤ 0  | — | not built: in signoff/pending |
-| logic_cases | cases run by the self-checking bench | ≥ 3  | — | not built: in signoff/pending |
-| reset_unknowns | outputs unknown after reset, in Icarus | ≤ 0  | — | not built: in signoff/pending |
-| route_violations | router violations after detailed routing | ≤ 0  | — | not built: in signoff/pending |
-| antenna_violations | antenna violations after routing | ≤ 0  | — | not built: in signoff/pending |
-| setup_slack_slow | worst setup slack at the slow corner | ≥ 0 ns | — | not built: in signoff/pending |
-| hold_slack_slow | worst hold slack at the slow corner | ≥ 0 ns | — | not built: in signoff/pending |
-| setup_slack_fast | worst setup slack at the fast corner | ≥ 0 ns | — | not built: in signoff/pending |
-| hold_slack_fast | worst hold slack at the fast corner | ≥ 0 ns | — | not built: in signoff/pending |
-| timing_derate | on-chip variation derate applied, early and late | ≥ 5 % | — | not built: in signoff/pending |
+Figures of every row, with its limit, are in the sign-off table below; the notes in `doc/notes/` give the runs behind them, and `doc/design_review.rst` says what covers each finding of the design review.
 
-### Rows of the project's own configuration
+### Sign-off table
 
-| Row | What | Limit | Figure (where) | Status, bench |
-|---|---|---|---|---|
-| level_data_match | mean differential pad difference, tx_slice against the lane's folded groups, all four select codes | ≤ 20 mV | 3.666 (tt); 4.176 (ss); 2.657 (ff) | met, `levels` |
-| level_clock_match | mean differential pad difference, clk_fwd against the lane's folded clock segment, one segment parked | ≤ 20 mV | 0.656 (tt); 0.685 (ss); 0.521 (ff) | met, `levels` |
-| level_data_swing | differential swing of tx_slice into 50 ohm a pad, so that two dead forms cannot agree | ≥ 1000 mV | 1803.3 (tt); 1568.9 (ss); 2065.0 (ff) | met, `levels` |
-| level_clock_swing | differential swing of clk_fwd into 50 ohm a pad, so that two dead forms cannot agree | ≥ 1000 mV | 1533.2 (tt); 1314.0 (ss); 1783.6 (ff) | met, `levels` |
-| serial_order | main cursor carries d0 to d7 of each word in order | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `serializer` |
-| pre_cursor_order | pre cursor one UI ahead of main | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `serializer` |
-| post_cursor_order | post cursor one UI behind main | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `serializer` |
-| serial_setup_slack | worst latch setup slack along the chain, with words at both ends of the 0.2 to 1.6 ns window | ≥ 0.1 ns | 0.285 (tt); 0.209 (ss); 0.338 (ff) | met, `serializer` |
-| serial_hold_slack | worst latch hold slack along the chain | ≥ 0.05 ns | 0.101 (tt); 0.132 (ss); 0.0775 (ff) | met, `serializer` |
-| serial_duty | half-rate duty error of the cursor and clock-pattern outputs, magnitude | ≤ 1 % | 0.209 (tt); 0.221 (ss); 0.0375 (ff) | met, `serializer` |
-| cursor_duty_mismatch | duty error of the clock-pattern cursor path under mismatch, against the +-1 % of the timing budget | ≥ -1, ≤ 1 % | -4.140 (tt, 3sigma of 10 samples); 3.786 (tt, 3sigma of 10 samples) | missed, in signoff/pending, `cursor` |
-| trim_headroom_pu_low | steps from code 0 to the pull-up code for 800 ohm | ≥ 2  | 20 (tt); 36 (ss); 7 (ff) | met, `leg_sweep` |
-| trim_headroom_pu_high | steps from code 63 to the pull-up code for 800 ohm | ≥ 2  | 43 (tt); 27 (ss); 56 (ff) | met, `leg_sweep` |
-| trim_headroom_pd_low | steps from code 0 to the pull-down code for 800 ohm | ≥ 2  | 21 (tt); 45 (ss); 5 (ff) | met, `leg_sweep` |
-| trim_headroom_pd_high | steps from code 63 to the pull-down code for 800 ohm | ≥ 2  | 42 (tt); 18 (ss); 58 (ff) | met, `leg_sweep` |
-| trim_step_pu | largest pull-up trim step | ≤ 2 % | 1.891 (tt); 1.892 (ss); 1.874 (ff) | met, `leg_sweep` |
-| trim_step_pd | largest pull-down trim step | ≤ 2 % | 1.824 (tt); 1.781 (ss); 1.896 (ff) | met, `leg_sweep` |
-| trim_monotonic_pu | smallest pull-up trim step, positive when the code is monotonic | ≥ 0 % | 0.548 (tt); 0.55 (ss); 0.484 (ff) | met, `leg_sweep` |
-| trim_monotonic_pd | smallest pull-down trim step, positive when the code is monotonic | ≥ 0 % | 0.448 (tt); 0.228 (ss); 0.673 (ff) | met, `leg_sweep` |
-| segment_function | select codes that give the wrong pad level | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `segment` |
-| segment_park | park codes that leave a switch on | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `segment` |
-| segment_make_up | pull-down off before pull-up on | ≥ 0 ps | 7.621 (tt); 11.98 (ss); 3.730 (ff) | met, `segment` |
-| segment_make_down | pull-up off before pull-down on | ≥ 0 ps | 14.64 (tt); 38.23 (ss); 3.695 (ff) | met, `segment` |
-| clock_segment_function | select codes that give the wrong pad level, four-leg clock segment | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `segment_clock` |
-| clock_segment_park | park codes that leave a switch on, four-leg clock segment | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `segment_clock` |
-| clock_segment_make_up | pull-down off before pull-up on, four-leg clock segment | ≥ 0 ps | 7.565 (tt); 12.02 (ss); 3.834 (ff) | met, `segment_clock` |
-| clock_segment_make_down | pull-up off before pull-down on, four-leg clock segment | ≥ 0 ps | 14.73 (tt); 38.19 (ss); 3.823 (ff) | met, `segment_clock` |
-| sampler_decision | wrong decisions at +-10 mV after +-200 mV, at both input common modes | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `sampler_decision` |
-| clock_duty | clock receiver duty error at 0.3 V and 1 V amplitude | ≥ -1, ≤ 1 % | -0.138 (tt); 0.108 (ss); -0.291 (ff) | met, `clk_rx` |
-| clock_duty_mismatch | clock receiver duty error under mismatch, against the +-1 % of the timing budget | ≥ -1, ≤ 1 % | -1.109 (tt, 3sigma of 20 samples); 1.179 (tt, 3sigma of 20 samples) | missed, in signoff/pending, `clk_rx_mismatch` |
-| termination_p | untrimmed termination, P half, kit poly with heads | ≥ 40, ≤ 60 ohm | 49.98 (tt); 58.48 (ss); 42.15 (ff) | met, `rx_term` |
-| termination_n | untrimmed termination, N half, kit poly with heads | ≥ 40, ≤ 60 ohm | 49.98 (tt); 58.48 (ss); 42.15 (ff) | met, `rx_term` |
-| termination_cm_corner | centre-tap corner, under the longest PRBS7 run at 2 Gb/s | ≤ 143 MHz | 97.33 (tt); 74.14 (ss); 130.5 (ff) | met, `rx_term` |
-| vref_ratio | divider ratio error against vdd/2 | ≥ -0.2, ≤ 0.2 % | -1.05e-11 (tt); 8.88e-13 (ss); -2.07e-11 (ff) | met, `passives` |
-| vref_ratio_mismatch | divider ratio error, mean +- 3 sigma of mismatch | ≥ -0.2, ≤ 0.2 % | -0.0949 (tt, 3sigma of 20 samples); 0.115 (tt, 3sigma of 20 samples) | met, `passives` |
-| vref_current | divider current | ≤ 50 uA | 30.05 (tt); 24.01 (ss); 38.02 (ff) | met, `passives` |
-| chop_on_resistance | worst transmission-gate path at vdd/2 | ≤ 10000 ohm | 4373.7 (tt); 6783.4 (ss); 2216.7 (ff) | met, `passives` |
-| chop_settling | comparator inputs within 1 mV after a swap, 40 fF each | ≤ 3 ns | 1.387 (tt); 1.863 (ss); 0.774 (ff) | met, `passives` |
-| chop_routing | outputs more than 1 mV from their sources, straight and crossed | ≤ 0  | 0 (tt); 0 (ss); 0 (ff) | met, `passives` |
-| chop_kick | disturbance of ref at a swap, under a ninth of a ZQ step | ≤ 1 mV | 0.61 (tt); 0.541 (ss); 0.702 (ff) | met, `passives` |
+The table below is the one that `signoff run signoff/wphy.toml` wrote (`spec/table.md`) in the clean-clone CI run of commit 3224892, copied unchanged. Every row that is missed or not measured stands in `signoff/pending` with its reason; the run ended SIGNOFF OPEN, and both planted faults (fault_logic, fault_circuit_model) were caught.
 
-The four level rows come from `signoff sim signoff/wphy.toml levels`, run after the sign-off run above when the bench was added; CI runs it with the rest.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors at 2 Gb/s, transistors, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| PRBS7 bit errors at 2 Gb/s with both aggressors switching, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| bits compared with those sent, over both samplers | at least 254 | 306 |  | tt | 306 | 308 | met on the schematic |
+| differential eye height at the sampler inputs | at least 120 | 449.24 | mV | ss | 449.24 | 449.24 | met on the schematic |
+| eye width at the sampler inputs | at least 0.5 | 0.5534 | UI | ss | 0.5534 | 0.5534 | met on the schematic (stretch) |
+| energy per bit in long mode, whole slice including the clock path | at most 35 | 29.488 | pJ/bit | tt | 29.488 | 29.488 | met on the schematic |
+| model against transistors, eye height at the sampler inputs | at most 20 | 27.61 | % | tt | 6.69 | 27.61 | missed on the schematic |
+| model against transistors, eye width at the sampler inputs | at most 20 | 16.54 | % | tt | 8.66 | 16.54 | met on the schematic |
+| short-mode differential eye height at the receiver pad | at least 200 |  | mV |  |  |  | not measured |
+| PRBS7 bit errors in short mode on the short channel | at most 0 |  |  |  |  |  | not measured |
+| energy per bit in short mode, whole slice including the clock path | at most 20 |  | pJ/bit |  |  |  | not measured (stretch) |
+| pull-up impedance per side after calibration | at least 45, at most 55 | 48.553 | ohm | ss | 48.553 | 50.467 | met on the schematic |
+| pull-down impedance per side after calibration | at least 45, at most 55 | 48.305 | ohm | ss | 48.305 | 50.797 | met on the schematic |
+| pull-up impedance after calibration, mismatch samples | at least 45, at most 55 | 47.444 | ohm | tt sample 4 | 47.444 | 51.242 | met on the schematic |
+| pull-down impedance after calibration, mismatch samples | at least 45, at most 55 | 48.575 | ohm | tt sample 1 | 48.575 | 50.728 | met on the schematic |
+| largest positive differential offset at the receiver pad | at least 120 |  | mV |  |  |  | not measured |
+| largest negative differential offset at the receiver pad, as a magnitude | at least 120 |  | mV |  |  |  | not measured |
+| steps of the offset code that move the receiver pad the wrong way | at most 0 |  |  |  |  |  | not measured |
+| StrongARM sampler input offset, mean +- 3 sigma | at least -20, at most 20 | 10.611 | mV | tt, 3sigma of 20 samples | -10.161 | 10.611 | met on the schematic |
+| pad and ESD capacitance at each end | at least 200 | 216.64 | fF | ff | 216.64 | 293.97 | met on the schematic |
+| long channel differential loss at 1 GHz | at least 10 | 10.426 | dB | tt | 10.426 | 10.426 | met |
+| short channel differential loss at 1 GHz | at least 3 | 3.288 | dB | tt | 3.288 | 3.288 | met |
+| long channel far-end crosstalk per neighbour at 1 GHz | at least -26 | -25.449 | dB | tt | -25.449 | -25.449 | met |
+| transient pulse response against the inverse transform of the AC response | at most 5 | 0.526 | % | tt | 0.526 | 0.526 | met |
+| worst of eight trained lanes, eye width at an estimated 1e-12 | at least 0.3 | 0.1006 | UI | ss | 0.1006 | 0.2037 | missed on the schematic |
+| lanes that finished training | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
+| random jitter that the estimate assumes, rms | at least 1 | 2 | ps | tt | 2 | 2 | met on the schematic |
+| sampler offset of the worst lane that the estimate assumes, at least the sampler row's 3 sigma limit | at least 20 | 20 | mV | tt | 20 | 20 | met on the schematic |
+| input-referred noise that the estimate assumes, rms | no limit | 1 | mV | tt | 1 | 1 | measured on the schematic (stretch) |
+| failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| cases run by the self-checking bench | at least 3 | 14 |  | tt | 14 | 14 | met |
+| outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| router violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| antenna violations after routing | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| worst setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| on-chip variation derate applied, early and late | at least 5 |  | % |  |  |  | not measured |
+| mean differential pad difference, tx_slice against the lane's folded groups, all four select codes | at most 20 | 4.1759 | mV | ss | 2.6571 | 4.1759 | met on the schematic |
+| mean differential pad difference, clk_fwd against the lane's folded clock segment, one segment parked | at most 20 | 0.68523 | mV | ss | 0.52103 | 0.68523 | met on the schematic |
+| differential swing of tx_slice into 50 ohm a pad, so that two dead forms cannot agree | at least 1000 | 1568.9 | mV | ss | 1568.9 | 2065 | met on the schematic |
+| differential swing of clk_fwd into 50 ohm a pad, so that two dead forms cannot agree | at least 1000 | 1314 | mV | ss | 1314 | 1783.6 | met on the schematic |
+| mean far-end crossing of the bench aggressors against the DQ's, the worse aggressor, within a tenth of a UI | at least -50, at most 50 | -32.04 | ps | tt | -32.04 | -8.1 | met on the schematic |
+| main cursor carries d0 to d7 of each word in order | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| pre cursor one UI ahead of main | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| post cursor one UI behind main | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| worst latch setup slack along the chain, with words at both ends of the 0.2 to 1.6 ns window | at least 0.1 | 0.20934 | ns | ss | 0.20934 | 0.33764 | met on the schematic |
+| worst latch hold slack along the chain | at least 0.05 | 0.077548 | ns | ff | 0.077548 | 0.13227 | met on the schematic |
+| half-rate duty error of the cursor and clock-pattern outputs, magnitude | at most 1 | 0.22115 | % | ss | 0.0375 | 0.22115 | met on the schematic |
+| duty error of the clock-pattern cursor path under mismatch, against the +-1 % of the timing budget | at least -1, at most 1 | -4.8216 | % | tt, 3sigma of 10 samples | -4.8216 | 3.4198 | missed on the schematic |
+| steps from code 0 to the pull-up code for 800 ohm | at least 2 | 7 |  | ff | 7 | 36 | met on the schematic |
+| steps from code 63 to the pull-up code for 800 ohm | at least 2 | 27 |  | ss | 27 | 56 | met on the schematic |
+| steps from code 0 to the pull-down code for 800 ohm | at least 2 | 5 |  | ff | 5 | 45 | met on the schematic |
+| steps from code 63 to the pull-down code for 800 ohm | at least 2 | 18 |  | ss | 18 | 58 | met on the schematic |
+| largest pull-up trim step | at most 2 | 1.8915 | % | ss | 1.8742 | 1.8915 | met on the schematic |
+| largest pull-down trim step | at most 2 | 1.8963 | % | ff | 1.781 | 1.8963 | met on the schematic |
+| smallest pull-up trim step, positive when the code is monotonic | at least 0 | 0.48392 | % | ff | 0.48392 | 0.5498 | met on the schematic |
+| smallest pull-down trim step, positive when the code is monotonic | at least 0 | 0.22804 | % | ss | 0.22804 | 0.67344 | met on the schematic |
+| select codes that give the wrong pad level | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| park codes that leave a switch on | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| pull-down off before pull-up on | at least 0 | 3.73 | ps | ff | 3.73 | 11.985 | met on the schematic |
+| pull-up off before pull-down on | at least 0 | 3.695 | ps | ff | 3.695 | 38.233 | met on the schematic |
+| select codes that give the wrong pad level, four-leg clock segment | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| park codes that leave a switch on, four-leg clock segment | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| pull-down off before pull-up on, four-leg clock segment | at least 0 | 3.834 | ps | ff | 3.834 | 12.016 | met on the schematic |
+| pull-up off before pull-down on, four-leg clock segment | at least 0 | 3.823 | ps | ff | 3.823 | 38.188 | met on the schematic |
+| wrong decisions at +-10 mV after +-200 mV, at both input common modes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| estimated input-referred noise of the sampler, rms, within the 1 mV that the model's 1e-12 estimate assumes | at most 1 | 0.37245 | mV | ss | 0.25705 | 0.37245 | met on the schematic |
+| clock receiver duty error at 0.3 V and 1 V amplitude | at least -1, at most 1 | -0.297 | % | ff | -0.297 | 0.1 | met on the schematic |
+| clock receiver duty error under mismatch, against the +-1 % of the timing budget | at least -1, at most 1 | 0.96102 | % | tt, 3sigma of 20 samples | -0.93782 | 0.96102 | met on the schematic |
+| untrimmed termination, P half, kit poly with heads | at least 40, at most 60 | 58.48 | ohm | ss | 42.154 | 58.48 | met on the schematic |
+| untrimmed termination, N half, kit poly with heads | at least 40, at most 60 | 58.48 | ohm | ss | 42.154 | 58.48 | met on the schematic |
+| centre-tap corner, under the longest PRBS7 run at 2 Gb/s | at most 143 | 130.46 | MHz | ff | 74.136 | 130.46 | met on the schematic |
+| divider ratio error against vdd/2 | at least -0.2, at most 0.2 | -2.0683e-11 | % | ff | -2.0683e-11 | 8.8818e-13 | met on the schematic |
+| divider ratio error, mean +- 3 sigma of mismatch | at least -0.2, at most 0.2 | 0.11494 | % | tt, 3sigma of 20 samples | -0.094908 | 0.11494 | met on the schematic |
+| divider current | at most 50 | 38.018 | uA | ff | 24.007 | 38.018 | met on the schematic |
+| worst transmission-gate path at vdd/2 | at most 10000 | 6783.4 | ohm | ss | 2216.7 | 6783.4 | met on the schematic |
+| comparator inputs within 1 mV after a swap, 40 fF each | at most 3 | 1.8634 | ns | ss | 0.77407 | 1.8634 | met on the schematic |
+| outputs more than 1 mV from their sources, straight and crossed | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| disturbance of ref at a swap, under a ninth of a ZQ step | at most 1 | 0.70238 | mV | ff | 0.54099 | 0.70238 | met on the schematic |
 
-Every row, cell and fault that is not built or not met stands in `signoff/pending` with its reason, and CI prints that list after the sign-off.
-
-Plots: `doc/plots/channel_loss.png` (loss and far-end crosstalk of both channels, made by `scripts/plot_channel.py` from the channel bench) and `doc/plots/lane_eye_tt.png` (the lane's eye at the sampler inputs at tt, made by `scripts/plot_eye.py` from the `lane.txt` of the run above).
 
 ## Commands
 
@@ -146,13 +173,20 @@ The project needs `signoff`, the sign-off command of this machine, which judges 
 
 ## CPU budget and CI time
 
-The architecture budgeted the transistor lane at 2 CPU seconds a bit (R9) and asked for the figure to be measured on the first lane. ngspice user and system time over the 320 bits sent, at tt, schematic:
+The architecture budgeted the transistor lane at 2 CPU seconds a bit (R9). The first lane measured 1.64 to 2.05 s a bit alone on the machine; the runs above took 4.0 to 4.6 s a bit with up to eight other simulations sharing the cores. The kit buffers' parallel fingers are now merged into one device each, which is the same circuit and saves 7 % of the lane's CPU, and the slice powers up over its first nanosecond so that the eye no longer depends on the latch states of the operating point; a 20 ps maximum step would save 9 % more but moved the eye by 2.4 mV and was not taken (note "Lane bring-up").
 
-| lane | MOS | kit resistors | CPU | run |
+CPU of the command benches at each corner, user and system time, from the runs above (schematic block runs, model):
+
+| bench | part | tt | ss | ff |
 |---|---|---|---|---|
-| first lane: segments one by one, 5 ps maximum step | 2,958 | 336 | 5.38 s/bit | `lane --corner tt`, code 17, eight runs sharing the machine |
-| segments folded by select code, 10 ps maximum step (the bench as committed) | 1,088 | 64 | 1.95 s/bit | `signoff sim signoff/wphy.toml lane --corner tt`, alone on the machine |
+| lane | block runs (legs, edges, clock, sampler, aggressor) | 455 s | 394 s | 412 s |
+| lane | training on the model | 5.0 s | 3.6 s | 5.1 s |
+| lane | transistor lane, 320 bits | 1,484 s | 1,290 s | 1,407 s |
+| model | block runs (legs, edges, clock, sampler) | 697 s | 482 s | 525 s |
+| model | training and the 1e-12 estimate of eight lanes | 75 s | 46 s | 57 s |
+| zq | the closed loop and the side's impedance | 25 s | 21 s | 25 s |
+| logic | reset test and 14 cases | 43 s | | |
 
-In the sign-off run above the lane took 1.84, 1.71 and 1.79 s a bit at tt, ss and ff. The MOS count includes 160 MOS of the bench's kit buffers; the slice itself holds 928 in the folded lane. The note "Lane bring-up" says where the time goes and what was cut: the kit's BSIM4 devices cost 3 to 9 µs each a Newton iteration and the lane takes 1,100 to 1,400 iterations a nanosecond, while the channel costs under 0.1 s a bit. Folding runs segments on one select code as one segment of N legs; no circuit changed.
+The model takes 0.7 to 1.6 µs a lane-bit in training against 4.0 to 4.6 s a bit for the transistor lane, about three million times less. The edges block run alone takes 300 to 500 s against the two minutes budgeted for a block run (pending item block_run_cpu). The deck benches print no CPU time of their own; their sum is in the CI total below.
 
-Redone from these figures: a lane run of 336 bits (40 words and 8 ns of warm-up) costs about 11 CPU minutes at one corner, 33 for the three corners, which run side by side. The block benches, with their mismatch runs of 10 and 20 samples, take most of the rest. `signoff run signoff/wphy.toml` took 596 s of wall time on this machine's 8 cores before the levels bench was added, which takes about 85 CPU seconds a corner; the build and unit tests that `.ci/run` adds take about a minute, so CI stays inside the 30 minutes that the specification aims at. The model, the logic and its flow, the short-mode lane, the zq and margin benches and the faults are not built yet and will add to this; the architecture's estimate of 2 minutes for the model's block runs and 1 minute for nine-pair training stands until they exist.
+The clean-clone `.ci/run` of commit 3224892, with both faults, took 37 minutes 11 seconds of wall time on this machine's 8 cores and 12,055 CPU seconds (201 CPU minutes, user and system), against the 30 minutes that the specification aims at and the architecture's budget of about 200 CPU minutes. The three transistor lanes ran side by side for about 25 minutes each and set the wall time. On a 2-core machine the same CPU would take about 100 minutes, close to CI's 120-minute stop; the edges block runs (pending item block_run_cpu) and the cursor bench's 10 mismatch samples on the real segment load (about 25 CPU minutes) are the places to cut next.

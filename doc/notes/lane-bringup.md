@@ -68,8 +68,8 @@ slow dielectric branches hold that level and let it go over tens of nanoseconds,
 
 The slice now powers up over its first nanosecond (vtx ramps from 0 V), so the operating point holds no latch
 state and the slow branches start uncharged. Runs at tt, `signoff sim signoff/wphy.toml lane --corner tt`,
-schematic, before training existed (codes pu 20, pd 21, pre 0, post 4, phase 14), with the other blocks of the
-project's workers sharing the machine:
+schematic, before training existed (codes pu 20, pd 21, pre 0, post 4, phase 14), with other
+simulations sharing the machine:
 
 | lane at tt | eye height | eye width | energy | CPU |
 |---|---|---|---|---|

@@ -35,8 +35,14 @@ Codes from training on the model: pu 20, pd 21, pre 0, post 3, phase 13.
 
 ## Attempts
 
-1. The superposition as built: height 27.6 % and width 16.5 % off at tt. model_eye_height is missed and stays in
-   `signoff/pending`; model_eye_width is met at tt.
-
-The next attempt is plain superposition of the rising and falling step responses, with their DC mismatch taken out
-by averaging the finals rather than by clipping each transition.
+1. The superposition as built: height 27.6 % and width 16.5 % off at tt, 10.7 % and 13.7 % at ss, 6.7 % and
+   8.7 % at ff. model_eye_height is missed at tt and stays in `signoff/pending`.
+2. The cause was traced to the edges block run, whose fifteen held segments leave `cursor_path` driving
+   one segment's pass gates instead of sixteen, so every table column starts about 77 ps early (note
+   "Timing of the link model against the transistor lane"). The superposition itself is exactly linear, and a
+   PRBS run on transistors matches the superposition of the lane's own step to 1 ps in the median. With the
+   edges run stepping all sixteen segments on main and the table scaled to one segment, a copy of the tree
+   gave 3.4 % on height and 9.6 % on width at tt, with 0 errors in 306 bits at the codes it trained (post 4,
+   phase 15). That change is not in the tree yet: it needs a segment count in `block_table edges` with its
+   unit test and a rerun of the lane and model benches at every corner, and in that copy the aggressors'
+   crossings moved to +66.7 ps against the DQ's, beyond the 50 ps of row aggressor_alignment.
