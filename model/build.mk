@@ -45,7 +45,7 @@ $(BIN)/wphy_model: $(OBJ)/model/main.o $(OBJ)/model/harness.o $(MODEL_LIBRARY) $
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -pthread -o $@
 
-$(MODEL_TESTS): build/test/%: $(OBJ)/tests/model/%.o $(OBJ)/tests/model/check.o $(MODEL_LIBRARY)
+$(MODEL_TESTS): build/test/%: $(OBJ)/tests/model/%.o $(OBJ)/tests/meas/check.o $(MODEL_LIBRARY)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
@@ -63,6 +63,6 @@ $(BIN)/logic_bench: $(OBJ)/model/logic_bench.o $(OBJ)/model/logic_reference.o $(
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -pthread -o $@
 
-$(LOGIC_BENCH_TESTS): build/test/%: $(OBJ)/tests/model/%.o $(OBJ)/tests/model/check.o $(OBJ)/model/logic_reference.o
+$(LOGIC_BENCH_TESTS): build/test/%: $(OBJ)/tests/model/%.o $(OBJ)/tests/meas/check.o $(OBJ)/model/logic_reference.o
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -o $@

@@ -84,7 +84,7 @@ int finish(const std::string& program)
 
 std::string case_path(const std::string& name)
 {
-  std::filesystem::path path = std::filesystem::path("tests/cases/meas") / name;
+  std::filesystem::path path = std::filesystem::path("tests/cases") / name;
   if (!std::filesystem::exists(path))
     throw std::runtime_error("test input " + path.string() + " is missing (run from the project root)");
   return path.string();
@@ -93,7 +93,7 @@ std::string case_path(const std::string& name)
 std::string temp_path(const std::string& name)
 {
   if (scratch.empty()) {
-    scratch = std::filesystem::temp_directory_path() / ("meas_test_" + std::to_string(getpid()));
+    scratch = std::filesystem::temp_directory_path() / ("wphy_test_" + std::to_string(getpid()));
     std::filesystem::create_directories(scratch);
   }
   return (scratch / name).string();

@@ -699,7 +699,7 @@ void test_command_line()
   };
   fails({"--wave", check::temp_path("none.txt"), "--bits", bits_path, "--current", "i(vdd)"}, "cannot open waveform");
   fails({"--wave", wave_path, "--bits", check::temp_path("none.txt"), "--current", "i(vdd)"}, "cannot open bit record");
-  fails({"--wave", wave_path, "--bits", check::case_path("bits_garbled.txt"), "--current", "i(vdd)"}, "character 'x'");
+  fails({"--wave", wave_path, "--bits", check::case_path("meas/bits_garbled.txt"), "--current", "i(vdd)"}, "character 'x'");
   fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vdd)", "--instant-ps", "600"}, "within one UI");
   fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vcc)"}, "no column 'i(vcc)'");
   fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vdd)", "--q-odd", "q_odd2"}, "no column 'q_odd2'");

@@ -2,7 +2,7 @@
 #include <stdexcept>
 #include <vector>
 
-#include "check.hpp"
+#include "tests/meas/check.hpp"
 #include "model/logic_reference.hpp"
 
 using namespace model;

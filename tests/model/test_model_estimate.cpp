@@ -1,7 +1,7 @@
 #include <cmath>
 #include <vector>
 
-#include "check.hpp"
+#include "tests/meas/check.hpp"
 #include "meas/bits.hpp"
 #include "model/byte_link.hpp"
 #include "model/estimate.hpp"

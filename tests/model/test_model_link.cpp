@@ -3,7 +3,7 @@
 #include <string>
 #include <vector>
 
-#include "check.hpp"
+#include "tests/meas/check.hpp"
 #include "model/driver.hpp"
 #include "model/superposition.hpp"
 #include "model/zq.hpp"

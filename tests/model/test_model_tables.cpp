@@ -2,7 +2,7 @@
 #include <cstdio>
 #include <string>
 
-#include "check.hpp"
+#include "tests/meas/check.hpp"
 #include "model/blocks.hpp"
 #include "model/tables.hpp"
 
@@ -50,7 +50,7 @@ const char* edges_keys = "launch_s = 2.5e-9\npu_code = 20\npd_code = 21\npairs =
 int main()
 {
   check::run("leg table reads 64 codes", [] {
-    Legs legs = read_legs(check::case_path("legs_good.txt"));
+    Legs legs = read_legs(check::case_path("model/legs_good.txt"));
     CHECK(legs.pu_ohm.size() == 64);
     CHECK_NEAR(legs.pu_ohm[0], 1100, 1e-3);
     CHECK(legs.pd_ohm[63] < legs.pd_ohm[0]);
@@ -58,20 +58,20 @@ int main()
 
   check::run("missing, truncated and garbled leg tables fail", [] {
     CHECK_ERROR(read_legs("tests/cases/model/no_such_legs.txt"), "no_such_legs.txt: cannot open");
-    CHECK_ERROR(read_legs(check::case_path("legs_truncated.txt")), "40 rows, the trim has 64 codes");
-    CHECK_ERROR(read_legs(check::case_path("legs_garbled.txt")), "legs_garbled.txt:12: '8o1.2'");
-    CHECK_ERROR(read_legs(check::case_path("legs_short_row.txt")), "legs_short_row.txt:23: short row");
-    CHECK_ERROR(read_legs(check::case_path("legs_header_only.txt")), "empty table");
-    CHECK_ERROR(read_legs(check::case_path("legs_no_pd.txt")), "missing column 'pd_ohm'");
+    CHECK_ERROR(read_legs(check::case_path("model/legs_truncated.txt")), "40 rows, the trim has 64 codes");
+    CHECK_ERROR(read_legs(check::case_path("model/legs_garbled.txt")), "legs_garbled.txt:12: '8o1.2'");
+    CHECK_ERROR(read_legs(check::case_path("model/legs_short_row.txt")), "legs_short_row.txt:23: short row");
+    CHECK_ERROR(read_legs(check::case_path("model/legs_header_only.txt")), "empty table");
+    CHECK_ERROR(read_legs(check::case_path("model/legs_no_pd.txt")), "missing column 'pd_ohm'");
   });
 
   check::run("clock keys read, and missing or garbled keys fail", [] {
-    ClockTiming clock = read_clock(check::case_path("clock_good.keys"));
+    ClockTiming clock = read_clock(check::case_path("model/clock_good.keys"));
     CHECK_NEAR(clock.clk_rise_s, 3.1e-10, 1e-15);
     CHECK_NEAR(clock.clkb_rise_s, 8.05e-10, 1e-15);
-    CHECK_ERROR(read_clock(check::case_path("clock_missing_key.keys")), "missing key 'clkb_rise_s'");
-    CHECK_ERROR(read_clock(check::case_path("clock_garbled.keys")), "clock_garbled.keys:3: expected 'name = number'");
-    CHECK_ERROR(read_clock(check::case_path("clock_not_number.keys")), "clock_not_number.keys:2: '0.81n'");
+    CHECK_ERROR(read_clock(check::case_path("model/clock_missing_key.keys")), "missing key 'clkb_rise_s'");
+    CHECK_ERROR(read_clock(check::case_path("model/clock_garbled.keys")), "clock_garbled.keys:3: expected 'name = number'");
+    CHECK_ERROR(read_clock(check::case_path("model/clock_not_number.keys")), "clock_not_number.keys:2: '0.81n'");
     CHECK_ERROR(read_sampler("tests/cases/model/missing.keys"), "missing.keys: cannot open");
   });
 

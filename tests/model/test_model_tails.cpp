@@ -1,7 +1,7 @@
 #include <cmath>
 #include <vector>
 
-#include "check.hpp"
+#include "tests/meas/check.hpp"
 #include "model/tables.hpp"
 #include "model/tails.hpp"
 

@@ -1,7 +1,7 @@
 # Timing of the link model against the transistor lane
 
 The model's far-end DQ crossings led those of the transistor lane by a median of 64 ps at tt (post 3) and
-77 ps with all segments on main (note "Link model against the transistor lane"). The lead is a fixed
+77 ps with all segments on main (note "Link model against the transistor lane"). The crossing lead is a fixed
 delay of the whole step response, and it comes from the edges block run, not from the superposition.
 In that run one segment steps on the main cursor while fifteen are held at a level, so `cursor_path`
 drives one segment's main pass gates instead of sixteen. Its output edge is faster, `seg_drv` switches
