@@ -3,7 +3,7 @@
 set -euo pipefail
 
 usage() {
-  echo "usage: benches/block_runs.sh OUTDIR --ladder long4|long9 --pu N --pd N --runs legs,edges,clock,sampler,aggressor" >&2
+  echo "usage: benches/block_runs.sh OUTDIR --ladder long4|long9 --pu N --pd N --runs legs,edges,clock,sampler,aggressor,duty" >&2
   exit 2
 }
 
@@ -47,8 +47,8 @@ pd=$((10#$pd))
 declare -A wanted=()
 for name in ${runs//,/ }; do
   case $name in
-    legs|edges|clock|sampler|aggressor) wanted[$name]=1 ;;
-    *) echo "block_runs: unknown run '$name' (legs, edges, clock, sampler, aggressor)" >&2; exit 2 ;;
+    legs|edges|clock|sampler|aggressor|duty) wanted[$name]=1 ;;
+    *) echo "block_runs: unknown run '$name' (legs, edges, clock, sampler, aggressor, duty)" >&2; exit 2 ;;
   esac
 done
 if [ -n "${wanted[aggressor]:-}" ]; then
@@ -143,14 +143,11 @@ run_edges() {
   tstop=$(awk -v n="$last_step" -v ui=$ui -v span=$span 'BEGIN { printf "%.4e", 4e-9 + n * ui + span + 0.2e-9 }')
   {
     echo ".param tstop=$tstop"
-    printf 'Xseg_main tx_main_p tx_pre_p tx_post_p tx_main_n tx_pre_n tx_post_n%s%s\n+%s txp txn vtx 0 tx_segment legs=1\n' \
+    # All sixteen segments step on the main cursor, so cursor_path drives the lane's load and the
+    # table is timed as the lane is. With one segment stepping and fifteen held, its edge came
+    # 77 ps early at tt (note "Timing of the link model against the transistor lane").
+    printf 'Xseg_main tx_main_p tx_pre_p tx_post_p tx_main_n tx_pre_n tx_post_n%s%s\n+%s txp txn vtx 0 tx_segment legs=16\n' \
       "$(code_bits 1 3)" "$(code_bits 1 3)" "$trims"
-    # 15 static segments: 8 drive the P pad high and 7 drive it low, so the line sits near zero
-    # before the switching segment rises.
-    printf 'Xseg_high tx_main_p tx_pre_p tx_post_p tx_main_n tx_pre_n tx_post_n%s%s\n+%s txp txn vtx 0 tx_segment legs=8\n' \
-      "$(code_bits 4 3)" "$(code_bits 5 3)" "$trims"
-    printf 'Xseg_low tx_main_p tx_pre_p tx_post_p tx_main_n tx_pre_n tx_post_n%s%s\n+%s txp txn vtx 0 tx_segment legs=7\n' \
-      "$(code_bits 5 3)" "$(code_bits 4 3)" "$trims"
   } > codes.sp
 
   local k near="" far="" probes="ck1g_src ck1g xfront.e_main xfront.o_main"
@@ -172,7 +169,7 @@ run_edges() {
   deck edges benches/blocks/edges.sp
   [ -s edges_wave.txt ] || { echo "block_runs: the edges run wrote no waveform" >&2; exit 1; }
   "$bin/block_table" edges --wave edges_wave.txt --bits sent.txt --vdd "$vdd" --pairs $pairs --own $dq_pair \
-    --pu $pu --pd $pd --span $span --table "$out/edges.txt" --keys "$out/edges.keys" > figures.txt
+    --segments 16 --pu $pu --pd $pd --span $span --table "$out/edges.txt" --keys "$out/edges.keys" > figures.txt
   cat figures.txt
 }
 
@@ -300,11 +297,32 @@ run_aggressor() {
   cat figures.txt
 }
 
+# DUTY
+# The deck steps both cursor paths through every trim code and writes the table and keys itself.
+run_duty() {
+  enter duty
+  kit_buffers
+  # Data segments parked (select 0), the forwarded-clock segments on main (select 1), legs at the run's trims
+  {
+    printf 'Xmain_p main_p 0 0 0%s term vtx 0 pin_group legs=16\n' "$trims"
+    printf 'Xmain_n main_n 0 0 0%s term vtx 0 pin_group legs=16\n' "$trims"
+    printf 'Xclock_p ck_p%s%s term vtx 0 pin_group legs=16\n' "$(code_bits 1 3)" "$trims"
+    printf 'Xclock_n ck_n%s%s term vtx 0 pin_group legs=16\n' "$(code_bits 1 3)" "$trims"
+  } > codes.sp
+  deck duty benches/blocks/duty.sp
+  for file in duty.txt duty.keys; do
+    [ -s $file ] || { echo "block_runs: the duty run wrote no $file" >&2; exit 1; }
+    cp $file "$out/$file"
+  done
+  [ "$(grep -cvE '^#' duty.txt)" -eq 33 ] || { echo "block_runs: duty.txt holds no header and 32 codes" >&2; exit 1; }
+  sed -n 's/^\(det_[a-z_]*\) = /duty_\1 = /p' duty.keys
+}
+
 # RUNS, EDGES AHEAD OF THE AGGRESSOR
 declare -A files=([legs]="legs.txt" [edges]="edges.txt edges.keys" [clock]="clock.keys" [sampler]="sampler.keys"
-                  [aggressor]="aggressor.txt aggressor.keys")
+                  [aggressor]="aggressor.txt aggressor.keys" [duty]="duty.txt duty.keys")
 order=()
-for name in legs edges clock sampler aggressor; do
+for name in legs edges clock sampler aggressor duty; do
   [ -n "${wanted[$name]:-}" ] || continue
   order+=("$name")
   for file in ${files[$name]}; do rm -f "$out/$file"; done

@@ -52,8 +52,27 @@ step zq "$bin/wphy_model" zq --legs "$blocks/legs.txt" > zq.txt
 pu=$(value pu_code zq.txt)
 pd=$(value pd_code zq.txt)
 step blocks bash -c "cd '$root' && bash benches/block_runs.sh '$blocks' --ladder long4 --pu $pu --pd $pd \
-  --runs edges,clock,sampler,aggressor"
-step training "$bin/wphy_model" lane --blocks "$blocks" --bits sent.txt > training.txt
+  --runs edges,clock,sampler,aggressor,duty"
+step training "$bin/wphy_model" lane --blocks "$blocks" --bits sent.txt > training_step_rule.txt
+
+# AGGRESSOR TIMING
+# The edges run puts the aggressors' far-end crossings on the DQ's isolated step. At the trained taps
+# the post cursor's de-emphasis moves the DQ's crossings earlier, so the model's DQ wave at those
+# codes sets a shift, and training runs again with the aggressors shifted.
+agg_step=$(awk -v launch="$(value launch_s "$blocks/edges.keys")" -v dq="$(value dq_far_cross_s "$blocks/aggressor.keys")" \
+  -v far="$(value agg_far_cross_s "$blocks/aggressor.keys")" 'BEGIN { printf "%.6e", launch + dq - far }')
+agg_phase=$(awk -v a="$agg_step" -v far="$(value agg_far_cross_s "$blocks/aggressor.keys")" -v ui=$ui \
+  'BEGIN { t = a + far; printf "%.2f", (t - ui * int(t / ui)) * 1e12 }')
+step model_phase "$bin/wphy_model" lane --blocks "$blocks" --bits sent.txt --pre "$(value pre training_step_rule.txt)" \
+  --post "$(value post training_step_rule.txt)" --phase "$(value phase_code training_step_rule.txt)" \
+  --trim-main "$(value trim_main training_step_rule.txt)" --trim-clock "$(value trim_clock training_step_rule.txt)" \
+  --wave model_phase.txt > model_phase_run.txt
+"$bin/lane_measure" --wave model_phase.txt --bits sent.txt --vdd "$vdd" --aggressor-phase-ps "$agg_phase" \
+  --skip-ns 12 --bitrate 2e9 > model_phase_measure.txt
+shift_ps=$(awk -v o="$(value aggressor_offset_ps model_phase_measure.txt)" 'BEGIN { printf "%.2f", -o }')
+agg=$(awk -v a="$agg_step" -v s="$shift_ps" 'BEGIN { printf "%.6e", a + s * 1e-12 }')
+step retraining "$bin/wphy_model" lane --blocks "$blocks" --bits sent.txt --aggressor-shift-ps "$shift_ps" > training.txt
+
 [ "$(value pu_code training.txt)" = "$pu" ] && [ "$(value pd_code training.txt)" = "$pd" ] || {
   echo "lane: training found other trim codes than the ZQ loop that set the block runs" >&2; exit 1; }
 pre=$(value pre training.txt)
@@ -63,8 +82,8 @@ phase=${SIGNOFF_PHASE:-$phase}
 [[ $phase =~ ^([0-9]+)(\.0*)?$ ]] && [ "${BASH_REMATCH[1]}" -lt 32 ] || {
   echo "lane: phase code '$phase' is not a whole number from 0 to 31" >&2; exit 1; }
 phase=$((10#${BASH_REMATCH[1]}))
-agg=$(awk -v launch="$(value launch_s "$blocks/edges.keys")" -v dq="$(value dq_far_cross_s "$blocks/aggressor.keys")" \
-  -v far="$(value agg_far_cross_s "$blocks/aggressor.keys")" 'BEGIN { printf "%.4e", launch + dq - far }')
+trim_main=$(value trim_main training.txt)
+trim_clock=$(value trim_clock training.txt)
 
 # STIMULUS
 "$bin/prbs_pwl" words --seed $seed_dq --words $words --period 4e-9 --early 0.2e-9 --late 1.6e-9 \
@@ -96,13 +115,13 @@ seg_group() {   # name legs select-code
   echo "* codes at $corner: pu $pu, pd $pd, pre $pre, post $post, phase $phase, aggressor delay $agg s"
   echo ".param tstop=$tstop"
   echo ".param phase_delay=$(awk -v p=$phase 'BEGIN { printf "%.4e", p * 31.25e-12 }')"
-  echo "Xfront d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g tx_main_p tx_pre_p tx_post_p tx_main_n tx_pre_n tx_post_n vtx 0 tx_front"
+  echo "Xfront d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g$(code_bits $trim_main 5) tx_main_p tx_pre_p tx_post_p tx_main_n tx_pre_n tx_post_n vtx 0 tx_front"
   seg_group seg_pre "$pre" 2     # select 2: the segment sends the pre cursor
   seg_group seg_post "$post" 3   # select 3: the segment sends the post cursor
   seg_group seg_main "$main" 1   # select 1: the segment sends the main cursor
   echo "Xpadp txp vtx 0 io_pad"
   echo "Xpadn txn vtx 0 io_pad"
-  echo "Xck_pattern vtx 0 ckph ck_p ck_n vtx 0 cursor_path"
+  echo "Xck_pattern vtx 0 ckph$(code_bits $trim_clock 5) ck_p ck_n vtx 0 cursor_path"
   printf 'Xck_seg ck_p ck_n%s%s\n' "$(code_bits 1 3)" "$(code_bits 1 3)"
   printf '+%s ckp_tx ckn_tx vtx 0 clk_segment legs=16\n' "$trims"
   echo "Xck_padp ckp_tx vtx 0 io_pad"
@@ -126,9 +145,11 @@ grep -E '^[a-z_]+ = ' measure.txt
 # MODEL UNDER THE LANE'S OWN CONDITIONS
 # Same codes, bits and aggressor streams, no jitter, noise or offset, measured by the same code (R7).
 step model_wave "$bin/wphy_model" lane --blocks "$blocks" --bits sent.txt --pre "$pre" --post "$post" \
-  --phase "$phase" --wave model.txt > model_wave.txt
+  --phase "$phase" --trim-main "$trim_main" --trim-clock "$trim_clock" --aggressor-shift-ps "$shift_ps" \
+  --wave model.txt > model_wave.txt
 "$bin/lane_measure" --wave model.txt --bits sent.txt --vdd "$vdd" --instant-ps "$instant" --skip-ns 12 \
-  --bitrate 2e9 > model_measure.txt
+  --aggressor-phase-ps "$(awk -v a="$agg" -v far="$(value agg_far_cross_s "$blocks/aggressor.keys")" -v ui=$ui \
+  'BEGIN { t = a + far; printf "%.2f", (t - ui * int(t / ui)) * 1e12 }')" --bitrate 2e9 > model_measure.txt
 awk -v h="$(value eye_height_mv measure.txt)" -v w="$(value eye_width_ui measure.txt)" \
   -v mh="$(value eye_height_mv model_measure.txt)" -v mw="$(value eye_width_ui model_measure.txt)" 'BEGIN {
   if (h <= 0 || w <= 0) { print "lane: the transistor eye is closed, so the model has nothing to match" > "/dev/stderr"; exit 1 }
@@ -136,14 +157,16 @@ awk -v h="$(value eye_height_mv measure.txt)" -v w="$(value eye_width_ui measure
   printf "model_eye_height_error_pct = %.2f\n", 100 * (mh > h ? mh - h : h - mh) / h
   printf "model_eye_width_error_pct = %.2f\n", 100 * (mw > w ? mw - w : w - mw) / w
 }'
-printf 'model_prbs_errors = %s\nmodel_eye_height_sampler_mv = %s\n' "$(value prbs_errors model_measure.txt)" \
-  "$(value eye_height_sampler_mv model_measure.txt)"
+printf 'model_prbs_errors = %s\nmodel_eye_height_sampler_mv = %s\nmodel_aggressor_offset_ps = %s\n' \
+  "$(value prbs_errors model_measure.txt)" "$(value eye_height_sampler_mv model_measure.txt)" \
+  "$(value aggressor_offset_ps model_measure.txt)"
 
 # CODES AND CPU
 printf 'pu_code = %s\npd_code = %s\npre = %s\npost = %s\nphase_code = %s\naggressor_delay_ps = %.1f\n' \
   "$pu" "$pd" "$pre" "$post" "$phase" "$(awk -v a="$agg" 'BEGIN { print a * 1e12 }')"
+printf 'aggressor_shift_ps = %s\ntrim_main = %s\ntrim_clock = %s\n' "$shift_ps" "$trim_main" "$trim_clock"
 awk -v bits=$((words * 8)) '{ printf "cpu_seconds_per_bit = %.3f\n", ($1 + $2) / bits }' cpu.txt
-for part in legs zq blocks training model_wave; do
+for part in legs zq blocks training model_phase retraining model_wave; do
   awk -v part=$part 'NF == 2 { printf "cpu_%s_s = %.2f\n", part, $1 + $2 }' "$run/cpu_$part.txt"
 done
 awk 'NF == 2 { printf "cpu_transistor_s = %.2f\n", $1 + $2 }' cpu.txt

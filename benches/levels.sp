@@ -25,7 +25,7 @@ Vd6 d6 0 {vdd}
 Vd7 d7 0 0
 
 * UNFOLDED: 2 PRE, 3 POST AND 11 MAIN SEGMENTS; CLOCK 3 MAIN AND 1 PARKED
-Xtx d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g
+Xtx d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g vs 0 0 0 0
 + vs 0 vs 0 vs vs 0 vs 0 vs 0 vs
 + 0 vs 0 0 vs 0
 + 0 vs 0 0 vs 0
@@ -44,13 +44,13 @@ Xtx d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g
 + 0 0 vs 0 0 vs
 + 0 0 vs 0 0 vs
 + up un vs 0 tx_slice
-Xck ckph
+Xck ckph vs 0 0 0 0
 + vs 0 vs 0 vs vs 0 vs 0 vs 0 vs
 + 0 0 vs 0 0 vs 0 0 vs 0 0 vs 0 0 vs 0 0 vs 0 0 0 0 0 0
 + ucp ucn vs 0 clk_fwd
 
 * FOLDED, AS THE LANE RUNS THEM
-Xfront d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g mp rp pp mn rn pn vs 0 tx_front
+Xfront d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g vs 0 0 0 0 mp rp pp mn rn pn vs 0 tx_front
 Xg_pre mp rp pp mn rn pn 0 vs 0 0 vs 0
 + vs 0 vs 0 vs vs 0 vs 0 vs 0 vs fp fn vs 0 tx_segment legs=2
 Xg_post mp rp pp mn rn pn 0 vs vs 0 vs vs
@@ -59,7 +59,7 @@ Xg_main mp rp pp mn rn pn 0 0 vs 0 0 vs
 + vs 0 vs 0 vs vs 0 vs 0 vs 0 vs fp fn vs 0 tx_segment legs=11
 Xpadp fp vs 0 io_pad
 Xpadn fn vs 0 io_pad
-Xck_pattern vs 0 ckph cp cn vs 0 cursor_path
+Xck_pattern vs 0 ckph vs 0 0 0 0 cp cn vs 0 cursor_path
 Xck_main cp cn 0 0 vs 0 0 vs
 + vs 0 vs 0 vs vs 0 vs 0 vs 0 vs fcp fcn vs 0 clk_segment legs=12
 Xck_park cp cn 0 0 0 0 0 0

@@ -72,10 +72,10 @@ xs42o q15 q37 ck500 odd vdd_ser 0 ser2_latch_mux
 * RETIMING AND CURSORS
 * xcfwd is the forwarded-clock pattern generator, high while ck1g is low.
 xffe even odd ck1g e_pre o_pre e_main o_main e_post o_post vdd_cur 0 ffe_retime
-xcpre e_pre o_pre ck1g pre preb vdd_cur 0 cursor_path
-xcmain e_main o_main ck1g main mainb vdd_cur 0 cursor_path
-xcpost e_post o_post ck1g post postb vdd_cur 0 cursor_path
-xcfwd vdd_cur 0 ck1g fwd fwdb vdd_cur 0 cursor_path
+xcpre e_pre o_pre ck1g vdd_cur 0 0 0 0 pre preb vdd_cur 0 cursor_path
+xcmain e_main o_main ck1g vdd_cur 0 0 0 0 main mainb vdd_cur 0 cursor_path
+xcpost e_post o_post ck1g vdd_cur 0 0 0 0 post postb vdd_cur 0 cursor_path
+xcfwd vdd_cur 0 ck1g vdd_cur 0 0 0 0 fwd fwdb vdd_cur 0 cursor_path
 
 * LOADS
 xlpre pre vbench 0 seg_load

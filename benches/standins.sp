@@ -37,7 +37,7 @@ Ao4 ohlh xckb null null ohlhl ohlhlb sb_lat
 Aout [eh ohl ohlh ehl ehlh ohlhl] [e_pre o_pre e_main o_main e_post o_post] sb_dac
 .ends ffe_retime
 
-.subckt cursor_path e o ck out outb vdd vss
+.subckt cursor_path e o ck dt4 dt3 dt2 dt1 dt0 out outb vdd vss
 Ain [e o ck] [xe xo xck] sb_adc
 Ackb xck xckb sb_inv
 Asel0 [xe xckb] s0 sb_and

@@ -15,7 +15,7 @@ Vlogic vlogic 0 {vdd}
 Rzq vsup zq 200
 
 * CALIBRATION LEVEL
-Xzq zq pd_on pu_on swap strobe pun5 pun4 pun3 pun2 pun1 pun0 pd5 pd4 pd3 pd2 pd1 pd0 high vsup 0 zq_cal
+Xzq zq pd_on pu_on swap strobe 0 0 0 pun5 pun4 pun3 pun2 pun1 pun0 pd5 pd4 pd3 pd2 pd1 pd0 high vsup 0 zq_cal
 
 * LOGIC CLOCK, RESET AND START
 * The clock rises at (k + 1/2) periods, midway between the reset and start steps.

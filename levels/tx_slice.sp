@@ -11,7 +11,7 @@ Xlegn gn hn pun5 pun4 pun3 pun2 pun1 pun0 pd5 pd4 pd3 pd2 pd1 pd0 padn vdd vss s
 .ends tx_segment
 
 * FRONT: SERIALISER AND THE THREE CURSOR PATHS, FROM THE WORD TO THE SEGMENTS' INPUTS
-.subckt tx_front d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g
+.subckt tx_front d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g dt4 dt3 dt2 dt1 dt0
 + main_p pre_p post_p main_n pre_n post_n vdd vss
 
 * 8:4 ON CK250
@@ -26,13 +26,13 @@ Xs42o q15 q37 ck500 odd vdd vss ser2_latch_mux
 
 * CURSOR STREAMS ON CK1G
 Xretime even odd ck1g e_pre o_pre e_main o_main e_post o_post vdd vss ffe_retime
-Xpre e_pre o_pre ck1g pre_p pre_n vdd vss cursor_path
-Xmain e_main o_main ck1g main_p main_n vdd vss cursor_path
-Xpost e_post o_post ck1g post_p post_n vdd vss cursor_path
+Xpre e_pre o_pre ck1g dt4 dt3 dt2 dt1 dt0 pre_p pre_n vdd vss cursor_path
+Xmain e_main o_main ck1g dt4 dt3 dt2 dt1 dt0 main_p main_n vdd vss cursor_path
+Xpost e_post o_post ck1g dt4 dt3 dt2 dt1 dt0 post_p post_n vdd vss cursor_path
 .ends tx_front
 
 * DATA TRANSMITTER: SERIALISER, CURSOR PATHS, 16 SEGMENTS AND PADS
-.subckt tx_slice d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g
+.subckt tx_slice d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g dt4 dt3 dt2 dt1 dt0
 + pun5 pun4 pun3 pun2 pun1 pun0 pd5 pd4 pd3 pd2 pd1 pd0
 + s0p2 s0p1 s0p0 s0n2 s0n1 s0n0 s1p2 s1p1 s1p0 s1n2 s1n1 s1n0 s2p2 s2p1 s2p0 s2n2 s2n1 s2n0 s3p2 s3p1 s3p0 s3n2 s3n1 s3n0
 + s4p2 s4p1 s4p0 s4n2 s4n1 s4n0 s5p2 s5p1 s5p0 s5n2 s5n1 s5n0 s6p2 s6p1 s6p0 s6n2 s6n1 s6n0 s7p2 s7p1 s7p0 s7n2 s7n1 s7n0
@@ -41,7 +41,7 @@ Xpost e_post o_post ck1g post_p post_n vdd vss cursor_path
 + padp padn vdd vss
 
 * SERIALISER AND CURSOR PATHS
-Xfront d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g main_p pre_p post_p main_n pre_n post_n vdd vss tx_front
+Xfront d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g dt4 dt3 dt2 dt1 dt0 main_p pre_p post_p main_n pre_n post_n vdd vss tx_front
 
 * SEGMENTS
 Xseg0 main_p pre_p post_p main_n pre_n post_n s0p2 s0p1 s0p0 s0n2 s0n1 s0n0

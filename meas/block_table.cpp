@@ -1,4 +1,5 @@
 #include "meas/block_table.hpp"
+#include "meas/bits.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -471,9 +472,14 @@ EdgeResult measure_edges(const Waveform& wave, const std::vector<int>& bits, con
     throw Error("the steps do not cover both directions on both ck1g edges");
 
   // FAR-END DIFFERENTIALS
+  if (settings.segments < 1 || settings.segments > 16)
+    throw Error("the segments stepping together must number 1 to 16");
   std::vector<std::vector<double>> far;
-  for (int k = 1; k <= settings.pairs; ++k)
+  for (int k = 1; k <= settings.pairs; ++k) {
     far.push_back(differential(wave, "far_" + std::to_string(k) + "p", "far_" + std::to_string(k) + "n"));
+    for (double& v : far.back())
+      v /= settings.segments;
+  }
   const std::size_t own = static_cast<std::size_t>(settings.own - 1);
   const std::size_t count = static_cast<std::size_t>(std::llround(settings.span / settings.grid)) + 1;
 
@@ -639,6 +645,22 @@ ClockResult measure_clock(const Waveform& wave, const ClockSettings& settings)
   if (slopes.size() < 4)
     throw Error("the far-end clock crosses zero fewer than 4 times after " + number_text(settings.from) + " s");
   result.slope = mean(slopes);
+
+  // FAR-END CROSSINGS
+  // The model times the far end's crosstalk from these; a data step's half-way point comes later on a
+  // lossy line than a clock pattern's crossings do.
+  for (int direction : {1, -1}) {
+    std::vector<double> times;
+    for (const auto& c : find_crossings(wave.time, far, 0, result.amplitude / 5))
+      if (c.direction == direction && c.time >= settings.from)
+        times.push_back(c.time - origin);
+    if (times.size() < 4)
+      throw Error("the far-end clock crosses zero " + std::to_string(times.size()) + " times that way after " +
+                  number_text(settings.from) + " s, fewer than 4");
+    double s = 0;
+    (direction > 0 ? result.far_rise : result.far_fall) = circular_mean(times, settings.period, s);
+    result.spread = std::max(result.spread, s);
+  }
   return result;
 }
 
@@ -788,6 +810,59 @@ SamplerResult measure_sampler(const std::vector<SamplerRun>& runs, const Wavefor
 
 // AGGRESSOR
 
+double prbs_cross_delay(const std::vector<double>& step, double grid, double ui, double near)
+{
+  const long per_ui = std::lround(ui / grid);
+  if (!(grid > 0) || per_ui < 2 || std::fabs(static_cast<double>(per_ui) * grid - ui) > 1e-3 * grid)
+    throw Error("the stream's UI must be a whole number of grid steps");
+  if (step.size() < static_cast<std::size_t>(4 * per_ui) || !(step.back() > 0))
+    throw Error("the step for the stream's crossings must rise and last four UIs or more");
+
+  // STREAM BY SUPERPOSITION
+  // One PRBS7 period after a warm-up as long as the step, levels 0 and the settled step.
+  const long warm = static_cast<long>(step.size()) / per_ui + 1;
+  const long period = 127;
+  const std::vector<int> bits = prbs7_bits(0x7f, static_cast<std::size_t>(warm + period + 1));
+  const long first = warm * per_ui;
+  const long last = (warm + period) * per_ui;
+  std::vector<double> stream(static_cast<std::size_t>(last + 1), 0.0);
+  for (long n = 0; n < static_cast<long>(bits.size()); ++n) {
+    int change = bits[static_cast<std::size_t>(n)] - (n > 0 ? bits[static_cast<std::size_t>(n - 1)] : 0);
+    if (change == 0)
+      continue;
+    for (long i = n * per_ui; i <= last; ++i) {
+      std::size_t k = static_cast<std::size_t>(i - n * per_ui);
+      stream[static_cast<std::size_t>(i)] += change * (k < step.size() ? step[k] : step.back());
+    }
+  }
+
+  // CIRCULAR MEAN OF THE CROSSING PHASES
+  const double pi = 3.14159265358979323846;
+  const double half = step.back() / 2;
+  double sum_cos = 0, sum_sin = 0;
+  long crossings = 0;
+  for (long i = first; i < last; ++i) {
+    double a = stream[static_cast<std::size_t>(i)] - half;
+    double b = stream[static_cast<std::size_t>(i + 1)] - half;
+    if ((a < 0) == (b < 0))
+      continue;
+    double t = (static_cast<double>(i) + a / (a - b)) * grid;
+    double angle = 2 * pi * std::fmod(t, ui) / ui;
+    sum_cos += std::cos(angle);
+    sum_sin += std::sin(angle);
+    ++crossings;
+  }
+  if (crossings < 32 || std::hypot(sum_cos, sum_sin) < 0.5 * static_cast<double>(crossings))
+    throw Error("the stream's far-end crossings have no mean instant");
+  double phase = std::atan2(sum_sin, sum_cos) / (2 * pi) * ui;
+  double offset = std::fmod(phase - near, ui);
+  if (offset < -ui / 2)
+    offset += ui;
+  if (offset >= ui / 2)
+    offset -= ui;
+  return near + offset;
+}
+
 AggressorResult measure_aggressor(const Waveform& wave, const AggressorSettings& settings)
 {
   if (!(settings.vdd > 0) || !(settings.grid > 0) || !(settings.span > settings.grid))
@@ -830,7 +905,8 @@ AggressorResult measure_aggressor(const Waveform& wave, const AggressorSettings&
       v -= own_before;
     if (!(own_change.back() > 0))
       throw Error("aggressor " + name + " does not rise at its own far end: swapped p and n?");
-    result.own_cross.push_back(half_way(own_change, settings.grid, own_change.back(), "aggressor " + name + "'s far end"));
+    result.step_cross.push_back(half_way(own_change, settings.grid, own_change.back(), "aggressor " + name + "'s far end"));
+    result.own_cross.push_back(prbs_cross_delay(own_change, settings.grid, settings.ui, result.step_cross.back()));
   }
 
   for (std::size_t r = 0; r < count; ++r) {
@@ -851,7 +927,7 @@ const char* usage =
     "usage: block_table legs      --wave FILE --table FILE\n"
     "       block_table words     --bits FILE --period T --early T --late T --edge T --prefix NAME --amplitude A\n"
     "       block_table edges     --wave FILE --bits FILE --vdd V --pairs N --own K --pu N --pd N\n"
-    "                             --table FILE --keys FILE [--span 12e-9] [--quiet-after T] [--ramp 50e-12]\n"
+    "                             --table FILE --keys FILE [--segments 1] [--span 12e-9] [--quiet-after T] [--ramp 50e-12]\n"
     "       block_table clock     --wave FILE --vdd V --from T --keys FILE [--ramp 50e-12] [--period 1e-9]\n"
     "       block_table sampler-window --wave FILE --vdd V --from T\n"
     "       block_table sampler   --coarse FILE --run LEVEL:FILE (0.1, 0.5, 0.9) --vdd V --from T --keys FILE\n"
@@ -908,6 +984,7 @@ int run_edges(const Options& options, std::ostream& out)
   settings.vdd = options.number("--vdd");
   settings.pairs = static_cast<int>(options.integer("--pairs"));
   settings.own = static_cast<int>(options.integer("--own"));
+  settings.segments = static_cast<int>(options.integer("--segments", 1));
   settings.span = options.number("--span", settings.span);
   settings.ramp = options.number("--ramp", settings.ramp);
   settings.quiet_after = options.number("--quiet-after", settings.quiet_after);
@@ -967,7 +1044,9 @@ int run_clock(const Options& options, std::ostream& out)
                         {"clk_fall_s", result.clk_fall},
                         {"clkb_rise_s", result.clkb_rise},
                         {"clk_slope_v_per_s", result.slope},
-                        {"clk_far_amplitude_v", result.amplitude}};
+                        {"clk_far_amplitude_v", result.amplitude},
+                        {"clk_far_rise_s", result.far_rise},
+                        {"clk_far_fall_s", result.far_fall}};
   write_file(options.text("--keys"),
              keys_text(keys, {"clock block run, phase code 0, crossings modulo one period after " +
                               number_text(settings.from) + " s"}));
@@ -1037,12 +1116,15 @@ int run_aggressor(const Options& options, std::ostream& out)
   std::vector<Key> keys{{"agg_far_cross_s", result.far_cross}, {"dq_far_cross_s", edges.at("dq_far_cross_s")}};
   std::string table = table_text(result.table, {"DQ far-end differential change for a bench aggressor step on "
                                                 "pair 1 (m1) and pair 3 (p1), time from the aggressor source edge"});
-  std::string key_file = keys_text(keys, {"aggressor block run; dq_far_cross_s from the edges run of the same call"});
+  std::string key_file = keys_text(keys, {"aggressor block run; agg_far_cross_s is the mean far-end crossing of a PRBS7 stream on the aggressor's",
+                                       "own pair after its source edges, dq_far_cross_s the DQ's isolated step from the edges run"});
   write_file(options.text("--table"), table);
   write_file(options.text("--keys"), key_file);
   print_keys(keys, out);
-  for (std::size_t i = 0; i < settings.names.size(); ++i)
+  for (std::size_t i = 0; i < settings.names.size(); ++i) {
     out << "agg_far_cross_" << settings.names[i] << "_s = " << number_text(result.own_cross[i]) << "\n";
+    out << "agg_step_cross_" << settings.names[i] << "_s = " << number_text(result.step_cross[i]) << "\n";
+  }
   return 0;
 }
 
@@ -1068,8 +1150,8 @@ int block_table_main(const std::vector<std::string>& args, std::ostream& out, st
       return run_words(Options(rest, {"--bits", "--period", "--early", "--late", "--edge", "--prefix", "--amplitude"}),
                        out);
     if (mode == "edges")
-      return run_edges(Options(rest, {"--wave", "--bits", "--vdd", "--pairs", "--own", "--pu", "--pd", "--table",
-                                      "--keys", "--span", "--quiet-after", "--ramp"}),
+      return run_edges(Options(rest, {"--wave", "--bits", "--vdd", "--pairs", "--own", "--segments", "--pu", "--pd",
+                                      "--table", "--keys", "--span", "--quiet-after", "--ramp"}),
                        out);
     if (mode == "clock")
       return run_clock(Options(rest, {"--wave", "--vdd", "--from", "--keys", "--ramp", "--period"}), out);

@@ -62,6 +62,7 @@ struct EdgeSettings {
   double settle_tolerance = 1e-3;
   int pairs = 0;
   int own = 0;                 // 1-based place of the driven pair
+  int segments = 1;            // segments stepping together; the table is per segment
   std::string source = "ck1g_src";
   std::string clock = "ck1g";
   std::vector<std::string> inputs{"xfront.e_main", "xfront.o_main"};
@@ -109,6 +110,8 @@ struct ClockResult {
   double clkb_rise = 0;
   double slope = 0;
   double amplitude = 0;
+  double far_rise = 0;         // far-end differential zero crossings, p going above n and below, modulo the period
+  double far_fall = 0;
   double spread = 0;           // largest departure of one crossing from its mean
   std::size_t cycles = 0;
 };
@@ -163,14 +166,22 @@ struct AggressorSettings {
   double vdd = 0;
   double span = 12e-9;
   double grid = 1e-12;
+  double ui = 500e-12;
   std::vector<std::string> names{"m1", "p1"};  // one channel copy each, its aggressor switching
 };
 
 struct AggressorResult {
   Table table;
-  std::vector<double> own_cross;  // aggressor's own far-end crossing after its source edge, per copy
-  double far_cross = 0;
+  std::vector<double> step_cross;  // own far end half way through an isolated step, after its source edge
+  std::vector<double> own_cross;   // mean own far-end crossing of a PRBS7 stream after its source edges
+  double far_cross = 0;            // mean of own_cross
 };
+
+// Mean delay from the source edges to the far-end crossings of a PRBS7 stream through a linear path
+// whose rising step is `step` (change on a uniform grid from the source edge, settled at its end). The
+// crossings of a stream come earlier than the isolated step's half-way point, because a short run has
+// not settled when the next edge comes. The result is unwrapped to within half a UI of `near`.
+double prbs_cross_delay(const std::vector<double>& step, double grid, double ui, double near);
 
 AggressorResult measure_aggressor(const Waveform& wave, const AggressorSettings& settings);
 

@@ -433,12 +433,15 @@ LaneResult measure_lane(const Waveform& wave, const std::vector<int>& record, co
   }
 
   // AGGRESSOR CROSSINGS AGAINST THE DQ'S
-  if (!settings.aggressors.empty()) {
+  if (!settings.aggressors.empty() || !settings.aggressor_phases.empty()) {
     const double from = cycles[alignment.first].rise;
     const double reference = crossing_phase(wave.time, wave.column(settings.vdiff), ui, from);
     result.has_aggressors = true;
-    for (const auto& name : settings.aggressors) {
-      double offset = phase_offset(crossing_phase(wave.time, wave.column(name), ui, from), reference, ui);
+    std::vector<double> phases = settings.aggressor_phases;
+    for (const auto& name : settings.aggressors)
+      phases.push_back(crossing_phase(wave.time, wave.column(name), ui, from));
+    for (double phase : phases) {
+      double offset = phase_offset(phase, reference, ui);
       if (std::fabs(offset) > std::fabs(result.aggressor_offset))
         result.aggressor_offset = offset;
     }

@@ -16,6 +16,7 @@ struct LaneSettings {
   std::string vdiff = "vdiff";
   std::vector<std::string> currents;
   std::vector<std::string> aggressors;  // far-end differential columns whose crossings must sit on the DQ's
+  std::vector<double> aggressor_phases; // s within one UI, aggressors known only by their far-end crossing phase
   double vdd = 1.8;
   double bitrate = 2e9;
   double skip = 0;  // s

@@ -22,7 +22,7 @@ const char* prbs_pwl_usage =
 
 const char* lane_measure_usage =
     "usage: lane_measure --wave FILE --bits FILE [--current NAME ...] [--instant-ps T]\n"
-    "                    [--aggressor NAME ...]\n"
+    "                    [--aggressor NAME ...] [--aggressor-phase-ps T ...]\n"
     "                    [--clk clk] [--q-even q_even] [--q-odd q_odd] [--vdiff vdiff]\n"
     "                    [--vdd 1.8] [--bitrate 2e9] [--skip-ns 0] [--min-bits 254]\n"
     "                    [--latency-min 0] [--latency-max 62]\n";
@@ -110,8 +110,9 @@ int lane_measure_main(const std::vector<std::string>& args, std::ostream& out, s
   try {
     Options options(args,
                     {"--wave", "--bits", "--clk", "--q-even", "--q-odd", "--vdiff", "--current", "--vdd", "--bitrate",
-                     "--skip-ns", "--min-bits", "--latency-min", "--latency-max", "--instant-ps", "--aggressor"},
-                    {"--current", "--aggressor"});
+                     "--skip-ns", "--min-bits", "--latency-min", "--latency-max", "--instant-ps", "--aggressor",
+                     "--aggressor-phase-ps"},
+                    {"--current", "--aggressor", "--aggressor-phase-ps"});
 
     LaneSettings settings;
     settings.clock = options.text("--clk", settings.clock);
@@ -120,6 +121,8 @@ int lane_measure_main(const std::vector<std::string>& args, std::ostream& out, s
     settings.vdiff = options.text("--vdiff", settings.vdiff);
     settings.currents = options.all("--current");
     settings.aggressors = options.all("--aggressor");
+    for (const auto& text : options.all("--aggressor-phase-ps"))
+      settings.aggressor_phases.push_back(parse_number(text, "--aggressor-phase-ps") * 1e-12);
     settings.vdd = options.number("--vdd", settings.vdd);
     settings.bitrate = options.number("--bitrate", settings.bitrate);
     settings.skip = options.number("--skip-ns", 0) * 1e-9;

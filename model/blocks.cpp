@@ -234,14 +234,17 @@ Legs read_legs(const std::string& path)
 ClockTiming read_clock(const std::string& path)
 {
   const Keys keys = read_keys(
-      path, {"clk_rise_s", "clk_fall_s", "clkb_rise_s", "clk_slope_v_per_s", "clk_far_amplitude_v"});
+      path, {"clk_rise_s", "clk_fall_s", "clkb_rise_s", "clk_slope_v_per_s", "clk_far_amplitude_v", "clk_far_rise_s",
+             "clk_far_fall_s"});
   ClockTiming clock;
   clock.clk_rise_s = keys.get("clk_rise_s");
   clock.clk_fall_s = keys.get("clk_fall_s");
   clock.clkb_rise_s = keys.get("clkb_rise_s");
   clock.clk_slope_v_per_s = keys.get("clk_slope_v_per_s");
   clock.clk_far_amplitude_v = keys.get("clk_far_amplitude_v");
-  for (double t : {clock.clk_rise_s, clock.clk_fall_s, clock.clkb_rise_s})
+  clock.clk_far_rise_s = keys.get("clk_far_rise_s");
+  clock.clk_far_fall_s = keys.get("clk_far_fall_s");
+  for (double t : {clock.clk_rise_s, clock.clk_fall_s, clock.clkb_rise_s, clock.clk_far_rise_s, clock.clk_far_fall_s})
     if (!(t >= 0 && t < clock_period))
       throw Error(path + ": crossing times are taken modulo 1 ns and must lie in [0, 1e-9)");
   if (!(clock.clk_slope_v_per_s > 0))

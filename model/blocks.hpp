@@ -70,6 +70,8 @@ struct ClockTiming {
   double clkb_rise_s = 0;
   double clk_slope_v_per_s = 0;
   double clk_far_amplitude_v = 0;
+  double clk_far_rise_s = 0;      // far-end differential crossings of the clock pair, modulo 1 ns
+  double clk_far_fall_s = 0;
 };
 
 ClockTiming read_clock(const std::string& path);

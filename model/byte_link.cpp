@@ -44,6 +44,49 @@ PairSteps filtered_family(const PairSteps& raw, double aperture_width)
 
 }  // namespace
 
+std::pair<double, double> clock_crossings(const PairSteps& own, double falling_shift)
+{
+  constexpr long bits = 512;
+  Stream stream;
+  stream.alternating = true;
+  stream.cursors.main = 1;
+  stream.launch.falling_shift = falling_shift;
+  for (long n = 0; n < bits; ++n)
+    stream.bits.push(n % 2 == 0 ? 1 : 0);
+  Link link;
+  link.streams.push_back(stream);
+  link.coupling.assign(1, std::vector<Coupling>(1));
+  link.coupling[0][0].steps = &own;
+  link.settle_span(settle_tolerance);
+  if (link.span > bits / 4)
+    throw Error("the own-pair steps do not settle within " + std::to_string(bits / 4) + " slots");
+
+  // Bisection within each 1 ps interval that changes sign.
+  const double begin = static_cast<double>(bits / 2) * unit_interval;
+  const double grid = 1e-12;
+  auto v = [&](double t) { return link.voltage(0, t); };
+  double up = -1, down = -1;
+  double before = v(begin);
+  for (double t = begin + grid; t <= begin + clock_period && (up < 0 || down < 0); t += grid) {
+    const double now = v(t);
+    if ((before < 0) != (now < 0)) {
+      double low = t - grid, high = t;
+      for (int i = 0; i < 30; ++i) {
+        const double middle = 0.5 * (low + high);
+        if ((v(middle) < 0) == (before < 0))
+          low = middle;
+        else
+          high = middle;
+      }
+      (now > before ? up : down) = 0.5 * (low + high);
+    }
+    before = now;
+  }
+  if (up < 0 || down < 0)
+    throw Error("the clock pattern does not cross zero twice a period at the far end");
+  return {up, down};
+}
+
 std::vector<double> sampler_offsets(const std::vector<double>& drawn, const std::vector<bool>& used, double limit)
 {
   std::vector<double> offsets(drawn.size(), 0.0);
@@ -77,11 +120,6 @@ Blocks read_blocks(const std::string& folder, bool with_aggressors)
   return blocks;
 }
 
-double Assumptions::tx_duty_pct() const
-{
-  return std::max(duty_limit_pct, tx_duty_measured_pct);
-}
-
 double Assumptions::rx_duty_pct() const
 {
   return std::max(duty_limit_pct, rx_duty_measured_pct);
@@ -97,14 +135,14 @@ Ladder byte_ladder()
   return ladder;
 }
 
-Ladder lane_ladder(long aggressor_hold_after)
+Ladder lane_ladder(long aggressor_hold_after, double aggressor_shift)
 {
   Ladder ladder;
   ladder.pairs = 4;
   ladder.lane_pair.assign(8, 0);
   ladder.lane_pair[0] = 2;
   ladder.clock_pair = 4;
-  ladder.aggressors = {{1, 0x5a, aggressor_hold_after}, {3, 0x33, aggressor_hold_after}};
+  ladder.aggressors = {{1, 0x5a, aggressor_hold_after, aggressor_shift}, {3, 0x33, aggressor_hold_after, aggressor_shift}};
   return ladder;
 }
 
@@ -158,7 +196,6 @@ ByteLink::ByteLink(const Blocks& blocks, const Ladder& ladder, const Assumptions
     Stream stream;
     stream.launch.first = launch;
     stream.launch.first_edge = launch_edge;
-    stream.launch.falling_shift = tx_shift(lane);
     link_.streams.push_back(stream);
   }
   link_.streams.push_back(Stream{});
@@ -166,7 +203,7 @@ ByteLink::ByteLink(const Blocks& blocks, const Ladder& ladder, const Assumptions
   for (const auto& source : ladder_.aggressors) {
     std::vector<int> bits = meas::prbs7_bits(source.seed, 127);
     Stream stream;
-    stream.launch.first = launch + blocks_.aggressors.dq_far_cross_s - blocks_.aggressors.agg_far_cross_s;
+    stream.launch.first = launch + blocks_.aggressors.dq_far_cross_s - blocks_.aggressors.agg_far_cross_s + source.shift;
     stream.cursors.main = 1;
     stream.bits.reset(bits[0]);
     link_.streams.push_back(stream);
@@ -215,15 +252,47 @@ ByteLink::ByteLink(const Blocks& blocks, const Ladder& ladder, const Assumptions
   }
 
   // CLOCK PATH FROM THE FAR-END CROSSINGS TO THE SAMPLER CLOCKS
-  // The clock pair is taken to cross at the far end as a data step of the own pair does, the rising
-  // clock edge as a step launched on a rising ck1g edge and the falling one on a falling edge.
+  // The clock run times the far-end crossings of the clock pair itself. A data step's half-way point
+  // comes about 180 ps later on the long channel than a clock pattern's crossing, and the pattern's far
+  // end rises after a falling ck1g edge, so an estimate from the edges table put the crosstalk on the
+  // clock about 320 ps off at ss.
   const PairSteps& own = edges.by_offset.at(0);
-  far_rise_ = own.step[rising_edge][rise].first_crossing(edges.level_per_segment_v);
-  far_fall_ = 0.5 * clock_period + own.step[falling_edge][fall].first_crossing(-edges.level_per_segment_v);
+  far_rise_ = blocks_.clock.clk_far_rise_s;
+  far_fall_ = blocks_.clock.clk_far_fall_s;
   rx_delay_rise_ = wrap(blocks_.clock.clk_rise_s - far_rise_);
   rx_delay_fall_ = wrap(blocks_.clock.clkb_rise_s - far_fall_);
+
+  // CLOCK CROSSINGS AGAINST THE CLOCK PATH'S DUTY
+  // The channel passes the clock's DC part better than its fundamental, so a duty shift at the TX moves
+  // both far-end crossings, each by its own gain.
+  const double probe = 10e-12;
+  const auto later = clock_crossings(own, probe);
+  const auto earlier = clock_crossings(own, -probe);
+  // A crossing near the edge of the searched period may be found one period away.
+  rise_gain_ = std::remainder(later.first - earlier.first, clock_period) / (2 * probe);
+  fall_gain_ = std::remainder(later.second - earlier.second, clock_period) / (2 * probe);
   samplers_.resize(static_cast<std::size_t>(2 * count));
   set_phase(0);
+}
+
+void ByteLink::set_tx_duty(int lane, double shift_pct)
+{
+  Stream& stream = link_.streams.at(static_cast<std::size_t>(lane));
+  const double shift = shift_pct / 100 * clock_period;
+  if (stream.launch.falling_shift != shift) {
+    stream.launch.falling_shift = shift;
+    dirty_ = true;
+  }
+}
+
+void ByteLink::set_clock_duty(double shift_pct)
+{
+  const double shift = shift_pct / 100 * clock_period;
+  if (clock_duty_shift_ != shift) {
+    clock_duty_shift_ = shift;
+    clock_stream().launch.falling_shift = shift;
+    dirty_ = true;
+  }
 }
 
 void ByteLink::set_lane(int lane, const Cursors& cursors)
@@ -317,10 +386,7 @@ void ByteLink::restart()
 
 double ByteLink::tx_shift(int lane) const
 {
-  if (assumptions_.ideal)
-    return 0;
-  double sign = lane % 2 == 0 ? 1.0 : -1.0;
-  return sign * assumptions_.tx_duty_pct() / 100 * clock_period;
+  return link_.streams.at(static_cast<std::size_t>(lane)).launch.falling_shift;
 }
 
 // The RX error takes the opposite sign of the same lane's TX error, so the two add up on the odd eye.
@@ -332,10 +398,15 @@ double ByteLink::rx_shift(int lane) const
   return sign * assumptions_.rx_duty_pct() / 100 * clock_period;
 }
 
+double ByteLink::clock_duty_move(int sampler) const
+{
+  return (sampler == odd_sampler ? fall_gain_ : rise_gain_) * clock_duty_shift_;
+}
+
 double ByteLink::sampler_phase(int lane, int sampler) const
 {
   const ClockTiming& clock = blocks_.clock;
-  double edge = clock.clk_rise_s + phase_ * phase_step;
+  double edge = clock.clk_rise_s + phase_ * phase_step + clock_duty_move(sampler);
   if (sampler == odd_sampler)
     edge += wrap(clock.clkb_rise_s - clock.clk_rise_s) + rx_shift(lane);
   return edge + blocks_.sampler.aperture_s;
@@ -344,7 +415,7 @@ double ByteLink::sampler_phase(int lane, int sampler) const
 double ByteLink::crossing_phase(int sampler) const
 {
   const ClockTiming& clock = blocks_.clock;
-  double edge = clock.clk_rise_s + phase_ * phase_step;
+  double edge = clock.clk_rise_s + phase_ * phase_step + clock_duty_move(sampler);
   if (sampler == odd_sampler)
     return edge + wrap(clock.clkb_rise_s - clock.clk_rise_s) - rx_delay_fall_;
   return edge - rx_delay_rise_;

@@ -28,14 +28,14 @@ struct Assumptions {
   double rj_rms = 2e-12;
   double noise_rms = 1e-3;
   double offset_limit = 20e-3;       // sampler row, 3 sigma
-  double duty_limit_pct = 1.0;       // TX and RX duty rows
-  double tx_duty_measured_pct = 4.14;
+  double duty_limit_pct = 1.0;       // RX duty row
   double rx_duty_measured_pct = 1.18;
+  double tx_duty_sigma_pct = 1.37;   // mismatch of a cursor path's duty, before its trim
   std::uint64_t offset_seed = 0x0ff5e7;
   std::uint64_t noise_seed = 0x9015e;
-  bool ideal = false;                // the transistor lane's conditions: no jitter, noise, offset or duty error
+  std::uint64_t duty_seed = 0xd0d1;
+  bool ideal = false;                // the transistor lane's conditions: no jitter, noise, offset or mismatch
 
-  double tx_duty_pct() const;
   double rx_duty_pct() const;
 };
 
@@ -44,6 +44,7 @@ struct AggressorSource {
   int pair = 0;
   unsigned seed = 1;
   long hold_after = 0;  // the source holds its last bit after this many bits; 0 repeats the sequence
+  double shift = 0;     // s, added to the launch that lines its far-end crossings up with the DQ's step
 };
 
 struct Ladder {
@@ -57,6 +58,11 @@ struct Ladder {
 // with its own sign; lanes not in use get 0.
 std::vector<double> sampler_offsets(const std::vector<double>& drawn, const std::vector<bool>& used, double limit);
 
+// Far-end zero crossings, rising and then falling, of a clock pattern on one pair over one period once it has
+// settled. Bit 0 is launched by a rising ck1g edge at time 0 and launches from falling edges come
+// `falling_shift` late.
+std::pair<double, double> clock_crossings(const PairSteps& own, double falling_shift);
+
 // Timing error of a clock crossing from crosstalk on the clock pair: a rising crossing moves earlier by
 // the crosstalk over the slope, a falling one later.
 double crossing_shift(double crosstalk, double slope, bool rising);
@@ -65,7 +71,7 @@ double crossing_shift(double crosstalk, double slope, bool rising);
 Ladder byte_ladder();
 
 // Four pairs: aggressor, DQ (lane 0), aggressor, clock.
-Ladder lane_ladder(long aggressor_hold_after);
+Ladder lane_ladder(long aggressor_hold_after, double aggressor_shift = 0);
 
 enum SamplerSide { even_sampler = 0, odd_sampler = 1 };
 
@@ -85,6 +91,15 @@ public:
   void set_clock(const Cursors& cursors);
   void set_phase(int code);
   int phase() const { return phase_; }
+
+  // Duty of a lane's cursor paths and of the clock path against the block runs, in per cent of 1 ns.
+  // A lane's bits launched on falling ck1g edges move with it. The clock's far-end crossings move by the
+  // channel's own response to the clock pattern.
+  void set_tx_duty(int lane, double shift_pct);
+  void set_clock_duty(double shift_pct);
+  double clock_crossing_gain(bool rising) const { return rising ? rise_gain_ : fall_gain_; }
+  double clock_duty_move(int sampler) const;  // of the sampler's clock edge by the clock path's duty shift, s
+  Edge launch_edge(long n) const { return link_.streams.front().launch.edge(n); }
   const Cursors& lane_cursors(int lane) const;
   bool clocked() const { return clock_stream().cursors.main > 0; }
 
@@ -103,7 +118,7 @@ public:
   int decide(int lane, int sampler, long period);
 
   double sampler_offset(int lane) const { return offsets_.at(static_cast<std::size_t>(lane)); }
-  double tx_shift(int lane) const;
+  double tx_shift(int lane) const;    // s, on launches from falling ck1g edges
   double rx_shift(int lane) const;
   long latest_period() const;  // the last period every on-ladder lane has the bits for
 
@@ -137,6 +152,9 @@ private:
   double far_fall_ = 0;
   double rx_delay_rise_ = 0;
   double rx_delay_fall_ = 0;
+  double rise_gain_ = 0;          // far-end clock crossing against the clock path's duty shift, s/s
+  double fall_gain_ = 0;
+  double clock_duty_shift_ = 0;   // s
 
   bool dirty_ = true;
   bool weights_dirty_ = false;

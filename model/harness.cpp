@@ -12,6 +12,8 @@ namespace {
 
 constexpr int lanes_of_logic = 8;
 constexpr long decision_delay = 2;  // clk_word cycles from a window of decisions to its rx_word
+constexpr double word_period = 8e-9;
+constexpr int detector_window = 32;  // line bits a lane's detector average is judged on
 
 unsigned field(const std::uint32_t* words, int position, int width)
 {
@@ -28,19 +30,20 @@ unsigned field(const std::uint32_t* words, int position, int width)
 Status decode_status(int value)
 {
   Status status;
-  status.step = value & 7;
-  status.busy = (value >> 3) & 1;
-  status.done = (value >> 4) & 1;
-  status.fail = (value >> 5) & 7;
-  status.loaded = (value >> 8) & 1;
+  status.step = value & 15;
+  status.busy = (value >> 4) & 1;
+  status.done = (value >> 5) & 1;
+  status.fail = (value >> 6) & 15;
+  status.loaded = (value >> 10) & 1;
   return status;
 }
 
 const char* fail_name(int code)
 {
-  static const char* names[] = {"none",          "pd_range_end",  "pu_range_end",     "zq_timeout",
-                                "ffe_timeout",   "phase_timeout", "no_error_free",    "no_overlap"};
-  return code >= 0 && code < 8 ? names[code] : "unknown";
+  static const char* names[] = {"none",           "pd_range_end",     "pu_range_end",   "zq_timeout",
+                                "ffe_timeout",    "phase_timeout",    "no_error_free",  "no_overlap",
+                                "duty_range_end", "duty_timeout",     "clock_trim_end", "clock_timeout"};
+  return code >= 0 && code < 12 ? names[code] : "unknown";
 }
 
 struct Harness::Top {
@@ -48,10 +51,17 @@ struct Harness::Top {
   Vwphy_byte logic{&context, "wphy_byte"};
 };
 
-Harness::Harness(ByteLink* link, const ZqLoop& zq) : top_(std::make_unique<Top>()), link_(link), zq_(zq)
+Harness::Harness(ByteLink* link, const ZqLoop& zq, const DutyPaths* duty)
+    : top_(std::make_unique<Top>()), link_(link), zq_(zq), duty_(duty)
 {
   if (link_ && link_->lanes() != lanes_of_logic)
     throw Error("the analog byte has " + std::to_string(link_->lanes()) + " lanes, the logic 8");
+  if (duty_ && (!link_ || duty_->lanes() != lanes_of_logic))
+    throw Error("the duty detectors need the analog byte and eight lanes");
+  if (duty_)
+    detectors_ = std::make_unique<Detectors>(duty_->table(), clock_path + 1);
+  trims_.assign(clock_path + 1, -1);
+  recent_.assign(lanes_of_logic, 0);
   last_even_.assign(lanes_of_logic, 0);
   last_odd_.assign(lanes_of_logic, 0);
   auto& logic = top_->logic;
@@ -83,6 +93,12 @@ void Harness::reset()
   cycle();
   logic.rst_n = 1;
   logic.eval();
+
+  // The detectors have run since power-up on what the lines send, which is no clock pattern, so a lane's
+  // detector starts at a rail.
+  take_trims();
+  if (detectors_)
+    detectors_->settle(detector_duty());
 }
 
 void Harness::cycle()
@@ -150,6 +166,44 @@ int Harness::pd() const
   return top_->logic.pd & 63;
 }
 
+int Harness::trim_main(int lane) const
+{
+  if (lane < 0 || lane >= lanes_of_logic)
+    throw Error("no lane " + std::to_string(lane));
+  return static_cast<int>((top_->logic.trim_main >> (5 * lane)) & 31u);
+}
+
+int Harness::trim_clock() const
+{
+  return top_->logic.trim_clock & 31;
+}
+
+bool Harness::duty_on() const
+{
+  return top_->logic.duty_on != 0;
+}
+
+int Harness::duty_sel() const
+{
+  return top_->logic.duty_sel & 15;
+}
+
+double Harness::detector(int path) const
+{
+  if (!detectors_)
+    throw Error("the model has no duty detectors");
+  for (const auto& [held, volts] : held_)
+    if (held == path)
+      return volts;
+  return detectors_->output(path);
+}
+
+void Harness::hold_detector(int path, double volts)
+{
+  detector(path);
+  held_.emplace_back(path, volts);
+}
+
 int Harness::select(int lane, int side) const
 {
   const auto& logic = top_->logic;
@@ -196,6 +250,10 @@ void Harness::take_line_bits()
       for (int j = 0; j < 8; ++j)
         link_->push_bit(lane, static_cast<int>((d >> (8 * lane + j)) & 1));
   }
+  for (int lane = 0; lane < lanes_of_logic; ++lane) {
+    auto& recent = recent_[static_cast<std::size_t>(lane)];
+    recent = (recent >> 8) | (static_cast<std::uint32_t>((d >> (8 * lane)) & 0xffu) << 24);
+  }
   line_bits_ += 8;
   ++clk_ser_cycle_;
   if (link_)
@@ -206,13 +264,23 @@ void Harness::take_settings()
 {
   auto& logic = top_->logic;
 
-  // ZQ COMPARATOR
-  // It evaluates while zq_strobe is high and its latch holds the decision until the next strobe.
+  // COMPARATOR
+  // It evaluates while zq_strobe is high and its latch holds the decision until the next strobe. With duty_on
+  // it reads the detector bus, which shows the detector of the path that duty_sel names.
+  run_detectors();
   if (logic.zq_strobe) {
-    zq_high_ = zq_high(zq_, logic.zq_pd_on, logic.zq_pu_on, logic.zq_swap, pu(), pd());
+    if (logic.duty_on) {
+      if (!detectors_)
+        throw Error("the logic read the duty detectors, which this run does not model");
+      zq_high_ = duty_high(detector(duty_sel()), logic.zq_swap, zq_.offset_v);
+      ++duty_decisions_;
+    } else {
+      zq_high_ = zq_high(zq_, logic.zq_pd_on, logic.zq_pu_on, logic.zq_swap, pu(), pd());
+    }
     logic.zq_high = static_cast<CData>(zq_high_);
     logic.eval();
   }
+  take_trims();
 
   if (!link_)
     return;
@@ -221,6 +289,25 @@ void Harness::take_settings()
   std::vector<std::uint32_t> now(logic.sel.data(), logic.sel.data() + 24);
   now.push_back(logic.clk_sel);
   now.push_back(logic.phase);
+
+  // The clock step ends on the phase of its last point's successor, with no change of the link, so its end
+  // opens a point of its own.
+  int step = step_clock;
+  if (recording_ && !points_.empty() && points_.back().cycles == 0 && points_.back().step == step_clock) {
+    const auto address = logic.reg_addr;
+    step = status().step;
+    logic.reg_addr = address;
+    logic.eval();
+  }
+  if (step != step_clock && now == settings_) {
+    end_point();
+    Point point = points_.back();
+    point.first_cycle = cycle_;
+    point.cycles = 0;
+    point.step = step;
+    point.errors.clear();
+    points_.push_back(point);
+  }
   if (now != settings_) {
     end_point();
     settings_ = now;
@@ -259,6 +346,50 @@ void Harness::take_settings()
     mismatch_pu_ = pu();
     mismatch_pd_ = pd();
   }
+}
+
+// A new trim code moves the duty of its path, on the line and at its detector.
+void Harness::take_trims()
+{
+  for (int path = 0; path <= clock_path; ++path) {
+    const int code = path == clock_path ? trim_clock() : trim_main(path);
+    int& last = trims_[static_cast<std::size_t>(path)];
+    if (code == last)
+      continue;
+    last = code;
+    if (!duty_) {
+      if (code != trim_centre)
+        throw Error("the logic set a duty trim to " + std::to_string(code) + ", while this run models code 16 only");
+      continue;
+    }
+    if (path == clock_path)
+      link_->set_clock_duty(duty_->shift_pct(path, code));
+    else
+      link_->set_tx_duty(path, duty_->shift_pct(path, code));
+  }
+}
+
+// Each detector follows its path for one clk_word period. A lane's detector sees its path's duty only while
+// the lane sends the clock pattern.
+void Harness::run_detectors()
+{
+  if (!detectors_ || trims_.front() < 0)
+    return;
+  detectors_->advance(detector_duty(), word_period);
+}
+
+std::vector<double> Harness::detector_duty() const
+{
+  const long first = line_bits_ - detector_window;
+  const std::uint32_t rising = link_->launch_edge(first) == rising_edge ? 0x55555555u : 0xaaaaaaaau;
+  std::vector<double> duty;
+  for (int path = 0; path < lanes_of_logic; ++path) {
+    const std::uint32_t bits = recent_[static_cast<std::size_t>(path)];
+    duty.push_back(line_duty_pct(__builtin_popcount(bits & rising), __builtin_popcount(bits & ~rising),
+                                 detector_window, duty_->duty_pct(path, trims_[static_cast<std::size_t>(path)])));
+  }
+  duty.push_back(duty_->duty_pct(clock_path, trims_[clock_path]));
+  return duty;
 }
 
 void Harness::end_point()

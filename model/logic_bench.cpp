@@ -28,25 +28,6 @@ constexpr int lanes = 8;
 constexpr int all_lanes = 0xff;
 constexpr long training_limit = 2000000;  // clk_word cycles; a healthy training ends near 200,000
 
-// Registers the harness does not name
-constexpr int reg_settle = 0x06;
-constexpr int reg_timeout_ffe = 0x21;
-constexpr int reg_bits = 0x23;
-constexpr int ctrl_override = 1 << 3;
-constexpr int ctrl_prbs = 1 << 4;
-
-// Fail codes of the logic
-constexpr int fail_none = 0;
-constexpr int fail_pd_end = 1;
-constexpr int fail_ffe_timeout = 4;
-constexpr int fail_no_error_free = 6;
-
-// Training steps
-constexpr int step_search = 3;
-constexpr int step_compare = 4;
-constexpr int step_scan = 5;
-constexpr int step_centre = 6;
-
 constexpr int search_settings = 3 * 6;
 constexpr int search_offsets = 9;
 constexpr int search_points = search_settings * phase_codes * search_offsets;
@@ -81,8 +62,18 @@ void figure(const std::string& name, double value)
 struct Inputs {
   Blocks centred;  // eye in the middle of the phase codes
   Blocks wrapped;  // the same eye across code 0
+  Blocks skewed;   // clkb two phase codes late at the samplers
+  Blocks far;      // clkb eight phase codes late, beyond the clock trim
   Legs legs;
+  DutyTable duty;
 };
+
+// Duty of every path with the model's own mismatch draws
+DutyPaths nominal_duty(const Inputs& inputs)
+{
+  const Assumptions assumptions;
+  return DutyPaths(inputs.duty, lanes, assumptions.tx_duty_sigma_pct, assumptions.duty_seed, false);
+}
 
 Blocks read_case_blocks(const std::string& folder, const std::string& clock)
 {
@@ -232,7 +223,7 @@ Run train(Harness& harness, Driver& driver, int control)
 }
 
 // Every data and clock segment side on a park code (0, 6 or 7)
-void expect_parked(Case& c, const Harness& harness)
+int driven_sides(const Harness& harness)
 {
   int driven = 0;
   for (int lane = 0; lane <= lanes; ++lane)
@@ -241,6 +232,12 @@ void expect_parked(Case& c, const Harness& harness)
       if (code != 0 && code != 6 && code != 7)
         ++driven;
     }
+  return driven;
+}
+
+void expect_parked(Case& c, const Harness& harness)
+{
+  const int driven = driven_sides(harness);
   c.expect(driven == 0, text("%d segment sides not parked", driven));
 }
 
@@ -270,7 +267,7 @@ Points real_points(const Harness& harness, int settle, int bits)
   points.length = settle + (bits + 15) / 16 + 13;
   std::vector<Point> real;
   for (const auto& point : harness.points())
-    if (point.step >= step_search && !point.errors.empty() &&
+    if (point.step >= step_search && point.step <= step_centre && !point.errors.empty() &&
         (point.cycles == points.length || point.cycles == points.length + 1))
       real.push_back(point);
   const std::size_t search_end = std::min<std::size_t>(real.size(), search_points);
@@ -421,6 +418,16 @@ struct Trained {
   int settle = 0, bits = 0, timeout_ffe = 0;
   int neighbour_checks = 0;
   std::vector<std::string> neighbour_problems;
+  std::vector<int> trim_main;
+  int trim_clock = 0;
+  int clock_skew = 0;
+  int duty_trim_clock = 0;       // clock trim as the duty step left it
+  std::vector<int> expected_trims;  // of the duty walk on the settled detectors, lanes then the clock path
+  std::vector<int> paths;           // detector bus in order while duty_on
+  long duty_cycles = 0;
+  long duty_driven = 0;             // segment sides not parked while duty_on
+  long duty_no_pattern = 0;         // lane cycles without 1010 on the line while duty_on
+  double duty_worst_pct = 0;        // residual duty of the worst lane after its trim
 };
 
 // Fraction of differing bits between two lanes over the last `count` line bits
@@ -432,6 +439,55 @@ double difference(const ByteLink& link, int a, int b, long count)
     differ += link.line_bit(a, n) != link.line_bit(b, n);
   return static_cast<double>(differ) / static_cast<double>(count);
 }
+
+// Settled detector of a path at every code, as the comparator sees it
+std::vector<double> detector_volts(const DutyPaths& paths, int path)
+{
+  std::vector<double> volts;
+  for (int code = 0; code < trim_codes; ++code)
+    volts.push_back(paths.table().det_v_per_pct * paths.duty_pct(path, code) + paths.table().det_offset_v);
+  return volts;
+}
+
+// Watches the duty step: the bus order, parked segments and the clock pattern on every lane's line, from the
+// fourth cycle of duty_on, which leaves the word register and the gearbox time to pass the pattern on.
+class DutyWatch {
+public:
+  DutyWatch(const Harness& harness, const ByteLink& link, Trained& trained)
+      : harness_(harness), link_(link), trained_(trained)
+  {
+  }
+
+  void operator()()
+  {
+    if (!harness_.duty_on()) {
+      on_ = 0;
+      return;
+    }
+    ++on_;
+    ++trained_.duty_cycles;
+    if (trained_.paths.empty() || trained_.paths.back() != harness_.duty_sel())
+      trained_.paths.push_back(harness_.duty_sel());
+    trained_.duty_driven += driven_sides(harness_);
+    trained_.duty_trim_clock = harness_.trim_clock();
+    if (on_ < 4)
+      return;
+    for (int lane = 0; lane < lanes; ++lane) {
+      const long last = link_.bits_sent(lane);
+      for (long n = last - 8; n < last; ++n)
+        if (link_.line_bit(lane, n) != (link_.launch_edge(n) == rising_edge ? 1 : 0)) {
+          ++trained_.duty_no_pattern;
+          break;
+        }
+    }
+  }
+
+private:
+  const Harness& harness_;
+  const ByteLink& link_;
+  Trained& trained_;
+  long on_ = 0;
+};
 
 void read_codes(Harness& harness, Trained& trained)
 {
@@ -445,27 +501,41 @@ void read_codes(Harness& harness, Trained& trained)
     trained.post.push_back((taps >> 4) & 7);
     trained.errors.push_back(harness.read(reg::errors + lane));
     trained.delay.push_back(16 + 2 * (harness.read(reg::latency + lane) & 63));
+    trained.trim_main.push_back(harness.read(reg::trim_main + lane) & 31);
   }
+  trained.trim_clock = harness.read(reg::trim_clock) & 31;
+  const int skew = harness.read(reg::clock_skew) & 0xffff;
+  trained.clock_skew = skew >= 0x8000 ? skew - 0x10000 : skew;
 }
 
-Trained train_byte(const Blocks& blocks, const Legs& legs)
+Trained train_byte(const Blocks& blocks, const Inputs& inputs)
 {
   Trained trained;
   trained.table_pu = blocks.edges.pu_code;
   trained.table_pd = blocks.edges.pd_code;
+  const DutyPaths paths = nominal_duty(inputs);
+  const ZqLoop loop = nominal_loop(inputs.legs);
+  for (int path = 0; path <= clock_path; ++path)
+    trained.expected_trims.push_back(duty_walk(detector_volts(paths, path), loop.offset_v));
   ByteLink link(blocks, byte_ladder(), Assumptions{});
-  Harness harness(&link, nominal_loop(legs));
+  Harness harness(&link, loop, &paths);
   harness.set_recording(true);
   harness.reset();
   harness.write(reg::lanes, all_lanes);
-  trained.settle = harness.read(reg_settle) & 0xff;
-  trained.bits = harness.read(reg_bits);
-  trained.timeout_ffe = harness.read(reg_timeout_ffe);
+  trained.settle = harness.read(reg::settle) & 0xff;
+  trained.bits = harness.read(reg::bits);
+  trained.timeout_ffe = harness.read(reg::timeout_ffe);
 
   // Neighbouring lanes must send different streams all through training.
   Driver driver(harness);
   long next_look = 0;
+  DutyWatch duty_watch(harness, link, trained);
   driver.set_watch([&] {
+    // Every lane sends the clock pattern for the duty detectors, so neighbours are alike until the last 254
+    // bits hold none of it.
+    duty_watch();
+    if (harness.duty_on())
+      next_look = harness.cycles() + 32;
     if (harness.cycles() < next_look)
       return;
     next_look = harness.cycles() + 4096;
@@ -485,6 +555,11 @@ Trained train_byte(const Blocks& blocks, const Legs& legs)
   harness.close_point();
   trained.mismatch_cycles = harness.code_mismatch_cycles();
   read_codes(harness, trained);
+  for (int lane = 0; lane < lanes; ++lane) {
+    const double residual = paths.duty_pct(lane, trained.trim_main[static_cast<std::size_t>(lane)]);
+    if (std::fabs(residual) > std::fabs(trained.duty_worst_pct))
+      trained.duty_worst_pct = residual;
+  }
   trained.predicted = predicted_delay(link);
   trained.points = real_points(harness, trained.settle, trained.bits);
   return trained;
@@ -537,6 +612,7 @@ void zq_case(Case& c, const Inputs& inputs, const ZqLoop& loop, const std::strin
   Harness harness(&link, loop);
   harness.reset();
   Driver driver(harness);
+  driver.write(reg::duty, harness.read(reg::duty) | reg::skip_duty);
   const Run run = train(harness, driver, reg::start | reg::mode_long);
   expect_status(c, run, fail_pd_end, false);
   c.expect(run.step_cycles.count(step_search) == 0, "training went on past the failed ZQ step");
@@ -553,7 +629,8 @@ void no_eye_case(Case& c, const Inputs& inputs, const std::function<Hook(ByteLin
                  const std::function<void(ByteLink&, Harness&, Driver&)>& prepare = {})
 {
   ByteLink link(inputs.centred, byte_ladder(), Assumptions{});
-  Harness harness(&link, nominal_loop(inputs.legs));
+  const DutyPaths paths = nominal_duty(inputs);
+  Harness harness(&link, nominal_loop(inputs.legs), &paths);
   harness.reset();
   Driver driver(harness, make_hook(link, harness));
   if (prepare)
@@ -570,7 +647,7 @@ void no_eye_case(Case& c, const Inputs& inputs, const std::function<Hook(ByteLin
     for (int errors : point.errors)
       error_free += errors == 0;
   }
-  const Points real = real_points(harness, harness.read(reg_settle) & 0xff, harness.read(reg_bits));
+  const Points real = real_points(harness, harness.read(reg::settle) & 0xff, harness.read(reg::bits));
   c.expect(real.search.size() == static_cast<std::size_t>(search_points),
            text("%zu search points before failing, expected the whole search of %d", real.search.size(),
                 search_points));
@@ -594,6 +671,57 @@ std::function<Hook(ByteLink&, Harness&)> held_line(double level)
   };
 }
 
+// DUTY AND CLOCK TRIM FAILURES
+// A training spoiled by a case. It must end with the named fail, codes not loaded and every segment parked.
+
+struct Spoiled {
+  Run run;
+  int duty_path = 0;
+  std::vector<int> trim_main;
+  int trim_clock = 0;
+  int pu = 0;
+  int pd = 0;
+  int driven = 0;  // segment sides not parked at the end
+};
+
+Spoiled spoiled_training(const Blocks& blocks, const DutyPaths& paths, const ZqLoop& loop, int control,
+                         const std::function<void(Harness&, Driver&)>& prepare)
+{
+  ByteLink link(blocks, byte_ladder(), Assumptions{});
+  Harness harness(&link, loop, &paths);
+  harness.reset();
+  Driver driver(harness);
+  if (prepare)
+    prepare(harness, driver);
+  Spoiled spoiled;
+  spoiled.run = train(harness, driver, control);
+  spoiled.duty_path = harness.read(reg::duty_path) & 15;
+  for (int lane = 0; lane < lanes; ++lane)
+    spoiled.trim_main.push_back(harness.read(reg::trim_main + lane) & 31);
+  spoiled.trim_clock = harness.read(reg::trim_clock) & 31;
+  const int trim = harness.read(reg::trim);
+  spoiled.pu = trim & 63;
+  spoiled.pd = (trim >> 8) & 63;
+  spoiled.driven = driven_sides(harness);
+  return spoiled;
+}
+
+void expect_spoiled(Case& c, const Spoiled& spoiled, int fail)
+{
+  expect_status(c, spoiled.run, fail, false);
+  c.expect(spoiled.driven == 0, text("%d segment sides not parked", spoiled.driven));
+}
+
+// The duty step must stop on `path` and leave ZQ and the codes alone.
+void expect_duty_stop(Case& c, const Spoiled& spoiled, int fail, int path)
+{
+  expect_spoiled(c, spoiled, fail);
+  c.expect(spoiled.duty_path == path, text("DUTY_PATH reads %d, the path that fails is %d", spoiled.duty_path, path));
+  c.expect(spoiled.run.step_cycles.count(step_zq_pd) == 0 && spoiled.run.step_cycles.count(step_search) == 0,
+           "training went on past the failed duty step");
+  c.expect(spoiled.pu == 32 && spoiled.pd == 32, text("pu %d, pd %d after a failed duty step", spoiled.pu, spoiled.pd));
+}
+
 // OVERRIDE RUNS: the byte's codes set by hand, PRBS7 checked point after point
 
 struct Override {
@@ -606,7 +734,7 @@ Override point_at(Harness& harness, ByteLink& link, Driver& driver, int phase)
 {
   driver.write(reg::phase, phase);
   // The point running when the code changes straddles it, so the second complete point is the one read.
-  const int length = (harness.read(reg_settle) & 0xff) + 16 + 13;
+  const int length = (harness.read(reg::settle) & 0xff) + 16 + 13;
   driver.cycles(3 * length);
   Override result;
   for (int lane = 0; lane < lanes; ++lane) {
@@ -619,7 +747,7 @@ Override point_at(Harness& harness, ByteLink& link, Driver& driver, int phase)
 
 void set_override(Driver& driver, int pre, int post)
 {
-  driver.write(reg::ctrl, ctrl_override | ctrl_prbs | reg::mode_long);
+  driver.write(reg::ctrl, reg::override_codes | reg::prbs | reg::mode_long);
   driver.write(reg::trim, 31 | (31 << 8));
   for (int lane = 0; lane < lanes; ++lane)
     driver.write(reg::taps + lane, pre | (post << 4));
@@ -639,7 +767,10 @@ int main(int argc, char** argv)
     Inputs inputs;
     inputs.centred = read_case_blocks(folder, "clock.keys");
     inputs.wrapped = read_case_blocks(folder, "clock_wrap.keys");
+    inputs.skewed = read_case_blocks(folder, "clock_skew.keys");
+    inputs.far = read_case_blocks(folder, "clock_far.keys");
     inputs.legs = read_legs(folder + "/legs.txt");
+    inputs.duty = read_duty(folder + "/duty.txt", folder + "/duty.keys");
 
     std::ofstream log_file;
     if (options.has("--log")) {
@@ -653,7 +784,7 @@ int main(int argc, char** argv)
     Trained nominal;
     std::string nominal_error;
     try {
-      nominal = train_byte(inputs.centred, inputs.legs);
+      nominal = train_byte(inputs.centred, inputs);
     } catch (const std::exception& error) {
       nominal_error = error.what();
     }
@@ -722,7 +853,7 @@ int main(int argc, char** argv)
     });
 
     book.run("eye_across_code_0", [&](Case& c) {
-      const Trained wrapped = train_byte(inputs.wrapped, inputs.legs);
+      const Trained wrapped = train_byte(inputs.wrapped, inputs);
       Expected expected;
       expect_trained(c, wrapped, expected);
       if (expected.complete) {
@@ -799,7 +930,7 @@ int main(int argc, char** argv)
         c.expect(seed == reset_seeds[lane], text("lane %d resets to seed 0x%02x", lane, seed));
       }
       Driver driver(harness);
-      driver.write(reg::ctrl, ctrl_prbs);
+      driver.write(reg::ctrl, reg::prbs);
       driver.cycles(64);
 
       // The first PRBS bit on lane 0's line, then every lane against its own seed from there
@@ -849,11 +980,12 @@ int main(int argc, char** argv)
 
     book.run("ffe_timeout", [&](Case& c) {
       ByteLink link(inputs.centred, byte_ladder(), Assumptions{});
-      Harness harness(&link, nominal_loop(inputs.legs));
+      const DutyPaths paths = nominal_duty(inputs);
+      Harness harness(&link, nominal_loop(inputs.legs), &paths);
       harness.reset();
       Driver driver(harness);
       const int units = 2;
-      driver.write(reg_timeout_ffe, units);
+      driver.write(reg::timeout_ffe, units);
       const Run run = train(harness, driver, reg::start | reg::mode_long);
       expect_status(c, run, fail_ffe_timeout, false);
       const long searched = run.step_cycles.count(step_search) ? run.step_cycles.at(step_search) : 0;
@@ -866,6 +998,164 @@ int main(int argc, char** argv)
       c.note(text("search stopped after %ld cycles", searched));
     });
 
+    // DUTY STEP OF THE NOMINAL TRAINING
+    // Every path's trim must be what the walk gives on its settled detector, so the lead-in and the settle time
+    // are long enough. The worst lane's duty is then within one trim step and the comparator's offset over the
+    // detector's gain.
+    book.run("duty_trims", [&](Case& c) {
+      need_nominal();
+      expect_status(c, nominal.run, fail_none, true);
+      std::vector<int> order;
+      for (int path = 0; path <= clock_path; ++path)
+        order.push_back(path);
+      std::string seen;
+      for (int path : nominal.paths)
+        seen += text(" %d", path);
+      c.expect(nominal.paths == order, "detector bus order" + seen + ", expected lanes 0 to 7 and then 8");
+      c.expect(nominal.run.step_first.count(step_duty) && nominal.run.step_first.count(step_zq_pd) &&
+                   nominal.run.step_first[step_duty] < nominal.run.step_first[step_zq_pd],
+               "the duty step did not come before ZQ");
+      c.expect(nominal.duty_driven == 0, text("%ld segment sides driven while duty_on", nominal.duty_driven));
+      c.expect(nominal.duty_no_pattern == 0,
+               text("%ld lane cycles without the clock pattern while duty_on", nominal.duty_no_pattern));
+      std::string trims;
+      for (int lane = 0; lane < lanes; ++lane) {
+        const int wanted = nominal.expected_trims[static_cast<std::size_t>(lane)];
+        const int got = nominal.trim_main[static_cast<std::size_t>(lane)];
+        c.expect(got == wanted, text("lane %d trimmed to %d, its detector gives %d", lane, got, wanted));
+        trims += text("%s%d", lane ? " " : "", got);
+      }
+      c.expect(nominal.duty_trim_clock == nominal.expected_trims[clock_path],
+               text("clock path trimmed to %d, its detector gives %d", nominal.duty_trim_clock,
+                    nominal.expected_trims[clock_path]));
+      const double bound = inputs.duty.main_pct[1] - inputs.duty.main_pct[0] +
+                           std::fabs(nominal_loop(inputs.legs).offset_v) / inputs.duty.det_v_per_pct;
+      c.expect(std::fabs(nominal.duty_worst_pct) <= bound,
+               text("worst lane left at %.3f %% of duty, the bound is %.3f %%", nominal.duty_worst_pct, bound));
+      c.note(text("main trims %s, clock %d, worst lane %.3f %%, %ld cycles", trims.c_str(), nominal.duty_trim_clock,
+                  nominal.duty_worst_pct, nominal.duty_cycles));
+    });
+
+    // Lane 0's detector starts from a rail, as the lane sent no clock pattern before the duty step, and its
+    // duty at code 16 is 0.15 % high. After one settle time alone the detector would still read 0.3 % low and
+    // turn the walk the wrong way, so the trim must still be the settled detector's code 15.
+    book.run("duty_detector_from_rail", [&](Case& c) {
+      DutyPaths paths = nominal_duty(inputs);
+      paths.set_mismatch(0, 0.15 - inputs.duty.main_pct[trim_centre]);
+      const ZqLoop loop = nominal_loop(inputs.legs);
+      const int wanted = duty_walk(detector_volts(paths, 0), loop.offset_v);
+      const Spoiled run = spoiled_training(inputs.centred, paths, loop, reg::start | reg::mode_calibrate, {});
+      expect_status(c, run.run, fail_none, false);
+      c.expect(wanted == 15, text("the settled detector gives code %d, the case needs 15", wanted));
+      c.expect(run.trim_main[0] == wanted, text("lane 0 trimmed to %d, its settled detector gives %d", run.trim_main[0],
+                                                wanted));
+      c.note(text("lane 0 at code %d", run.trim_main[0]));
+    });
+
+    // Lane 5 sits 9 % high, beyond what code 0 takes out, and so walks down past code 0. Then the clock path
+    // 9 % low walks up past 31.
+    book.run("duty_trim_end", [&](Case& c) {
+      DutyPaths high = nominal_duty(inputs);
+      high.set_mismatch(5, 9.0);
+      const Spoiled down =
+          spoiled_training(inputs.centred, high, nominal_loop(inputs.legs), reg::start | reg::mode_long, {});
+      expect_duty_stop(c, down, fail_duty_end, 5);
+      c.expect(down.trim_main[5] == 0, text("lane 5 left at code %d, the walk ends at 0", down.trim_main[5]));
+      DutyPaths low = nominal_duty(inputs);
+      low.set_mismatch(clock_path, -9.0);
+      const Spoiled up =
+          spoiled_training(inputs.centred, low, nominal_loop(inputs.legs), reg::start | reg::mode_long, {});
+      expect_duty_stop(c, up, fail_duty_end, clock_path);
+      c.expect(up.trim_clock == 31, text("clock path left at code %d, the walk ends at 31", up.trim_clock));
+      c.note(text("lane 5 stopped after %ld cycles, the clock path after %ld", down.run.cycles, up.run.cycles));
+    });
+
+    // Lane 3's detector reads 0.9 V whatever its duty, as with its averages shorted to the rails.
+    book.run("duty_detector_stuck", [&](Case& c) {
+      const DutyPaths paths = nominal_duty(inputs);
+      const Spoiled spoiled = spoiled_training(inputs.centred, paths, nominal_loop(inputs.legs),
+                                               reg::start | reg::mode_long,
+                                               [](Harness& harness, Driver&) { harness.hold_detector(3, 0.9); });
+      expect_duty_stop(c, spoiled, fail_duty_end, 3);
+      c.note(text("stopped after %ld cycles", spoiled.run.cycles));
+    });
+
+    // A comparator held high ties every chopped decision, so the first path walks down to its end.
+    book.run("duty_comparator_stuck", [&](Case& c) {
+      const DutyPaths paths = nominal_duty(inputs);
+      ZqLoop loop = nominal_loop(inputs.legs);
+      loop.offset_v = 10;
+      const Spoiled spoiled =
+          spoiled_training(inputs.centred, paths, loop, reg::start | reg::mode_long, {});
+      expect_duty_stop(c, spoiled, fail_duty_end, 0);
+      c.note(text("stopped after %ld cycles", spoiled.run.cycles));
+    });
+
+    // One unit of 256 cycles against a search that needs at least two compares of 257 cycles
+    book.run("duty_timeout", [&](Case& c) {
+      const DutyPaths paths = nominal_duty(inputs);
+      const Spoiled spoiled = spoiled_training(inputs.centred, paths, nominal_loop(inputs.legs), reg::start | reg::mode_long,
+          [](Harness& harness, Driver& driver) {
+            driver.write(reg::duty, (harness.read(reg::duty) & ~reg::duty_settle_mask) | 255);
+            driver.write(reg::timeout_duty, 1);
+          });
+      expect_duty_stop(c, spoiled, fail_duty_timeout, 0);
+      // The first search waits four settle times first, 1,020 cycles, and then gets 256.
+      const long duty = spoiled.run.step_cycles.count(step_duty) ? spoiled.run.step_cycles.at(step_duty) : 0;
+      c.expect(duty >= 1020 + 256 && duty <= 1020 + 256 + 8,
+               text("the duty step ran %ld cycles under a time-out of one unit", duty));
+      c.note(text("duty step %ld cycles", duty));
+    });
+
+    // CLOCK TRIM IN TRAINING
+    // clkb two phase codes late: the odd samplers' range sits two codes below the even ones', and the clock
+    // trim must take the centres together, moving by about 62.5 ps over the trim's effect a step at the
+    // samplers, within one step and half a phase code.
+    book.run("clock_skew", [&](Case& c) {
+      const Trained skewed = train_byte(inputs.skewed, inputs);
+      Expected expected;
+      expect_trained(c, skewed, expected);
+      c.expect(skewed.run.step_cycles.count(step_clock) > 0, "no clock step ran");
+      c.expect(skewed.clock_skew == 0,
+               text("CLOCK_SKEW reads %d half codes after the clock step", skewed.clock_skew));
+      const ByteLink link(inputs.skewed, byte_ladder(), Assumptions{});
+      const double gain = link.clock_crossing_gain(false) - link.clock_crossing_gain(true);
+      const double step = (inputs.duty.clock_pct[17] - inputs.duty.clock_pct[16]) / 100 * clock_period * gain;
+      const double moved = (skewed.trim_clock - skewed.duty_trim_clock) * step;
+      const double skew = 2 * phase_step;
+      c.expect(std::fabs(moved + skew) <= 0.5 * phase_step + step,
+               text("the clock trim moved the odd samplers by %.1f ps against a skew of %.1f ps", moved * 1e12,
+                    skew * 1e12));
+      need_nominal();
+      const int nominal_moved = nominal.trim_clock - nominal.duty_trim_clock;
+      c.expect(std::abs(nominal_moved) * step <= 0.5 * phase_step + step,
+               text("without a skew the clock trim moved %d steps", nominal_moved));
+      c.note(text("clock trim %d -> %d (%.1f ps at the samplers), without the skew %d -> %d", skewed.duty_trim_clock,
+                  skewed.trim_clock, moved * 1e12, nominal.duty_trim_clock, nominal.trim_clock));
+    });
+
+    // clkb eight phase codes late, 250 ps, more than the whole trim moves it
+    book.run("clock_trim_end", [&](Case& c) {
+      const DutyPaths paths = nominal_duty(inputs);
+      const Spoiled spoiled =
+          spoiled_training(inputs.far, paths, nominal_loop(inputs.legs), reg::start | reg::mode_short, {});
+      expect_spoiled(c, spoiled, fail_clock_end);
+      c.expect(spoiled.run.step_cycles.count(step_clock) > 0, "no clock step ran");
+      c.expect(spoiled.run.step_cycles.count(step_scan) == 0, "training went on past the failed clock step");
+      c.note(text("clock trim left at %d after %ld cycles", spoiled.trim_clock, spoiled.run.cycles));
+    });
+
+    book.run("clock_timeout", [&](Case& c) {
+      const DutyPaths paths = nominal_duty(inputs);
+      const Spoiled spoiled = spoiled_training(inputs.centred, paths, nominal_loop(inputs.legs), reg::start | reg::mode_short,
+          [](Harness&, Driver& driver) { driver.write(reg::timeout_clock, 1); });
+      expect_spoiled(c, spoiled, fail_clock_timeout);
+      const long clock = spoiled.run.step_cycles.count(step_clock) ? spoiled.run.step_cycles.at(step_clock) : 0;
+      c.expect(clock >= 256 && clock <= 258, text("the clock step ran %ld cycles under a time-out of one unit", clock));
+      c.expect(spoiled.run.step_cycles.count(step_scan) == 0, "training went on past the clock step");
+      c.note(text("clock step %ld cycles", clock));
+    });
+
     // FIGURES
     figure("failures", book.failures());
     figure("cases", book.cases());
@@ -874,6 +1164,9 @@ int main(int argc, char** argv)
       figure("ffe_search_cycles",
              static_cast<double>(nominal.run.step_cycles[step_search] + nominal.run.step_cycles[step_compare]));
       figure("trained_phase_code", nominal.phase);
+      figure("duty_step_cycles", static_cast<double>(nominal.run.step_cycles[step_duty]));
+      figure("clock_step_cycles", static_cast<double>(nominal.run.step_cycles[step_clock]));
+      figure("worst_duty_left_pct", nominal.duty_worst_pct);
     }
     figure("cpu_bench_s", cpu_seconds() - start);
     return 0;

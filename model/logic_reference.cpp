@@ -1,6 +1,7 @@
 #include "model/logic_reference.hpp"
 
 #include <cmath>
+#include <cstdlib>
 #include <stdexcept>
 #include <string>
 
@@ -97,6 +98,46 @@ int loop_delay(double instant, double launch, double crossing)
     throw std::invalid_argument("the loop delay needs finite instants");
   const long slot = static_cast<long>(std::floor((instant - launch - crossing) / unit_interval));
   return static_cast<int>(32 - slot);
+}
+
+int duty_walk(const std::vector<double>& volts, double offset_v)
+{
+  if (volts.size() != 32)
+    throw std::invalid_argument("a duty walk needs the detector at all 32 codes");
+  auto decide = [&](int code) {
+    const double v = volts[static_cast<std::size_t>(code)];
+    const bool first = v + offset_v > 0;     // zq_high with swap 0
+    const bool second = !(-v + offset_v > 0); // zq_high with swap 1, inverted
+    return first && second ? 1 : (!first && !second ? -1 : 0);
+  };
+  int below = -1, above = -1;
+  for (int code = 16; code >= 0 && below < 0; --code) {
+    const int decision = decide(code);
+    if (decision < 0)
+      below = code;
+    else if (decision > 0)
+      above = code;
+  }
+  if (below < 0)
+    return -1;
+  for (int code = 17; code < 32 && above < 0; ++code) {
+    const int decision = decide(code);
+    if (decision < 0)
+      below = code;
+    else if (decision > 0)
+      above = code;
+  }
+  if (above < 0)
+    return -1;
+  const int result = (below + above) / 2;
+  return result == 0 || result == 31 ? -1 : result;
+}
+
+int clock_correction(int skew_half_codes, int gain, bool damped)
+{
+  const int product = skew_half_codes * gain;
+  const int size = damped ? (std::abs(product) + 2) / 4 : (std::abs(product) + 1) / 2;
+  return product < 0 ? -size : size;
 }
 
 }  // namespace model

@@ -35,6 +35,16 @@ int compare_winner(const std::vector<Score>& candidates, const std::vector<bool>
 // Tap code of the 12-segment data set on 16 segments, round(code x 16 / 12) half up
 int long_tap(int code);
 
+// Result of the logic's duty walk on a path whose detector reads volts[code] (det_p less det_n, settled) through a
+// comparator with offset_v at its + input: from code 16, down until a code is below half on both chopped
+// decisions, then up from 17 until one is above on both, and the floor of the mean of the highest code below and
+// the lowest above. -1 when the walk must leave 0 to 31 or ends on 0 or 31.
+int duty_walk(const std::vector<double>& volts, double offset_v);
+
+// Clock trim step of the logic for an odd less even centre difference in half phase codes: gain trim steps a
+// phase code, the product halved, or quartered once the skew has changed sign, and rounded away from zero.
+int clock_correction(int skew_half_codes, int gain, bool damped);
+
 // Loop delay in line bits that the checker must find. Returned bit m of clock period p is 2p + 32 + s (rx_word
 // of clk_word edge w holds periods 8(w - 2) to 8(w - 2) + 7), and the even sampler of period p, at `instant`
 // into the period, takes line bit 2p + floor((instant - launch - crossing) / UI).

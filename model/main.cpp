@@ -10,6 +10,7 @@
 #include "meas/bits.hpp"
 #include "meas/options.hpp"
 #include "model/byte_link.hpp"
+#include "model/duty.hpp"
 #include "model/estimate.hpp"
 #include "model/harness.hpp"
 #include "model/tables.hpp"
@@ -23,10 +24,11 @@ namespace {
 const char* usage =
     "usage: wphy_model zq   --legs FILE [--vdd 1.8] [--zq-seed S]\n"
     "       wphy_model byte --blocks DIR [--legs FILE] [--trace FILE] [--bathtub FILE] [ASSUMPTIONS]\n"
-    "       wphy_model lane --blocks DIR --bits FILE [--legs FILE] [--wave FILE] [--pre P --post Q --phase F]\n"
-    "                       [--vdd 1.8]\n"
-    "ASSUMPTIONS: [--rj-ps 2] [--noise-mv 1] [--offset-limit-mv 20] [--duty-limit-pct 1] [--tx-duty-pct 4.14]\n"
-    "             [--rx-duty-pct 1.18] [--offset-seed S] [--noise-seed S] [--zq-seed S] [--estimate-bits 32767]\n";
+    "       wphy_model lane --blocks DIR --bits FILE [--legs FILE] [--wave FILE] [--pre P --post Q --phase F\n"
+    "                       --trim-main M --trim-clock C] [--aggressor-shift-ps T] [--vdd 1.8]\n"
+    "ASSUMPTIONS: [--rj-ps 2] [--noise-mv 1] [--offset-limit-mv 20] [--duty-limit-pct 1] [--rx-duty-pct 1.18]\n"
+    "             [--tx-duty-sigma-pct 1.37] [--offset-seed S] [--noise-seed S] [--duty-seed S] [--zq-seed S]\n"
+    "             [--estimate-bits 32767]\n";
 
 constexpr long training_limit = 2000000;  // clk_word cycles; the logic's own time-outs end training sooner
 constexpr std::uint64_t default_zq_seed = 0x2a11;
@@ -63,19 +65,26 @@ Assumptions read_assumptions(const meas::Options& options)
   assumptions.noise_rms = options.number("--noise-mv", 1) * 1e-3;
   assumptions.offset_limit = options.number("--offset-limit-mv", 20) * 1e-3;
   assumptions.duty_limit_pct = options.number("--duty-limit-pct", 1);
-  assumptions.tx_duty_measured_pct = options.number("--tx-duty-pct", 4.14);
   assumptions.rx_duty_measured_pct = options.number("--rx-duty-pct", 1.18);
+  assumptions.tx_duty_sigma_pct = options.number("--tx-duty-sigma-pct", 1.37);
   assumptions.offset_seed = static_cast<std::uint64_t>(options.integer("--offset-seed", 0x0ff5e7));
   assumptions.noise_seed = static_cast<std::uint64_t>(options.integer("--noise-seed", 0x9015e));
-  if (assumptions.rj_rms < 0 || assumptions.noise_rms < 0 || assumptions.offset_limit < 0)
-    throw Error("jitter, noise and offset must not be negative");
+  assumptions.duty_seed = static_cast<std::uint64_t>(options.integer("--duty-seed", 0xd0d1));
+  if (assumptions.rj_rms < 0 || assumptions.noise_rms < 0 || assumptions.offset_limit < 0 ||
+      assumptions.tx_duty_sigma_pct < 0)
+    throw Error("jitter, noise, offset and duty spread must not be negative");
   return assumptions;
 }
 
-const std::set<std::string> assumption_options{"--rj-ps",      "--noise-mv",    "--offset-limit-mv",
-                                               "--duty-limit-pct", "--tx-duty-pct", "--rx-duty-pct",
-                                               "--offset-seed", "--noise-seed",  "--zq-seed",
-                                               "--vdd",         "--estimate-bits"};
+const std::set<std::string> assumption_options{"--rj-ps",          "--noise-mv",    "--offset-limit-mv",
+                                               "--duty-limit-pct", "--rx-duty-pct", "--tx-duty-sigma-pct",
+                                               "--offset-seed",    "--noise-seed",  "--duty-seed",
+                                               "--zq-seed",        "--vdd",         "--estimate-bits"};
+
+DutyTable read_duty_tables(const std::string& folder)
+{
+  return read_duty(folder + "/duty.txt", folder + "/duty.keys");
+}
 
 std::set<std::string> with(std::set<std::string> names, const std::set<std::string>& more)
 {
@@ -94,6 +103,10 @@ struct Trained {
   std::vector<int> post;
   std::vector<int> latency;  // line bits from the word register to the rx register, last point
   std::vector<int> errors;   // last point, at the trained codes
+  std::vector<int> trim_main;
+  int trim_clock = 0;
+  int clock_skew = 0;        // odd less even eye centre of the logic's last clock pass, half phase codes
+  int duty_path = 0;         // path of the last duty search
   long cycles = 0;
 };
 
@@ -123,8 +136,40 @@ Trained run_until_done(Harness& harness, int control)
     trained.post.push_back((taps >> 4) & 7);
     trained.latency.push_back(16 + 2 * (harness.read(reg::latency + lane) & 63));
     trained.errors.push_back(harness.read(reg::errors + lane));
+    trained.trim_main.push_back(harness.read(reg::trim_main + lane) & 31);
   }
+  trained.trim_clock = harness.read(reg::trim_clock) & 31;
+  const int skew = harness.read(reg::clock_skew) & 0xffff;
+  trained.clock_skew = skew >= 0x8000 ? skew - 0x10000 : skew;
+  trained.duty_path = harness.read(reg::duty_path) & 15;
   return trained;
+}
+
+// Duty of each lane's main path and of the clock path at the trims the logic set, and the worst lane.
+void print_duty(const DutyPaths& paths, const Trained& trained, int lanes_mask)
+{
+  auto residual = [&](int lane) { return paths.duty_pct(lane, trained.trim_main[static_cast<std::size_t>(lane)]); };
+  int worst = -1;
+  for (int lane = 0; lane < 8; ++lane) {
+    if (!((lanes_mask >> lane) & 1))
+      continue;
+    const std::string name = std::to_string(lane);
+    figure("trim_main_" + name, trained.trim_main[static_cast<std::size_t>(lane)], "%.0f");
+    figure("tx_duty_mismatch_pct_" + name, paths.mismatch_pct(lane), "%.3f");
+    figure("tx_duty_residual_pct_" + name, residual(lane), "%.3f");
+    if (worst < 0 || std::fabs(residual(lane)) > std::fabs(residual(worst)))
+      worst = lane;
+  }
+  if (worst < 0)
+    throw Error("no lane takes part");
+  figure("trim_main", trained.trim_main[static_cast<std::size_t>(worst)], "%.0f");
+  figure("trim_main_worst_lane", worst, "%.0f");
+  figure("tx_duty_error_pct", residual(worst), "%.3f");
+  figure("trim_clock", trained.trim_clock, "%.0f");
+  figure("clock_duty_mismatch_pct", paths.mismatch_pct(clock_path), "%.3f");
+  figure("clock_tx_duty_pct", paths.duty_pct(clock_path, trained.trim_clock), "%.3f");
+  figure("clock_skew_half_codes", trained.clock_skew, "%.0f");
+  figure("duty_path", trained.duty_path, "%.0f");
 }
 
 void check_codes(const Harness& harness, const Edges& edges)
@@ -166,7 +211,7 @@ void write_trace(const std::string& path, const std::vector<Point>& points, cons
   file << "# lanes_mask = " << lanes_mask << "\n";
   file << "cycle step phase lane pre post offset errors\n";
   for (const auto& point : points) {
-    if (point.errors.empty() || point.step < 3 || point.step > 5)
+    if (point.errors.empty() || point.step < step_search || point.step > step_scan)
       continue;
     for (int lane = 0; lane < 8; ++lane) {
       if (!((lanes_mask >> lane) & 1))
@@ -207,6 +252,28 @@ void write_bathtub(const std::string& path, const EyeEstimate& estimate)
     throw Error(path + ": writing the bathtub failed");
 }
 
+// EVEN AND ODD EYE CENTRES
+// Each eye's centre is taken against its own sampler's instant. The odd less the even one is what the clock
+// trim cancels, and the worst lane is printed by magnitude with its sign.
+void print_centres(const EyeEstimate& estimate)
+{
+  double worst = 0;
+  bool any = false;
+  for (std::size_t i = 0; i < estimate.lanes.size(); ++i) {
+    const SamplerEye& even = estimate.eyes[i][even_sampler];
+    const SamplerEye& odd = estimate.eyes[i][odd_sampler];
+    if (!even.edges.open || !odd.edges.open)
+      continue;
+    const double skew = 0.5 * (odd.edges.left + odd.edges.right - even.edges.left - even.edges.right);
+    figure("eye_centre_skew_ps_" + std::to_string(estimate.lanes[i]), skew * 1e12, "%.2f");
+    if (!any || std::fabs(skew) > std::fabs(worst))
+      worst = skew;
+    any = true;
+  }
+  if (any)
+    figure("eye_centre_skew_ps", worst * 1e12, "%.2f");
+}
+
 // PHASE RANGES OF THE SCAN
 
 // Error-free codes of each lane in the long-mode scan as its longest circular run.
@@ -214,7 +281,7 @@ void print_scan(const std::vector<Point>& points, int lanes_mask)
 {
   std::vector<unsigned> free(8, 0);
   for (const auto& point : points)
-    if (point.step == 5 && !point.errors.empty())
+    if (point.step == step_scan && !point.errors.empty())
       for (int lane = 0; lane < 8; ++lane)
         if (point.errors[static_cast<std::size_t>(lane)] == 0)
           free[static_cast<std::size_t>(lane)] |= 1u << point.phase;
@@ -238,6 +305,8 @@ int zq_main(const std::vector<std::string>& args)
   const double start = cpu_seconds();
   Harness harness(nullptr, loop);
   harness.reset();
+  // This run models no detector, so the duty step is left out.
+  harness.write(reg::duty, harness.read(reg::duty) | reg::skip_duty);
   const Trained trained = run_until_done(harness, reg::start | reg::mode_calibrate);
   figure("pu_code", trained.pu, "%.0f");
   figure("pd_code", trained.pd, "%.0f");
@@ -264,11 +333,12 @@ int byte_main(const std::vector<std::string>& args)
   // INPUTS
   const Blocks blocks = read_blocks(folder, false);
   const ZqLoop loop = zq_loop(options, options.text("--legs", folder + "/legs.txt"), assumptions);
+  const DutyPaths paths(read_duty_tables(folder), 8, assumptions.tx_duty_sigma_pct, assumptions.duty_seed, false);
   ByteLink link(blocks, byte_ladder(), assumptions);
 
-  // TRAINING BY THE LOGIC
+  // DUTY TRIMS, ZQ AND TRAINING BY THE LOGIC
   const double start = cpu_seconds();
-  Harness harness(&link, loop);
+  Harness harness(&link, loop, &paths);
   harness.set_recording(options.has("--trace"));
   harness.reset();
   const int lanes_mask = 0xff;
@@ -319,7 +389,8 @@ int byte_main(const std::vector<std::string>& args)
   for (int lane = 0; lane < 8; ++lane)
     worst_offset = std::max(worst_offset, std::fabs(link.sampler_offset(lane)));
   figure("offset_3sigma_mv", worst_offset * 1e3, "%.3f");
-  figure("tx_duty_error_pct", assumptions.tx_duty_pct(), "%.3f");
+  print_duty(paths, trained, lanes_mask);
+  figure("clock_crossing_gain", link.clock_crossing_gain(false) - link.clock_crossing_gain(true), "%.3f");
   figure("rx_duty_error_pct", assumptions.rx_duty_pct(), "%.3f");
   figure("pu_code", trained.pu, "%.0f");
   figure("pd_code", trained.pd, "%.0f");
@@ -347,6 +418,7 @@ int byte_main(const std::vector<std::string>& args)
     figure("estimate_bits_per_lane", static_cast<double>(2 * estimate.periods), "%.0f");
     figure("worst_lane", estimate.worst_lane, "%.0f");
     figure("worst_sampler_odd", estimate.worst_sampler, "%.0f");
+    print_centres(estimate);
     for (std::size_t i = 0; i < estimate.lanes.size(); ++i) {
       const std::string lane = std::to_string(estimate.lanes[i]);
       for (int sampler = 0; sampler < 2; ++sampler) {
@@ -373,19 +445,33 @@ int byte_main(const std::vector<std::string>& args)
 int lane_main(const std::vector<std::string>& args)
 {
   meas::Options options(args, {"--blocks", "--bits", "--legs", "--wave", "--pre", "--post", "--phase", "--vdd",
-                               "--zq-seed"});
+                               "--zq-seed", "--aggressor-shift-ps", "--trim-main", "--trim-clock"});
   const std::string folder = options.text("--blocks");
   const std::vector<int> sent = meas::read_bit_file(options.text("--bits"));
   const double vdd = options.number("--vdd", 1.8);
   const Blocks blocks = read_blocks(folder, true);
+  const double shift = options.number("--aggressor-shift-ps", 0) * 1e-12;
+  if (!(std::fabs(shift) < unit_interval))
+    throw Error("--aggressor-shift-ps must lie within one UI");
 
   // The transistor lane has no mismatch, noise or jitter, and training here sees the same.
   Assumptions ideal;
   ideal.ideal = true;
   ideal.rj_rms = 0;
   ideal.noise_rms = 0;
+  const DutyPaths paths(read_duty_tables(folder), 8, 0, 0, true);
 
-  int pre = 0, post = 0, phase = 0;
+  int pre = 0, post = 0, phase = 0, trim_main = trim_centre, trim_clock = trim_centre;
+  if (options.has("--trim-main") != options.has("--trim-clock"))
+    throw Error("--trim-main and --trim-clock go together");
+  if (options.has("--trim-main")) {
+    if (!options.has("--phase"))
+      throw Error("--trim-main and --trim-clock go with --pre, --post and --phase");
+    trim_main = static_cast<int>(options.integer("--trim-main"));
+    trim_clock = static_cast<int>(options.integer("--trim-clock"));
+    if (trim_main < 0 || trim_main >= trim_codes || trim_clock < 0 || trim_clock >= trim_codes)
+      throw Error("duty trims out of range: 0 to 31");
+  }
   const bool given = options.has("--pre") && options.has("--post") && options.has("--phase");
   if (options.has("--pre") || options.has("--post") || options.has("--phase")) {
     if (!given)
@@ -398,8 +484,8 @@ int lane_main(const std::vector<std::string>& args)
   } else {
     const double start = cpu_seconds();
     const ZqLoop loop = zq_loop(options, options.text("--legs", folder + "/legs.txt"), ideal);
-    ByteLink link(blocks, lane_ladder(0), ideal);
-    Harness harness(&link, loop);
+    ByteLink link(blocks, lane_ladder(0, shift), ideal);
+    Harness harness(&link, loop, &paths);
     harness.reset();
     harness.write(reg::lanes, 0x01);
     const long bits_before = harness.line_bits();
@@ -408,12 +494,19 @@ int lane_main(const std::vector<std::string>& args)
     pre = trained.pre[0];
     post = trained.post[0];
     phase = trained.phase;
+    trim_main = trained.trim_main[0];
+    trim_clock = trained.trim_clock;
     const double cpu = cpu_seconds() - start;
     figure("pu_code", trained.pu, "%.0f");
     figure("pd_code", trained.pd, "%.0f");
     figure("pre", pre, "%.0f");
     figure("post", post, "%.0f");
     figure("phase_code", phase, "%.0f");
+    figure("trim_main", trim_main, "%.0f");
+    figure("trim_clock", trim_clock, "%.0f");
+    figure("tx_duty_residual_pct", paths.duty_pct(0, trim_main), "%.3f");
+    figure("clock_tx_duty_pct", paths.duty_pct(clock_path, trim_clock), "%.3f");
+    figure("clock_skew_half_codes", trained.clock_skew, "%.0f");
     figure("fail_code", trained.status.fail, "%.0f");
     figure("lanes_trained", trained.status.fail == 0 && trained.status.loaded ? 1 : 0, "%.0f");
     figure("last_point_errors", trained.errors[0], "%.0f");
@@ -433,13 +526,15 @@ int lane_main(const std::vector<std::string>& args)
     const long count = static_cast<long>(sent.size());
     if (count % 8 != 0)
       throw Error(options.text("--bits") + ": " + std::to_string(count) + " bits, not whole words of 8");
-    ByteLink link(blocks, lane_ladder(count + 16), ideal);
+    ByteLink link(blocks, lane_ladder(count + 16, shift), ideal);
     std::array<int, 32> sides{};
     for (int s = 0; s < 16; ++s) {
       int code = s < pre ? pre_cursor : (s >= 16 - post ? post_cursor : main_cursor);
       sides[static_cast<std::size_t>(s)] = sides[static_cast<std::size_t>(s + 16)] = code;
     }
     link.set_lane(0, data_cursors(sides));
+    link.set_tx_duty(0, paths.shift_pct(0, trim_main));
+    link.set_clock_duty(paths.shift_pct(clock_path, trim_clock));
     std::array<int, 8> clock_sides;
     clock_sides.fill(main_cursor);
     link.set_clock(clock_cursors(clock_sides));

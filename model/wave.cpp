@@ -66,9 +66,11 @@ void write_waveform(ByteLink& link, int lane, double stop, double step, double v
   Ramps odd(0, decision_edge);
   for (long m = first; m <= last; ++m) {
     const double base = static_cast<double>(m) * clock_period + clock.clk_rise_s + phase;
-    const double rise = base + link.clock_shift(even_sampler, m);
-    const double fall = base + wrap(clock.clk_fall_s - clock.clk_rise_s) + link.clock_shift(odd_sampler, m);
-    const double clkb = base + wrap(clock.clkb_rise_s - clock.clk_rise_s) + link.clock_shift(odd_sampler, m);
+    // The clock path's duty shift moves the rising and falling crossings by their own gains.
+    const double rise = base + link.clock_shift(even_sampler, m) + link.clock_duty_move(even_sampler);
+    const double late = link.clock_shift(odd_sampler, m) + link.clock_duty_move(odd_sampler);
+    const double fall = base + wrap(clock.clk_fall_s - clock.clk_rise_s) + late;
+    const double clkb = base + wrap(clock.clkb_rise_s - clock.clk_rise_s) + late;
     clk.change(rise, 1);
     clk.change(fall, 0);
     even.change(rise + sampler.decision_s, link.decide(lane, even_sampler, m));

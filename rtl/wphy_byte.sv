@@ -1,4 +1,4 @@
-// Logic of one byte: registers, ZQ calibration, training and eight lanes.
+// Logic of one byte: registers, duty trims, ZQ calibration, training and eight lanes.
 module wphy_byte
   import wphy_pkg::*;
 #(
@@ -23,7 +23,11 @@ module wphy_byte
   output logic                  zq_pu_on,
   output logic                  zq_swap,
   output logic                  zq_strobe,
-  input  logic                  zq_high
+  input  logic                  zq_high,
+  output logic [LANES*5-1:0]    trim_main,
+  output logic [4:0]            trim_clock,
+  output logic [3:0]            duty_sel,
+  output logic                  duty_on
 );
 
   // ADDRESSES
@@ -34,6 +38,7 @@ module wphy_byte
   localparam logic [5:0] AddrOffset       = 6'h04;
   localparam logic [5:0] AddrLanes        = 6'h05;
   localparam logic [5:0] AddrSettle       = 6'h06;
+  localparam logic [5:0] AddrDuty         = 6'h07;
   localparam logic [5:0] AddrTaps         = 6'h08;
   localparam logic [5:0] AddrErrors       = 6'h10;
   localparam logic [5:0] AddrSeed         = 6'h18;
@@ -41,9 +46,18 @@ module wphy_byte
   localparam logic [5:0] AddrTimeoutFfe   = 6'h21;
   localparam logic [5:0] AddrTimeoutPhase = 6'h22;
   localparam logic [5:0] AddrBits         = 6'h23;
+  localparam logic [5:0] AddrTimeoutDuty  = 6'h24;
+  localparam logic [5:0] AddrTimeoutClock = 6'h25;
+  localparam logic [5:0] AddrClockSkew    = 6'h26;
+  localparam logic [5:0] AddrDutyPath     = 6'h27;
   localparam logic [5:0] AddrLatency      = 6'h28;
+  localparam logic [5:0] AddrTrimMain     = 6'h30;
+  localparam logic [5:0] AddrTrimClock    = 6'h38;
 
   localparam logic [15:0] BitsLeast = 16'd254;
+  localparam logic [4:0]  TrimMid   = 5'd16;
+  localparam logic [3:0]  PathClock = 4'd8;
+  localparam logic [3:0]  PathNone  = 4'd15;
 
   // REGISTERS
   mode_e             mode_q;
@@ -64,6 +78,16 @@ module wphy_byte
   logic [15:0]       timeout_phase_q;
   logic [15:0]       bits_q;
   logic              loaded_q;           // training has loaded codes since the last start
+  logic [7:0]        duty_settle_q;
+  logic [3:0]        clock_gain_q;
+  logic [1:0]        clock_passes_q;
+  logic              skip_clock_q;
+  logic              skip_duty_q;
+  logic [15:0]       timeout_duty_q;
+  logic [15:0]       timeout_clock_q;
+  logic [4:0]        trim_main_q [LANES];
+  logic [4:0]        trim_clock_q;
+  logic [3:0]        duty_path_q;        // path of the last duty search
 
   logic              write_ctrl;
   logic              start;
@@ -78,7 +102,7 @@ module wphy_byte
   logic [4:0]          link_phase;
   step_e               step;
   logic                train_done;
-  logic [2:0]          train_fail;
+  logic [3:0]          train_fail;
   logic                load_link;
   logic [LANES*2-1:0]  result_pre;
   logic [LANES*3-1:0]  result_post;
@@ -93,6 +117,22 @@ module wphy_byte
   logic [LANES-1:0]    check_busy;
   logic [LANES-1:0]    check_done;
   logic [LANES*16-1:0] errors;
+  logic [1:0]          check_samplers;
+  logic                zq_swap_zq;
+  logic                zq_strobe_zq;
+  logic                duty_start;
+  logic                duty_busy;
+  logic                duty_done;
+  logic [2:0]          duty_fail;
+  logic [4:0]          duty_code;
+  logic                duty_swap;
+  logic                duty_strobe;
+  logic                duty_step;
+  logic [3:0]          duty_path;
+  logic                clock_trim_on;
+  logic [4:0]          link_clock_trim;
+  logic                clock_load;
+  logic signed [5:0]   clock_skew;
   logic [LANES*6-1:0]  latency;
   logic [12:0]         check_words;
 
@@ -119,16 +159,41 @@ module wphy_byte
       timeout_phase_q <= 16'd64;
       bits_q          <= BitsLeast;
       loaded_q        <= 1'b0;
+      duty_settle_q   <= 8'd64;
+      clock_gain_q    <= 4'd4;
+      clock_passes_q  <= 2'd3;
+      skip_clock_q    <= 1'b0;
+      skip_duty_q     <= 1'b0;
+      timeout_duty_q  <= 16'd16;
+      timeout_clock_q <= 16'd64;
+      trim_clock_q    <= TrimMid;
+      duty_path_q     <= PathNone;
       for (int l = 0; l < LANES; l++) begin
-        pre_q[l]  <= '0;
-        post_q[l] <= '0;
-        seed_q[l] <= lane_seed(l);
+        pre_q[l]       <= '0;
+        post_q[l]      <= '0;
+        seed_q[l]      <= lane_seed(l);
+        trim_main_q[l] <= TrimMid;
       end
     end else begin
       // TRAINING RESULTS
       if (zq_done) begin
         pu_q <= zq_pu;
         pd_q <= zq_pd;
+      end
+      // A path's trim follows its search, so it holds the result, or the last trial of a failed search.
+      if (duty_start) begin
+        duty_path_q <= duty_path;
+      end
+      if (duty_busy) begin
+        if (duty_path_q == PathClock) begin
+          trim_clock_q <= duty_code;
+        end
+        for (int l = 0; l < LANES; l++) begin
+          if (duty_path_q == 4'(l)) trim_main_q[l] <= duty_code;
+        end
+      end
+      if (clock_load) begin
+        trim_clock_q <= link_clock_trim;
       end
       if (start) begin
         loaded_q <= 1'b0;
@@ -177,9 +242,21 @@ module wphy_byte
             settle_words_q <= reg_wdata[7:0];
             settle_zq_q    <= reg_wdata[11:8];
           end
+          AddrDuty: begin
+            duty_settle_q  <= reg_wdata[7:0];
+            clock_gain_q   <= reg_wdata[11:8];
+            clock_passes_q <= reg_wdata[13:12];
+            skip_clock_q   <= reg_wdata[14];
+            skip_duty_q    <= reg_wdata[15];
+          end
+          AddrTrimClock: begin
+            if (editable) trim_clock_q <= reg_wdata[4:0];
+          end
           AddrTimeoutZq:    timeout_zq_q    <= reg_wdata;
           AddrTimeoutFfe:   timeout_ffe_q   <= reg_wdata;
           AddrTimeoutPhase: timeout_phase_q <= reg_wdata;
+          AddrTimeoutDuty:  timeout_duty_q  <= reg_wdata;
+          AddrTimeoutClock: timeout_clock_q <= reg_wdata;
           AddrBits:         bits_q <= (reg_wdata < BitsLeast) ? BitsLeast : reg_wdata;
           default: ;
         endcase
@@ -192,6 +269,9 @@ module wphy_byte
           if (reg_addr == AddrSeed + 6'(l)) begin
             seed_q[l] <= (reg_wdata[6:0] == 7'd0) ? 7'd1 : reg_wdata[6:0];
           end
+          if (editable && reg_addr == AddrTrimMain + 6'(l)) begin
+            trim_main_q[l] <= reg_wdata[4:0];
+          end
         end
       end
     end
@@ -202,16 +282,22 @@ module wphy_byte
     reg_rdata = '0;
     unique case (reg_addr)
       AddrCtrl:         reg_rdata = {11'd0, prbs_q, override_q, mode_q, 1'b0};
-      AddrStatus:       reg_rdata = {7'd0, loaded_q, train_fail, train_done, train_busy, step};
+      AddrStatus:       reg_rdata = {5'd0, loaded_q, train_fail, train_done, train_busy, step};
       AddrTrim:         reg_rdata = {2'd0, pd_q, 2'd0, pu_q};
       AddrPhase:        reg_rdata = {11'd0, phase_q};
       AddrOffset:       reg_rdata = {{12{offset_q[3]}}, offset_q};
       AddrLanes:        reg_rdata = 16'(lanes_q);
       AddrSettle:       reg_rdata = {4'd0, settle_zq_q, settle_words_q};
+      AddrDuty:         reg_rdata = {skip_duty_q, skip_clock_q, clock_passes_q, clock_gain_q, duty_settle_q};
       AddrTimeoutZq:    reg_rdata = timeout_zq_q;
       AddrTimeoutFfe:   reg_rdata = timeout_ffe_q;
       AddrTimeoutPhase: reg_rdata = timeout_phase_q;
       AddrBits:         reg_rdata = bits_q;
+      AddrTimeoutDuty:  reg_rdata = timeout_duty_q;
+      AddrTimeoutClock: reg_rdata = timeout_clock_q;
+      AddrClockSkew:    reg_rdata = 16'(clock_skew);
+      AddrDutyPath:     reg_rdata = {12'd0, duty_path_q};
+      AddrTrimClock:    reg_rdata = {11'd0, trim_clock_q};
       default: ;
     endcase
     for (int l = 0; l < LANES; l++) begin
@@ -219,6 +305,7 @@ module wphy_byte
       if (reg_addr == AddrErrors + 6'(l))  reg_rdata = errors[l*16 +: 16];
       if (reg_addr == AddrSeed + 6'(l))    reg_rdata = {9'd0, seed_q[l]};
       if (reg_addr == AddrLatency + 6'(l)) reg_rdata = {10'd0, latency[l*6 +: 6]};
+      if (reg_addr == AddrTrimMain + 6'(l)) reg_rdata = {11'd0, trim_main_q[l]};
     end
   end
 
@@ -232,8 +319,8 @@ module wphy_byte
     .zq_high   (zq_high),
     .zq_pd_on  (zq_pd_on),
     .zq_pu_on  (zq_pu_on),
-    .zq_swap   (zq_swap),
-    .zq_strobe (zq_strobe),
+    .zq_swap   (zq_swap_zq),
+    .zq_strobe (zq_strobe_zq),
     .pu        (zq_pu),
     .pd        (zq_pd),
     .busy      (zq_busy),
@@ -241,40 +328,77 @@ module wphy_byte
     .fail      (zq_fail)
   );
 
+  // DUTY SEARCH OF ONE PATH
+  wphy_duty u_duty (
+    .clk       (clk_word),
+    .rst_n     (rst_n),
+    .start     (duty_start),
+    .settle    (duty_settle_q),
+    .timeout   (timeout_duty_q),
+    .zq_high   (zq_high),
+    .zq_swap   (duty_swap),
+    .zq_strobe (duty_strobe),
+    .code      (duty_code),
+    .busy      (duty_busy),
+    .done      (duty_done),
+    .fail      (duty_fail)
+  );
+
+  // The ZQ and duty FSMs take turns on the comparator, and each holds swap and strobe low when idle.
+  assign zq_swap   = zq_swap_zq | duty_swap;
+  assign zq_strobe = zq_strobe_zq | duty_strobe;
+
   // TRAINING SEQUENCER
   wphy_train #(
     .Lanes(LANES)
   ) u_train (
-    .clk           (clk_word),
-    .rst_n         (rst_n),
-    .start         (start),
-    .mode          (mode_e'(reg_wdata[2:1])),
-    .lanes         (lanes_q),
-    .settle_words  (settle_words_q),
-    .timeout_ffe   (timeout_ffe_q),
-    .timeout_phase (timeout_phase_q),
-    .free_check    (prbs_q),
-    .zq_start      (zq_start),
-    .zq_done       (zq_done),
-    .zq_pu_on      (zq_pu_on),
-    .zq_fail       (zq_fail),
-    .check_start   (check_start),
-    .check_busy    (check_busy),
-    .check_done    (check_done),
-    .errors        (errors),
-    .busy          (train_busy),
-    .link_mode     (link_mode),
-    .link_pre      (link_pre),
-    .link_post     (link_post),
-    .link_offset   (link_offset),
-    .link_phase    (link_phase),
-    .step          (step),
-    .done          (train_done),
-    .fail          (train_fail),
-    .load_link     (load_link),
-    .result_pre    (result_pre),
-    .result_post   (result_post),
-    .result_phase  (result_phase)
+    .clk              (clk_word),
+    .rst_n            (rst_n),
+    .start            (start),
+    .mode             (mode_e'(reg_wdata[2:1])),
+    .lanes            (lanes_q),
+    .settle_words     (settle_words_q),
+    .timeout_ffe      (timeout_ffe_q),
+    .timeout_phase    (timeout_phase_q),
+    .free_check       (prbs_q),
+    .skip_duty        (skip_duty_q),
+    .duty_settle      (duty_settle_q),
+    .duty_start       (duty_start),
+    .duty_done        (duty_done),
+    .duty_fail        (duty_fail),
+    .duty_step        (duty_step),
+    .duty_path        (duty_path),
+    .skip_clock       (skip_clock_q),
+    .clock_gain       (clock_gain_q),
+    .clock_passes     (clock_passes_q),
+    .timeout_clock    (timeout_clock_q),
+    .clock_trim_start (trim_clock_q),
+    .clock_trim_on    (clock_trim_on),
+    .link_clock_trim  (link_clock_trim),
+    .clock_load       (clock_load),
+    .clock_skew       (clock_skew),
+    .zq_start         (zq_start),
+    .zq_done          (zq_done),
+    .zq_pu_on         (zq_pu_on),
+    .zq_fail          (zq_fail),
+    .check_start      (check_start),
+    .check_busy       (check_busy),
+    .check_done       (check_done),
+    .errors           (errors),
+    .check_samplers   (check_samplers),
+    .busy             (train_busy),
+    .link_mode        (link_mode),
+    .link_pre         (link_pre),
+    .link_post        (link_post),
+    .link_offset      (link_offset),
+    .link_phase       (link_phase),
+    .step             (step),
+    .done             (train_done),
+    .fail             (train_fail),
+    .load_link        (load_link),
+    .result_pre       (result_pre),
+    .result_post      (result_post),
+    .result_phase     (result_phase)
   );
 
   // SETTINGS ON THE LINK
@@ -299,6 +423,25 @@ module wphy_byte
   assign pd    = (zq_busy && !override_q) ? zq_pd : pd_q;
   assign phase = from_training ? link_phase : phase_q;
 
+  // DUTY TRIMS AND THE DETECTOR BUS
+  logic searching;
+
+  assign searching = duty_busy && !override_q;
+  assign duty_on   = duty_step && !override_q;
+  assign duty_sel  = duty_on ? duty_path : PathNone;
+
+  always_comb begin
+    trim_clock = trim_clock_q;
+    if (from_training && clock_trim_on) begin
+      trim_clock = link_clock_trim;
+    end else if (searching && duty_path_q == PathClock) begin
+      trim_clock = duty_code;
+    end
+    for (int l = 0; l < LANES; l++) begin
+      trim_main[l*5 +: 5] = (searching && duty_path_q == 4'(l)) ? duty_code : trim_main_q[l];
+    end
+  end
+
   // CLOCK SEGMENTS
   always_comb begin
     for (int k = 0; k < 4; k++) begin
@@ -316,26 +459,28 @@ module wphy_byte
   // LANES
   for (genvar l = 0; l < LANES; l++) begin : g_lane
     wphy_lane u_lane (
-      .clk_word    (clk_word),
-      .clk_ser     (clk_ser),
-      .rst_n       (rst_n),
-      .word        (word[l*16 +: 16]),
-      .rx_word     (rx_word[l*16 +: 16]),
-      .send_prbs   (train_busy || prbs_q),
-      .seed        (seed_q[l]),
-      .check_start (check_start),
-      .check_words (check_words),
-      .check_busy  (check_busy[l]),
-      .check_done  (check_done[l]),
-      .errors      (errors[l*16 +: 16]),
-      .latency     (latency[l*6 +: 6]),
-      .mode        (mode_out),
-      .park        (parked || (!override_q && !lanes_q[l])),
-      .pre         (from_training ? link_pre[l*2 +: 2] : pre_q[l]),
-      .post        (from_training ? link_post[l*3 +: 3] : post_q[l]),
-      .offset      (offset_out),
-      .d           (d[l*8 +: 8]),
-      .sel         (sel[l*32*3 +: 32*3])
+      .clk_word       (clk_word),
+      .clk_ser        (clk_ser),
+      .rst_n          (rst_n),
+      .word           (word[l*16 +: 16]),
+      .rx_word        (rx_word[l*16 +: 16]),
+      .send_prbs      (train_busy || prbs_q),
+      .send_clock     (duty_on),
+      .seed           (seed_q[l]),
+      .check_start    (check_start),
+      .check_words    (check_words),
+      .check_samplers (check_samplers),
+      .check_busy     (check_busy[l]),
+      .check_done     (check_done[l]),
+      .errors         (errors[l*16 +: 16]),
+      .latency        (latency[l*6 +: 6]),
+      .mode           (mode_out),
+      .park           (parked || (!override_q && !lanes_q[l])),
+      .pre            (from_training ? link_pre[l*2 +: 2] : pre_q[l]),
+      .post           (from_training ? link_post[l*3 +: 3] : post_q[l]),
+      .offset         (offset_out),
+      .d              (d[l*8 +: 8]),
+      .sel            (sel[l*32*3 +: 32*3])
     );
   end
 

@@ -10,6 +10,7 @@ module wphy_check #(
   input  logic [12:0]               words,     // words counted after alignment
   input  logic [HistoryWords*16-1:0] history,  // sent bits, oldest at bit 0, newest word at the top
   input  logic [15:0]               rx,        // registered returned word, bit 0 first
+  input  logic [1:0]                samplers,  // bits that align and count: 1 even sampler's, 2 odd's, 3 both
   output logic                      busy,
   output logic                      done,      // one-cycle pulse with errors and latency valid
   output logic [15:0]               errors,
@@ -50,6 +51,8 @@ module wphy_check #(
   always_comb begin
     logic [Window-1:0] expected;
     logic [5:0]        count;
+    logic [5:0]        odd;
+    logic [5:0]        score;
     logic [5:0]        index;
 
     group_best  = '0;
@@ -61,10 +64,19 @@ module wphy_check #(
       for (int unsigned j = 0; j < Window; j++) begin
         count = count + {5'd0, expected[j] ^ window_q[j]};
       end
+      odd = '0;
+      for (int unsigned j = 1; j < Window; j += 2) begin
+        odd = odd + {5'd0, expected[j] ^ window_q[j]};
+      end
+      unique case (samplers)
+        2'd1:    score = count - odd;
+        2'd2:    score = odd;
+        default: score = count;
+      endcase
       index = 6'(group_q) * 6'(Parallel) + 6'(p);
-      if (index < 6'(Candidates) && (!group_valid || count < group_count)) begin
+      if (index < 6'(Candidates) && (!group_valid || score < group_count)) begin
         group_best  = index;
-        group_count = count;
+        group_count = score;
         group_valid = 1'b1;
       end
     end
@@ -80,6 +92,23 @@ module wphy_check #(
     for (int j = 0; j < 16; j++) begin
       word_errors = word_errors + {4'd0, expected_word[j] ^ rx[j]};
     end
+  end
+
+  // A point of one sampler aligns and counts on its bits alone, so the other sampler slipping by a bit near
+  // the edge of its own range cannot take the alignment with it.
+  logic [3:0] odd_errors;
+  logic [4:0] counted_errors;
+
+  always_comb begin
+    odd_errors = '0;
+    for (int j = 1; j < 16; j += 2) begin
+      odd_errors = odd_errors + {3'd0, expected_word[j] ^ rx[j]};
+    end
+    unique case (samplers)
+      2'd1:    counted_errors = word_errors - {1'b0, odd_errors};
+      2'd2:    counted_errors = {1'b0, odd_errors};
+      default: counted_errors = word_errors;
+    endcase
   end
 
   always_comb begin
@@ -128,7 +157,7 @@ module wphy_check #(
         if (total_q > 16'hffff - 16'd16) begin
           total_d = 16'hffff;
         end else begin
-          total_d = total_q + {11'd0, word_errors};
+          total_d = total_q + {11'd0, counted_errors};
         end
         left_d = left_q - 13'd1;
         if (left_q <= 13'd1) begin

@@ -8,9 +8,11 @@ module wphy_lane
   input  logic [15:0]       word,
   input  logic [15:0]       rx_word,
   input  logic              send_prbs,
+  input  logic              send_clock,    // 1010 on the line for the duty detector, even bits 1
   input  logic [6:0]        seed,
   input  logic              check_start,
   input  logic [12:0]       check_words,
+  input  logic [1:0]        check_samplers,
   output logic              check_busy,
   output logic              check_done,
   output logic [15:0]       errors,
@@ -56,7 +58,7 @@ module wphy_lane
       toggle_q  <= 1'b0;
     end else begin
       prbs_q    <= send_prbs ? prbs_d : seed;
-      word_q    <= send_prbs ? prbs_word : word;
+      word_q    <= send_clock ? 16'h5555 : (send_prbs ? prbs_word : word);
       history_q <= {word_q, history_q[HistoryWords*16-1:16]};
       rx_q      <= rx_word;
       toggle_q  <= ~toggle_q;
@@ -102,16 +104,17 @@ module wphy_lane
   wphy_check #(
     .HistoryWords(HistoryWords)
   ) u_check (
-    .clk     (clk_word),
-    .rst_n   (rst_n),
-    .start   (check_start),
-    .words   (check_words),
-    .history (history_q),
-    .rx      (rx_q),
-    .busy    (check_busy),
-    .done    (check_done),
-    .errors  (errors),
-    .latency (latency)
+    .clk        (clk_word),
+    .rst_n      (rst_n),
+    .start      (check_start),
+    .words      (check_words),
+    .history    (history_q),
+    .rx         (rx_q),
+    .samplers   (check_samplers),
+    .busy       (check_busy),
+    .done       (check_done),
+    .errors     (errors),
+    .latency    (latency)
   );
 
   // SEGMENT MAP

@@ -2,16 +2,27 @@
 package wphy_pkg;
 
   // FAIL CODES
-  typedef enum logic [2:0] {
-    FailNone         = 3'd0,
-    FailPdEnd        = 3'd1,  // pull-down code at 0 or 63
-    FailPuEnd        = 3'd2,  // pull-up code at 0 or 63
-    FailZqTimeout    = 3'd3,
-    FailFfeTimeout   = 3'd4,
-    FailPhaseTimeout = 3'd5,
-    FailNoErrorFree  = 3'd6,  // a lane found no error-free point
-    FailNoOverlap    = 3'd7   // the lanes' error-free phase ranges do not overlap
+  typedef enum logic [3:0] {
+    FailNone          = 4'd0,
+    FailPdEnd         = 4'd1,   // pull-down code at 0 or 63
+    FailPuEnd         = 4'd2,   // pull-up code at 0 or 63
+    FailZqTimeout     = 4'd3,
+    FailFfeTimeout    = 4'd4,
+    FailPhaseTimeout  = 4'd5,
+    FailNoErrorFree   = 4'd6,   // a lane found no error-free point
+    FailNoOverlap     = 4'd7,   // the lanes' error-free phase ranges do not overlap
+    FailDutyEnd       = 4'd8,   // a duty search left its trim range or ended at 0 or 31
+    FailDutyTimeout   = 4'd9,
+    FailClockEnd      = 4'd10,  // the clock trim in training reached 0 or 31
+    FailClockTimeout  = 4'd11
   } fail_e;
+
+  // OUTCOME OF ONE DUTY SEARCH (wphy_duty)
+  typedef enum logic [2:0] {
+    DutyNone    = 3'd0,
+    DutyEnd     = 3'd1,
+    DutyTimeout = 3'd2
+  } duty_fail_e;
 
   // SEGMENT SELECT CODES
   typedef enum logic [2:0] {
@@ -32,14 +43,16 @@ package wphy_pkg;
   } mode_e;
 
   // TRAINING STEPS AS SHOWN IN STATUS
-  typedef enum logic [2:0] {
-    StepIdle    = 3'd0,
-    StepZqPd    = 3'd1,
-    StepZqPu    = 3'd2,
-    StepSearch  = 3'd3,
-    StepCompare = 3'd4,
-    StepScan    = 3'd5,
-    StepCentre  = 3'd6
+  typedef enum logic [3:0] {
+    StepIdle    = 4'd0,
+    StepZqPd    = 4'd1,
+    StepZqPu    = 4'd2,
+    StepSearch  = 4'd3,
+    StepCompare = 4'd4,
+    StepScan    = 4'd5,
+    StepCentre  = 4'd6,
+    StepDuty    = 4'd7,
+    StepClock   = 4'd8
   } step_e;
 
   // PRBS7

@@ -221,6 +221,6 @@ module wphy_zq
   assign pu        = pu_q;
   assign pd        = pd_q;
   assign done      = done_q;
-  assign fail      = fail_q;
+  assign fail      = 3'(fail_q);   // codes 0 to 3 of fail_e
 
 endmodule

@@ -20,7 +20,7 @@ Rph ckph_src ckph_in 50
 Xbph ckph_in 0 0 vbench vbench ckph sky130_fd_sc_hd__clkbuf_8
 
 * CLOCK PATTERN AND PADS
-Xck_pattern vtx 0 ckph ck_p ck_n vtx 0 cursor_path
+Xck_pattern vtx 0 ckph vtx 0 0 0 0 ck_p ck_n vtx 0 cursor_path
 Xck_padp ckp_tx vtx 0 io_pad
 Xck_padn ckn_tx vtx 0 io_pad
 

@@ -44,7 +44,7 @@ Rd7 d7_src d7_in 50
 Xbd7 d7_in 0 0 vbench vbench d7 sky130_fd_sc_hd__buf_4
 
 * SERIALISER AND CURSOR PATHS
-Xfront d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g tx_main_p tx_pre_p tx_post_p tx_main_n tx_pre_n tx_post_n vtx 0 tx_front
+Xfront d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g vtx 0 0 0 0 tx_main_p tx_pre_p tx_post_p tx_main_n tx_pre_n tx_post_n vtx 0 tx_front
 
 * NEAR-END PADS OF THE DRIVEN PAIR
 Xpadp txp vtx 0 io_pad

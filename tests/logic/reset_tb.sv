@@ -23,6 +23,10 @@ module reset_tb;
   logic                  zq_swap;
   logic                  zq_strobe;
   logic                  zq_high  = 1'b0;
+  logic [Lanes*5-1:0]    trim_main;
+  logic [4:0]            trim_clock;
+  logic [3:0]            duty_sel;
+  logic                  duty_on;
 
   wphy_byte #(.LANES(Lanes)) dut (.*);
 
@@ -51,6 +55,8 @@ module reset_tb;
     unknown += unknown_bits(pd, $bits(pd));
     unknown += unknown_bits(phase, $bits(phase));
     unknown += unknown_bits({zq_pd_on, zq_pu_on, zq_swap, zq_strobe}, 4);
+    unknown += unknown_bits(trim_main, $bits(trim_main));
+    unknown += unknown_bits({trim_clock, duty_sel, duty_on}, 10);
     for (int a = 0; a < 64; a++) begin
       reg_addr = 6'(a);
       #0.01;

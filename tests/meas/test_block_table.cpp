@@ -93,6 +93,7 @@ struct Slice {
   bool swap_clocks = false;
   double lead_tail = 0;          // start-up tail left on the own far end
   double tail = 0;               // slow tail after each step, amplitude at 12 ns gone 0
+  double stepping = 1;           // segments switching together
 
   double source_edge(std::size_t bit) const { return launch + 500e-12 * static_cast<double>(bit); }
 
@@ -126,7 +127,7 @@ struct Slice {
       if (tail != 0 && x > 0)
         value += s.direction * tail * (1 - x / 12e-9) * (x < 12e-9);
     }
-    return value;
+    return stepping * value;
   }
 
   // The input carrying the bit moves 300 ps before its launching edge, the other 200 ps after.
@@ -272,6 +273,28 @@ void test_edges_nine_pairs()
   CHECK_NEAR(last(result.table, "rise_even_0"), 0.1, 1e-9);
 }
 
+void test_edges_sixteen_segments()
+{
+  // Sixteen segments step together, and the table and keys stay per segment.
+  Slice slice;
+  slice.stepping = 16;
+  meas::EdgeSettings settings = slice.settings();
+  settings.segments = 16;
+  meas::EdgeResult result = meas::measure_edges(slice.wave(), slice.bits, settings);
+  CHECK_NEAR(result.level_per_segment, 0.05, 1e-9);
+  CHECK_NEAR(result.fall_level, 0.045, 1e-9);
+  CHECK_NEAR(last(result.table, "rise_even_0"), 0.1, 1e-9);
+  CHECK_NEAR(last(result.table, "rise_odd_p1"), 0.012, 1e-9);
+  CHECK_NEAR(result.far_cross, (1.70e-9 + 1.72e-9 + 1.705e-9 + 1.73e-9) / 4 + 50e-12, 0.2e-12);
+
+  settings.segments = 1;
+  CHECK_NEAR(meas::measure_edges(slice.wave(), slice.bits, settings).level_per_segment, 0.8, 1e-8);
+  settings.segments = 0;
+  CHECK_ERROR(meas::measure_edges(slice.wave(), slice.bits, settings), "number 1 to 16");
+  settings.segments = 17;
+  CHECK_ERROR(meas::measure_edges(slice.wave(), slice.bits, settings), "number 1 to 16");
+}
+
 void test_edges_bad()
 {
   Slice swapped;
@@ -369,8 +392,8 @@ meas::Waveform clock_wave(double rise, double wobble)
       [](double t) { return pulse(t, 0, 50e-12, 450e-12, 1e-9); },
       [level](double t) { return level(t, 0); },
       [level](double t) { return vdd - level(t - 2e-12, 0); },
-      [](double t) { return 0.9 + 0.15 * std::sin(2 * pi * 1e9 * t); },
-      [](double t) { return 0.9 - 0.15 * std::sin(2 * pi * 1e9 * t); }};
+      [](double t) { return 0.9 + 0.15 * std::sin(2 * pi * 1e9 * (t - 0.2e-9)); },
+      [](double t) { return 0.9 - 0.15 * std::sin(2 * pi * 1e9 * (t - 0.2e-9)); }};
   return sample(12e-9, 1e-12, names, signals);
 }
 
@@ -386,6 +409,8 @@ void test_clock()
   CHECK_NEAR(result.clkb_rise, 0.872e-9, 0.1e-12);
   CHECK_NEAR(result.amplitude, 0.3, 1e-5);
   CHECK_NEAR(result.slope, 2 * pi * 1e9 * 0.3, 0.002 * 2 * pi * 1e9 * 0.3);
+  CHECK_NEAR(result.far_rise, 0.2e-9, 0.1e-12);
+  CHECK_NEAR(result.far_fall, 0.7e-9, 0.1e-12);
 
   // Crossings on both sides of the wrap average near the wrap, and not half a period away.
   meas::ClockResult wrapped = meas::measure_clock(clock_wave(0.999e-9, 2e-12), settings);
@@ -551,10 +576,41 @@ void test_aggressor()
   CHECK_NEAR(result.own_cross[0], 0.80e-9, 0.2e-12);
   CHECK_NEAR(result.own_cross[1], 0.82e-9, 0.2e-12);
   CHECK_NEAR(result.far_cross, 0.81e-9, 0.2e-12);
+  CHECK_NEAR(result.step_cross[1], 0.82e-9, 0.2e-12);
 
   CHECK_ERROR(meas::measure_aggressor(aggressor_wave(true), settings), "aggressor p1 does not rise");
   settings.span = 13e-9;
   CHECK_ERROR(meas::measure_aggressor(aggressor_wave(false), settings), "short of the span");
+}
+
+void test_prbs_cross()
+{
+  // A step that settles inside one UI: every stream crossing sits at its half-way point, 150 ps.
+  const double grid = 1e-12;
+  const double ui = 500e-12;
+  std::vector<double> ramp(3000);
+  for (std::size_t i = 0; i < ramp.size(); ++i)
+    ramp[i] = std::clamp((static_cast<double>(i) - 100) / 100, 0.0, 1.0);
+  CHECK_NEAR(meas::prbs_cross_delay(ramp, grid, ui, 150e-12), 150e-12, 0.5e-12);
+  CHECK_NEAR(meas::prbs_cross_delay(ramp, grid, ui, 600e-12), 650e-12, 0.5e-12);
+  CHECK_NEAR(meas::prbs_cross_delay(ramp, grid, ui, -300e-12), -350e-12, 0.5e-12);
+
+  // Two thirds fast and a third over 5 ns: a stream's edges start from levels that have not settled,
+  // so its crossings come before the step's half-way point, which the 200 ps ramp puts at 225 ps.
+  std::vector<double> slow(8000);
+  for (std::size_t i = 0; i < slow.size(); ++i) {
+    double t = static_cast<double>(i);
+    slow[i] = (2.0 / 3) * std::clamp((t - 100) / 200, 0.0, 1.0) + (1.0 / 3) * std::clamp((t - 100) / 5000, 0.0, 1.0);
+  }
+  double delay = meas::prbs_cross_delay(slow, grid, ui, 225e-12);
+  CHECK(delay < 215e-12 && delay > 120e-12);
+
+  std::vector<double> falling = ramp;
+  for (double& v : falling)
+    v = -v;
+  CHECK_ERROR(meas::prbs_cross_delay(falling, grid, ui, 0), "must rise");
+  CHECK_ERROR(meas::prbs_cross_delay(std::vector<double>(1000, 1.0), grid, ui, 0), "four UIs");
+  CHECK_ERROR(meas::prbs_cross_delay(ramp, grid, 500.5e-12, 0), "whole number of grid steps");
 }
 
 void test_files()
@@ -710,11 +766,13 @@ int main()
   check::run("edges with known launch, delays and levels", test_edges_known);
   check::run("edges with bit 0 on a falling ck1g edge", test_edges_late_launch);
   check::run("edges on the nine-pair ladder", test_edges_nine_pairs);
+  check::run("edges of sixteen segments stepping together", test_edges_sixteen_segments);
   check::run("edges that must fail", test_edges_bad);
   check::run("leg sweep", test_legs);
   check::run("clock crossings and far-end slope", test_clock);
   check::run("sampler aperture by vernier", test_sampler);
   check::run("aggressor steps", test_aggressor);
+  check::run("crossings of a stream from its step", test_prbs_cross);
   check::run("tables and key files", test_files);
   check::run("crossings with a band", test_crossings);
   check::run("command line, its outputs and its failures", test_command_line);

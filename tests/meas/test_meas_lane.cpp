@@ -566,6 +566,25 @@ void test_aggressor_offset_worst()
   }
 }
 
+void test_aggressor_phase_worst()
+{
+  // Aggressors known only by their crossing phase, 10 ps late and 30 ps early, either way round, and
+  // across the wrap of the UI.
+  Lane lane;
+  meas::Waveform wave = lane.wave();
+  meas::LaneSettings settings = settings_for(lane);
+  const double ui = 1 / settings.bitrate;
+  const double reference = meas::crossing_phase(wave.time, wave.column("vdiff"), ui, 0);
+  for (bool swap : {false, true}) {
+    settings.aggressor_phases = {reference + (swap ? -30e-12 : 10e-12), reference + (swap ? 10e-12 : -30e-12)};
+    meas::LaneResult result = meas::measure_lane(wave, lane.record, settings);
+    CHECK(result.has_aggressors);
+    CHECK_NEAR(result.aggressor_offset, -30e-12, 1e-12);
+    settings.aggressor_phases = {reference + ui + (swap ? 40e-12 : 5e-12)};
+    CHECK_NEAR(meas::measure_lane(wave, lane.record, settings).aggressor_offset, swap ? 40e-12 : 5e-12, 1e-12);
+  }
+}
+
 // ENERGY
 
 void test_energy()
@@ -688,6 +707,9 @@ void test_command_line()
   CHECK(plain.status == 0 && plain.figures.size() == 15);
   CHECK_NEAR(plain.figures["eye_height_sampler_mv"], 600, 0.01);
   CHECK(plain.figures.count("energy_pj_per_bit") == 0);
+  Run phased = lane_measure({"--wave", wave_path, "--bits", bits_path, "--aggressor-phase-ps", "490",
+                             "--aggressor-phase-ps", "20"});
+  CHECK(phased.status == 0 && phased.figures.count("aggressor_offset_ps") == 1);
 
   // FAILURES PRINT NO FIGURE
   auto fails = [&](const std::vector<std::string>& args, const std::string& message) {
@@ -706,6 +728,7 @@ void test_command_line()
   fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vdd)", "--latency-max", "80"}, "one-bit slip");
   fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vdd)", "--vdd", "1.8v"}, "not a number");
   fails({"--wave", wave_path, "--bits", bits_path, "--current", "i(vdd)", "--skew", "1"}, "unknown option");
+  fails({"--wave", wave_path, "--bits", bits_path, "--aggressor-phase-ps", "12ps"}, "not a number");
 
   std::string cut = check::temp_path("lane_cut.txt");
   write_wave(wave, cut, wave.time.size() / 2);
@@ -739,6 +762,7 @@ int main()
   check::run("height at the sampler's instant", test_height_at_instant);
   check::run("crossing phase", test_crossing_phase);
   check::run("worst aggressor offset", test_aggressor_offset_worst);
+  check::run("worst aggressor offset from given phases", test_aggressor_phase_worst);
   check::run("known latency", test_known_latency);
   check::run("smallest of equal latencies", test_smallest_of_equal_latencies);
   check::run("one flipped bit on each sampler", test_one_flipped_bit);

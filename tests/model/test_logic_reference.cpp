@@ -116,5 +116,50 @@ int main()
     CHECK_ERROR(loop_delay(std::nan(""), 2e-9, 1e-9), "finite");
   });
 
+  check::run("duty walk to the middle of the tie band", [] {
+    // 18 mV a code, zero between codes 20 and 21 (20.4), no offset: 20 below, 21 above, result 20
+    std::vector<double> volts;
+    for (int code = 0; code < 32; ++code)
+      volts.push_back(18e-3 * (code - 20.4));
+    CHECK(duty_walk(volts, 0) == 20);
+    // 40 mV of offset ties codes 19 to 22, so 18 is the highest below and 23 the lowest above
+    CHECK(duty_walk(volts, 40e-3) == 20);
+    CHECK(duty_walk(volts, -40e-3) == 20);
+    // the mirror image below 16
+    std::vector<double> low;
+    for (int code = 0; code < 32; ++code)
+      low.push_back(18e-3 * (code - 9.6));
+    CHECK(duty_walk(low, 0) == 9);
+    CHECK(duty_walk(low, 25e-3) == 9);
+  });
+
+  check::run("duty walk fails at a range end and on a stuck comparison", [] {
+    std::vector<double> high(32, 0.5), dead(32, 0.0);
+    CHECK(duty_walk(high, 0) == -1);
+    for (auto& v : high)
+      v = -v;
+    CHECK(duty_walk(high, 0) == -1);
+    CHECK(duty_walk(dead, 1.0) == -1);
+    std::vector<double> edge;
+    for (int code = 0; code < 32; ++code)
+      edge.push_back(18e-3 * (code - 0.6));
+    CHECK(duty_walk(edge, 0) == -1);
+    CHECK_ERROR(duty_walk(std::vector<double>(31, 0.0), 0), "32 codes");
+  });
+
+  check::run("clock correction rounds half the product away from zero, a quarter once damped", [] {
+    CHECK(clock_correction(-4, 4, false) == -8);
+    CHECK(clock_correction(3, 4, false) == 6);
+    CHECK(clock_correction(1, 3, false) == 2);
+    CHECK(clock_correction(-1, 3, false) == -2);
+    CHECK(clock_correction(0, 15, false) == 0);
+    CHECK(clock_correction(-31, 15, false) == -233);
+    CHECK(clock_correction(-1, 4, true) == -1);
+    CHECK(clock_correction(3, 4, true) == 3);
+    CHECK(clock_correction(1, 2, true) == 1);
+    CHECK(clock_correction(-1, 1, true) == 0);
+    CHECK(clock_correction(5, 3, true) == 4);
+  });
+
   return check::finish("test_logic_reference");
 }

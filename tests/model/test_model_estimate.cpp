@@ -85,7 +85,6 @@ int main()
     assumptions.noise_rms = 0;
     assumptions.offset_limit = 0;
     assumptions.duty_limit_pct = 0;
-    assumptions.tx_duty_measured_pct = 0;
     assumptions.rx_duty_measured_pct = 0;
     ByteLink link(clean_blocks(), one_lane(), assumptions);
     link.set_lane(0, Cursors{16, 0, 0, 0});

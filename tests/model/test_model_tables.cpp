@@ -69,6 +69,8 @@ int main()
     ClockTiming clock = read_clock(check::case_path("model/clock_good.keys"));
     CHECK_NEAR(clock.clk_rise_s, 3.1e-10, 1e-15);
     CHECK_NEAR(clock.clkb_rise_s, 8.05e-10, 1e-15);
+    CHECK_NEAR(clock.clk_far_rise_s, 1.2e-11, 1e-15);
+    CHECK_NEAR(clock.clk_far_fall_s, 5.1e-10, 1e-15);
     CHECK_ERROR(read_clock(check::case_path("model/clock_missing_key.keys")), "missing key 'clkb_rise_s'");
     CHECK_ERROR(read_clock(check::case_path("model/clock_garbled.keys")), "clock_garbled.keys:3: expected 'name = number'");
     CHECK_ERROR(read_clock(check::case_path("model/clock_not_number.keys")), "clock_not_number.keys:2: '0.81n'");

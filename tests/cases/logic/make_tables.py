@@ -23,12 +23,26 @@ OWN_PAIR = 5
 # weaker, so the logic settles on pd 31 and then pu 31 with an ideal comparator.
 TRIM_CODE = 31
 
+# DUTY
+# Both paths step 0.5 % a code. At code 16 the main path is 0.6 % high and the clock path 1.2 % low, so an ideal
+# comparator moves the main trims one code down and the clock trim two up, before any mismatch.
+DUTY_STEP = 0.5
+MAIN_DUTY = 0.6
+CLOCK_DUTY = -1.2
+DET_V_PER_PCT = 0.036
+DET_OFFSET = 0.0
+DET_TAU = 100e-9
+
 # CLOCK
 # clock.keys puts the byte's error-free codes (10 to 21) mid-range. clock_wrap.keys moves the clock 18 codes
-# earlier, so that the same eye straddles code 0 and the centre of its run wraps past code 31.
+# earlier, so that the same eye straddles code 0 and the centre of its run wraps past code 31. clock_skew.keys
+# holds clkb two codes late against clk, a skew of the DRAM end that the clock trim must take out, and
+# clock_far.keys eight codes late, beyond the trim's reach.
 CLK_RISE = 0.8125e-9
 WRAP_SHIFT = 18
 PHASE_STEP = 31.25e-12
+SKEW_CODES = 2
+FAR_CODES = 8
 
 
 def step(t):
@@ -86,15 +100,29 @@ def write_legs(folder):
             table.write("%d %.4f %.4f\n" % (code, pu, pd))
 
 
-def write_clock(folder, name, rise):
+def write_clock(folder, name, rise, skew=0.0):
     rise = rise % 1e-9
     with open(os.path.join(folder, name), "w") as keys:
         keys.write("# synthetic sampler clocks of the logic bench, written by make_tables.py\n")
         keys.write("clk_rise_s = %.6g\n" % rise)
-        keys.write("clk_fall_s = %.6g\n" % ((rise + 0.5e-9) % 1e-9))
-        keys.write("clkb_rise_s = %.6g\n" % ((rise + 0.5e-9) % 1e-9))
+        keys.write("clk_fall_s = %.6g\n" % ((rise + 0.5e-9 + skew) % 1e-9))
+        keys.write("clkb_rise_s = %.6g\n" % ((rise + 0.5e-9 + skew) % 1e-9))
         keys.write("clk_slope_v_per_s = 5e9\n")
         keys.write("clk_far_amplitude_v = 0.3\n")
+        keys.write("clk_far_rise_s = %.6g\n" % ((rise - 0.3e-9) % 1e-9))
+        keys.write("clk_far_fall_s = %.6g\n" % ((rise + 0.2e-9) % 1e-9))
+
+
+def write_duty(folder):
+    with open(os.path.join(folder, "duty.txt"), "w") as table:
+        table.write("# synthetic duty trims of the logic bench, written by make_tables.py\n")
+        table.write("code main_duty_pct clock_duty_pct\n")
+        for code in range(32):
+            step = DUTY_STEP * (code - 16)
+            table.write("%d %.4f %.4f\n" % (code, MAIN_DUTY + step, CLOCK_DUTY + step))
+    with open(os.path.join(folder, "duty.keys"), "w") as keys:
+        keys.write("# synthetic duty detector of the logic bench, written by make_tables.py\n")
+        keys.write("det_v_per_pct = %g\ndet_offset_v = %g\ndet_tau_s = %g\n" % (DET_V_PER_PCT, DET_OFFSET, DET_TAU))
 
 
 def write_sampler(folder):
@@ -109,8 +137,11 @@ def main():
     write_edges(folder)
     write_legs(folder)
     write_sampler(folder)
+    write_duty(folder)
     write_clock(folder, "clock.keys", CLK_RISE)
     write_clock(folder, "clock_wrap.keys", CLK_RISE - WRAP_SHIFT * PHASE_STEP)
+    write_clock(folder, "clock_skew.keys", CLK_RISE, SKEW_CODES * PHASE_STEP)
+    write_clock(folder, "clock_far.keys", CLK_RISE, FAR_CODES * PHASE_STEP)
 
 
 if __name__ == "__main__":

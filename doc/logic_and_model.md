@@ -1,6 +1,6 @@
 # Logic and link model
 
-The logic (`wphy_ctrl`, SystemVerilog) and the bit-by-bit C++ link model are not written yet. This note holds the rules that they must follow, so that the transistor lane, the logic and the model agree on timing, sequences and figures. Each rule names the case that it prevents.
+The logic (`wphy_byte`, SystemVerilog, `rtl/`) and the bit-by-bit C++ link model (`model/`) follow the rules below, so that the transistor lane, the logic and the model agree on timing, sequences and figures. Each rule names the case that it prevents.
 
 ## Word interface and gearbox timing
 
@@ -31,3 +31,10 @@ The logic (`wphy_ctrl`, SystemVerilog) and the bit-by-bit C++ link model are not
 - Only pu and pd fail training at the ends of their range. Tap code 0 is an ordinary result, and the phase wraps modulo 32.
 - Ties in the FFE search break on the total error count. A search with no error-free point ends with its own fail status and leaves every segment parked.
 - The FFE search steps in 1/12 on the 12-segment data set and then compares the winner, mapped to 16 segments, with its two nearest post settings in long mode.
+
+## Duty trims
+
+- Every cursor path's duty trim is set by the logic, never typed. The lanes' main paths and the clock path are trimmed from their detectors before ZQ, with every segment parked and every lane sending the clock pattern, and the clock path again in training from the samplers' own ranges. A bench that sets trims by hand would hide a logic that never moves them.
+- A lane's detector reads its duty only while its line carries the clock pattern with the ones on rising ck1g edges. With the ones on falling edges it reads the negative, and the trim would run the wrong way, so the model computes the detector from the bits the logic actually sends.
+- The clock trim compares each sampler's own error-free range, each found with the checker aligning on that sampler's bits alone. A shared alignment follows whichever sampler slips first and shrinks both ranges to their common part, which shows no skew.
+- The model's TX duty is the duty table at the code the logic set plus each path's mismatch draw, and the duty it prints is what the trims leave.

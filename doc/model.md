@@ -1,6 +1,6 @@
 # Link model
 
-The link model is a bit-by-bit C++ simulation of one byte around the Verilated logic `wphy_byte`. Eight lanes and the forwarded clock sit on the nine-pair ladder, lanes 0 to 7 on pairs 1 to 8 and the clock on pair 9 at the byte's edge. The driver is the superposition of separate rising and falling step responses of one segment, taken from ngspice on the transistor cells at the corner, so pull-up and pull-down differ, held segments are hard DC and every neighbour runs its own FFE. The real logic calibrates ZQ and trains the byte on the model, and the model then estimates each lane's eye at 1e-12 at the trained codes. The program is `build/bin/wphy_model`, built by `make model` from `model/`.
+The link model is a bit-by-bit C++ simulation of one byte around the Verilated logic `wphy_byte`. Eight lanes and the forwarded clock sit on the nine-pair ladder, lanes 0 to 7 on pairs 1 to 8 and the clock on pair 9 at the byte's edge. The driver is the superposition of separate rising and falling step responses of one segment, taken from ngspice on the transistor cells at the corner, so pull-up and pull-down differ, held segments are hard DC and every neighbour runs its own FFE. The real logic trims every cursor path's duty from its detector, calibrates ZQ and trains the byte on the model, and the model then estimates each lane's eye at 1e-12 at the trained codes. The program is `build/bin/wphy_model`, built by `make model` from `model/`.
 
 ## Equations
 
@@ -16,7 +16,7 @@ The select codes of a lane's 32 segment sides give its cursor weights, a side co
 
 The forwarded clock counts each of its four segments as four data segments, since a clock segment has four legs.
 
-Bit n of a lane launches at t_n = n T + t_L + δ_TX [e(n) = fall], with T = 500 ps and t_L = `launch_s`. Its launching ck1g source edge e(n) is rising when (n T + t_L) mod 1 ns = 0 and falling otherwise, and a bit launched on a rising edge takes the even responses. δ_TX is the lane's TX duty error.
+Bit n of a lane launches at t_n = n T + t_L + δ_TX [e(n) = fall], with T = 500 ps and t_L = `launch_s`. Its launching ck1g source edge e(n) is rising when (n T + t_L) mod 1 ns = 0 and falling otherwise, and a bit launched on a rising edge takes the even responses. δ_TX is the lane's TX duty shift, D(c) - D_table(16) of the duty section below as a share of 1 ns, because the edges run holds the cursor paths at code 16 with no mismatch.
 
 A change of the bit stream b at n in direction d (rise when b_n = 1) adds
 
@@ -41,9 +41,9 @@ The response of pair p to a stream on pair q is the edges table's column for off
 Clock period m holds the even sample after the m-th clk rising edge and the odd sample after the following clkb rising edge:
 
 - t_even(m) = m · 1 ns + t_clk + c · 31.25 ps + t_ap + Δ_rise(m) + j
-- t_odd(m) = t_even(m) + ((t_clkb - t_clk) mod 1 ns) + δ_RX + Δ_fall(m) - Δ_rise(m)
+- t_odd(m) = t_even(m) + ((t_clkb - t_clk) mod 1 ns) + δ_RX + (g_fall - g_rise) δ_CK + Δ_fall(m) - Δ_rise(m)
 
-with t_clk = `clk_rise_s`, t_clkb = `clkb_rise_s`, c the phase code, t_ap = `aperture_s`, δ_RX the lane's RX duty error and j a random jitter draw. Crosstalk on the clock pair at its far-end crossing moves the clock edge: Δ_rise = -v_9(t_cross) / S for a rising crossing and Δ_fall = +v_9(t_cross) / S for a falling one, with S = `clk_slope_v_per_s`. The far-end crossing is placed where the own-pair step of a data segment crosses its midpoint after the phase-coded ck1g edge, and the clock receiver's delay is the rest of `clk_rise_s` (or `clkb_rise_s`) modulo 1 ns.
+with t_clk = `clk_rise_s`, t_clkb = `clkb_rise_s`, c the phase code, t_ap = `aperture_s`, δ_RX the lane's RX duty error and j a random jitter draw. t_even also carries g_rise δ_CK. δ_CK is the clock path's duty shift against code 16 as a time, and g_rise and g_fall are the moves of the far-end clock's rising and falling zero crossings per second of that shift, found once from the own-pair steps by superposing a settled clock pattern with its falling-edge launches 10 ps late and 10 ps early. The channel passes the pattern's DC part better than its fundamental, so g_fall - g_rise is above 1 (1.76 on the long channel at tt, 1.11 on the logic bench's synthetic channel). Crosstalk on the clock pair at its far-end crossing moves the clock edge: Δ_rise = -v_9(t_cross) / S for a rising crossing and Δ_fall = +v_9(t_cross) / S for a falling one, with S = `clk_slope_v_per_s`. The far-end crossing is placed where the own-pair step of a data segment crosses its midpoint after the phase-coded ck1g edge, and the clock receiver's delay is the rest of `clk_rise_s` (or `clkb_rise_s`) modulo 1 ns.
 
 The StrongARM weighs its input over its aperture. The model applies a Gaussian weight with σ = `aperture_width_s` / 2.563 (10 to 90 % of its cumulative) to every step response seen by a sampler, and decides b̂ = [v(t) + n - V_os > 0] with n a noise draw and V_os the lane's sampler offset.
 
@@ -58,6 +58,18 @@ with + for a sent one. The eye edges are where BER(τ) rises through 1e-12 on ea
 margin = 2 min over lanes and samplers of min(-τ_left, τ_right), in UI,
 
 and a sampler whose BER at its instant is over 1e-12 gives 0. The dual-Dirac split fits each tail between BER 1e-6 and 1e-15 with BER = (ρ/2) Q((τ - μ_L)/σ_L) on the left and (ρ/2) Q((μ_R - τ)/σ_R) on the right, ρ = 0.5, and gives DJ = UI - (μ_R - μ_L) and RJ = (σ_L + σ_R)/2.
+
+### Duty trims and detectors
+
+Path k (lanes 0 to 7, the clock path 8) at trim code c has the duty error
+
+D_k(c) = D_table(c) + m_k
+
+in per cent of 1 ns, with D_table the main or clock column of `duty.txt` and m_k its mismatch draw (Assumptions). Its detector follows the duty it sees with the detector's own time constant τ = `det_tau_s`, one step a clk_word period:
+
+V_k ← V∞ + (V_k - V∞) exp(-8 ns / τ),  V∞ = G D_seen + V_off
+
+with G = `det_v_per_pct` and V_off = `det_offset_v`. A lane's detector sees D_k(c) while the last 32 bits on its line are the clock pattern with its ones in slots launched by rising ck1g edges, -D_k(c) with them on falling edges, and otherwise 100 (share of ones - 1/2), so it starts from a rail at reset and a lane that sent no clock pattern would read as one. The clock path always sends the clock pattern. With `duty_on` the comparator reads the bus: zq_high = [V + V_cmp > 0] with zq_swap 0 and [-V + V_cmp > 0] with zq_swap 1, V the detector that `duty_sel` names and V_cmp the ZQ comparator's own offset, since it is the same StrongARM. Every change of a trim moves its path's duty on the line at once.
 
 ### ZQ loop
 
@@ -80,8 +92,9 @@ The model reads the block-run tables of one corner from one folder. Every reader
 | clock.keys | `clk_rise_s`, `clk_fall_s`, `clkb_rise_s` (mod 1 ns, phase code 0), `clk_slope_v_per_s`, `clk_far_amplitude_v` | sampler clocks |
 | sampler.keys | `aperture_s`, `aperture_width_s`, `decision_s` | sampling instant, aperture, output timing of the waveform |
 | aggressor.txt, aggressor.keys | `agg_rise_m1`, `agg_rise_p1`; `agg_far_cross_s`, `dq_far_cross_s` (four-pair ladder only) | bench aggressors of the lane comparison |
+| duty.txt, duty.keys | `code main_duty_pct clock_duty_pct`, 32 codes; `det_v_per_pct`, `det_offset_v`, `det_tau_s` | duty trims and their detectors |
 
-The edges table must settle: each own-pair step must end within 5 % of ±2L and move by less than 1 % of 2L in its last nanosecond. The segment responses hold only at the trim codes of the edges run, so the program stops when the logic drives the segments at other codes.
+The duty table must have its 32 codes in order, stay within ±50 % and rise from code 0 to code 31, and the detector keys must give a positive gain of at most 1 V a per cent, an offset within 1 V and a time constant between 0 and 10 µs. The edges table must settle: each own-pair step must end within 5 % of ±2L and move by less than 1 % of 2L in its last nanosecond. The segment responses hold only at the trim codes of the edges run, so the program stops when the logic drives the segments at other codes.
 
 ## Assumptions
 
@@ -92,11 +105,11 @@ Everything below is printed with each estimate.
 | random jitter | 2 ps rms, on every sampling instant | the architecture's budget |
 | input-referred noise | 1 mV rms | about three times the StrongARM's estimated input-pair noise (0.26 to 0.37 mV), to cover the rest of the receiver |
 | sampler offset | drawn per lane with σ = 20/3 mV, the worst lane then set to 20 mV with its sign (R4) | sampler row's limit |
-| TX duty error | ±4.14 % of 1 ns on launches from falling ck1g edges, + on even lanes | the larger of the row's 1 % and the clock-pattern cursor_path's 3σ spread (V1) |
+| TX duty error | what the logic's trims leave: the duty table at each path's code plus its mismatch draw, drawn with σ = 1.37 %, the worst lane then set to 3σ with its sign and the clock path at 3σ | the cursor_path mismatch bench's spread (V1); the trims correct it like every other code |
 | RX duty error | ±1.18 % of 1 ns on clkb against clk, - on even lanes | the larger of the row's 1 % and clk_rx's 3σ spread (T6) |
-| seeds | sampler offsets 0x0ff5e7, noise and jitter 0x9015e, ZQ comparator 0x2a11 | fixed |
+| seeds | sampler offsets 0x0ff5e7, noise and jitter 0x9015e, duty mismatch 0xd0d1, ZQ comparator 0x2a11 | fixed |
 
-The signs make the TX and RX errors add on each lane's odd eye and alternate between lanes, so one phase code cannot centre all the odd eyes.
+The RX signs alternate between lanes, so the clock trim, which sees what the lanes share, cannot take them out and one phase code cannot centre every odd eye.
 
 The model also makes these approximations:
 
@@ -118,7 +131,7 @@ The model also makes these approximations:
 
 rx_word of clk_word edge w holds the 16 decisions of clock periods 8(w-2) to 8(w-2)+7 in time order, even sampler in the even bits. Two windows of delay keep every sample on bits already read from `d`. The logic's checker then finds a loop delay of 42 line bits at tt (LATENCY_n = 13), inside its window of 16 to 140. A parked clock leaves both samplers holding their last decisions.
 
-Registers are written with `reg_we` for one clk_word cycle and read combinationally (register map in the logic's README). Training is started with CTRL = 0x0001, ZQ alone with CTRL = 0x0007, and STATUS is polled every 64 cycles.
+Registers are written with `reg_we` for one clk_word cycle and read combinationally (register map in the logic's README, repeated once in `model/harness.hpp` for the model and the logic bench). Training is started with CTRL = 0x0001, ZQ alone with CTRL = 0x0007 and DUTY[15] set, since `wphy_model zq` has no detectors, and STATUS is polled every 64 cycles. The harness reads `trim_main` and `trim_clock` after every clk_word edge and passes a changed code to its path's duty on the line and at its detector, and a run without a duty table stops if the logic moves a trim from 16.
 
 ### Pattern tables
 
@@ -130,9 +143,9 @@ After training, each lane sends PRBS15 (x^15 + x^14 + 1, lane l starting 4093 l 
 
 ## Lane comparison
 
-`wphy_model lane` sets up the lane bench on the four-pair ladder: lane 0 on pair 2 with LANES = 0x01, the bench aggressors on pairs 1 and 3 sending PRBS7 from seeds 0x5a and 0x33, and the forwarded clock on pair 4. The aggressors launch at launch_s + `dq_far_cross_s` - `agg_far_cross_s` plus n UI, as the lane bench does (V2). Training runs under the transistor lane's own conditions (no jitter, noise, offset or duty error), and the program prints the trained codes.
+`wphy_model lane` sets up the lane bench on the four-pair ladder: lane 0 on pair 2 with LANES = 0x01, the bench aggressors on pairs 1 and 3 sending PRBS7 from seeds 0x5a and 0x33, and the forwarded clock on pair 4. The aggressors launch at launch_s + `dq_far_cross_s` - `agg_far_cross_s` plus n UI, as the lane bench does (V2). Training runs under the transistor lane's own conditions (no jitter, noise, offset or mismatch), and the program prints the trained codes, `trim_main` and `trim_clock` among them, for the lane bench to set on the transistor lane's cursor paths.
 
-With `--wave FILE` it writes the waveform under exactly the transistor lane's conditions: the given or trained codes, the sent bits of `--bits` with the last word repeated after them (as the word sources hold it), aggressors holding their last bit after 16 more bits, and no jitter, noise, offset or duty error. The columns are `time vdiff clk q_even q_odd` on a 2 ps grid, vdiff at the far-end pads without the aperture weight, clk from 0 to vdd with 50 ps edges at the crossings, and each q changing `decision_s` after its sampler's clock edge. `lane_measure` reads it as it reads the transistor lane (R7).
+With `--wave FILE` it writes the waveform under exactly the transistor lane's conditions: the given or trained codes (`--trim-main` and `--trim-clock` go with `--pre`, `--post` and `--phase` and default to 16), the sent bits of `--bits` with the last word repeated after them (as the word sources hold it), aggressors holding their last bit after 16 more bits, and no jitter, noise, offset or duty error. The columns are `time vdiff clk q_even q_odd` on a 2 ps grid, vdiff at the far-end pads without the aperture weight, clk from 0 to vdd with 50 ps edges at the crossings, and each q changing `decision_s` after its sampler's clock edge. `lane_measure` reads it as it reads the transistor lane (R7).
 
 On the four-pair block runs at tt (a scratch bench of the model's run folder calling the block-run script with `--ladder long4 --pu 20 --pd 21`), training under those conditions gives pre 0, post 3 and phase 13, with no errors in the last point, and `lane_measure` reads the model's waveform at those codes as 0 errors in 306 bits, an eye of 512.7 mV and 0.621 UI. At the transistor lane's hand-set codes (pre 0, post 4, phase 14) it reads 516.6 mV and 0.589 UI, where the transistor lane's README run gave 457.3 mV and 0.570 UI; the lane bench makes the comparison itself on one run.
 
@@ -142,36 +155,35 @@ On the four-pair block runs at tt (a scratch bench of the model's run folder cal
 |---|---|
 | `wphy_model zq --legs FILE` | ZQ by the logic on the leg table; prints pu_code and pd_code, fails on a range end |
 | `wphy_model byte --blocks DIR [--trace FILE] [--bathtub FILE]` | ZQ, training and the 1e-12 estimate of eight lanes on the nine-pair tables |
-| `wphy_model lane --blocks DIR --bits FILE [--wave FILE] [--pre P --post Q --phase F]` | the lane bench's setup; trains, or takes the codes given, and writes the waveform |
-| `bash benches/model.sh` | the `model` bench: leg run, ZQ, edges, clock and sampler runs at those codes, then `byte` |
+| `wphy_model lane --blocks DIR --bits FILE [--wave FILE] [--pre P --post Q --phase F --trim-main M --trim-clock C]` | the lane bench's setup; trains, or takes the codes given, and writes the waveform |
+| `bash benches/model.sh` | the `model` bench: leg run, ZQ, edges, clock, sampler and duty runs at those codes, then `byte` |
 | `python3 scripts/plot_training.py TRACE` | error-free points of each tap setting and the phase ranges of each lane with their overlap |
 | `python3 scripts/plot_bathtub.py BATHTUB` | bathtubs of every sampler at the trained phase |
 
-`byte` prints timing_margin_ui, lanes_trained, rj_rms_ps, noise_rms_mv, offset_3sigma_mv, tx_duty_error_pct, rx_duty_error_pct, pu_code, pd_code, phase_code, pre_n, post_n, fail_code and its name, each lane's sampler offset, last-point errors and loop delay, the bits simulated, each sampler's 1e-12 eye width, margin, DJ and RJ, and the CPU of training and estimate with the CPU per lane-bit of training.
+`byte` prints timing_margin_ui, lanes_trained, rj_rms_ps, noise_rms_mv, offset_3sigma_mv, each lane's trim_main_n, mismatch and residual TX duty, trim_main and tx_duty_error_pct of the lane whose residual is largest, trim_clock with the clock path's mismatch and TX duty, clock_skew_half_codes (the logic's last clock pass), clock_crossing_gain, rx_duty_error_pct, pu_code, pd_code, phase_code, pre_n, post_n, fail_code and its name, each lane's odd less even eye centre (eye_centre_skew_ps_n, each against its own sampler's instant, and the worst as eye_centre_skew_ps), each lane's sampler offset, last-point errors and loop delay, the bits simulated, each sampler's 1e-12 eye width, margin, DJ and RJ, and the CPU of training and estimate with the CPU per lane-bit of training.
 
-## Results at tt
+## Results
 
-From `signoff sim` of the bench `model` at tt with the model's scratch configuration (block runs on the schematic, then the model), 32,766 bits a lane in the estimate:
+From `signoff sim` of the bench `model` at each corner (block runs on the schematic, then the model), 32,766 bits a lane in the estimate. The duty block run does not exist yet, so these runs took a trial duty table in its place, written by a copy of the bench in the model's run folder: the cursor bench's duty error at code 16 at the corner (-0.72 % at tt, -0.73 % at ss, -0.50 % at ff) for both paths, 0.5 % a code, a detector of 36 mV a per cent with no offset and a time constant of 100 ns. The trims and margins below hold for that table only.
 
-| Figure | Value |
-|---|---|
-| timing_margin_ui (row: at least 0.3) | 0.136, worst lane 2, odd sampler |
-| lanes_trained | 8, fail code 0 |
-| pu_code, pd_code | 20, 21 |
-| phase_code | 12 |
-| pre, post of lanes 0 to 7 | 0 on every lane; 3, 3, 4, 3, 3, 3, 3, 4 |
-| error-free phase codes in the long-mode scan | 8 to 10 a lane, 6 in the overlap |
-| 1e-12 eye widths, even and odd sampler | even lanes 0.63 to 0.70 and 0.37 to 0.43 UI; odd lanes 0.43 to 0.47 and 0.50 to 0.59 UI |
-| dual-Dirac split | DJ 113 to 277 ps, RJ 2.6 to 2.8 ps |
-| loop delay the checker found | 42 line bits on every lane |
-| CPU | block runs 715 s, model 66 s (training 26 s, 1.0 µs a lane-bit, estimate 39 s), on a loaded machine |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| timing_margin_ui (row: at least 0.3) | 0.395 | 0.358 | 0.338 |
+| worst sampler | lane 7, odd | lane 3, even | lane 4, odd |
+| lanes_trained, fail code | 8, 0 | 8, 0 | 8, 0 |
+| trim_main of lanes 0 to 7 | 17 17 17 18 9 16 18 19 | 17 17 17 18 9 16 18 19 | 16 16 17 17 9 16 17 18 |
+| worst TX duty left (tx_duty_error_pct) | -0.285 %, lane 2 | -0.291 %, lane 2 | -0.334 %, lane 7 |
+| trim_clock, clock path's TX duty | 30, +2.17 % | 29, +1.66 % | 29, +1.89 % |
+| clock_skew_half_codes after the clock step | 0 | 0 | 0 |
+| worst odd less even eye centre | -22.7 ps | +22.3 ps | +20.9 ps |
+| clock_crossing_gain | 1.745 | 1.784 | 1.711 |
+| pu, pd, phase | 20, 21, 15 | 36, 45, 12 | 8, 5, 16 |
+| CPU | blocks 538 s, model 58 s | blocks 467 s, model 63 s | blocks 511 s, model 64 s |
 
-![Training at tt](plots/model_training_tt.png)
+Runs /work/runs/dutylogic/trial/tt2, ss and ff. Lane 4 carries the 3σ draw of +4.11 % and trims to code 9, and the clock path's 3σ draw of -4.11 % with its -0.7 % at code 16 takes the duty step to code 25 or 26, from where the clock step moves it 3 to 5 codes further to cancel clkb arriving 42 to 46 ps early at the samplers. The clock trim therefore ends within one or two codes of its limit, so the trim's range is the first thing to check when the duty block run arrives. The RX duty errors of ±1.18 % alternate between lanes and stay, and they set the spread of the eye centres. Before the trims, with the TX duty error fixed at 4.14 %, the same bench gave 0.136, 0.101 and 0.204 UI.
 
-![Bathtubs at tt](plots/model_bathtub_tt.png)
-
-The odd eyes of the even lanes set the margin. Their launches on falling ck1g edges come 41 ps late and their clkb 12 ps early (the assumed 4.14 % and 1.18 % duty errors), and the even eyes of the odd lanes move the other way, so the one phase code sits near the edge of half the eyes. On the same tables (`wphy_model byte --blocks` on a copy of that run's folder) the margin is 0.254 UI with both duty errors at the rows' 1 % and 0.291 UI with none, so the row is missed at tt on the model even with the duty corrector in place. The figures at ss and ff wait for their block runs.
+On the lane bench's own tables at tt (the four-pair block runs of run /work/runs/me/lane_tt with the same trial duty table, no mismatch), training gives trim_main 17 and trim_clock 23, and `lane_measure` reads the model's waveform at pre 0, post 3 and phase 15 with the even and odd eye centres 64.6 and 61.6 ps after their clock edges, where at code 16 on both paths they sat 49.3 and 106.2 ps after them.
 
 ## Speed
 
-Training by the logic on the nine-pair tables runs 197,376 clk_word cycles, 3.16 million line bits a lane. At tt it took 26 CPU seconds (1.0 µs a lane-bit) and the estimate 39 s, with other simulations sharing the machine; on an idle share it is about 14 s and 15 s (note "Model speed").
+Training by the logic on the nine-pair tables runs 210,000 to 214,000 clk_word cycles, about 3.4 million line bits a lane, of which the duty step takes about 6,000 cycles and the clock step 3,600 to 10,700. It took 27 to 30 CPU seconds (1.0 to 1.1 µs a lane-bit) and the estimate 30 to 34 s, with other simulations sharing the machine. On an idle share the training took about 14 s and the estimate 15 s before the duty trims (note "Model speed").

@@ -1,8 +1,8 @@
 # Logic of the byte
 
-`wphy_byte` is the synthesisable logic of one byte: a register block, one ZQ calibration FSM (`wphy_zq`), one training sequencer (`wphy_train`, with the run finder `wphy_arc`) and eight lanes (`wphy_lane`). Each lane holds its word register, a PRBS7 source, the 16:8 gearbox, a checker (`wphy_check`) and the select map of its 16 segments (`wphy_segments`). Shared types, fail codes and the PRBS7 step are in the package `wphy_pkg`. Everything runs on `clk_word` except the gearbox, which runs on `clk_ser`.
+`wphy_byte` is the synthesisable logic of one byte: a register block, one ZQ calibration FSM (`wphy_zq`), one duty-trim search (`wphy_duty`), one training sequencer (`wphy_train`, with the run finder `wphy_arc`) and eight lanes (`wphy_lane`). Each lane holds its word register, a PRBS7 source, the 16:8 gearbox, a checker (`wphy_check`) and the select map of its 16 segments (`wphy_segments`). Shared types, fail codes and the PRBS7 step are in the package `wphy_pkg`. Everything runs on `clk_word` except the gearbox, which runs on `clk_ser`.
 
-Training is byte-wide. The byte has one pair of trim codes and one phase code, and every lane keeps its own taps, seed, error counter and latency.
+Training is byte-wide. The byte has one pair of impedance trim codes, one clock duty trim and one phase code, and every lane keeps its own duty trim, taps, seed, error counter and latency.
 
 ## Ports
 
@@ -22,6 +22,10 @@ Training is byte-wide. The byte has one pair of trim codes and one phase code, a
 | phase | out | 5 | static | forwarded-clock phase code |
 | zq_pd_on, zq_pu_on, zq_swap, zq_strobe | out | 1 each | clk_word | replica enables (one-hot), comparator chop and comparator clock |
 | zq_high | in | 1 | clk_word | comparator output, 1 when its + input is above its - input |
+| trim_main | out | 8 x 5 | static | duty trim of lane l's three data cursor paths at [l*5 +: 5] |
+| trim_clock | out | 5 | static | duty trim of the clock-pattern cursor path |
+| duty_sel | out | 4 | static | detector on the bus: 0 to 7 a lane's main path, 8 the clock path, 15 none |
+| duty_on | out | 1 | static | the comparator reads the detector bus instead of the ZQ nodes |
 
 Every output comes from a flop or from static logic on flops, and every flop has an asynchronous reset, so no output is unknown after reset (Icarus reset test). Nothing depends on X.
 
@@ -38,12 +42,13 @@ Registers are 16 bits, written on a clk_word rising edge with `reg_we`, and read
 | Address | Name | Bits | Reset | Access |
 |---|---|---|---|---|
 | 0x00 | CTRL | [0] start, [2:1] mode, [3] override, [4] prbs | 0x0000 | read-write, start reads 0 |
-| 0x01 | STATUS | [2:0] step, [3] busy, [4] done, [7:5] fail, [8] loaded | 0x0000 | read-only |
+| 0x01 | STATUS | [3:0] step, [4] busy, [5] done, [9:6] fail, [10] loaded | 0x0000 | read-only |
 | 0x02 | TRIM | [5:0] pu, [13:8] pd | 0x2020 | writable under override, loaded by ZQ |
 | 0x03 | PHASE | [4:0] phase code | 0 | writable under override, loaded by training |
 | 0x04 | OFFSET | [3:0] signed offset code, reads sign-extended | 0 | writable under override, clamped to -4 to +4 |
 | 0x05 | LANES | [7:0] lanes taking part | 0x00FF | read-write |
 | 0x06 | SETTLE | [7:0] words settled before each point, [11:8] ZQ settle cycles | 0x0408 | read-write, ZQ settle 0 acts as 1 |
+| 0x07 | DUTY | [7:0] settle cycles of a duty comparison, [11:8] clock trim steps a phase code, [13:12] clock passes at most, [14] skip the clock step, [15] skip the duty step | 0x3440 | read-write, settle 0 and passes 0 act as 1 |
 | 0x08 + n | TAPS_n | [1:0] pre, [6:4] post of lane n | 0 | writable under override, loaded by training |
 | 0x10 + n | ERRORS_n | [15:0] errors of lane n in its last point, saturating | 0 | read-only |
 | 0x18 + n | SEED_n | [6:0] PRBS7 seed of lane n | see below | read-write, 0 is written as 1 |
@@ -51,9 +56,15 @@ Registers are 16 bits, written on a clk_word rising edge with `reg_we`, and read
 | 0x21 | TIMEOUT_FFE | units of 256 cycles for search and comparison, 0 = no limit | 4096 | read-write |
 | 0x22 | TIMEOUT_PHASE | units of 256 cycles for scan, centring and last point, 0 = no limit | 64 | read-write |
 | 0x23 | BITS_PER_POINT | bits counted a point, rounded up to whole words | 254 | read-write, writes under 254 give 254 |
+| 0x24 | TIMEOUT_DUTY | units of 256 cycles for each path's duty search, 0 = no limit | 16 | read-write |
+| 0x25 | TIMEOUT_CLOCK | units of 256 cycles for the clock step, 0 = no limit | 64 | read-write |
+| 0x26 | CLOCK_SKEW | [5:0] odd less even eye centre of the last clock pass, half phase codes, reads sign-extended | 0 | read-only |
+| 0x27 | DUTY_PATH | [3:0] path of the last duty search, 0 to 7 a lane, 8 the clock path | 15 | read-only |
 | 0x28 + n | LATENCY_n | [5:0] k of lane n in its last point, D = 16 + 2k | 0 | read-only |
+| 0x30 + n | TRIM_MAIN_n | [4:0] duty trim of lane n's cursor paths | 16 | writable under override, loaded by the duty step |
+| 0x38 | TRIM_CLOCK | [4:0] duty trim of the clock-pattern cursor path | 16 | writable under override, loaded by the duty and clock steps |
 
-Mode is 0 long, 1 short, 2 margin, 3 calibrate. Step is 0 idle, 1 ZQ pull-down, 2 ZQ pull-up, 3 FFE search, 4 long-mode comparison, 5 phase scan, 6 centring and last point. Done is set when a training ends, good or failed, and cleared by the next start. Loaded is set when training has loaded taps and phase, and cleared by the next start.
+Mode is 0 long, 1 short, 2 margin, 3 calibrate. Step is 0 idle, 1 ZQ pull-down, 2 ZQ pull-up, 3 FFE search, 4 long-mode comparison, 5 phase scan, 6 centring and last point, 7 duty trims, 8 clock trim. Done is set when a training ends, good or failed, and cleared by the next start. Loaded is set when training has loaded taps and phase, and cleared by the next start.
 
 The reset seeds are the PRBS7 states 16n bits after seed 0x01, so lane n sends lane 0's sequence one word ahead per lane: 0x01, 0x14, 0x16, 0x3E, 0x12, 0x6F, 0x4B, 0x15. The seed is the seven bits before bit 0, newest in bit 0, as in the measurement code's Prbs7. A seed of 0 is refused because it sends all zeros, which a dead link returns.
 
@@ -61,9 +72,9 @@ With CTRL.prbs set and training idle, every lane sends PRBS7 from its seed and t
 
 ### Use
 
-- Train: write CTRL = 0x0001 (long mode, start). Poll STATUS until done (bit 4) is set. Fail (bits 7:5) is 0 on success and loaded (bit 8) is then set.
-- Read the codes: TRIM gives pu [5:0] and pd [13:8], PHASE the byte's phase, TAPS_n pre [1:0] and post [6:4] of lane n on 16 segments. ERRORS_n and LATENCY_n belong to the last point, which runs at the trained codes.
-- Set codes by hand: write CTRL with override (bit 3) and the mode, then TRIM, PHASE, TAPS_n and OFFSET. Under override these drive the outputs directly and no segment is parked by the training state. CTRL.start is ignored under override.
+- Train: write CTRL = 0x0001 (long mode, start). Poll STATUS until done (bit 5) is set. Fail (bits 9:6) is 0 on success and loaded (bit 10) is then set.
+- Read the codes: TRIM gives pu [5:0] and pd [13:8], PHASE the byte's phase, TAPS_n pre [1:0] and post [6:4] of lane n on 16 segments, TRIM_MAIN_n and TRIM_CLOCK the duty trims. ERRORS_n and LATENCY_n belong to the last point, which runs at the trained codes.
+- Set codes by hand: write CTRL with override (bit 3) and the mode, then TRIM, PHASE, TAPS_n, OFFSET, TRIM_MAIN_n and TRIM_CLOCK. Under override these drive the outputs directly and no segment is parked by the training state. CTRL.start is ignored under override.
 
 ## Modes and segment map
 
@@ -88,28 +99,48 @@ In margin mode TAPS_n are read as codes of the 12-segment data set and clamped t
 
 Negative codes swap high and low on the active segments only (side P first in each cell).
 
-Every data and clock segment is parked after reset, after a failed training and during a training's ZQ steps, until training has loaded codes, unless override is set. A lane outside LANES stays parked unless override is set.
+Every data and clock segment is parked after reset, after a failed training and during a training's duty and ZQ steps, until training has loaded codes, unless override is set. A lane outside LANES stays parked unless override is set.
 
 ## Training
 
-CTRL.start runs the sequence of the mode written with it. Long mode runs every step below, short mode runs ZQ and then steps 5 and 6 with pre 0 and post 0 in the short map, and margin and calibrate modes run ZQ only. Each point changes the link, waits SETTLE words, takes two words to align every lane, tries 8 latency candidates a cycle for 8 cycles, and then counts errors over BITS_PER_POINT bits in every lane at once.
+CTRL.start runs the sequence of the mode written with it. Every mode begins with the duty trims unless DUTY[15] is set. Long mode then runs every step below, short mode runs ZQ, the clock trim and steps 5 and 6 with pre 0 and post 0 in the short map, and margin and calibrate modes run ZQ only. DUTY[14] leaves the clock trim out. Each point changes the link, waits SETTLE words, takes two words to align every lane, tries 8 latency candidates a cycle for 8 cycles, and then counts errors over BITS_PER_POINT bits in every lane at once. The list is in order of execution, with the STATUS step in parentheses.
 
-1. ZQ pull-down. `zq_pd_on` is set and pd is found by a 6-bit successive approximation, run with zq_swap 0 and then 1. The decision is above = zq_high ^ zq_swap, and above raises pd. The mean of the two runs, rounded half up, is kept.
-2. ZQ pull-up. `zq_pu_on` is set (and `zq_pd_on` cleared) and pu is found the same way against the new pd. Above lowers pu.
-3. FFE search in margin mode. All lanes take every (pre 0 to 2, post 0 to 5) together and, for each, every phase 0 to 31 and offset -4 to +4. A setting scores its error-free points, and the lower total error count breaks a tie. A full tie keeps the earlier setting (pre first, then post, both ascending).
-4. Long-mode comparison. The winner maps to 16 segments as pre16 = round(pre x 16/12) and post16 = round(post x 16/12), half up (pre 0, 1, 3 and post 0, 1, 3, 4, 5, 7). It is compared with post16 - 1 and post16 + 1 where legal, each by a scan of the 32 phase codes, on most error-free codes and then lowest total. The mapped post goes first, so a full tie keeps it.
-5. Phase scan in long mode at each lane's final taps, giving each lane's error-free codes.
-6. Centring. Each lane's range is its longest circular run of error-free codes (modulo 32, ties to the run that ends first counting from code 0). The byte's code is the centre of the longest circular run of the overlap of all participating lanes' ranges, rounded down, and 16 if every code is in the overlap. The last point then runs at the trained codes and the codes are loaded.
+1. Duty trims (7). `duty_on` is set, every segment is parked and every lane sends the clock pattern (d = 0x55, so even line bits are 1). After four DUTY settle times, because a lane's detector starts from a rail when its lane has sent no clock pattern, `wphy_duty` trims each participating lane's main path in turn (`duty_sel` = lane) and then the clock path (`duty_sel` = 8). A path's trim follows its search, so it holds the result, or the last trial of a failed search. The search is described below.
+2. ZQ pull-down (1). `zq_pd_on` is set and pd is found by a 6-bit successive approximation, run with zq_swap 0 and then 1. The decision is above = zq_high ^ zq_swap, and above raises pd. The mean of the two runs, rounded half up, is kept.
+3. ZQ pull-up (2). `zq_pu_on` is set (and `zq_pd_on` cleared) and pu is found the same way against the new pd. Above lowers pu.
+4. FFE search in margin mode (3). All lanes take every (pre 0 to 2, post 0 to 5) together and, for each, every phase 0 to 31 and offset -4 to +4. A setting scores its error-free points, and the lower total error count breaks a tie. A full tie keeps the earlier setting (pre first, then post, both ascending).
+5. Long-mode comparison (4). The winner maps to 16 segments as pre16 = round(pre x 16/12) and post16 = round(post x 16/12), half up (pre 0, 1, 3 and post 0, 1, 3, 4, 5, 7). It is compared with post16 - 1 and post16 + 1 where legal, each by a scan of the 32 phase codes, on most error-free codes and then lowest total. The mapped post goes first, so a full tie keeps it.
+6. Clock trim (8), at each lane's final taps and the other codes as step 7 uses them. It is described below.
+7. Phase scan in long mode (5) at each lane's final taps, giving each lane's error-free codes.
+8. Centring (6). Each lane's range is its longest circular run of error-free codes (modulo 32, ties to the run that ends first counting from code 0). The byte's code is the centre of the longest circular run of the overlap of all participating lanes' ranges, rounded down, and 16 if every code is in the overlap. The last point then runs at the trained codes and the codes are loaded.
 
-ZQ compares take settle + 2 cycles (the strobe is high for one cycle, and zq_high is sampled at the edge that ends the cycle after it). A ZQ step is therefore 12 compares. A training point takes S + W + 13 cycles, with S = SETTLE[7:0] and W = ceil(BITS_PER_POINT / 16).
+### Duty search
 
-| Mode | Points | Cycles at reset settings | Time at 125 MHz |
+`wphy_duty` walks the trim of one path from code 16, one code at a time. Each code gets two comparisons, zq_swap 0 and then 1, each after DUTY[7:0] settle cycles (a swap waits too, for the comparator inputs), so a code costs 2 (settle + 2) cycles. With above = zq_high ^ zq_swap, a code is above half when both say above, below half when both say below, and a tie otherwise, because the comparator's offset is then larger than the detector's signal. The walk goes down from 16 until it finds a code below half, and then, unless it has already passed a code above half, up from 17 until it finds one. The result is the floor of the mean of the highest code below and the lowest code above, which is the centre of the tie band: the code at which the detector reads half once the comparator's offset is taken out. A walk that must step past 0 or 31, or a result of 0 or 31, fails.
+
+We chose a walk over a successive approximation for three reasons. A walk moves the detector's RC average by one trim step at a time, so the settle time is set by a step of about 0.5 % rather than by an 8-code jump. Mismatch leaves most paths within a few codes of 16 (sigma 1.37 %, under three codes), where a walk tries two to four codes against the five trials of a successive approximation. And the chop's tie band has a natural place in a walk, at its centre, while a successive approximation would have to guess a direction for every tied trial. A comparator stuck at one level ties every code and walks to code 0, and a detector stuck high or low walks to an end, so both fail by name.
+
+Without a tie band the result is the highest code below half, which leaves between 0 and one step of duty too low, half a step on average. The clock trim takes out the part of this that the lanes share.
+
+### Clock trim
+
+The even and odd samplers' eye centres should sit at the same phase code, since they are half a clock period apart in time as their clocks are. The clock step measures their difference and moves the clock path's trim until it is gone, which also takes out the skew of clk and clkb at the DRAM end and the duty error of clk_rx, both out of reach of the TX detectors.
+
+A pass scans the 32 phase codes with only the even samplers' bits counted, then again with only the odd samplers'. In these points the checker also aligns on the counted sampler's bits alone, because near the edge of one sampler's range the other sampler slips by a bit and would take a shared alignment with it (note "Clock trim and the checker's alignment"). Each participating lane's longest run of error-free codes for each sampler is ANDed into an even and an odd overlap. The skew is the odd overlap's centre less the even one's, in half phase codes modulo 64, and CLOCK_SKEW shows it. A skew of 0 ends the step. Otherwise the trim moves by skew x DUTY[11:8] / 2, rounded away from zero and held within 1 to 30, and another pass follows, up to DUTY[13:12] passes, after which the last trim stands. Once the skew has changed sign between passes the move is a quarter of the product instead of a half, because near the centre the scan's half-code steps would otherwise swing the trim between codes on either side of the best. A positive skew means the odd eyes sit later, so the trim goes up, out stays high longer and clkb comes later.
+
+The trim fails (FailClockEnd) only when it sits at 1 or 30 and the skew still asks for a whole phase code or more beyond it. Half a code is the scan's own resolution, so a trim that reached its limit with that much left stands. The reset gain of 4 steps a phase code is 31.25 ps over a trim step of 0.5 % of 1 ns and the channel's gain from the TX duty to the samplers' clk/clkb spacing, 1.1 on the logic bench's synthetic channel and 1.8 on the long channel at tt (the model's `clock_crossing_gain`). Those give 5.6 and 3.5 steps a code, and a gain between them converges within two passes.
+
+### Time
+
+ZQ compares take settle + 2 cycles (the strobe is high for one cycle, and zq_high is sampled at the edge that ends the cycle after it). A ZQ step is therefore 12 compares. A training point takes S + W + 13 cycles, with S = SETTLE[7:0] and W = ceil(BITS_PER_POINT / 16). A clock pass is 64 points and the run finder's 18 runs of 66 cycles.
+
+| Mode | Cycles at reset settings | Of which | Time at 125 MHz |
 |---|---|---|---|
-| long | 5,184 + 96 + 32 + 1 | 197,344 (5,313 x 37 + ZQ 145 + centring and step changes about 620) | 1.58 ms |
-| short | 32 + 1 | 1,963 | 15.7 µs |
-| calibrate, margin | ZQ only | 147 | 1.2 µs |
+| long | 206,731 | duty 5,828, ZQ 146, search 191,826, comparison 3,555, clock 3,558 (one pass), scan 1,185, centring and last point 632 | 1.65 ms |
+| short | 14,908 | duty 5,828, ZQ 146, clock 7,116 (two passes), scan, centring and last point 1,817 | 119 µs |
+| calibrate, margin | 5,976 | duty 5,828, ZQ 147 | 48 µs |
 
-The figures were measured from the CTRL write to done in a Verilator run of the byte around a behavioural link with eight lanes. The reset FFE time-out (4,096 units, 1,048,576 cycles) covers steps 3 and 4 more than five times over, and so still covers BITS_PER_POINT up to about 2,800. The phase time-out (64 units) covers steps 5 and 6 about eight times over.
+The figures were measured from the CTRL write to done in a Verilator run of the byte on the logic bench's synthetic tables with the model's mismatch draws. The duty step tries 2 to 12 codes a path at 132 cycles each, after a lead-in of 256 cycles. The reset FFE time-out (4,096 units, 1,048,576 cycles) covers steps 3 and 4 more than five times over, and so still covers BITS_PER_POINT up to about 2,800. The phase time-out (64 units) covers steps 5 and 6 about eight times over, and the clock time-out (64 units) three passes 1.5 times. The duty time-out (16 units) covers the longest healthy walk, 17 codes, 1.8 times at the reset settle, and must be raised with DUTY[7:0].
 
 ## Fail codes
 
@@ -122,28 +153,39 @@ The figures were measured from the CTRL write to done in a Verilator run of the 
 | 4 | FailFfeTimeout | steps 3 and 4 ran out of TIMEOUT_FFE |
 | 5 | FailPhaseTimeout | steps 5 and 6 ran out of TIMEOUT_PHASE |
 | 6 | FailNoErrorFree | a participating lane had no error-free point in step 3, no error-free phase code in step 4, or no error-free run in step 6 |
-| 7 | FailNoOverlap | the participating lanes' ranges do not overlap |
+| 7 | FailNoOverlap | the participating lanes' ranges do not overlap, in step 8 or in the clock step's even or odd overlap |
+| 8 | FailDutyEnd | a duty search had to step past 0 or 31 or ended on 0 or 31; DUTY_PATH names the path |
+| 9 | FailDutyTimeout | a duty search ran out of TIMEOUT_DUTY; DUTY_PATH names the path |
+| 10 | FailClockEnd | the clock trim sits at 1 or 30 and the skew asks for a whole phase code more |
+| 11 | FailClockTimeout | the clock step ran out of TIMEOUT_CLOCK |
 
-Only pu and pd fail at an end of their range. Tap code 0 and phase codes 0 and 31 are ordinary results. A ZQ step takes at most 12 x 17 = 204 cycles, under one unit, so code 3 guards against a stalled FSM and cannot be reached by a healthy one. Any fail parks every segment until the next training loads codes.
+Only pu, pd and the duty trims fail at an end of their range, and the clock trim at its limits as above. Tap code 0 and phase codes 0 and 31 are ordinary results. A ZQ step takes at most 12 x 17 = 204 cycles, under one unit, so code 3 guards against a stalled FSM and cannot be reached by a healthy one. FailNoErrorFree also covers a lane with no error-free code for one sampler in a clock pass. Any fail parks every segment until the next training loads codes.
 
 ## The ZQ FSM alone
 
 `wphy_zq` is also instantiated on its own in the ZQ bench, compiled after `wphy_pkg.sv`. Its ports are clk, rst_n, start (one-cycle pulse), settle[3:0], timeout[15:0] (units of 256 cycles, 0 = no limit), zq_high, zq_pd_on, zq_pu_on, zq_swap, zq_strobe, pu[5:0] and pd[5:0] (logical codes, higher is stronger), busy, done and fail[2:0] (codes 0 to 3 above). A code change and its settle cycles begin on the same edge, and the first trial of each run is code 32. Done stays set until the next start.
+
+## The duty FSM alone
+
+`wphy_duty` is also instantiated on its own in the duty detector's closed loop, compiled after `wphy_pkg.sv`. Its ports are clk, rst_n, start (one-cycle pulse), settle[7:0], timeout[15:0] (units of 256 cycles for the whole search, 0 = no limit), zq_high, zq_swap, zq_strobe, code[4:0], busy, done and fail[2:0] (0 none, 1 an end of the range, 2 time-out). The strobe timing is that of `wphy_zq`. The code holds the result after done, and done stays set until the next start.
 
 ## Checks
 
 | Check | Command | Result |
 |---|---|---|
 | lint | `make rtl` (`verilator --lint-only -Wall`) | no warning |
-| synthesis | `make rtl` (Yosys with read_slang to sky130_fd_sc_hd tt, netlist and log in build/rtl/) | 36,793 cells, 5,153 flops, 0.335 mm², no latch, about 80 s |
+| synthesis | `make rtl` (Yosys with read_slang to sky130_fd_sc_hd tt, netlist and log in build/rtl/) | 45,158 cells, 5,639 flops, 0.405 mm², no latch |
 | reset | `bash benches/reset.sh FOLDER` (Icarus, tests/logic/reset_tb.sv) | reset_unknown_outputs = 0 |
 
-The synthesis fails on any latch cell and on any combinational loop (`check -assert`), because read_slang builds an incomplete always_comb as a loop rather than a latch. The reset test counts X and Z bits of every output and of every register read, during reset, for 32 cycles after release, and for 400 cycles of a long-mode training started after that. With the reset of the gearbox register removed in a copy it reported 64, and with the reset of the checker's latency register removed, 48.
+The synthesis fails on any latch cell and on any combinational loop (`check -assert`), because read_slang builds an incomplete always_comb as a loop rather than a latch. The reset test counts X and Z bits of every output and of every register read, during reset, for 32 cycles after release, and for 400 cycles of a long-mode training started after that. With the reset of the gearbox register removed in a copy it reported 64, with the reset of the checker's latency register removed, 48, and with that of the lanes' duty trims removed, 80.
 
 ## Changes from the architecture
 
 - Registers SETTLE (0x06) and LATENCY_n (0x28 to 0x2F) were added, so that benches can set the settle time and see each lane's loop delay. CTRL gained the prbs bit so the model can check the trained link, and STATUS gained loaded.
-- There is no separate fail code for latency alignment. Every point aligns before it counts, and a lane that cannot align counts errors, so it ends as FailNoErrorFree. That keeps the field at 3 bits with the seven codes above.
+- There is no separate fail code for latency alignment. Every point aligns before it counts, and a lane that cannot align counts errors, so it ends as FailNoErrorFree.
+- The duty trims and the clock trim widened STATUS: step and fail are 4 bits each, and busy, done, fail and loaded moved up.
+- The clock path's trim is also set by its detector in the duty step, as a start for the clock trim in training.
+- The checker takes a sampler selection, so the clock step can align and count on one sampler's bits. The area grew from 0.335 to 0.405 mm² with the duty search, the trims, the clock step's masks and this selection, which takes about 0.03 mm² of it.
 - Either chopped ZQ run at 0 or 63 also fails. A comparator stuck at one level sends the two runs to opposite ends and their mean to mid-range, which passed before (note "ZQ chopping and a stuck comparator").
 - Time-outs of 0 mean no limit. The FFE time-out covers the search and the long-mode comparison, and the phase time-out the scan, the centring and the last point.
 - Start in margin mode calibrates ZQ only. The margin map is used by training's search and by benches under override.

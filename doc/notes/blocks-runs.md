@@ -11,7 +11,7 @@ The script runs from the project root inside a command bench. It reads `$SIGNOFF
 | Run | Deck | Circuit | Writes |
 |---|---|---|---|
 | legs | `benches/blocks/legs.sp` | one sst_leg, legs=1, both trims swept 0 to 63 in DC, pad held at vdd/2 | legs.txt |
-| edges | `benches/blocks/edges.sp` | word bits and bench clocks as in the lane, tx_front, one tx_segment (legs=1) on the main cursor, 15 static segments (8 high, 7 low), pads, the ladder, far ends in pads, rx_term and both samplers in reset, idle pairs in 50 Ω to mid-rail with pads | edges.txt, edges.keys |
+| edges | `benches/blocks/edges.sp` | word bits and bench clocks as in the lane, tx_front, all sixteen segments on the main cursor as one tx_segment (legs=16), pads, the ladder, far ends in pads, rx_term and both samplers in reset, idle pairs in 50 Ω to mid-rail with pads | edges.txt, edges.keys |
 | clock | `benches/blocks/clock.sp` | phase code 0 through 50 Ω and clkbuf_8, the clock cursor_path, 16 clock legs, pads, the four-pair ladder, dram_end | clock.keys |
 | sampler | `benches/blocks/sampler.sp` | dram_end, its clock pads driven at 0.3 V differential through 50 Ω, a data step through 50 Ω that slips against the clock | sampler.keys |
 | aggressor | `benches/blocks/aggressor.sp` | two copies of the four-pair ladder, one bench aggressor (50 Ω a side, 60 ps edge, vdd a side) stepping on pair 1 in one and on pair 3 in the other, DQ and clock pairs idle | aggressor.txt, aggressor.keys |
@@ -22,7 +22,7 @@ The formats are those of the interface between the blocks: tables with one heade
 
 The line bits rise on bit 2, fall on bit 27, rise on bit 51 and fall on bit 76, so that each direction comes once on an even and once on an odd bit and each step is followed by at least 12 ns of constant bits. The run itself finds which ck1g source edge launches a bit. The mux input of the main cursor_path that carries the bit (`xfront.e_main` or `xfront.o_main`) changes half a UI before the ck1g edge that selects it, so the launching edge is the first buffered ck1g crossing after the earlier of the two input changes, and its source edge is the PULSE edge (start of the 50 ps ramp) that the buffer followed. All four steps must give the same `launch_s`, and it must sit on the 0.5 ns grid.
 
-The table is the change of each far-end differential from its value at the launching source edge, on a 1 ps grid from 0 to 12 ns. A column is `rise_even_O` when the source edge was a rising one, whatever the parity of the bit. The tool checks that:
+The table is the change of each far-end differential from its value at the launching source edge, divided by the sixteen segments that step (`block_table edges --segments 16`), on a 1 ps grid from 0 to 12 ns. With one segment stepping and fifteen held at a level, cursor_path drove one segment's gates instead of sixteen and the whole table came 77 ps early at tt (note "Timing of the link model against the transistor lane"). A column is `rise_even_O` when the source edge was a rising one, whatever the parity of the bit. The tool checks that:
 
 - each mux input switches once for each step and in its direction, so start-up junk on the cursor fails the run;
 - the own far end moves by under 1 mV in the 2 ns before the first step;
@@ -37,7 +37,7 @@ The clock crossings are taken at vdd/2 on the samplers' clock pins from 12 to 20
 
 The sampler step is ±10 mV at the pads, shifted so that a given share of the aperture weight lies ahead of the step where the even sampler's decision flips. A coarse pass at 50 % and 8 ps a cycle finds the flip against the clock source, and fine passes at 10, 50 and 90 % place it to 1 to 1.5 ps. `aperture_s` is the 50 % point after the clk crossing at the strongarm's pin, `aperture_width_s` the 10 to 90 % span, and `decision_s` the mean clk-to-output delay of the coarse cycles whose step lies ahead of the 10 % point, so at a 10 mV input. A cycle in which neither output falls within half a period counts as undecided, and up to two of them are allowed at the flip.
 
-The aggressor source edge is the centre of its PWL edge, as `prbs_pwl` writes it. `agg_far_cross_s` is the mean of the two aggressors' own far-end half-way times.
+The aggressor source edge is the centre of its PWL edge, as `prbs_pwl` writes it. `agg_far_cross_s` is the mean delay from the source edges to the own far-end crossings of a PRBS7 stream, built by superposing the aggressor's measured step (its source and the ladder are linear), averaged over both aggressors. On the long channel it comes about 110 ps before the isolated step's half-way point (`agg_step_cross_*`), because a short run has not settled when the next edge arrives; the transistor lane's aggressor crossings agree with it (note "Timing of the link model against the transistor lane").
 
 ## Results
 

@@ -75,13 +75,42 @@ instead of 4.9353 ns. The transistor lane was run again with those codes and tha
 | height at the sampler's instant | 445.6 mV | | |
 | median crossing lead of the model | | -14.6 ps | |
 
-The transistor eye opens by 101 mV against the present bench, because the aggressors' far-end crossings
-now fall on the DQ crossings as the bench intends (`aggressor_offset_ps` = 66.7 against -32.0).
+The transistor eye opened by 101 mV against the bench of that time, but not because the aggressors were
+aligned: their far-end crossings sat 66.7 ps after the DQ's (`aggressor_offset_ps`, against -32.0 before).
+
+## Landed fix (third attempt)
+
+Three changes went in together, and the lane was run at every corner with them (runs `me/lane2_tt`, `_ss`,
+`_ff`, schematic, the cursor paths before the duty trim was added).
+
+- The edges run steps all sixteen segments and `block_table edges --segments 16` scales the table to one
+  segment, as tested above.
+- The aggressors are launched from the DQ's crossings at the trained taps. A stream's crossings on the
+  long channel come well before an isolated step's half-way point, because a short run has not settled when
+  the next edge comes: 110 ps earlier for the bench aggressor (its PRBS7 crossing, now built by
+  superposition of its step in the aggressor run) and 150 to 166 ps earlier for the DQ with its post
+  cursor. The lane bench measures the DQ's crossing phase on the model's waveform at the trained codes,
+  shifts the aggressors onto it (`wphy_model lane --aggressor-shift-ps`) and trains again.
+- The model times the clock pair's far-end crossings from the clock run (`clk_far_rise_s`,
+  `clk_far_fall_s`) instead of from a data step. The clock pattern's far end rises after a falling ck1g
+  edge, and crosses 180 ps before a step's half-way point, so the old estimate read the crosstalk on the
+  clock about 320 ps away from its crossings at ss. The model's clk jitter was 13.4 and 12.3 ps rms at ss
+  against 30.7 and 18.3 ps on transistors. Now it is 24.3 and 19.1 ps (tt 20.2 and 23.6 ps against 21.0
+  and 23.2 ps).
+
+| Corner | codes (pre, post, phase) | aggressor shift | aggressor offset, transistors | eye height, transistors / model | error | eye width, transistors / model | error |
+|---|---|---|---|---|---|---|---|
+| tt | 0, 4, 15 | -150.6 ps | 27.4 ps | 494.4 / 501.5 mV | 1.4 % | 0.551 / 0.585 UI | 6.0 % |
+| ss | 0, 3, 12 | -166.0 ps | 13.6 ps | 435.4 / 449.7 mV | 3.3 % | 0.531 / 0.623 UI | 17.2 % |
+| ff | 0, 3, 17 | -147.3 ps | 8.3 ps | 430.8 / 448.8 mV | 4.2 % | 0.557 / 0.612 UI | 9.8 % |
+
+Every lane had 0 errors in 306 or 308 bits. With the aggressors aligned but the clock still timed from a
+data step (runs `me/lane_ss`), the width error at ss was 26.6 %, which is what led to the third change.
 
 ## What remains
 
-The eye width is set mostly by the forwarded clock's crossing jitter. The transistor clk carries 22.6 ps
-rms on rising and 24.5 ps on falling crossings, and the model's 16.7 and 14.6 ps before the fix and
-10.9 and 9.3 ps after it (23.2, 24.9 against 11.8, 10.2 ps in `lane_fix`). With the transistor's clk under the model's data the width error is 11.8 % at the old codes.
-The model's clock jitter comes from aggressor 2 and from the DQ pair two pairs away, and the DQ part
-moved with the table, so the clock victim's crosstalk needs the same check as the data was given here.
+At ss the transistor clk carries 5.9 ps rms (38 ps peak to peak) of jitter with both aggressors quiet, while
+the far-end clock pair crosses within 1.3 ps peak to peak (run `me/jitB`, 88 ns). It is added in clk_rx and
+the clock buffer of the DRAM end, and the model has no term for it. With the aggressors switching, the far end
+crosses with 23.8 and 22.9 ps rms and clk with 30.5 and 19.3 ps (`me/jitA`), so the rising clk edge gains the
+most. This is most of the remaining width error at ss.

@@ -1,0 +1,48 @@
+# Duty trim
+
+## Design
+
+The trim sits on the two nodes of the ck1g split that every output edge starts from. One pre-driver pair on ck drives gate_p, which starts all edges that follow a ck1g rise, and gate_n, which starts all edges that follow a ck1g fall. The second stages of both chains are split-gate, so ckp and ckn move together and the even and odd windows of every mux change length alike, for data and for the clock pattern.
+
+Codes 17 to 31 switch 1 to 15 units of capacitance onto gate_p, codes 15 to 0 switch 1 to 16 units onto gate_n. Code 16 loads neither node. A linear trim of ±75 ps per edge would otherwise cost half its span in delay at the centre code, so this arrangement keeps the untrimmed path as fast as before. A unit is a gate capacitor behind a switch, and the decoder is a NAND2 and a NOR2 per bit, each scaled with its weight.
+
+| Figure at code 16 (schematic, `signoff sim signoff/wphy.toml cursor --corner C --samples 0`) | tt | ss | ff |
+|---|---|---|---|
+| delay_ps, before and after | 482.8, 482.6 | 627.9, 626.4 | 381.3, 380.3 |
+| edge_match_ps | 4.49, 3.89 | 5.84, 6.06 | 3.75, 3.29 |
+| duty_error_pct of the clock pattern (now duty_untrimmed_pct) | -0.72, -0.20 | -0.73, -0.15 | -0.50, -0.19 |
+| duty_error_b_pct | -0.21, -0.19 | -0.70, -0.23 | -0.40, -0.37 |
+| ddj_ps | 2.96, 3.50 | 13.5, 10.7 | 0.54, 0.54 |
+| ck_cap_ff | 3.45, 7.43 | 3.43, 7.42 | 3.48, 7.48 |
+
+Runs before: duty/c0, duty/base_cur_ss, duty/base_cur_ff. Runs after: duty/cur2_tt, duty/cur2_ss, duty/cur2_ff (all under /work/runs). The serializer bench, on its stand-in loads, gives serial_duty of 0.31, 0.44 and 0.34 % at tt, ss and ff against 0.21, 0.22 and 0.04 % before (runs duty/ser2_* against duty/base_ser_*), and serial_hold_slack 99.8, 130.9 and 76.8 ps against 101.0, 132.3 and 77.5 ps.
+
+The trim itself, swept over all codes on the clock pattern with its 16-leg segment load (schematic, runs duty/design/r_k4_tt, r_k4_ss, r_k4_ff):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| range above code 16 (code 31) | +8.39 % | +12.89 % | +6.28 % |
+| range below code 16 (code 0) | -9.42 % | -11.92 % | -8.22 % |
+| step, smallest to largest | 0.50 to 0.60 % | 0.64 to 0.94 % | 0.37 to 0.48 % |
+
+Every step is positive at every corner.
+
+## Design failures met
+
+### Bits of 8 units worth 1.4 times their weight
+
+With minimum NAND and NOR gates, the step from code 23 to 24 was 0.97 % and from 7 to 8 0.76 %, against about 0.55 % for the others (schematic, run duty/design/r_e8_tt). The switch of an active unit passes the channel charge of its unit at every edge onto its own gate, and a minimum gate could not hold an 8-unit switch line, so the big units switched harder. Each decoder gate now carries the multiplier of the unit it drives, and the two steps became 0.63 % and 0.53 % (run duty/design/r_e9_tt).
+
+### Rise bank compressing at its top
+
+The last rise steps fell to 0.37 % while the first were 0.56 % (run duty/design/r_g1_tt). gate_p and the active rise units are recharged by the pull-up of the gate_p pre-driver in the ck1g low half, and with 1.8 µm it did not finish at the top codes, so the fall then started lower. With 2.2 µm and 0.55 µm switches the steps run from 0.50 to 0.60 % (run duty/design/r_k4_tt).
+
+### outb duty moving over the corners
+
+The first balanced split gave the clock pattern -0.23, -0.37 and -0.07 % at tt, ss and ff, but its complement +0.14, +0.57 and -0.40 % (runs duty/design/r_h4_*), and serial_duty read 0.94 % at ss (run duty/ser1_ss). In the ckp chain the rise passed an nmos-driven gate_p fall and b2p, the fall a pmos-driven gate_n rise and a slow b2n, and ss slows nmos-driven stages more. A weaker gate_n pull-up (1.9 µm) with a stronger b2n (0.95 µm) and a2n (1.25 µm) gave the figures above.
+
+## Open points
+
+- The range above code 16 is 6.28 % at ff, against ±7.5 % in the interface agreement. The rise bank's steps shrink from tt to ff by 0.75, against 0.87 for the fall bank, and a larger rise unit would take the tt steps over 0.6 %. At ff the trim must cover the mismatch spread, which shrinks with the delays, and the -0.26 % at code 16.
+- A trim moves one mux window end later, so the hold margin of the cursor mux inputs shrinks by the trim on that side: HOLD_NOTE
+- The ck1g pin load of a cursor path doubles to 7.4 fF.
