@@ -16,8 +16,8 @@ Vterm term 0 {vdd/2}
 
 * CK1G THROUGH 50 OHM AND THE CURSOR_PATH BENCH'S BUFFER
 * The kit clkbuf_8 of the lane bench holds ck1g high 51.8 % of the period at tt, and the loop then
-* walked four codes up to cancel it as well, which doubled the run. With this buffer the detector
-* reads 0.16 % of duty at zero duty error of the path (note "Duty detector").
+* walked four codes up to cancel it as well, which doubled the run. This buffer's ck1g is high
+* 50.5 % of the period at tt, and the walk tries three codes.
 .subckt bench_buffer in out vdd vss
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
