@@ -21,7 +21,7 @@ figures() {
 
 # DETECTOR ON THE PATH
 run_deck duty_det benches/duty_det.sp
-figures duty16_pct duty8_pct duty24_pct det_mv_per_pct det_gain_error_pct det_offset_mv det_nonlinearity_mv \
+figures duty16_pct duty8_pct duty24_pct ck1g_duty_pct det_mv_per_pct det_gain_error_pct det_offset_mv det_nonlinearity_mv \
   det_ripple_mv det_tau_ns bus_to_input_mv
 awk '{ printf "cpu_detector_s = %.1f\n", $1 + $2 }' cpu.txt
 mv ngspice.log detector.log

@@ -75,29 +75,47 @@ let up = (x0 lt half)*(x1 ge half)
 let down = (x0 ge half)*(x1 lt half)
 let tcross = tnext - dt*(x1 - half)/(x1 - x0 + 1 - up - down)
 
-* DUTY, DETECTOR AND RIPPLE IN THE LAST 10 NS OF EACH CODE
-* Duty error of out as the cursor_path bench takes it: the mean delay of the falling edges after
-* the ck1g rises less that of the rising edges after the falls.
+* DUTY, DETECTOR AND RIPPLE AT EACH CODE
+* The duty error of out is taken from its own crossings over the last 10 ns of each code: the time it
+* is high in each period, as a share of the 1 ns period, less one half. That is what the detector
+* averages, so ck1g's own duty error, which the cursor_path bench leaves out, is in both. The bench's
+* ck1g duty error is printed beside them.
+* The detector's level at each code comes from three means over one ck1g period, 30, 45 and 60 ns
+* after the change: their ratio gives the slower pole and the settled level by extrapolation. At ss
+* the pole is near 21 ns, and the mean of the last 10 ns was still moving by 11 mV. The ripple is the
+* largest peak to peak within one period at the end of a code.
+let outphase = tcross - 1n*floor(tcross/1n)
 let duty = vector(3)
 let level = vector(3)
+let tau = vector(3)
 let ripple = vector(3)
 let window = 0
 while window lt 3
-  let stop = 70n*(window + 1) - 0.32n
+  let change = 70n*window
+  let stop = change + 70n - 0.32n
   let start = stop - 10n
   let inside = (tnext gt start)*(tnext lt stop)
-  let rise_phase = mean(ckphase*ckup*inside)/mean(ckup*inside)
-  let fall_phase = mean(ckphase*ckdown*inside)/mean(ckdown*inside)
-  let gap = tcross - fall_phase
-  let after_fall = gap - 1n*floor(gap/1n)
-  let gap = tcross - rise_phase
-  let after_rise = gap - 1n*floor(gap/1n)
-  let delay_up = mean(after_fall*up*inside)/mean(up*inside)
-  let delay_down = mean(after_rise*down*inside)/mean(down*inside)
-  let duty[window] = 100*(delay_down - delay_up)/1n
-  let first = floor(start/dt)
+  let rise_phase = mean(outphase*up*inside)/mean(up*inside)
+  let fall_phase = mean(outphase*down*inside)/mean(down*inside)
+  let high_time = fall_phase - rise_phase - 1n*floor((fall_phase - rise_phase)/1n)
+  let duty[window] = 100*(high_time/1n - 0.5)
+  let samples = vector(3)
+  let k = 0
+  while k lt 3
+    let first = floor((change + 30n + 15n*k)/dt)
+    let last = first + floor(1n/dt)
+    let samples[k] = mean(detector[first,last])
+    let k = k + 1
+  end
+  let ratio = (samples[2] - samples[1])/(samples[1] - samples[0])
+  if (ratio le 0) or (ratio ge 1)
+    echo "duty_det: the detector is not settling as one exponential at code change $&window (ratio $&ratio)"
+    quit 1
+  end
+  let tau[window] = -15n/ln(ratio)
+  let level[window] = samples[2] + (samples[2] - samples[1])*ratio/(1 - ratio)
   let last = floor(stop/dt)
-  let level[window] = mean(detector[first,last])
+  let first = last - floor(1n/dt)
   let ripple[window] = vecmax(detector[first,last]) - vecmin(detector[first,last])
   let window = window + 1
 end
@@ -105,9 +123,13 @@ if (abs(duty[1] - duty[0]) lt 1) or (abs(duty[2] - duty[0]) lt 1)
   echo "duty_det: the trim code did not move the duty (codes 16, 8, 24: $&duty[0] $&duty[1] $&duty[2] %)"
   quit 1
 end
+let inside = (tnext gt 49.68n)*(tnext lt 69.68n)
+let ck_rise = mean(ckphase*ckup*inside)/mean(ckup*inside)
+let ck_fall = mean(ckphase*ckdown*inside)/mean(ckdown*inside)
+let ck1g_duty_pct = 100*((ck_fall - ck_rise)/1n - 0.5)
 
-* GAIN, OFFSET AND RIPPLE
-* det_offset is the detector output where the duty error of out is zero, from the line through codes
+* GAIN, OFFSET AND SETTLING
+* det_offset is the detector output where out is high half the period, from the line through codes
 * 8 and 24. The ideal averager gives twice vdd per unit of duty, 2*vdd/100 a percent.
 let det_v_per_pct = (level[2] - level[1])/(duty[2] - duty[1])
 let det_offset_mv = 1e3*(level[0] - det_v_per_pct*duty[0])
@@ -115,30 +137,13 @@ let det_gain_error_pct = 100*(det_v_per_pct/(2*supply/100) - 1)
 let det_mv_per_pct = 1e3*det_v_per_pct
 let det_ripple_mv = 1e3*vecmax(ripple)
 let det_nonlinearity_mv = 1e3*(level[0] - level[1] - det_v_per_pct*(duty[0] - duty[1]))
-
-* SETTLING AFTER THE STEP TO CODE 8
-* Three samples 10 ns apart, 20 ns and more after the step, each the mean over one ck1g period, give
-* the slower pole from their ratio.
-let samples = vector(3)
-let k = 0
-while k lt 3
-  let first = floor((70.25n + 20n + 10n*k)/dt)
-  let last = first + floor(1n/dt)
-  let samples[k] = mean(detector[first,last])
-  let k = k + 1
-end
-let ratio = (samples[2] - samples[1])/(samples[1] - samples[0])
-if (ratio le 0) or (ratio ge 1)
-  echo "duty_det: the detector step is not a settling exponential (ratio $&ratio)"
-  quit 1
-end
-let det_tau_ns = -10/ln(ratio)
+let det_tau_ns = 1e9*tau[1]
 
 * COMPARATOR INPUT AGAINST THE BUS
 * The steering and chop switches pass the bus to the strongarm, which loads it only with its gates.
 let first = floor(60n/dt)
 let last = floor(69.68n/dt)
-let bus_to_input_mv = 1e3*(mean(chopped[first,last]) - level[0])
+let bus_to_input_mv = 1e3*(mean(chopped[first,last]) - mean(detector[first,last]))
 
 let duty16_pct = duty[0]
 let duty8_pct = duty[1]
@@ -146,6 +151,7 @@ let duty24_pct = duty[2]
 echo "duty16_pct = $&duty16_pct"
 echo "duty8_pct = $&duty8_pct"
 echo "duty24_pct = $&duty24_pct"
+echo "ck1g_duty_pct = $&ck1g_duty_pct"
 echo "det_mv_per_pct = $&det_mv_per_pct"
 echo "det_gain_error_pct = $&det_gain_error_pct"
 echo "det_offset_mv = $&det_offset_mv"

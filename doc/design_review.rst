@@ -207,18 +207,24 @@ next stages by a reader who had no part in it (T rows).
      - The clock-pattern cursor_path shows about +-4 % of duty error at 3 sigma. The channel passes DC better
        than 1 GHz, so about 6.6 % reaches the DRAM, 0.13 UI against 0.04 budgeted for TX and RX together.
      - serious
-     - A duty trim in cursor_path with a detector read by the chopped comparator, set by the logic before
-       training. Not built yet. Until then the model assumes the measured spread, and the lane bench loads
-       cursor_path with its real segments (V4), which moved the spread to -4.82 to +3.42 %.
-     - Row cursor_duty_mismatch (pending, waits for the corrector). Row timing_margin on the model bench
-       carries the measured spread (pending, note "Link model against the transistor lane").
+     - cursor_path has a 5-bit duty trim on its ck1g split (switched loads on the two pre-driver nodes, about
+       0.6 % a code on the schematic, 0.60 % and 0.78 % a unit on the drawn cell). duty_det averages out and
+       outb through kit poly and MIM and is read by the chopped ZQ comparator. The logic trims each lane's main
+       path and the clock path before ZQ (rtl/wphy_duty.sv), and trims the clock path again in training from
+       the even and odd samplers' ranges. The model runs the same steps on the duty block run.
+     - Row cursor_duty_mismatch, now the residual after a trim sweep of each mismatch sample. Row timing_margin
+       on the model bench (pending: the detector reads about -1.4 % at zero duty, so the loop leaves about
+       +1.2 %).
    * - V2
      - The aggressor launch delays were typed per corner from earlier runs. A crossed corner or a circuit
        change moves the DQ delay unnoticed, and 206 ps off the DQ edges gave 338 mV against 457 mV aligned.
      - serious
-     - The lane derives the delay from the edges and aggressor block runs at the corner (launch plus DQ far-end
-       crossing less the aggressor's own), and lane_measure prints the far-end crossing offset of the
-       aggressors against the DQ.
+     - The lane derives the delay from the block runs at the corner and the model: the aggressor's own far-end
+       crossing is that of a PRBS7 stream (superposed from its step), and the DQ's is read on the model's
+       waveform at the trained taps, which come 150 to 166 ps before an isolated step's half-way point. The
+       lane trains again with the aggressors shifted there, and lane_measure prints the offset of the
+       aggressors' far-end crossings against the DQ's (note "Timing of the link model against the
+       transistor lane").
      - Row aggressor_alignment on the lane at every corner.
    * - V3
      - The eye height was read at the centre of the widest open run, about 60 ps from the sampler's instant.
@@ -260,8 +266,12 @@ next stages by a reader who had no part in it (T rows).
      - A transistor closed loop of the duty corrector would take about 28 CPU minutes, and the model had no
        detector data.
      - serious
-     - Not built yet: the corrector, its detector block run and its tt-only loop come together.
-     - Row cursor_duty_mismatch (pending).
+     - The duty block run steps both cursor paths through all 32 codes in one transient and reads the
+       detector's gain, offset and time constant (about 15 ns), so the model runs the logic's duty step at
+       every corner. The mismatch row takes each sample's duty from the code nearest zero. The closed loop
+       on transistors at tt (benches/duty_loop.sh, the real FSM through d_cosim) is written but not yet run
+       in CI.
+     - Row cursor_duty_mismatch; pending item duty_closed_loop.
    * - T4
      - The short-mode lane costs as much as the long one.
      - minor

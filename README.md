@@ -2,7 +2,7 @@
 
 tailored-write-phy is the write-direction DQ slice of a memory controller's DRAM interface on SKY130 at 1.8 V, carrying 2 Gb/s NRZ on one differential pair. All equalisation and margining sit on the controller side. A segmented source-series-terminated (SST) driver of 16 segments per side forms a three-tap FFE, the same segments regroup into data and offset sets for a transmitter-side margining offset, and a four-segment copy of the driver forwards a 1 GHz clock. The DRAM end holds a 100 Ω termination, a clock receiver and two half-rate StrongARM samplers with SR latches.
 
-Every block of the lane's data and clock paths is on transistors (`cells/`, one leaf a file, with the levels `tx_slice`, `clk_fwd`, `dram_end` and `zq_cal` in `levels/`), beside the channel generator (`channel/`), the lane's measurements in C++ (`meas/`), the logic of the byte in SystemVerilog (`rtl/`, described in its own README) and a bit-by-bit C++ link model around the Verilated logic (`model/`, described in `doc/model.md`). The logic calibrates the driver by ZQ and trains the taps and the forwarded-clock phase on the model, and the transistor lane runs with the codes it found. The duty-cycle corrector, the drawn cursor_path, the logic's OpenROAD flow, the margining and short-mode benches and the datasheet are not built yet; `signoff/pending` lists them.
+Every block of the lane's data and clock paths is on transistors (`cells/`, one leaf a file, with the levels `tx_slice`, `clk_fwd`, `dram_end` and `zq_cal` in `levels/`), beside the channel generator (`channel/`), the lane's measurements in C++ (`meas/`), the logic of the byte in SystemVerilog (`rtl/`, described in its own README) and a bit-by-bit C++ link model around the Verilated logic (`model/`, described in `doc/model.md`). The logic trims the duty of every cursor path from a detector read by the ZQ comparator, calibrates the driver by ZQ and trains the taps, the clock path's duty and the forwarded-clock phase on the model, and the transistor lane runs with the codes it found. cursor_path, the final mux with its ck1g split, duty trim and pre-driver, is drawn by `layout/cursor_path.py` (klayout.db), and every bench simulates its extracted netlist. The logic's OpenROAD flow, the margining and short-mode benches and the datasheet are not built yet; `signoff/pending` lists them.
 
 ```
  word bits d[7:0] @250M -> 8:4 (ck250) -> 4:2 (ck500) -> ffe_retime (ck1g) -> cursor_path x3 (pre, main, post)
@@ -30,36 +30,37 @@ The model's ZQ loop on the leg table lands within one step of the transistor zq 
 
 ### The model against the transistors
 
-The lane bench also writes the model's waveform under the lane's own conditions and measures it with the same code (model, at each corner's block runs):
+The lane bench also writes the model's waveform under the lane's own conditions and measures it with the same code. After three changes (the edges run steps all sixteen segments, the aggressors launch on the DQ's crossings at the trained taps, and the model times the clock pair's far end from the clock run), the model agrees with the transistors at every corner (runs `me/lane2_*`, schematic cursor_path before the duty trim; note "Timing of the link model against the transistor lane"):
 
-| corner | model eye height | model eye width | height error | width error |
-|---|---|---|---|---|
-| tt | 512.7 mV | 0.621 UI | 27.6 % | 16.5 % |
-| ss | 401.1 mV | 0.478 UI | 10.7 % | 13.7 % |
-| ff | 488.6 mV | 0.606 UI | 6.7 % | 8.7 % |
+| corner | eye height, transistors / model | height error | eye width, transistors / model | width error | aggressors against DQ |
+|---|---|---|---|---|---|
+| tt | 494.4 / 501.5 mV | 1.4 % | 0.551 / 0.585 UI | 6.0 % | 27.4 ps |
+| ss | 435.4 / 449.7 mV | 3.3 % | 0.531 / 0.623 UI | 17.2 % | 13.6 ps |
+| ff | 430.8 / 448.8 mV | 4.2 % | 0.557 / 0.612 UI | 9.8 % | 8.3 ps |
 
-The height at tt misses the 20 % of the specification and stands in `signoff/pending`. The model's crossings lead the transistors' by about 64 ps at tt, because the edges block run holds fifteen segments at a level, so its cursor_path drives the pass gates of one segment instead of sixteen and every step response starts about 77 ps early. A fix tried in a copy of the tree brought the tt height error to 3.4 % and is not in the tree yet (notes "Link model against the transistor lane" and "Timing of the link model against the transistor lane").
+Most of the width error left at ss is jitter that clk_rx and the DRAM end's clock buffer add (5.9 ps rms with the aggressors quiet), for which the model has no term.
 
 ### The byte on the model
 
-Eight lanes and the forwarded clock on the nine-pair ladder, calibrated and trained by the Verilated logic, then the eye at an estimated 1e-12 from 32,766 bits a lane with Gaussian tails for 2 ps rms of random jitter and 1 mV rms of noise, each lane's sampler offset drawn with sigma 6.7 mV and the worst set to 20 mV, and TX and RX duty errors of 4.14 % and 1.18 % with signs alternating between lanes (`benches/model.sh`, model):
+Eight lanes and the forwarded clock on the nine-pair ladder. The logic trims the duty of each lane's main path and of the clock path from the detector, calibrates by ZQ, trains, and trims the clock path again from the even and odd samplers' ranges; then the eye at an estimated 1e-12 from 32,766 bits a lane with Gaussian tails for 2 ps rms of random jitter and 1 mV rms of noise, each lane's sampler offset drawn with sigma 6.7 mV and the worst set to 20 mV, each path's duty mismatch drawn with sigma 1.37 % and the worst at 3 sigma, and RX duty errors of 1.18 % (`benches/model.sh`, model on block runs of the extracted cursor_path, clean-clone CI run):
 
-| corner | lanes trained | pu, pd | phase | post of lanes 0 to 7 (pre 0 on all) | error-free codes in the lanes' overlap | timing margin |
-|---|---|---|---|---|---|---|
-| tt | 8 | 20, 21 | 12 | 3 3 4 3 3 3 3 4 | 6 | 0.136 UI |
-| ss | 8 | 36, 45 | 9 | 3 3 3 3 3 3 4 3 | 6 | 0.101 UI |
-| ff | 8 | 8, 5 | 15 | 3 4 3 3 3 3 3 3 | 7 | 0.204 UI |
+| corner | lanes trained | clock trim | worst TX duty left by the trims | timing margin |
+|---|---|---|---|---|
+| tt | 8 | 30 | 1.77 % | 0.265 UI |
+| ss | 8 | 25 | 1.31 % | 0.364 UI |
+| ff | 0 (the clock path's duty search ends at code 31) | 31 | 2.17 % | 0 |
 
-The timing margin misses the 0.3 UI of the specification at every corner. The TX duty spread of the uncorrected cursor_path takes most of it: with both duty errors at the 1 % that the corrector is to reach, the tt margin is 0.254 UI, and 0.291 UI with none. Lane 2's odd sampler is the worst at every corner. Plots: `doc/plots/model_training_tt.png` (error-free points of each tap setting, each lane's phase range and the overlap) and `doc/plots/model_bathtub_tt.png`.
+The duty detector reads about -1.4 % at zero duty (its block run's det_offset_v, -52 mV at 37.6 mV a per cent at tt), so every trimmed path settles near +1.2 to +2 % of duty, which takes the margin below 0.3 UI at tt and leaves the clock path too little range at ff. Both rows stand in `signoff/pending`. The plots `doc/plots/model_training_tt.png` and `doc/plots/model_bathtub_tt.png` are from the model before the duty trims.
 
 ### Calibration, logic and blocks
 
 | bench | what | figures |
 |---|---|---|
 | zq | the logic's ZQ FSM through d_cosim on the zq_cal level, then one 16-segment side | pull-up 49.33, 48.55, 50.47 Ω and pull-down 50.59, 48.31, 50.80 Ω at tt, ss, ff; 47.44 to 51.24 Ω and 48.58 to 50.73 Ω over 10 mismatch samples (schematic) |
-| logic | Icarus reset test, then 14 self-checking cases around the model | 0 unknown outputs after reset, 0 failures in 14 cases, full eight-lane training in 197,345 clk_word cycles |
+| logic | Icarus reset test, then 23 self-checking cases around the model, the duty step and the clock trim among them | 0 unknown outputs after reset, 0 failures in 23 cases |
 | clk_rx_mismatch | clock receiver duty under mismatch, input pairs 1.5 times the area | -0.94 to +0.96 % at 3 sigma of 20 samples (schematic) |
-| cursor | clock-pattern cursor path on its real segment load | -4.82 to +3.42 % at 3 sigma of 10 samples, still missed until the corrector exists (schematic) |
+| cursor | clock-pattern cursor path on its real segment load, each mismatch sample at the trim code nearest zero duty | residuals of -0.32 to +0.28 % in the 8 samples read at tt (extracted cursor_path, run `me/cur_tt`); the CI run's figure is in the table below |
+| wphy_cursor | the drawn cursor_path alone: DRC in the kit's KLayout deck and Magic, LVS, extraction, the clock-pattern duty at code 16 | 0 DRC errors, LVS match of 102 devices, 805.95 µm², 189.4 fF of wiring; duty -0.07, +0.56, -0.32 % at tt, ss, ff (extracted); SIGNOFF PASS |
 
 Figures of every row, with its limit, are in the sign-off table below; the notes in `doc/notes/` give the runs behind them, and `doc/design_review.rst` says what covers each finding of the design review.
 

@@ -15,26 +15,28 @@ Two sections were chosen over one of 100 ns. The 1 GHz ripple falls with the squ
 
 ## Figures
 
-Bench `duty_det` at tt on the clock-pattern path with its 16-leg segment load, codes 16, 8 and 24 held 70 ns each (schematic, run duty/det_tt):
+Bench `duty_det` on the clock-pattern path with its 16-leg segment load, codes 16, 8 and 24 held 70 ns each, duty taken from out's own crossings (cursor_path schematic without the wire loads that its drawn layout now carries, `signoff sim` with the bench added, run duty/det2):
 
-| Figure | Value |
-|---|---|
-| det_mv_per_pct | 35.5 mV a percent of duty |
-| det_gain_error_pct, against 2·vdd/100 | -1.3 % |
-| det_offset_mv, at zero duty error | -5.7 mV (-0.16 % of duty) |
-| det_nonlinearity_mv | 1.0 mV |
-| det_ripple_mv, peak to peak | 5.4 mV |
-| det_tau_ns, slower pole | 15.8 ns |
-| bus_to_input_mv | 0.003 mV |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| det_mv_per_pct, mV a percent of duty | 36.6 | 34.7 | 38.4 |
+| det_gain_error_pct, against 2·vdd/100 | +1.7 | +1.5 | +1.5 |
+| det_offset_mv, out high half the period | -0.02 | +1.7 | +4.2 |
+| det_nonlinearity_mv, code 16 off the line through 8 and 24 | -2.2 | -1.1 | -0.8 |
+| det_ripple_mv, peak to peak in one period | 1.7 | 1.1 | 3.9 |
+| det_tau_ns, slower pole | 15.8 | 20.7 | 11.8 |
+| ck1g_duty_pct of the bench buffer | +0.45 | -0.04 | +0.79 |
 
-With a deliberate offset of about 11 mV placed on the comparator's + input behind the chop switch, the comparison with swap 0 flips at +10 mV and with swap 1 at -12 mV, so the chopped threshold sits at -1 mV, within the 2 mV grid of the ramp. Ten input steps inside the offset gave ties and none of the agreeing decisions was wrong (run duty/det_tt, chop part).
+With a deliberate offset of 11 mV on the comparator's + input behind the chop switch, the comparison with swap 0 flips at +10 mV (+12 at ff) and with swap 1 at -12 mV (-10 at ff), so the chopped threshold sits at -1 mV (+1 at ff), within the 2 mV grid of the ramp, and no agreeing decision was wrong at any corner (same run).
+
+The detector block run, on the main path with its segments parked and ck1g from the kit clkbuf_8, gives 38.1, 40.1 and 40.8 mV a percent of the path's duty error, -52, -25 and -80 mV at zero duty error of the path, and 15.2, 22.0 and 11.0 ns at tt, ss and ff (schematic, runs duty/blk_tt, blk_ss, blk_ff). Its gain is taken against the table's duty steps and comes out 4 to 15 % above the bench's.
 
 ## Design failures met
 
 ### The detector reads the clock buffer's duty too
 
-In the detector block run the detector gave -52 mV at zero duty error of the path, against -6 mV in the bench. The block run drives ck1g through the kit clkbuf_8 as the lane does, and its output is high 51.8 % of the period at tt. The path's duty error is taken against the ck1g edges, while the detector averages what out really does. The offset therefore belongs to the lane's own clock and stays in duty.keys, so the model nulls what the lane would null (schematic, run duty/blk_tt).
+In the detector block run the detector gave -52 mV at zero duty error of the path at tt, where the first bench, which then also took the duty against the ck1g edges, gave -6 mV. The block run drives ck1g through the kit clkbuf_8 as the lane does, and its output is high 51.8 % of the period at tt. The path's duty error is taken against the ck1g edges, while the detector averages what out really does. In the block run the offset therefore belongs to the lane's own clock and stays in duty.keys, so the model nulls what the lane would null (schematic, run duty/blk_tt). The bench now takes the duty from out's own crossings, so its offset is the detector's alone.
 
 ### Table read on the first edge after a code change
 
-The block run steps both paths through all 32 codes, 1.5 ns a code. Read on the first ck1g edge after each change, the table's step from code 16 to 24 was 12 % smaller than the detector's settled change, because units just switched onto gate_p or gate_n share the charge they floated with. The table is now read on the second and third edges, and codes 0 and 31 run once before the table, since the first code 31 read 1.5 % against 0.5 % between its neighbours (run duty/blk_tt).
+The block run steps both paths through all 32 codes, 1.5 ns a code. Read on the first ck1g edge after each change, the table's step from code 16 to 24 was 12 % smaller than the detector's settled change, because units just switched onto gate_p or gate_n share the charge they floated with. The table is now read on the second and third edges, and codes 0 and 31 run once before the table, since the first code 31 read 1.5 % against 0.5 % between its neighbours (run duty/blk_tt). The block run's gain is still 4 % (tt) to 15 % (ss) above the bench's. Its steps from 16 to 24 agree with the bench's within 4 % at tt and ss and 8 % at ff, so most of the difference lies in the detector's own change on the main path with its segments parked, which the bench does not run.

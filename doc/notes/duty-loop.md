@@ -14,4 +14,4 @@ In the first runs the comparisons came 24 and 32 ns apart, where settle 5 asks f
 
 ## Result
 
-At tt the walk decided code 16 below half, code 17 a tie and code 18 above, and ended on code 17 after 276 ns. Out was then high 50.02 % of the period; against the ck1g edges the path's own duty error is +0.49 %, which cancels the buffer's ck1g, high 50.47 % of the period. The run costs 440 CPU seconds (schematic, `signoff sim` of duty_loop at tt, run duty/loop4_tt).
+At tt the walk decided code 16 below half, code 17 a tie and code 18 above, and ended on code 17 after 276 ns. Out was then high 50.02 % of the period; against the ck1g edges the path's own duty error is +0.49 %, which cancels the buffer's ck1g, high 50.47 % of the period. The run costs 440 CPU seconds (cursor_path schematic without the wire loads that its drawn layout now carries, `signoff sim` of duty_loop at tt, run duty/loop4_tt).
