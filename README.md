@@ -26,7 +26,7 @@ The lane bench makes its own block runs at the corner, lets the logic calibrate 
 | ss, 1.71 V, 105 °C | 36, 45, 0, 5, 8 | 0 / 308 | 449.2 mV | 0.553 UI | 235.3 mV | -10.8 ps | 27.26 pJ/bit | 4.03 s/bit |
 | ff, 1.89 V, -40 °C | 8, 5, 0, 4, 15 | 0 / 306 | 457.9 mV | 0.558 UI | 341.7 mV | -8.1 ps | 33.45 pJ/bit | 4.40 s/bit |
 
-The model's ZQ loop on the leg table lands within one step of the transistor zq bench: pu and pd 20, 21 against 20, 21 at tt, 36, 45 against 36, 46 at ss, and 8, 5 against 7, 4 at ff. The aggressors launch at the delay that the edges and aggressor block runs give (the launch instant plus the DQ's far-end crossing less the aggressor's), and the last column is the measured mean offset of their far-end crossings from the DQ's (row aggressor_alignment).
+This table is from the runs before the three timing changes, the duty trim and the drawn cursor_path. On the extracted cursor_path with the trims from the logic, the clean-clone run of commit 8751555 gave at ss: codes 36, 45, 0, 4, 13 with trims 17 and 17, 0 errors in 308 bits, 517.7 mV, 0.557 UI, aggressors 43.3 ps from the DQ, 27.23 pJ/bit (schematic blocks, extracted cursor_path). The model's ZQ loop on the leg table lands within one step of the transistor zq bench: pu and pd 20, 21 against 20, 21 at tt, 36, 45 against 36, 46 at ss, and 8, 5 against 7, 4 at ff. The aggressors launch at the delay that the edges and aggressor block runs give (the launch instant plus the DQ's far-end crossing less the aggressor's), and the last column is the measured mean offset of their far-end crossings from the DQ's (row aggressor_alignment).
 
 ### The model against the transistors
 
