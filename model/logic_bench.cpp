@@ -999,8 +999,8 @@ int main(int argc, char** argv)
     });
 
     // DUTY STEP OF THE NOMINAL TRAINING
-    // Every path's trim must be what the walk gives on its settled detector, so the lead-in and the settle time
-    // are long enough. The worst lane's duty is then within one trim step and the comparator's offset over the
+    // Every path's trim must be what the walk gives on its settled detector, so the wait before the first search
+    // and the settle time are long enough. The worst lane's duty is then within one trim step and the comparator's offset over the
     // detector's gain.
     book.run("duty_trims", [&](Case& c) {
       need_nominal();
