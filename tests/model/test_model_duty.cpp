@@ -59,13 +59,11 @@ Blocks lossless_blocks()
   return blocks;
 }
 
+// The lane bench's four-pair ladder without its bench aggressors
 Ladder one_lane()
 {
-  Ladder ladder;
-  ladder.pairs = 4;
-  ladder.lane_pair.assign(8, 0);
-  ladder.lane_pair[0] = 2;
-  ladder.clock_pair = 4;
+  Ladder ladder = lane_ladder(0);
+  ladder.aggressors.clear();
   return ladder;
 }
 
