@@ -15,8 +15,13 @@ module zq_cosim #(
   logic       done;
   logic [2:0] fail;
 
-  // d_cosim hands the first node of each vector to the most significant bit.
-  assign {clk, rst_n, start, zq_high} = in;
+  // d_cosim hands the first node of each vector to the most significant bit. The adc_bridge passes
+  // an input through x while it crosses between its thresholds, and 0 -> x -> 1 is two rising edges
+  // in Verilog, so only a 1 counts.
+  assign clk     = (in[3] === 1'b1);
+  assign rst_n   = (in[2] === 1'b1);
+  assign start   = (in[1] === 1'b1);
+  assign zq_high = (in[0] === 1'b1);
   assign out = {zq_pd_on, zq_pu_on, zq_swap, zq_strobe, ~pu, pd, done, fail};
 
   wphy_zq zq (

@@ -212,9 +212,11 @@ next stages by a reader who had no part in it (T rows).
        outb through kit poly and MIM and is read by the chopped ZQ comparator. The logic trims each lane's main
        path and the clock path before ZQ (rtl/wphy_duty.sv), and trims the clock path again in training from
        the even and odd samplers' ranges. The model runs the same steps on the duty block run.
-     - Row cursor_duty_mismatch, now the residual after a trim sweep of each mismatch sample. Row timing_margin
-       on the model bench (pending: the detector reads about -1.4 % at zero duty, so the loop leaves about
-       +1.2 %).
+     - Row cursor_duty_mismatch, now the residual after a trim sweep of each mismatch sample. Rows of the duty
+       detector bench (duty_detector_gain, _offset, _ripple, _settling, duty_chop_*) and duty_loop_residual.
+       Row timing_margin on the model bench, met at tt and ss once the model's lanes took their duty shifts
+       the right way (note "Duty shifts of the data lanes taken the wrong way in the model"); at ff the clock
+       path runs out of trim range (note "Clock path out of trim range at ff").
    * - V2
      - The aggressor launch delays were typed per corner from earlier runs. A crossed corner or a circuit
        change moves the DQ delay unnoticed, and 206 ps off the DQ edges gave 338 mV against 457 mV aligned.
@@ -269,9 +271,9 @@ next stages by a reader who had no part in it (T rows).
      - The duty block run steps both cursor paths through all 32 codes in one transient and reads the
        detector's gain, offset and time constant (about 15 ns), so the model runs the logic's duty step at
        every corner. The mismatch row takes each sample's duty from the code nearest zero. The closed loop
-       on transistors at tt (benches/duty_loop.sh, the real FSM through d_cosim) is written but not yet run
-       in CI.
-     - Row cursor_duty_mismatch; pending item duty_closed_loop.
+       on transistors runs at tt only (benches/duty_loop.sh, the real FSM through d_cosim, about 600 CPU s
+       on the extracted cursor_path).
+     - Rows cursor_duty_mismatch and duty_loop_residual.
    * - T4
      - The short-mode lane costs as much as the long one.
      - minor
@@ -282,7 +284,10 @@ next stages by a reader who had no part in it (T rows).
      - minor
      - The unpaired segment joins the data set as a main segment, so impedance and common mode stay and only
        the data swing grows by one segment (the logic's segment map, "Logic of the byte").
-     - The logic's segment map; the margin bench that shows it is pending (item margin).
+     - Bench margin on the transistor tx_slice and long channel, codes -4 to +4 from the logic's map: 13 data
+       segments at the odd codes (data level 1.081 to 1.082 times that of the even codes), common mode within
+       0.43 mV of code 0, steps of 52 to 57 mV at the receiver pad at tt, ss and ff (rows offset_positive,
+       offset_negative, offset_monotonic).
    * - T6
      - clk_rx sits at the DRAM end, untrimmed, and the TX detector cannot see it.
      - minor

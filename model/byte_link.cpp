@@ -275,16 +275,25 @@ ByteLink::ByteLink(const Blocks& blocks, const Ladder& ladder, const Assumptions
   set_phase(0);
 }
 
+// A path's duty is the delay of out's edge after a ck1g rise less that after a fall. Codes above 16 load
+// gate_p and delay the launches from rising edges, codes below load gate_n and delay those from falling
+// edges, so a higher duty makes the even UI shorter.
 void ByteLink::set_tx_duty(int lane, double shift_pct)
 {
   Stream& stream = link_.streams.at(static_cast<std::size_t>(lane));
   const double shift = shift_pct / 100 * clock_period;
-  if (stream.launch.falling_shift != shift) {
-    stream.launch.falling_shift = shift;
+  const double rising = std::max(shift, 0.0);
+  const double falling = std::max(-shift, 0.0);
+  if (stream.launch.rising_shift != rising || stream.launch.falling_shift != falling) {
+    stream.launch.rising_shift = rising;
+    stream.launch.falling_shift = falling;
     dirty_ = true;
   }
 }
 
+// The clock pattern's far end falls after a rising ck1g edge, where the model's clock stream, 1 on even
+// bits, rises. A higher duty delays the far end's fall and so clkb; here that is the stream's launches
+// from falling edges, which make its falling crossings and time the odd samplers.
 void ByteLink::set_clock_duty(double shift_pct)
 {
   const double shift = shift_pct / 100 * clock_period;
@@ -386,7 +395,8 @@ void ByteLink::restart()
 
 double ByteLink::tx_shift(int lane) const
 {
-  return link_.streams.at(static_cast<std::size_t>(lane)).launch.falling_shift;
+  const Launch& launch = link_.streams.at(static_cast<std::size_t>(lane)).launch;
+  return launch.falling_shift - launch.rising_shift;
 }
 
 // The RX error takes the opposite sign of the same lane's TX error, so the two add up on the odd eye.

@@ -118,7 +118,7 @@ public:
   int decide(int lane, int sampler, long period);
 
   double sampler_offset(int lane) const { return offsets_.at(static_cast<std::size_t>(lane)); }
-  double tx_shift(int lane) const;    // s, on launches from falling ck1g edges
+  double tx_shift(int lane) const;    // s, launches from falling ck1g edges against those from rising
   double rx_shift(int lane) const;
   long latest_period() const;  // the last period every on-ladder lane has the bits for
 

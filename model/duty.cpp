@@ -40,17 +40,25 @@ DutyTable read_duty(const std::string& table_path, const std::string& keys_path)
     if (!(column->back() > column->front()))
       throw Error(table_path + ": duty does not rise from code 0 to code 31");
 
-  const Keys keys = read_keys(keys_path, {"det_v_per_pct", "det_offset_v", "det_tau_s"});
+  const Keys keys = read_keys(keys_path, {"det_v_per_pct", "det_offset_v", "det_offset_clock_v", "det_tau_s"});
   duty.det_v_per_pct = keys.get("det_v_per_pct");
   duty.det_offset_v = keys.get("det_offset_v");
+  duty.det_offset_clock_v = keys.get("det_offset_clock_v");
   duty.det_tau_s = keys.get("det_tau_s");
   if (!(duty.det_v_per_pct > 0) || duty.det_v_per_pct > 1)
     throw Error(keys_path + ": det_v_per_pct must lie above 0 and at most 1 V a per cent");
   if (std::fabs(duty.det_offset_v) > 1)
     throw Error(keys_path + ": det_offset_v is beyond 1 V");
+  if (std::fabs(duty.det_offset_clock_v) > 1)
+    throw Error(keys_path + ": det_offset_clock_v is beyond 1 V");
   if (!(duty.det_tau_s > 0) || duty.det_tau_s > 1e-5)
     throw Error(keys_path + ": det_tau_s must lie above 0 and at most 10 us");
   return duty;
+}
+
+double DutyTable::detector_v(int index, double duty_pct) const
+{
+  return det_v_per_pct * duty_pct + (index == clock_path ? det_offset_clock_v : det_offset_v);
 }
 
 DutyPaths::DutyPaths(const DutyTable& table, int lanes, double sigma_pct, std::uint64_t seed, bool ideal)
@@ -109,22 +117,19 @@ Detectors::Detectors(const DutyTable& table, int paths) : table_(table), output_
 {
 }
 
-double Detectors::target(double duty_pct) const
-{
-  return table_.det_v_per_pct * duty_pct + table_.det_offset_v;
-}
-
 void Detectors::settle(const std::vector<double>& duty_pct)
 {
   for (std::size_t path = 0; path < output_.size(); ++path)
-    output_[path] = target(duty_pct.at(path));
+    output_[path] = table_.detector_v(static_cast<int>(path), duty_pct.at(path));
 }
 
 void Detectors::advance(const std::vector<double>& duty_pct, double seconds)
 {
   const double kept = std::exp(-seconds / table_.det_tau_s);
-  for (std::size_t path = 0; path < output_.size(); ++path)
-    output_[path] = target(duty_pct.at(path)) + kept * (output_[path] - target(duty_pct.at(path)));
+  for (std::size_t path = 0; path < output_.size(); ++path) {
+    const double target = table_.detector_v(static_cast<int>(path), duty_pct.at(path));
+    output_[path] = target + kept * (output_[path] - target);
+  }
 }
 
 double Detectors::output(int path) const

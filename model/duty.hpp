@@ -17,8 +17,11 @@ struct DutyTable {
   std::vector<double> main_pct;   // by code, main cursor path on its lane load
   std::vector<double> clock_pct;  // by code, clock-pattern cursor path on its clock-segment load
   double det_v_per_pct = 0;
-  double det_offset_v = 0;
+  double det_offset_v = 0;        // main path, its segments parked
+  double det_offset_clock_v = 0;  // clock path, on its live clock segments
   double det_tau_s = 0;
+
+  double detector_v(int index, double duty_pct) const;  // settled det_p less det_n of path `index`
 };
 
 DutyTable read_duty(const std::string& table_path, const std::string& keys_path);
@@ -56,8 +59,6 @@ public:
   double output(int path) const;                                    // det_p less det_n, V
 
 private:
-  double target(double duty_pct) const;
-
   DutyTable table_;
   std::vector<double> output_;
 };

@@ -445,7 +445,7 @@ std::vector<double> detector_volts(const DutyPaths& paths, int path)
 {
   std::vector<double> volts;
   for (int code = 0; code < trim_codes; ++code)
-    volts.push_back(paths.table().det_v_per_pct * paths.duty_pct(path, code) + paths.table().det_offset_v);
+    volts.push_back(paths.table().detector_v(path, paths.duty_pct(path, code)));
   return volts;
 }
 

@@ -16,7 +16,7 @@ Edge Launch::edge(long n) const
 
 double Launch::time(long n) const
 {
-  return first + static_cast<double>(n) * unit_interval + (edge(n) == falling_edge ? falling_shift : 0.0);
+  return first + static_cast<double>(n) * unit_interval + (edge(n) == falling_edge ? falling_shift : rising_shift);
 }
 
 Bits::Bits(int initial)

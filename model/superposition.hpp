@@ -13,7 +13,8 @@ namespace model {
 struct Launch {
   double first = 0;                // bit 0, s
   Edge first_edge = rising_edge;   // ck1g source edge that launches bit 0
-  double falling_shift = 0;        // TX duty error: launches on falling edges come this much later
+  double rising_shift = 0;         // TX duty error: launches on rising edges come this much later
+  double falling_shift = 0;        // and those on falling edges this much
 
   Edge edge(long n) const;
   double time(long n) const;

@@ -13,6 +13,11 @@ Vterm term 0 {vdd/2}
 V1g ck1g_src 0 PULSE(0 {vdd} 0 50p 50p 0.45n 1n)
 R1g ck1g_src ck1g_in 50
 Xb1g ck1g_in 0 0 vbench vbench ck1g sky130_fd_sc_hd__clkbuf_8
+Cck1g ck1g 0 22f   $ the lane's pre and post cursor paths (7.4 fF each) and ffe_retime (about 7 fF)
+
+* The clock-pattern path has a buffer of its own, as the forwarded clock has in the lane.
+Rph ck1g_src ckph_in 50
+Xbph ckph_in 0 0 vbench vbench ckph sky130_fd_sc_hd__clkbuf_8
 
 * TRIM CODES
 * Both paths take every code for 1.5 ns from 7.25 ns, in the order 0, 31, 1, 30 ... 15, 16, so the
@@ -68,16 +73,22 @@ Xdet main_p main_n vtx det_p det_n vtx 0 duty_det
 Cbus_p det_p 0 30f
 Cbus_n det_n 0 30f
 
-* CLOCK-PATTERN CURSOR PATH ON THE FORWARDED-CLOCK SEGMENTS
-Xclock vtx 0 ck1g dc4 dc3 dc2 dc1 dc0 ck_p ck_n vtx 0 cursor_path
+* CLOCK-PATTERN CURSOR PATH ON THE FORWARDED-CLOCK SEGMENTS, WITH ITS OWN DETECTOR
+* Its outputs drive live segments, so their edges and the detector's offset differ from the main
+* path's; the detector sits off the bus, as a lane's does while another path is read.
+Xclock vtx 0 ckph dc4 dc3 dc2 dc1 dc0 ck_p ck_n vtx 0 cursor_path
+Xdet_clock ck_p ck_n vtx det_cp det_cn vtx 0 duty_det
+Cbus_cp det_cp 0 30f
+Cbus_cn det_cn 0 30f
 
 * The averages start at the middle, as after the detector has run for a while.
 .ic v(xdet.mid_p)={vdd/2} v(xdet.held_p)={vdd/2} v(xdet.mid_n)={vdd/2} v(xdet.held_n)={vdd/2}
+.ic v(xdet_clock.mid_p)={vdd/2} v(xdet_clock.held_p)={vdd/2} v(xdet_clock.mid_n)={vdd/2} v(xdet_clock.held_n)={vdd/2}
 
 .options klu
 .control
 set num_threads=1
-save ck1g main_p ck_p det_p det_n vtx
+save ck1g ckph main_p ck_p det_p det_n det_cp det_cn vtx
 tran 2p 94.3n 0 20p
 let half = mean(v(vtx))/2
 
@@ -105,20 +116,22 @@ while slot_index lt 32
   meas tran ck_a when v(ck1g)=$&half cross=2 td=$&start
   meas tran ck_b when v(ck1g)=$&half cross=3 td=$&start
   meas tran ck_at find v(ck1g) at=$&start
+  meas tran ph_a when v(ckph)=$&half cross=2 td=$&start
+  meas tran ph_b when v(ckph)=$&half cross=3 td=$&start
   if ck_at lt half
     meas tran main_a when v(main_p)=$&half rise=1 td=$&ck_a
     meas tran main_b when v(main_p)=$&half fall=1 td=$&ck_b
-    meas tran clock_a when v(ck_p)=$&half rise=1 td=$&ck_a
-    meas tran clock_b when v(ck_p)=$&half fall=1 td=$&ck_b
+    meas tran clock_a when v(ck_p)=$&half rise=1 td=$&ph_a
+    meas tran clock_b when v(ck_p)=$&half fall=1 td=$&ph_b
     let main_duty[code] = 100*((main_b - ck_b) - (main_a - ck_a))/1n
-    let clock_duty[code] = 100*((clock_b - ck_b) - (clock_a - ck_a))/1n
+    let clock_duty[code] = 100*((clock_b - ph_b) - (clock_a - ph_a))/1n
   else
     meas tran main_a when v(main_p)=$&half fall=1 td=$&ck_a
     meas tran main_b when v(main_p)=$&half rise=1 td=$&ck_b
-    meas tran clock_a when v(ck_p)=$&half fall=1 td=$&ck_a
-    meas tran clock_b when v(ck_p)=$&half rise=1 td=$&ck_b
+    meas tran clock_a when v(ck_p)=$&half fall=1 td=$&ph_a
+    meas tran clock_b when v(ck_p)=$&half rise=1 td=$&ph_b
     let main_duty[code] = 100*((main_a - ck_a) - (main_b - ck_b))/1n
-    let clock_duty[code] = 100*((clock_a - ck_a) - (clock_b - ck_b))/1n
+    let clock_duty[code] = 100*((clock_a - ph_a) - (clock_b - ph_b))/1n
   end
   * A measure that finds nothing keeps the value set above, so every crossing must lie in the slot.
   let earliest = min(min(ck_a, ck_b), min(min(main_a, main_b), min(clock_a, clock_b)))
@@ -163,6 +176,24 @@ let det_tau_s = taus[1]
 let det_v_per_pct = (level24 - level16)/(main_duty[24] - main_duty[16])
 let det_offset_v = level16 - det_v_per_pct*main_duty[16]
 
+* The clock path holds code 16 from the table's end, so its detector has settled for 30 ns by the
+* same three means after 85.25 ns; its gain is taken to be the main path's.
+let clock_diff = v(det_cp) - v(det_cn)
+meas tran sample1 avg clock_diff from=85.25n to=86.25n
+meas tran sample2 avg clock_diff from=89.25n to=90.25n
+meas tran sample3 avg clock_diff from=93.25n to=94.25n
+let ratio = (sample3 - sample2)/(sample2 - sample1)
+if abs(sample3 - sample2) lt 1e-4
+  let clock_level16 = sample3
+else
+  if (ratio le 0) or (ratio ge 1)
+    echo "duty block run: the clock path's detector is not settling after 85.25 ns (ratio $&ratio)"
+    quit 1
+  end
+  let clock_level16 = sample3 + (sample3 - sample2)*ratio/(1 - ratio)
+end
+let det_offset_clock_v = clock_level16 - det_v_per_pct*clock_duty[16]
+
 * TABLE AND KEYS
 echo "# duty error of out at each trim code, percent of the period, at this corner" > duty.txt
 echo "code main_duty_pct clock_duty_pct" >> duty.txt
@@ -173,9 +204,10 @@ while code lt 32
   echo "$&code $&main_value $&clock_value" >> duty.txt
   let code = code + 1
 end
-echo "# main cursor path's detector at the bus" > duty.keys
+echo "# detectors of the main and clock-pattern cursor paths" > duty.keys
 echo "det_v_per_pct = $&det_v_per_pct" >> duty.keys
 echo "det_offset_v = $&det_offset_v" >> duty.keys
+echo "det_offset_clock_v = $&det_offset_clock_v" >> duty.keys
 echo "det_tau_s = $&det_tau_s" >> duty.keys
 quit
 .endc

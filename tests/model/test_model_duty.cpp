@@ -100,6 +100,9 @@ int main()
     CHECK_NEAR(duty.clock_pct[31], 1.1 + 0.48 * 15, 1e-9);
     CHECK_NEAR(duty.det_v_per_pct, 0.0362, 1e-12);
     CHECK_NEAR(duty.det_offset_v, -0.0021, 1e-12);
+    CHECK_NEAR(duty.det_offset_clock_v, 0.0043, 1e-12);
+    CHECK_NEAR(duty.detector_v(3, 2.0), 0.0724 - 0.0021, 1e-12);
+    CHECK_NEAR(duty.detector_v(clock_path, 2.0), 0.0724 + 0.0043, 1e-12);
     CHECK_NEAR(duty.det_tau_s, 96e-9, 1e-15);
   });
 
@@ -119,6 +122,7 @@ int main()
     const std::string table = check::case_path("model/duty_good.txt");
     CHECK_ERROR(read_duty(table, "tests/cases/model/no_such_duty.keys"), "no_such_duty.keys: cannot open");
     CHECK_ERROR(read_duty(table, check::case_path("model/duty_missing_key.keys")), "missing key 'det_tau_s'");
+    CHECK_ERROR(read_duty(table, check::case_path("model/duty_missing_clock.keys")), "missing key 'det_offset_clock_v'");
     CHECK_ERROR(read_duty(table, check::case_path("model/duty_not_number.keys")), "'-2.1m'");
     CHECK_ERROR(read_duty(table, check::case_path("model/duty_wrong_sign.keys")), "det_v_per_pct");
   });
@@ -147,6 +151,30 @@ int main()
     CHECK_ERROR(drawn.duty_pct(9, 16), "no duty path 9");
     CHECK_ERROR(DutyPaths(duty, 4, 1.37, 7, false).duty_pct(5, 16), "no duty path 5");
     CHECK_ERROR(drawn.duty_pct(0, 32), "outside 0 to 31");
+  });
+
+  check::run("the clock path's detector has its own offset", [] {
+    const DutyTable duty = good_table();
+    Detectors detectors(duty, clock_path + 1);
+    std::vector<double> duty_pct(clock_path + 1, 1.0);
+    detectors.settle(duty_pct);
+    CHECK_NEAR(detectors.output(0), 0.0362 - 0.0021, 1e-12);
+    CHECK_NEAR(detectors.output(clock_path - 1), 0.0362 - 0.0021, 1e-12);
+    CHECK_NEAR(detectors.output(clock_path), 0.0362 + 0.0043, 1e-12);
+  });
+
+  check::run("launches from each ck1g edge take their own shift", [] {
+    Launch launch;
+    launch.first = 1e-9;
+    launch.first_edge = rising_edge;
+    launch.rising_shift = 7e-12;
+    launch.falling_shift = 3e-12;
+    CHECK_NEAR(launch.time(0), 1e-9 + 7e-12, 1e-18);
+    CHECK_NEAR(launch.time(1), 1.5e-9 + 3e-12, 1e-18);
+    CHECK_NEAR(launch.time(4), 3e-9 + 7e-12, 1e-18);
+    launch.first_edge = falling_edge;
+    CHECK_NEAR(launch.time(0), 1e-9 + 3e-12, 1e-18);
+    CHECK_NEAR(launch.time(1), 1.5e-9 + 7e-12, 1e-18);
   });
 
   check::run("detector follows its target with its time constant", [] {
@@ -211,8 +239,11 @@ int main()
     link.set_clock_duty(2.0);
     CHECK_NEAR(link.sample_instant(0, even_sampler, 10) - even, 0, 0.1e-12);
     CHECK_NEAR(link.sample_instant(0, odd_sampler, 10) - odd, 20e-12, 0.1e-12);
+    // A lower duty delays the launches from falling edges, a higher one those from rising edges.
     link.set_tx_duty(0, -1.5);
-    CHECK_NEAR(link.tx_shift(0), -15e-12, 1e-18);
+    CHECK_NEAR(link.tx_shift(0), 15e-12, 1e-18);
+    link.set_tx_duty(0, 2.5);
+    CHECK_NEAR(link.tx_shift(0), -25e-12, 1e-18);
 
     // The waveform's clk falls 20 ps later with the clock path's duty 2 % higher.
     const std::string plain = check::temp_path("duty_clk_plain.txt");

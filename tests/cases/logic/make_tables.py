@@ -122,7 +122,8 @@ def write_duty(folder):
             table.write("%d %.4f %.4f\n" % (code, MAIN_DUTY + step, CLOCK_DUTY + step))
     with open(os.path.join(folder, "duty.keys"), "w") as keys:
         keys.write("# synthetic duty detector of the logic bench, written by make_tables.py\n")
-        keys.write("det_v_per_pct = %g\ndet_offset_v = %g\ndet_tau_s = %g\n" % (DET_V_PER_PCT, DET_OFFSET, DET_TAU))
+        keys.write("det_v_per_pct = %g\ndet_offset_v = %g\ndet_offset_clock_v = %g\ndet_tau_s = %g\n"
+                   % (DET_V_PER_PCT, DET_OFFSET, DET_OFFSET, DET_TAU))
 
 
 def write_sampler(folder):

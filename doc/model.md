@@ -69,7 +69,9 @@ in per cent of 1 ns, with D_table the main or clock column of `duty.txt` and m_k
 
 V_k ← V∞ + (V_k - V∞) exp(-8 ns / τ),  V∞ = G D_seen + V_off
 
-with G = `det_v_per_pct` and V_off = `det_offset_v`. A lane's detector sees D_k(c) while the last 32 bits on its line are the clock pattern with its ones in slots launched by rising ck1g edges, -D_k(c) with them on falling edges, and otherwise 100 (share of ones - 1/2), so it starts from a rail at reset and a lane that sent no clock pattern would read as one. The clock path always sends the clock pattern. With `duty_on` the comparator reads the bus: zq_high = [V + V_cmp > 0] with zq_swap 0 and [-V + V_cmp > 0] with zq_swap 1, V the detector that `duty_sel` names and V_cmp the ZQ comparator's own offset, since it is the same StrongARM. Every change of a trim moves its path's duty on the line at once.
+with G = `det_v_per_pct` and V_off = `det_offset_v` for a lane's main path, whose segments are parked in the duty step, or `det_offset_clock_v` for the clock path, which drives its live clock segments. A lane's detector sees D_k(c) while the last 32 bits on its line are the clock pattern with its ones in slots launched by rising ck1g edges, -D_k(c) with them on falling edges, and otherwise 100 (share of ones - 1/2), so it starts from a rail at reset and a lane that sent no clock pattern would read as one. The clock path always sends the clock pattern. With `duty_on` the comparator reads the bus: zq_high = [V + V_cmp > 0] with zq_swap 0 and [-V + V_cmp > 0] with zq_swap 1, V the detector that `duty_sel` names and V_cmp the ZQ comparator's own offset, since it is the same StrongARM. Every change of a trim moves its path's duty on the line at once.
+
+D_table is the delay of out's edge after a ck1g rise less that after a fall. Codes above 16 load gate_p and delay the launches from rising ck1g edges, codes below 16 load gate_n and delay those from falling edges, so a lane at shift s = D_k(c) - D_table(16) has its bits from rising edges launched max(s, 0) later and those from falling edges max(-s, 0) later, in units of 1 ns / 100. The clock pattern's far end falls after a rising ck1g edge, and the model's clock stream, 1 on even bits, rises there, so for the clock path the same shift s moves the stream's launches from falling edges, which make its falling crossings and time the odd samplers.
 
 ### ZQ loop
 
@@ -155,7 +157,7 @@ On the four-pair block runs at tt (a scratch bench of the model's run folder cal
 |---|---|
 | `wphy_model zq --legs FILE` | ZQ by the logic on the leg table; prints pu_code and pd_code, fails on a range end |
 | `wphy_model byte --blocks DIR [--trace FILE] [--bathtub FILE]` | ZQ, training and the 1e-12 estimate of eight lanes on the nine-pair tables |
-| `wphy_model lane --blocks DIR --bits FILE [--wave FILE] [--pre P --post Q --phase F --trim-main M --trim-clock C]` | the lane bench's setup; trains, or takes the codes given, and writes the waveform |
+| `wphy_model lane --blocks DIR --bits FILE [--mode long\|short] [--wave FILE] [--pre P --post Q --phase F --trim-main M --trim-clock C]` | the lane bench's setup; trains, or takes the codes given, and writes the waveform. With `--mode short` the logic trains in short mode and the waveform uses the short map, on blocks from `block_runs.sh --mode short` |
 | `bash benches/model.sh` | the `model` bench: leg run, ZQ, edges, clock, sampler and duty runs at those codes, then `byte` |
 | `python3 scripts/plot_training.py TRACE` | error-free points of each tap setting and the phase ranges of each lane with their overlap |
 | `python3 scripts/plot_bathtub.py BATHTUB` | bathtubs of every sampler at the trained phase |

@@ -31,6 +31,22 @@ With a deliberate offset of 11 mV on the comparator's + input behind the chop sw
 
 The detector block run, on the main path with its segments parked and ck1g from the kit clkbuf_8, gives 38.1, 40.1 and 40.8 mV a percent of the path's duty error, -52, -25 and -80 mV at zero duty error of the path, and 15.2, 22.0 and 11.0 ns at tt, ss and ff (schematic, runs duty/blk_tt, blk_ss, blk_ff). Its gain is taken against the table's duty steps and comes out 4 to 15 % above the bench's.
 
+## On the extracted cursor_path
+
+The same bench on the extracted cursor_path, as every configuration now simulates it (`signoff run` of a configuration holding the two duty benches, run me/dutycfg):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| det_mv_per_pct | 36.9 | 35.2 | 38.8 |
+| det_offset_mv | +0.02 | -10.45 | +4.96 |
+| det_ripple_mv | 1.9 | 1.5 | 4.1 |
+| det_tau_ns | 15.8 | 20.7 | 11.8 |
+| chopped_threshold_mv, 11 mV of comparator offset | -1 | -1 | +1 |
+| chop_wrong_decisions | 0 | 0 | 0 |
+| CPU, detector and chop | 532 s | 515 s | 579 s |
+
+The offset at ss, -10.45 mV or -0.30 % of duty, misses the row duty_detector_offset (±10 mV) and stands in `signoff/pending`. It is under a step of the trim (0.75 to 0.86 % at ss), so the walk's result moves by at most one code.
+
 ## Design failures met
 
 ### The detector reads the clock buffer's duty too
