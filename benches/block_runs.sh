@@ -3,7 +3,8 @@
 set -euo pipefail
 
 usage() {
-  echo "usage: benches/block_runs.sh OUTDIR --ladder long4|long9 --pu N --pd N --runs legs,edges,clock,sampler,aggressor,duty" >&2
+  echo "usage: benches/block_runs.sh OUTDIR --ladder long4|long9|short4 --pu N --pd N --runs legs,edges,clock,sampler,aggressor,duty" >&2
+  echo "                                [--mode long|short]" >&2
   exit 2
 }
 
@@ -18,7 +19,7 @@ run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 [ $# -ge 1 ] && [ "${1#-}" = "$1" ] || usage
 out=$1
 shift
-ladder="" pu="" pd="" runs=""
+ladder="" pu="" pd="" runs="" mode=long
 while [ $# -gt 0 ]; do
   [ $# -ge 2 ] || usage
   case $1 in
@@ -26,15 +27,27 @@ while [ $# -gt 0 ]; do
     --pu) pu=$2 ;;
     --pd) pd=$2 ;;
     --runs) runs=$2 ;;
+    --mode) mode=$2 ;;
     *) usage ;;
   esac
   shift 2
 done
 
 case $ladder in
-  long4) pairs=4; dq_pair=2 ;;
+  long4|short4) pairs=4; dq_pair=2 ;;
   long9) pairs=9; dq_pair=5 ;;
-  *) echo "block_runs: --ladder must be long4 or long9" >&2; exit 2 ;;
+  *) echo "block_runs: --ladder must be long4, long9 or short4" >&2; exit 2 ;;
+esac
+# The clock pair has one neighbour on every four-pair ladder, and the nine-pair one would double
+# the clock run's CPU, so the clock takes the four-pair ladder of the data's channel.
+clock_ladder=long4
+if [ "$ladder" = short4 ]; then clock_ladder=short4; fi
+# Short mode parks 8 of the 16 data segments and 2 of the 4 clock segments a side, so every run
+# that loads the cursor paths or the line with segments parks the same share.
+case $mode in
+  long) data_legs=16; clock_legs=16 ;;
+  short) data_legs=8; clock_legs=8 ;;
+  *) echo "block_runs: --mode must be long or short" >&2; exit 2 ;;
 esac
 for code in "$pu" "$pd"; do
   [[ $code =~ ^[0-9]+$ ]] && [ "$((10#$code))" -le 63 ] || {
@@ -52,13 +65,13 @@ for name in ${runs//,/ }; do
   esac
 done
 if [ -n "${wanted[aggressor]:-}" ]; then
-  [ "$ladder" = long4 ] || { echo "block_runs: the aggressor run needs the four-pair ladder" >&2; exit 2; }
+  [ "$pairs" -eq 4 ] || { echo "block_runs: the aggressor run needs a four-pair ladder" >&2; exit 2; }
   # aggressor.keys carries dq_far_cross_s, which only the edges run measures.
   [ -n "${wanted[edges]:-}" ] || { echo "block_runs: the aggressor run needs the edges run in the same call" >&2; exit 2; }
 fi
 
 [ -x "$bin/block_table" ] || { echo "block_runs: $bin/block_table is missing; run make first" >&2; exit 1; }
-for file in "$ladder" long4; do
+for file in "$ladder" "$clock_ladder"; do
   [ -f "$root/build/channel/$file.sp" ] || { echo "block_runs: build/channel/$file.sp is missing; run make first" >&2; exit 1; }
 done
 
@@ -143,11 +156,16 @@ run_edges() {
   tstop=$(awk -v n="$last_step" -v ui=$ui -v span=$span 'BEGIN { printf "%.4e", 4e-9 + n * ui + span + 0.2e-9 }')
   {
     echo ".param tstop=$tstop"
-    # All sixteen segments step on the main cursor, so cursor_path drives the lane's load and the
+    # Every segment in use steps on the main cursor, so cursor_path drives the lane's load and the
     # table is timed as the lane is. With one segment stepping and fifteen held, its edge came
     # 77 ps early at tt (note "Timing of the link model against the transistor lane").
-    printf 'Xseg_main tx_main_p tx_pre_p tx_post_p tx_main_n tx_pre_n tx_post_n%s%s\n+%s txp txn vtx 0 tx_segment legs=16\n' \
-      "$(code_bits 1 3)" "$(code_bits 1 3)" "$trims"
+    printf 'Xseg_main tx_main_p tx_pre_p tx_post_p tx_main_n tx_pre_n tx_post_n%s%s\n+%s txp txn vtx 0 tx_segment legs=%d\n' \
+      "$(code_bits 1 3)" "$(code_bits 1 3)" "$trims" "$data_legs"
+    # Parked segments set the source impedance that the model's segment responses carry.
+    if [ "$data_legs" -ne 16 ]; then
+      printf 'Xseg_park tx_main_p tx_pre_p tx_post_p tx_main_n tx_pre_n tx_post_n%s%s\n+%s txp txn vtx 0 tx_segment legs=%d\n' \
+        "$(code_bits 0 3)" "$(code_bits 0 3)" "$trims" $((16 - data_legs))
+    fi
   } > codes.sp
 
   local k near="" far="" probes="ck1g_src ck1g xfront.e_main xfront.o_main"
@@ -169,18 +187,16 @@ run_edges() {
   deck edges benches/blocks/edges.sp
   [ -s edges_wave.txt ] || { echo "block_runs: the edges run wrote no waveform" >&2; exit 1; }
   "$bin/block_table" edges --wave edges_wave.txt --bits sent.txt --vdd "$vdd" --pairs $pairs --own $dq_pair \
-    --segments 16 --pu $pu --pd $pd --span $span --table "$out/edges.txt" --keys "$out/edges.keys" > figures.txt
+    --segments "$data_legs" --pu $pu --pd $pd --span $span --table "$out/edges.txt" --keys "$out/edges.keys" > figures.txt
   cat figures.txt
 }
 
 # CLOCK
-# The clock segment is written as two groups of 8 legs on select lines of their own. Through the
+# The clock legs in use are written as two equal groups on select lines of their own. Through the
 # operating point one group drives high and the other low, which holds the line at zero differential,
 # and from 0.2 ns both take the clock pattern. The line's slow states then start near the clock's own
 # mean instead of at full swing: the crossings from 12 ns sit within 2 ps of those after 120 ns,
 # against 11 ps with the segment held at one level (note "Block runs").
-# The clock runs on the four-pair ladder whatever the data ladder: its clock pair has one neighbour
-# there as in the nine-pair ladder, and the longer ladder would double the run's CPU.
 clock_settle=12e-9   # the lane measures after its first 12 ns too
 clock_stop=20.2e-9
 
@@ -188,13 +204,18 @@ run_clock() {
   local pairs=4 dq_pair=2 clock_pair=4
   enter clock
   kit_buffers
-  cp "$root/build/channel/long4.sp" ladder.sp
+  cp "$root/build/channel/$clock_ladder.sp" ladder.sp
   {
     echo ".param tstop=$clock_stop"
     echo "Vsel2 ck_sel2 0 PWL(0 {vdd} 0.175n {vdd} 0.225n 0)"
     echo "Vsel0 ck_sel0 0 PWL(0 0 0.175n 0 0.225n {vdd})"
-    printf 'Xck_high ck_p ck_n ck_sel2 0 ck_sel0 ck_sel2 0 vtx\n+%s ckp_tx ckn_tx vtx 0 clk_segment legs=8\n' "$trims"
-    printf 'Xck_low ck_p ck_n ck_sel2 0 vtx ck_sel2 0 ck_sel0\n+%s ckp_tx ckn_tx vtx 0 clk_segment legs=8\n' "$trims"
+    printf 'Xck_high ck_p ck_n ck_sel2 0 ck_sel0 ck_sel2 0 vtx\n+%s ckp_tx ckn_tx vtx 0 clk_segment legs=%d\n' \
+      "$trims" $((clock_legs / 2))
+    printf 'Xck_low ck_p ck_n ck_sel2 0 vtx ck_sel2 0 ck_sel0\n+%s ckp_tx ckn_tx vtx 0 clk_segment legs=%d\n' \
+      "$trims" $((clock_legs / 2))
+    if [ "$clock_legs" -ne 16 ]; then
+      printf 'Xck_park ck_p ck_n 0 0 0 0 0 0\n+%s ckp_tx ckn_tx vtx 0 clk_segment legs=%d\n' "$trims" $((16 - clock_legs))
+    fi
   } > codes.sp
 
   local k near="" far=""
@@ -208,7 +229,7 @@ run_clock() {
         near+=" near_${k}p near_${k}n"; far+=" far_${k}p far_${k}n"
       fi
     done
-    echo "Xchannel$near$far chan_long4"
+    echo "Xchannel$near$far chan_$clock_ladder"
     for ((k = 1; k <= pairs; k++)); do
       [ $k -eq $clock_pair ] || idle_near "near$k" "near_$k"
       [ $k -eq $clock_pair ] || [ $k -eq $dq_pair ] || far_load "far$k" "far_$k"
@@ -302,12 +323,16 @@ run_aggressor() {
 run_duty() {
   enter duty
   kit_buffers
-  # Data segments parked (select 0), the forwarded-clock segments on main (select 1), legs at the run's trims
+  # Data segments parked (select 0), the forwarded-clock segments in use on main (select 1), legs at the run's trims
   {
     printf 'Xmain_p main_p 0 0 0%s term vtx 0 pin_group legs=16\n' "$trims"
     printf 'Xmain_n main_n 0 0 0%s term vtx 0 pin_group legs=16\n' "$trims"
-    printf 'Xclock_p ck_p%s%s term vtx 0 pin_group legs=16\n' "$(code_bits 1 3)" "$trims"
-    printf 'Xclock_n ck_n%s%s term vtx 0 pin_group legs=16\n' "$(code_bits 1 3)" "$trims"
+    printf 'Xclock_p ck_p%s%s term vtx 0 pin_group legs=%d\n' "$(code_bits 1 3)" "$trims" "$clock_legs"
+    printf 'Xclock_n ck_n%s%s term vtx 0 pin_group legs=%d\n' "$(code_bits 1 3)" "$trims" "$clock_legs"
+    if [ "$clock_legs" -ne 16 ]; then
+      printf 'Xclock_park_p ck_p 0 0 0%s term vtx 0 pin_group legs=%d\n' "$trims" $((16 - clock_legs))
+      printf 'Xclock_park_n ck_n 0 0 0%s term vtx 0 pin_group legs=%d\n' "$trims" $((16 - clock_legs))
+    fi
   } > codes.sp
   deck duty benches/blocks/duty.sp
   for file in duty.txt duty.keys; do

@@ -9,8 +9,34 @@ vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 bin=$root/build/bin
 source "$root/benches/run_deck.sh"
 
+# MODE
+mode=long
+if [ $# -gt 0 ]; then
+  [ $# -eq 2 ] && [ "$1" = --mode ] || { echo "usage: benches/lane.sh [--mode long|short]" >&2; exit 2; }
+  mode=$2
+fi
+case $mode in
+  long)
+    words=40                      # 320 bits, so 254 or more compared after warm-up
+    compare=(--min-bits 254)
+    ladder=long4
+    deck=benches/lane.sp
+    ;;
+  short)
+    # 144 bits leave 130 to compare after warm-up, one PRBS7 period and a little more. Every bit
+    # costs seconds of CPU, so short mode sends no more.
+    # The measurement counts clock cycles from the first clk edge, which comes some nanoseconds
+    # after power-up. The short channel's delay then puts the latency near 0 cycles (-1 at ss), so
+    # the window of 62 cycles starts at -8 (note "Latency window of the short lane").
+    words=18
+    compare=(--min-bits 128 --latency-min -8 --latency-max 54)
+    ladder=short4
+    deck=benches/lane_short.sp
+    ;;
+  *) echo "lane: --mode must be long or short" >&2; exit 2 ;;
+esac
+
 # STIMULUS
-words=40                          # 320 bits, so 254 or more compared after warm-up
 ui=500e-12
 tstop=$(awk -v w=$words 'BEGIN { printf "%.3e", w * 4e-9 + 8e-9 }')
 seed_dq=0x01
@@ -20,7 +46,7 @@ seed_agg2=0x33
 for tool in prbs_pwl lane_measure wphy_model; do
   [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing; run make first" >&2; exit 1; }
 done
-[ -f "$root/build/channel/long4.sp" ] || { echo "lane: build/channel/long4.sp is missing; run make first" >&2; exit 1; }
+[ -f "$root/build/channel/$ladder.sp" ] || { echo "lane: build/channel/$ladder.sp is missing; run make first" >&2; exit 1; }
 
 # value NAME FILE prints the number a tool printed as "NAME = number", and stops the bench without one
 value() {
@@ -46,14 +72,18 @@ cd "$run"
 # trained by the logic on the model, with block runs made here at the corner. No code or delay is
 # typed per corner: pu and pd come from the ZQ loop on the leg table, pre, post and phase from
 # training, and the aggressors launch so that their far-end crossings fall on the DQ's (R5, V2).
+# In short mode the block runs park the segments that short mode parks, and the logic trains in
+# short mode.
 blocks=$run/blocks
-step legs bash -c "cd '$root' && bash benches/block_runs.sh '$blocks' --ladder long4 --pu 32 --pd 32 --runs legs"
+model_mode=()
+[ $mode = long ] || model_mode=(--mode "$mode")
+step legs bash -c "cd '$root' && bash benches/block_runs.sh '$blocks' --ladder $ladder --pu 32 --pd 32 --runs legs"
 step zq "$bin/wphy_model" zq --legs "$blocks/legs.txt" > zq.txt
 pu=$(value pu_code zq.txt)
 pd=$(value pd_code zq.txt)
-step blocks bash -c "cd '$root' && bash benches/block_runs.sh '$blocks' --ladder long4 --pu $pu --pd $pd \
-  --runs edges,clock,sampler,aggressor,duty"
-step training "$bin/wphy_model" lane --blocks "$blocks" --bits sent.txt > training_step_rule.txt
+step blocks bash -c "cd '$root' && bash benches/block_runs.sh '$blocks' --ladder $ladder --pu $pu --pd $pd \
+  --runs edges,clock,sampler,aggressor,duty --mode $mode"
+step training "$bin/wphy_model" lane "${model_mode[@]}" --blocks "$blocks" --bits sent.txt > training_step_rule.txt
 
 # AGGRESSOR TIMING
 # The edges run puts the aggressors' far-end crossings on the DQ's isolated step. At the trained taps
@@ -63,15 +93,17 @@ agg_step=$(awk -v launch="$(value launch_s "$blocks/edges.keys")" -v dq="$(value
   -v far="$(value agg_far_cross_s "$blocks/aggressor.keys")" 'BEGIN { printf "%.6e", launch + dq - far }')
 agg_phase=$(awk -v a="$agg_step" -v far="$(value agg_far_cross_s "$blocks/aggressor.keys")" -v ui=$ui \
   'BEGIN { t = a + far; printf "%.2f", (t - ui * int(t / ui)) * 1e12 }')
-step model_phase "$bin/wphy_model" lane --blocks "$blocks" --bits sent.txt --pre "$(value pre training_step_rule.txt)" \
+step model_phase "$bin/wphy_model" lane "${model_mode[@]}" --blocks "$blocks" --bits sent.txt \
+  --pre "$(value pre training_step_rule.txt)" \
   --post "$(value post training_step_rule.txt)" --phase "$(value phase_code training_step_rule.txt)" \
   --trim-main "$(value trim_main training_step_rule.txt)" --trim-clock "$(value trim_clock training_step_rule.txt)" \
   --wave model_phase.txt > model_phase_run.txt
 "$bin/lane_measure" --wave model_phase.txt --bits sent.txt --vdd "$vdd" --aggressor-phase-ps "$agg_phase" \
-  --skip-ns 12 --bitrate 2e9 > model_phase_measure.txt
+  --skip-ns 12 --bitrate 2e9 "${compare[@]}" > model_phase_measure.txt
 shift_ps=$(awk -v o="$(value aggressor_offset_ps model_phase_measure.txt)" 'BEGIN { printf "%.2f", -o }')
 agg=$(awk -v a="$agg_step" -v s="$shift_ps" 'BEGIN { printf "%.6e", a + s * 1e-12 }')
-step retraining "$bin/wphy_model" lane --blocks "$blocks" --bits sent.txt --aggressor-shift-ps "$shift_ps" > training.txt
+step retraining "$bin/wphy_model" lane "${model_mode[@]}" --blocks "$blocks" --bits sent.txt --aggressor-shift-ps "$shift_ps" \
+  > training.txt
 
 [ "$(value pu_code training.txt)" = "$pu" ] && [ "$(value pd_code training.txt)" = "$pd" ] || {
   echo "lane: training found other trim codes than the ZQ loop that set the block runs" >&2; exit 1; }
@@ -103,7 +135,17 @@ code_bits() { local value=$1 width=$2 out="" i; for ((i = width - 1; i >= 0; i--
 # resistance), and the clock's four segments are one clk_segment of 16 legs. The levels
 # tx_slice and clk_fwd wire the same sub-levels one segment at a time. Folding cuts the
 # lane's MOS count about threefold and its CPU time with it (R9).
-main=$((16 - pre - post))
+# Short mode parks segments 8 to 15 and clock segments 2 and 3 (select 0) and has no post cursor.
+if [ $mode = short ]; then
+  [ "$post" -eq 0 ] || { echo "lane: training gave post $post, and short mode has no post cursor" >&2; exit 1; }
+  main=$((8 - pre))
+  parked=8
+  clock_legs=8
+else
+  main=$((16 - pre - post))
+  parked=0
+  clock_legs=16
+fi
 trims="$(code_bits $((63 - pu)) 6)$(code_bits $pd 6)"
 seg_group() {   # name legs select-code
   [ "$2" -gt 0 ] || return 0
@@ -119,37 +161,45 @@ seg_group() {   # name legs select-code
   seg_group seg_pre "$pre" 2     # select 2: the segment sends the pre cursor
   seg_group seg_post "$post" 3   # select 3: the segment sends the post cursor
   seg_group seg_main "$main" 1   # select 1: the segment sends the main cursor
+  seg_group seg_park "$parked" 0
   echo "Xpadp txp vtx 0 io_pad"
   echo "Xpadn txn vtx 0 io_pad"
   echo "Xck_pattern vtx 0 ckph$(code_bits $trim_clock 5) ck_p ck_n vtx 0 cursor_path"
   printf 'Xck_seg ck_p ck_n%s%s\n' "$(code_bits 1 3)" "$(code_bits 1 3)"
-  printf '+%s ckp_tx ckn_tx vtx 0 clk_segment legs=16\n' "$trims"
+  printf '+%s ckp_tx ckn_tx vtx 0 clk_segment legs=%d\n' "$trims" "$clock_legs"
+  if [ "$clock_legs" -ne 16 ]; then
+    printf 'Xck_park ck_p ck_n%s%s\n' "$(code_bits 0 3)" "$(code_bits 0 3)"
+    printf '+%s ckp_tx ckn_tx vtx 0 clk_segment legs=%d\n' "$trims" $((16 - clock_legs))
+  fi
   echo "Xck_padp ckp_tx vtx 0 io_pad"
   echo "Xck_padn ckn_tx vtx 0 io_pad"
 } > codes.sp
 
 # DECK
 kit_buffers clkbuf_8 buf_4
-cp "$root"/build/channel/long4.sp .
+cp "$root/build/channel/$ladder.sp" .
 rm -f lane.txt
-run_deck lane benches/lane.sp
+run_deck lane "$deck"
 [ -s lane.txt ] || { echo "lane: no waveform written" >&2; exit 1; }
 
 # MEASUREMENTS
 # The eye is also read at the sampler's own instant, its aperture centre after the clock edge (V3).
 instant=$(awk -v a="$(value aperture_s "$blocks/sampler.keys")" 'BEGIN { printf "%.2f", a * 1e12 }')
 "$bin/lane_measure" --wave lane.txt --bits sent.txt --vdd "$vdd" --current itx --current irx \
-  --aggressor agg1 --aggressor agg2 --instant-ps "$instant" --skip-ns 12 --bitrate 2e9 > measure.txt
+  --aggressor agg1 --aggressor agg2 --instant-ps "$instant" --skip-ns 12 --bitrate 2e9 "${compare[@]}" > measure.txt
 grep -E '^[a-z_]+ = ' measure.txt
+# vdiff is taken at the DRAM's pads, which are also the sampler inputs.
+[ $mode = long ] || printf 'eye_height_pad_mv = %s\n' "$(value eye_height_mv measure.txt)"
 
 # MODEL UNDER THE LANE'S OWN CONDITIONS
 # Same codes, bits and aggressor streams, no jitter, noise or offset, measured by the same code (R7).
-step model_wave "$bin/wphy_model" lane --blocks "$blocks" --bits sent.txt --pre "$pre" --post "$post" \
+step model_wave "$bin/wphy_model" lane "${model_mode[@]}" --blocks "$blocks" --bits sent.txt --pre "$pre" --post "$post" \
   --phase "$phase" --trim-main "$trim_main" --trim-clock "$trim_clock" --aggressor-shift-ps "$shift_ps" \
   --wave model.txt > model_wave.txt
 "$bin/lane_measure" --wave model.txt --bits sent.txt --vdd "$vdd" --instant-ps "$instant" --skip-ns 12 \
   --aggressor-phase-ps "$(awk -v a="$agg" -v far="$(value agg_far_cross_s "$blocks/aggressor.keys")" -v ui=$ui \
-  'BEGIN { t = a + far; printf "%.2f", (t - ui * int(t / ui)) * 1e12 }')" --bitrate 2e9 > model_measure.txt
+  'BEGIN { t = a + far; printf "%.2f", (t - ui * int(t / ui)) * 1e12 }')" --bitrate 2e9 "${compare[@]}" \
+  > model_measure.txt
 awk -v h="$(value eye_height_mv measure.txt)" -v w="$(value eye_width_ui measure.txt)" \
   -v mh="$(value eye_height_mv model_measure.txt)" -v mw="$(value eye_width_ui model_measure.txt)" 'BEGIN {
   if (h <= 0 || w <= 0) { print "lane: the transistor eye is closed, so the model has nothing to match" > "/dev/stderr"; exit 1 }

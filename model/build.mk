@@ -67,3 +67,13 @@ $(BIN)/logic_bench: $(OBJ)/model/logic_bench.o $(OBJ)/model/logic_reference.o $(
 $(LOGIC_BENCH_TESTS): build/test/%: $(OBJ)/tests/model/%.o $(OBJ)/tests/meas/check.o $(OBJ)/model/logic_reference.o
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -o $@
+
+# TESTS AROUND THE VERILATED LOGIC
+HARNESS_TESTS := build/test/test_model_segments
+
+TESTS += $(HARNESS_TESTS)
+
+$(HARNESS_TESTS): build/test/%: $(OBJ)/tests/model/%.o $(OBJ)/tests/meas/check.o $(OBJ)/model/harness.o \
+                  $(MODEL_LIBRARY) $(VERILATED)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -pthread -o $@

@@ -46,6 +46,40 @@ const char* fail_name(int code)
   return code >= 0 && code < 12 ? names[code] : "unknown";
 }
 
+std::array<int, 32> lane_sides(Mode mode, int pre, int post)
+{
+  if (mode != long_mode && mode != short_mode)
+    throw Error("a trained lane follows the long or the short segment map");
+  const int used = mode == short_mode ? 8 : 16;
+  const int most_post = mode == short_mode ? 0 : 7;
+  if (pre < 0 || pre > 3 || post < 0 || post > most_post)
+    throw Error("taps pre " + std::to_string(pre) + ", post " + std::to_string(post) +
+                " are outside pre 0 to 3, post 0 to " + std::to_string(most_post));
+  std::array<int, 32> sides{};
+  for (int s = 0; s < 16; ++s) {
+    int code = main_cursor;
+    if (s < pre)
+      code = pre_cursor;
+    else if (s >= used)
+      code = park;
+    else if (s >= used - post)
+      code = post_cursor;
+    sides[static_cast<std::size_t>(s)] = sides[static_cast<std::size_t>(s + 16)] = code;
+  }
+  return sides;
+}
+
+std::array<int, 8> clock_sides(Mode mode)
+{
+  if (mode != long_mode && mode != short_mode)
+    throw Error("a trained clock follows the long or the short segment map");
+  std::array<int, 8> sides{};
+  for (int k = 0; k < 4; ++k)
+    sides[static_cast<std::size_t>(k)] = sides[static_cast<std::size_t>(k + 4)] =
+        mode == short_mode && k >= 2 ? park : main_cursor;
+  return sides;
+}
+
 struct Harness::Top {
   VerilatedContext context;
   Vwphy_byte logic{&context, "wphy_byte"};

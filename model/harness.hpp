@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <functional>
 #include <memory>
 #include <vector>
@@ -91,6 +92,14 @@ struct Status {
 
 Status decode_status(int value);
 const char* fail_name(int code);
+
+// Mode field of CTRL
+enum Mode { long_mode = 0, short_mode = 1, margin_mode = 2, calibrate_mode = 3 };
+
+// Select codes that a trained lane holds in long or short mode at taps pre and post: lane sides are P of
+// segments 0 to 15, then N, and clock sides P of clock segments 0 to 3, then N.
+std::array<int, 32> lane_sides(Mode mode, int pre, int post);
+std::array<int, 8> clock_sides(Mode mode);
 
 // One stretch of constant settings on the link, as the training sequencer holds it for a point.
 struct Point {

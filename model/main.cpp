@@ -24,8 +24,9 @@ namespace {
 const char* usage =
     "usage: wphy_model zq   --legs FILE [--vdd 1.8] [--zq-seed S]\n"
     "       wphy_model byte --blocks DIR [--legs FILE] [--trace FILE] [--bathtub FILE] [ASSUMPTIONS]\n"
-    "       wphy_model lane --blocks DIR --bits FILE [--legs FILE] [--wave FILE] [--pre P --post Q --phase F\n"
-    "                       --trim-main M --trim-clock C] [--aggressor-shift-ps T] [--vdd 1.8]\n"
+    "       wphy_model lane --blocks DIR --bits FILE [--mode long|short] [--legs FILE] [--wave FILE]\n"
+    "                       [--pre P --post Q --phase F --trim-main M --trim-clock C] [--aggressor-shift-ps T]\n"
+    "                       [--vdd 1.8]\n"
     "ASSUMPTIONS: [--rj-ps 2] [--noise-mv 1] [--offset-limit-mv 20] [--duty-limit-pct 1] [--rx-duty-pct 1.18]\n"
     "             [--tx-duty-sigma-pct 1.37] [--offset-seed S] [--noise-seed S] [--duty-seed S] [--zq-seed S]\n"
     "             [--estimate-bits 32767]\n";
@@ -445,7 +446,11 @@ int byte_main(const std::vector<std::string>& args)
 int lane_main(const std::vector<std::string>& args)
 {
   meas::Options options(args, {"--blocks", "--bits", "--legs", "--wave", "--pre", "--post", "--phase", "--vdd",
-                               "--zq-seed", "--aggressor-shift-ps", "--trim-main", "--trim-clock"});
+                               "--zq-seed", "--aggressor-shift-ps", "--trim-main", "--trim-clock", "--mode"});
+  const std::string mode_name = options.text("--mode", "long");
+  if (mode_name != "long" && mode_name != "short")
+    throw Error("--mode must be long or short");
+  const Mode mode = mode_name == "short" ? short_mode : long_mode;
   const std::string folder = options.text("--blocks");
   const std::vector<int> sent = meas::read_bit_file(options.text("--bits"));
   const double vdd = options.number("--vdd", 1.8);
@@ -481,6 +486,8 @@ int lane_main(const std::vector<std::string>& args)
     phase = static_cast<int>(options.integer("--phase"));
     if (pre < 0 || pre > 3 || post < 0 || post > 7 || pre + post > 16 || phase < 0 || phase > 31)
       throw Error("codes out of range: pre 0 to 3, post 0 to 7, phase 0 to 31");
+    if (mode == short_mode && post != 0)
+      throw Error("short mode has no post cursor, so --post must be 0");
   } else {
     const double start = cpu_seconds();
     const ZqLoop loop = zq_loop(options, options.text("--legs", folder + "/legs.txt"), ideal);
@@ -489,7 +496,8 @@ int lane_main(const std::vector<std::string>& args)
     harness.reset();
     harness.write(reg::lanes, 0x01);
     const long bits_before = harness.line_bits();
-    const Trained trained = run_until_done(harness, reg::start | reg::mode_long);
+    const int control = reg::start | (mode == short_mode ? reg::mode_short : reg::mode_long);
+    const Trained trained = run_until_done(harness, control);
     check_codes(harness, blocks.edges);
     pre = trained.pre[0];
     post = trained.post[0];
@@ -527,17 +535,10 @@ int lane_main(const std::vector<std::string>& args)
     if (count % 8 != 0)
       throw Error(options.text("--bits") + ": " + std::to_string(count) + " bits, not whole words of 8");
     ByteLink link(blocks, lane_ladder(count + 16, shift), ideal);
-    std::array<int, 32> sides{};
-    for (int s = 0; s < 16; ++s) {
-      int code = s < pre ? pre_cursor : (s >= 16 - post ? post_cursor : main_cursor);
-      sides[static_cast<std::size_t>(s)] = sides[static_cast<std::size_t>(s + 16)] = code;
-    }
-    link.set_lane(0, data_cursors(sides));
+    link.set_lane(0, data_cursors(lane_sides(mode, pre, post)));
     link.set_tx_duty(0, paths.shift_pct(0, trim_main));
     link.set_clock_duty(paths.shift_pct(clock_path, trim_clock));
-    std::array<int, 8> clock_sides;
-    clock_sides.fill(main_cursor);
-    link.set_clock(clock_cursors(clock_sides));
+    link.set_clock(clock_cursors(clock_sides(mode)));
     link.set_phase(phase);
     const double stop = static_cast<double>(count / 8) * 4e-9 + 8e-9;
     const long total = static_cast<long>(std::ceil((stop + 4e-9) / unit_interval)) + 2 * link.span();
