@@ -66,26 +66,26 @@ Xf3n2 fall3 dt3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 * RISE BANK
 * A unit is an nmos gate cap behind a pmos switch, which passes the upper part of the gate_p
 * fall where b2p and a2p turn on.
-Xrs0 rise_cap0 rise0b gate_p vdd sky130_fd_pr__pfet_01v8 W=0.55 L=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68   $ below 10 ps with its unit, so a unit is worth as much on a slow edge as on a fast one
-Xrc0 vss rise_cap0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.57 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 2.4 fF, 0.56 % of the period a unit at tt
-Xrs1 rise_cap1 rise1b gate_p vdd sky130_fd_pr__pfet_01v8 W=0.55 L=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=2
-Xrc1 vss rise_cap1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.57 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-Xrs2 rise_cap2 rise2b gate_p vdd sky130_fd_pr__pfet_01v8 W=0.55 L=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=4
-Xrc2 vss rise_cap2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.57 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-Xrs3 rise_cap3 rise3b gate_p vdd sky130_fd_pr__pfet_01v8 W=0.55 L=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=8
-Xrc3 vss rise_cap3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.57 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
+Xrs0 rise_cap0 rise0b gate_p vdd sky130_fd_pr__pfet_01v8 W=0.9 L=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ below 10 ps with its unit; at 0.55 um it held the range to +6.5 % at ff
+Xrc0 vss rise_cap0 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.57 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ 3.9 fF, about 0.66 % of the period a unit at tt, +7.9 % at code 31 at ff
+Xrs1 rise_cap1 rise1b gate_p vdd sky130_fd_pr__pfet_01v8 W=0.9 L=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=2
+Xrc1 vss rise_cap1 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.57 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2
+Xrs2 rise_cap2 rise2b gate_p vdd sky130_fd_pr__pfet_01v8 W=0.9 L=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=4
+Xrc2 vss rise_cap2 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.57 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4
+Xrs3 rise_cap3 rise3b gate_p vdd sky130_fd_pr__pfet_01v8 W=0.9 L=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=8
+Xrc3 vss rise_cap3 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.57 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=8
 
 * FALL BANK
 * The mirror of the rise bank on gate_n, plus one unit on dt4 low, so code 0 carries 16 units.
-Xfs0 fall_cap0 fall0 gate_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ passes the lower part of the gate_n rise where b2n and a2n turn on
-Xfc0 vdd fall_cap0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.262 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 1.1 fF, 0.59 % of the period a unit at tt
-Xfs1 fall_cap1 fall1 gate_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+Xfs0 fall_cap0 fall0 gate_n vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ passes the lower part of the gate_n rise; its drain loads gate_n as the rise switches load gate_p, so code 16 keeps its duty
+Xfc0 vdd fall_cap0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.262 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 1.1 fF, about 0.78 % of the period a unit at tt
+Xfs1 fall_cap1 fall1 gate_n vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2
 Xfc1 vdd fall_cap1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.262 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-Xfs2 fall_cap2 fall2 gate_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+Xfs2 fall_cap2 fall2 gate_n vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=4
 Xfc2 vdd fall_cap2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.262 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-Xfs3 fall_cap3 fall3 gate_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+Xfs3 fall_cap3 fall3 gate_n vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=8
 Xfc3 vdd fall_cap3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.262 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-Xfsu fall_capu dt4b gate_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfsu fall_capu dt4b gate_n vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Xfcu vdd fall_capu vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.262 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT COMPLEMENTS

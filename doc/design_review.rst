@@ -214,9 +214,9 @@ next stages by a reader who had no part in it (T rows).
        the even and odd samplers' ranges. The model runs the same steps on the duty block run.
      - Row cursor_duty_mismatch, now the residual after a trim sweep of each mismatch sample. Rows of the duty
        detector bench (duty_detector_gain, _offset, _ripple, _settling, duty_chop_*) and duty_loop_residual.
-       Row timing_margin on the model bench, met at tt and ss once the model's lanes took their duty shifts
-       the right way (note "Duty shifts of the data lanes taken the wrong way in the model"); at ff the clock
-       path runs out of trim range (note "Clock path out of trim range at ff").
+       Rows timing_margin and lanes_trained on the model bench, met at every corner once the model's lanes
+       took their duty shifts the right way (note "Duty shifts of the data lanes taken the wrong way in the
+       model") and the rise bank grew for the clock path at ff (note "Clock path out of trim range at ff").
    * - V2
      - The aggressor launch delays were typed per corner from earlier runs. A crossed corner or a circuit
        change moves the DQ delay unnoticed, and 206 ps off the DQ edges gave 338 mV against 457 mV aligned.

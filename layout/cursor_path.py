@@ -71,14 +71,14 @@ def pairs(start, mid, first, second, ends, count):
 
 
 def switches(k, m):
-    return dict(name="switch%d" % k, wp=550, wn=420, bars=["rise%db" % k, "fall%d" % k],
+    return dict(name="switch%d" % k, wp=900, wn=650, bars=["rise%db" % k, "fall%d" % k],
                 p=fingers("gate_p", "rise%db" % k, "rise_cap%d" % k, m),
                 n=fingers("fall_cap%d" % k, "fall%d" % k, "gate_n", m))
 
 
 # The kit's 5 nm grid has no 0.262 um gate, and 0.26 um lies within the 1 % that LVS allows.
 def caps(k, m):
-    return dict(name="cap%d" % k, wp=500, wn=500, lp=260, ln=570, bars=["rise_cap%d" % k, "fall_cap%d" % k],
+    return dict(name="cap%d" % k, wp=500, wn=800, lp=260, ln=570, bars=["rise_cap%d" % k, "fall_cap%d" % k],
                 p=fingers("vdd", "fall_cap%d" % k, "vdd", m), n=fingers("vss", "rise_cap%d" % k, "vss", m))
 
 
@@ -92,7 +92,7 @@ def decode(k, m):
 
 BANK = [caps(3, 8), switches(3, 8)] + decode(0, 1) + [switches(0, 1), caps(0, 1)]
 BANK += [dict(name="d4", wp=420, wn=420, p="vdd dt4 dt4b", n="vss dt4 dt4b"),
-         dict(name="unit_switch", wp=420, wn=420, p="- - -", n="gate_n dt4b fall_capu"),
+         dict(name="unit_switch", wp=420, wn=650, p="- - -", n="gate_n dt4b fall_capu"),
          dict(name="unit_cap", wp=500, wn=500, lp=260, p="vdd fall_capu vdd", n="- - -"),
          switches(1, 2), caps(1, 2), switches(2, 4), caps(2, 4)]
 DECODE = decode(3, 8) + decode(1, 2) + decode(2, 4)

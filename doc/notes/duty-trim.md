@@ -50,3 +50,16 @@ Bench `cursor` now takes the duty of the clock-pattern path at code 16 as duty_u
 - The range above code 16 is 6.28 % at ff, against ±7.5 % in the interface agreement. The rise bank's steps shrink from tt to ff by 0.75, against 0.87 for the fall bank, and a larger rise unit would take the tt steps over 0.6 %. At ff the trim must cover the mismatch spread, which shrinks with the delays, and the -0.26 % at code 16.
 - A trim moves one mux window end later, so the hold margin of the cursor mux inputs shrinks on that side. In the serializer bench at tt, cursor_hold_ns reads 108.6 ps at code 16, 65.4 ps at code 24 and 81.1 ps at code 8 (runs duty/ser2_tt, duty/ser24_tt, duty/ser8_tt, the bench's three data paths set to that code). serial_hold_slack asks for 50 ps, which a main code above about 27 would break at tt, while code 0 would keep about 54 ps. The 3σ mismatch of the path now asks for codes 14 to 19 (next section), well inside that.
 - The ck1g pin load of a cursor path doubles to 7.4 fF.
+
+## Wider rise bank
+
+The clock path ran out of range above code 16 at ff on the extracted cell (+5.9 % against about +7 % needed, note "Clock path out of trim range at ff"). The rise units are now 0.8 µm caps behind 0.9 µm switches, and the fall switches 0.65 µm, so that the larger drains on gate_p are matched on gate_n. The duty block runs on the extracted cell give (runs me/m9_tt, me/m9_ss, me/m9_ff, main path):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| range above code 16 (code 31) | +9.94 % | +11.58 % | +7.94 % |
+| range below code 16 (code 0) | -12.41 % | -13.63 % | -12.07 % |
+| first step above 16 | 0.86 % | 1.51 % | 0.70 % |
+| code 16 against ck1g | -0.32 % | +0.03 % | -0.37 % |
+
+The drawn cell grew from 805.95 to 828.19 µm².
