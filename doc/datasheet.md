@@ -1,0 +1,183 @@
+# tailored-write-phy: write-direction DQ slice
+
+tailored-write-phy is the write-direction DQ slice of a memory controller's DRAM interface on SKY130 at 1.8 V. One lane carries 2 Gb/s NRZ on one differential pair, and a byte is eight lanes and one forwarded 1 GHz clock, trained together by the byte's logic. All equalisation, margining and timing calibration sit on the controller side. The DRAM end of the slice (termination, clock receiver and samplers) is part of the IP so that a lane can be judged end to end.
+
+The transmitter is a half-rate serialiser (8:4, 4:2, a retimer and three final 2:1 muxes for the pre, main and post cursors) driving 16 source-series-terminated segments a side. The same segments form a three-tap FFE in long mode, a data set and an offset set in margin mode, and a 100 Ω driver with post off in short mode. A four-segment copy of the driver forwards the clock. Every cursor path carries a 5-bit duty trim set by the logic from an RC duty detector read by the ZQ comparator. The logic calibrates the driver against an off-chip 200 Ω resistor, trims every duty, searches the FFE taps and centres the byte's one phase code.
+
+```
+ wphy_byte (8 lanes)        TX slice                                            DRAM end
+ word[15:0] @125M -> gearbox -> d[7:0], ck250 -> 8:4 -> 4:2 -> ffe_retime -> cursor_path x3 -> 16 segments a side -> pad == channel == pad -> rx_term, strongarm x2 -> sr_latch
+ ZQ FSM, duty FSM <- chopped strongarm <- replica legs, duty detectors           ck1g (phase code) -> cursor_path -> 4 clock segments -> pad == clock pair == pad -> rx_term -> clk_rx -> clk, clkb
+```
+
+## Pins
+
+### Transmitter, one lane (tx_slice)
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| d7 to d0 | in | word bits at 250 MHz from the byte's gearbox, d0 first on the line |
+| ck250, ck500, ck1g | in | serialiser clocks, rising edges aligned; ck250 is forwarded by the byte's logic |
+| s0p2 to s15n0 | in | 3-bit select code of each data segment side (sKp for side P of segment K, sKn for side N): 0, 6, 7 park, 1 main, 2 pre, 3 post, 4 high, 5 low |
+| pun5 to pun0, pd5 to pd0 | in | impedance trim of every leg, pull-up active low |
+| dt4 to dt0 | in | duty trim of the lane's three cursor paths, code 16 centre |
+| padp, padn | out | the lane's pads |
+| vdd, vss | supply | 1.8 V ± 5 % |
+
+### Forwarded clock (clk_fwd) and ZQ (zq_cal)
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| ck1g_ph | in | ck1g delayed by the phase code, 31.25 ps a step, modulo 32 |
+| c0p2 to c3n0 | in | select code of each clock segment side |
+| dt4 to dt0 | in | duty trim of the clock-pattern cursor path |
+| pun5 to pun0, pd5 to pd0 | in | the same impedance trim as the lanes |
+| padp, padn | out | clock pads |
+| zq | analog | ZQ pad, to 200 Ω off chip to vdd |
+| pd_on, pu_on, swap, strobe, duty_on | in | replica enables, chop, comparator clock, detector bus select |
+| det_p, det_n | analog | duty detector bus, one path at a time |
+| high | out | comparator decision, to the logic's zq_high |
+
+### DRAM end (dram_end)
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| dqp, dqn, ckp, ckn | in | far-end pads of the lane and the clock pair |
+| q_even, q_odd | out | decisions of the samplers on clk and clkb, held a full period by SR latches |
+| clk, clkb | out | the clock receiver's outputs |
+
+The logic's own ports are listed in `rtl/README.md`.
+
+## Registers
+
+The byte's registers are 16 bits at addresses 0x00 to 0x38 on clk_word. The main ones are below, and `rtl/README.md` gives every field.
+
+| Address | Register | Use |
+|---|---|---|
+| 0x00 | CTRL | start, mode (0 long, 1 short, 2 margin, 3 calibrate), override, PRBS |
+| 0x01 | STATUS | step, busy, done, fail code, loaded |
+| 0x02 | TRIM | pu, pd from ZQ |
+| 0x03 | PHASE | the byte's phase code |
+| 0x04 | OFFSET | margining offset code, -4 to +4 |
+| 0x05 | LANES | lanes taking part in training |
+| 0x07 | DUTY | duty comparison settle, clock trim gain and passes, step skips |
+| 0x08 to 0x0F | TAPS_n | pre and post of lane n |
+| 0x10 to 0x17 | ERRORS_n | errors of lane n in its last point |
+| 0x18 to 0x1F | SEED_n | PRBS7 seed of lane n |
+| 0x20 to 0x25 | TIMEOUT_* , BITS_PER_POINT | time-outs in units of 256 cycles, bits a point |
+| 0x26, 0x27 | CLOCK_SKEW, DUTY_PATH | last clock pass, last duty search |
+| 0x28 to 0x2F | LATENCY_n | loop delay of lane n |
+| 0x30 to 0x38 | TRIM_MAIN_n, TRIM_CLOCK | duty trims |
+
+## Modes
+
+| Mode | Segments a side | Swing at a matched pad |
+|---|---|---|
+| long | pre 0 to 3, post 0 to 7, the rest main | ±0.9 V peak |
+| margin | data set of 12 (pre 0 to 2, post 0 to 5), offset set of 4, code -4 to +4 | about 56 mV a code at the TX pad |
+| short | pre 0 to 3 and main on 8 segments, 8 parked, post off | ±0.6 V peak, 100 Ω source |
+| calibrate | every segment parked, replica legs on the ZQ pad | none |
+
+In margin mode an active offset segment is held high on one side and low on the other, and unused offset segments are held in pairs, one both high and one both low. At the odd codes the unpaired segment sends main, so the impedance and the common mode stay put and the data set is 13 segments instead of 12. Every segment is parked after reset, during calibration and after a failed training.
+
+## Training
+
+A start in long mode runs these steps in order, each with its own time-out and fail code:
+
+1. Duty trims. Every lane sends the clock pattern with its segments parked, and the duty FSM walks each lane's main trim and then the clock path's trim from code 16 until its detector reads half, chopping the comparator.
+2. ZQ pull-down, then pull-up, each a chopped 6-bit successive approximation against 200 Ω, keeping the mean code.
+3. FFE search in margin mode: every (pre, post) of the data set, each over the 32 phase codes and the 9 offset codes, scored by its error-free points, with total errors breaking ties.
+4. The winner mapped to 16 segments and compared in long mode with its two nearest post settings.
+5. Clock trim: the even and odd samplers' error-free phase ranges are found apart, and the clock path's trim moves until their centres agree.
+6. Phase scan and centring: the byte's code is the centre of the overlap of all lanes' error-free ranges, modulo 32, and a last point runs at the trained codes.
+
+Short mode runs the duty trims, ZQ, the clock trim and steps 6 with pre 0 and post off. Margin and calibrate modes run the duty trims and ZQ. At 125 MHz a long-mode training takes 1.65 ms and a short-mode one 119 µs.
+
+## Results
+
+Figures below come from `signoff sim signoff/wphy.toml BENCH --corner C` runs and the clean-clone CI run of commit 8751555, on this machine, with the run named beside each table. "Schematic" means transistor cells from `cells/` with the one drawn block, cursor_path, always simulated from its extracted netlist (capacitance only); "model" means the C++ link model on block runs of those same transistors at the corner. No figure comes from silicon. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high poly and capacitors) and ff (1.89 V, -40 °C, low). The long-mode, short-mode, margining and detector runs were made on the cursor_path before its rise bank was widened for the clock path at ff (note "Clock path out of trim range at ff"), which leaves code 16 within the same ±1 % of duty; the byte's model runs and the drawn block's figures are on the present cell.
+
+### Long mode, one lane on transistors
+
+PRBS7 at 2 Gb/s through the long channel (10.4 dB at 1 GHz) with both neighbouring aggressors switching, codes trained by the logic on the model (clean-clone CI run of commit 8751555, schematic with extracted cursor_path):
+
+| Corner | Errors / bits | Eye height | Eye width | Energy |
+|---|---|---|---|---|
+| tt | 0 / 308 | 511.0 mV | 0.551 UI | 30.47 pJ/bit |
+| ss | 0 / 308 | 517.7 mV | 0.557 UI | 27.23 pJ/bit |
+| ff | 0 / 306 | 491.3 mV | 0.610 UI | 33.92 pJ/bit |
+
+Limits: no errors, 120 mV and 0.5 UI at the sampler inputs, 35 pJ/bit at tt. At ss the logic chose pu 36, pd 45, pre 0, post 4, phase 13 and duty trims of 17 for the main and clock paths. Those runs came before the model took the lanes' duty shifts the right way (note "Duty shifts of the data lanes taken the wrong way in the model"), which changes the model's waveform in the lane bench and may move the trained phase, but not the duty trims, since the detector loop was already right.
+
+### Short mode, one lane on transistors
+
+Post off, 8 data and 2 clock segments parked, the short channel (3.3 dB at 1 GHz), codes trained by the logic on the model in short mode (runs short/short_tt2, short/short_ss2, short/short_ff, schematic with extracted cursor_path):
+
+| Corner | pu, pd, phase | Errors / bits | Eye height at the pad | Eye width | Energy |
+|---|---|---|---|---|---|
+| tt | 20, 21, 15 | 0 / 130 | 710.6 mV | 0.753 UI | 18.05 pJ/bit |
+| ss | 36, 45, 14 | 0 / 132 | 628.9 mV | 0.508 UI | 16.21 pJ/bit |
+| ff | 8, 5, 17 | 0 / 130 | 734.6 mV | 0.785 UI | 20.03 pJ/bit |
+
+Limits: no errors and 200 mV at every corner; 20 pJ/bit at tt is a stretch goal, met.
+
+### The byte on the model
+
+Eight lanes and the clock pair on the nine-pair ladder, trained by the logic, eye at an estimated 1e-12 with 2 ps rms of random jitter, 1 mV rms of noise, sampler offsets with the worst lane at 20 mV, duty mismatch with the worst lane and the clock path at 3 sigma (1.37 % sigma), and RX duty errors of 1.18 % (runs me/m9_tt, me/m9_ss, me/m9_ff, model on block runs of the schematic with extracted cursor_path):
+
+| Corner | Lanes trained | Main trims | Clock trim | Phase | Timing margin |
+|---|---|---|---|---|---|
+| tt | 8 | 14 to 19 | 24 | 15 | 0.404 UI |
+| ss | 8 | 13 to 17 | 20 | 13 | 0.343 UI |
+| ff | 8 | 13 to 21 | 30 | 17 | 0.383 UI |
+
+Limit: 0.3 UI and all eight lanes at every corner. At ff the clock trim sits at the clock step's limit of 30 with no skew left, so the trim's range is met there with little to spare.
+
+### Margining
+
+Offset at the DRAM pad for codes -4 to +4 in margin mode, transistor tx_slice on the long channel (runs margin/tt, margin/ss, margin/ff):
+
+| Corner | Largest positive | Largest negative | Step at the DRAM pad | Reversals |
+|---|---|---|---|---|
+| tt | 218.1 mV | 218.1 mV | 53.8 to 55.0 mV | 0 |
+| ss | 223.0 mV | 223.1 mV | 54.0 to 57.2 mV | 0 |
+| ff | 209.7 mV | 209.7 mV | 52.2 to 52.7 mV | 0 |
+
+Limits: 120 mV each way and no reversal. At the odd codes the common mode stays within 0.43 mV of code 0.
+
+### Calibration and duty correction
+
+| Figure | tt | ss | ff | Source and run |
+|---|---|---|---|---|
+| pull-up, pull-down after ZQ | 49.3, 50.6 Ω | 48.6, 48.3 Ω | 50.5, 50.8 Ω | schematic, zq bench (me/zq_tt at tt, the clean-clone run of 8751555 at ss and ff) |
+| duty detector gain | 36.9 mV/% | 35.2 mV/% | 38.8 mV/% | extracted cursor_path, duty_det bench (me/dutycfg) |
+| duty detector offset | +0.02 mV | -11.84 mV | +4.96 mV | same, and at ss run me/det9_ss on the present cell (-10.45 mV before the rise bank grew) |
+| chopped comparator threshold, 11 mV offset applied | -1 mV | -1 mV | +1 mV | same |
+| closed duty loop on transistors: code, residual | 17, -0.39 % | | | extracted cursor_path, duty_loop bench at tt only (me/dutycfg) |
+
+Limits: 45 to 55 Ω after ZQ; the detector and loop rows are the project's own (gain 30 mV/% or more, offset within ±10 mV, residual within ±0.5 %). The detector's offset at ss misses its row by 1.8 mV, 0.05 % of duty, and stands in `signoff/pending`.
+
+### Drawn block
+
+cursor_path is 34.23 × 24.12 µm (828.19 µm²). It has no DRC error in the kit's KLayout deck or in Magic's full rules, LVS matches its schematic, and its clock-pattern duty at code 16 is within the ±1 % of its row at tt, ss and ff on the extracted netlist (`signoff run signoff/wphy_cursor.toml`, SIGNOFF PASS, run me/cur9). Its duty trim spans +9.9 / -12.4 % at tt, +11.6 / -13.6 % at ss and +7.9 / -12.1 % at ff about code 16 (duty block runs of me/m9_*).
+
+### Logic
+
+wphy_byte synthesises with Yosys to 0.404 mm² of sky130hd cells with no latch. The logic bench runs 23 cases around the model with no failure, and no output is unknown after reset in Icarus (run me/logic1). FLOW_PLACEHOLDER
+
+## Plots
+
+| Plot | What | Script |
+|---|---|---|
+| `doc/plots/channel_loss.png` | loss and far-end crosstalk of the channels | `scripts/plot_channel.py` |
+| `doc/plots/lane_eye_tt.png` | the transistor lane's eye at tt | `scripts/plot_eye.py` |
+| `doc/plots/model_training_tt.png` | error-free points of each tap setting and the byte's phase overlap | `scripts/plot_training.py` |
+| `doc/plots/model_bathtub_tt.png` | bathtubs of every sampler | `scripts/plot_bathtub.py` |
+| `doc/plots/margin_scan.png` | offset against code at ss and ff, and the model's voltage-time error map | `scripts/plot_margin.py` |
+| `doc/plots/cursor_path_layout.png` | the drawn cursor_path | `layout/render.py` |
+
+The training, bathtub and eye plots were made before the duty trims and the drawn cursor_path.
+
+## Out of reach and open
+
+No row of the specification is left out of reach. Every open item, with its reason, is listed in `signoff/pending`, which CI prints.
