@@ -2,7 +2,7 @@
 
 tailored-write-phy is the write-direction DQ slice of a memory controller's DRAM interface on SKY130 at 1.8 V, carrying 2 Gb/s NRZ on one differential pair. All equalisation and margining sit on the controller side. A segmented source-series-terminated (SST) driver of 16 segments per side forms a three-tap FFE, the same segments regroup into data and offset sets for a transmitter-side margining offset, and a four-segment copy of the driver forwards a 1 GHz clock. The DRAM end holds a 100 Ω termination, a clock receiver and two half-rate StrongARM samplers with SR latches.
 
-Every block of the lane's data and clock paths is on transistors (`cells/`, one leaf a file, with the levels `tx_slice`, `clk_fwd`, `dram_end` and `zq_cal` in `levels/`), beside the channel generator (`channel/`), the lane's measurements in C++ (`meas/`), the logic of the byte in SystemVerilog (`rtl/`, described in its own README) and a bit-by-bit C++ link model around the Verilated logic (`model/`, described in `doc/model.md`). The logic trims the duty of every cursor path from a detector read by the ZQ comparator, calibrates the driver by ZQ and trains the taps, the clock path's duty and the forwarded-clock phase on the model, and the transistor lane runs with the codes it found. cursor_path, the final mux with its ck1g split, duty trim and pre-driver, is drawn by `layout/cursor_path.py` (klayout.db), and every bench simulates its extracted netlist. The margining and short-mode benches run on transistors, and `flow/` takes the logic through the kit's stock OpenROAD flow. The datasheet, `doc/datasheet.md`, describes the IP and gives its results at every corner; `signoff/pending` lists what is still open.
+Every block of the lane's data and clock paths is on transistors (`cells/`, one leaf a file, with the levels `tx_slice`, `clk_fwd`, `dram_end` and `zq_cal` in `levels/`), beside the channel generator (`channel/`), the lane's measurements in C++ (`meas/`), the logic of the byte in SystemVerilog (`rtl/`, described in its own README) and a bit-by-bit C++ link model around the Verilated logic (`model/`, described in `doc/model.md`). The logic trims the duty of every cursor path from a detector read by the ZQ comparator, calibrates the driver by ZQ and trains the taps, the clock path's duty and the forwarded-clock phase on the model, and the transistor lane runs with the codes it found. cursor_path, the final mux with its ck1g split, duty trim and pre-driver, is drawn by `layout/cursor_path.py` (klayout.db), and every bench simulates its extracted netlist. The margining and short-mode benches run on transistors; the logic's OpenROAD flow is not part of CI yet. The datasheet, `doc/datasheet.md`, describes the IP and gives its results at every corner; `signoff/pending` lists what is still open.
 
 ```
  word bits d[7:0] @250M -> 8:4 (ck250) -> 4:2 (ck500) -> ffe_retime (ck1g) -> cursor_path x3 (pre, main, post)

@@ -163,7 +163,7 @@ cursor_path is 34.23 × 24.12 µm (828.19 µm²). It has no DRC error in the kit
 
 ### Logic
 
-wphy_byte synthesises with Yosys to 0.404 mm² of sky130hd cells with no latch. The logic bench runs 23 cases around the model with no failure, and no output is unknown after reset in Icarus (run me/logic1). FLOW_PLACEHOLDER
+wphy_byte synthesises with Yosys to 0.404 mm² of sky130hd cells with no latch. The logic bench runs 23 cases around the model with no failure, and no output is unknown after reset in Icarus (run me/logic1). The logic's place-and-route flow and its slack and violation rows are not yet part of CI, and stand in `signoff/pending`.
 
 ## Plots
 
