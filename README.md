@@ -18,14 +18,14 @@ The datasheet gives every result with its run and its source. In short, on trans
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| long mode, errors / bits, eye height, eye width (clean-clone CI run of 8751555) | 0 / 308, 511.0 mV, 0.551 UI | 0 / 308, 517.7 mV, 0.557 UI | 0 / 306, 491.3 mV, 0.610 UI | 0, 120 mV, 0.5 UI |
-| long mode, energy (same run) | 30.47 pJ/bit | 27.23 | 33.92 | 35 at tt |
-| short mode, errors / bits, eye height at the pad (runs short/short_*) | 0 / 130, 710.6 mV | 0 / 132, 628.9 mV | 0 / 130, 734.6 mV | 0, 200 mV |
-| short mode, energy (same runs) | 18.05 pJ/bit | 16.21 | 20.03 | 20 at tt, stretch |
+| long mode, errors / bits, eye height, eye width (clean-clone CI run of af14a9d) | 0 / 308, 459.5 mV, 0.565 UI | 0 / 308, 509.4 mV, 0.585 UI | 0 / 306, 466.0 mV, 0.619 UI | 0, 120 mV, 0.5 UI |
+| long mode, energy (same run) | 29.93 pJ/bit | 27.26 | 33.30 | 35 at tt |
+| short mode, errors / bits, eye height at the pad (same run) | 0 / 130, 706.3 mV | 0 / 132, 621.8 mV | 0 / 130, 727.9 mV | 0, 200 mV |
+| short mode, energy (same run) | 18.09 pJ/bit | 16.24 | 20.05 | 20 at tt, stretch |
 | margining offset, largest positive / negative (runs margin/*) | 218.1 / 218.1 mV | 223.0 / 223.1 mV | 209.7 / 209.7 mV | 120 mV, no reversal |
-| byte on the model, lanes trained, timing margin (runs me/m9_*) | 8, 0.404 UI | 8, 0.343 UI | 8, 0.383 UI | 8, 0.3 UI |
+| byte on the model, lanes trained, timing margin (runs me/m9_* and the same CI run) | 8, 0.404 UI | 8, 0.343 UI | 8, 0.383 UI | 8, 0.3 UI |
 
-The long and short lanes above ran before the duty trim's rise bank was widened for the clock path at ff (note "Clock path out of trim range at ff"); the CI run of the final commit repeats them on the present cell. Every open item stands in `signoff/pending` with its reason.
+The duty trim's rise bank was widened for the clock path at ff in this step (note "Clock path out of trim range at ff"). Every open item stands in `signoff/pending` with its reason.
 
 ## Commands
 

@@ -95,35 +95,35 @@ Short mode runs the duty trims, ZQ, the clock trim and steps 6 with pre 0 and po
 
 ## Results
 
-Figures below come from `signoff sim signoff/wphy.toml BENCH --corner C` runs and the clean-clone CI run of commit 8751555, on this machine, with the run named beside each table. "Schematic" means transistor cells from `cells/` with the one drawn block, cursor_path, always simulated from its extracted netlist (capacitance only); "model" means the C++ link model on block runs of those same transistors at the corner. No figure comes from silicon. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high poly and capacitors) and ff (1.89 V, -40 °C, low). The long-mode, short-mode, margining and detector runs were made on the cursor_path before its rise bank was widened for the clock path at ff (note "Clock path out of trim range at ff"), which leaves code 16 within the same ±1 % of duty; the byte's model runs and the drawn block's figures are on the present cell.
+Figures below come from `signoff sim signoff/wphy.toml BENCH --corner C` runs and the clean-clone CI run of commit af14a9d, on this machine, with the run named beside each table. "Schematic" means transistor cells from `cells/` with the one drawn block, cursor_path, always simulated from its extracted netlist (capacitance only); "model" means the C++ link model on block runs of those same transistors at the corner. No figure comes from silicon. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high poly and capacitors) and ff (1.89 V, -40 °C, low). The margining and detector runs named below were made on the cursor_path before its rise bank was widened for the clock path at ff (note "Clock path out of trim range at ff"); the CI run repeats them on the present cell.
 
 ### Long mode, one lane on transistors
 
-PRBS7 at 2 Gb/s through the long channel (10.4 dB at 1 GHz) with both neighbouring aggressors switching, codes trained by the logic on the model (clean-clone CI run of commit 8751555, schematic with extracted cursor_path):
+PRBS7 at 2 Gb/s through the long channel (10.4 dB at 1 GHz) with both neighbouring aggressors switching, codes trained by the logic on the model (clean-clone CI run of commit af14a9d, schematic with extracted cursor_path):
 
-| Corner | Errors / bits | Eye height | Eye width | Energy |
-|---|---|---|---|---|
-| tt | 0 / 308 | 511.0 mV | 0.551 UI | 30.47 pJ/bit |
-| ss | 0 / 308 | 517.7 mV | 0.557 UI | 27.23 pJ/bit |
-| ff | 0 / 306 | 491.3 mV | 0.610 UI | 33.92 pJ/bit |
+| Corner | Phase, main and clock trims | Errors / bits | Eye height | Eye width | Energy | Model against transistors, height and width |
+|---|---|---|---|---|---|---|
+| tt | 15, 18, 18 | 0 / 308 | 459.5 mV | 0.565 UI | 29.93 pJ/bit | 5.8 %, 9.2 % |
+| ss | 13, 16, 17 | 0 / 308 | 509.4 mV | 0.585 UI | 27.26 pJ/bit | 3.9 %, 0.0 % |
+| ff | 17, 19, 21 | 0 / 306 | 466.0 mV | 0.619 UI | 33.30 pJ/bit | 2.8 %, 8.0 % |
 
-Limits: no errors, 120 mV and 0.5 UI at the sampler inputs, 35 pJ/bit at tt. At ss the logic chose pu 36, pd 45, pre 0, post 4, phase 13 and duty trims of 17 for the main and clock paths. Those runs came before the model took the lanes' duty shifts the right way (note "Duty shifts of the data lanes taken the wrong way in the model"), which changes the model's waveform in the lane bench and may move the trained phase, but not the duty trims, since the detector loop was already right.
+Limits: no errors, 120 mV and 0.5 UI at the sampler inputs, 35 pJ/bit at tt, 20 % between model and transistors.
 
 ### Short mode, one lane on transistors
 
-Post off, 8 data and 2 clock segments parked, the short channel (3.3 dB at 1 GHz), codes trained by the logic on the model in short mode (runs short/short_tt2, short/short_ss2, short/short_ff, schematic with extracted cursor_path):
+Post off, 8 data and 2 clock segments parked, the short channel (3.3 dB at 1 GHz), codes trained by the logic on the model in short mode (same CI run):
 
-| Corner | pu, pd, phase | Errors / bits | Eye height at the pad | Eye width | Energy |
+| Corner | Phase, main and clock trims | Errors / bits | Eye height at the pad | Eye width | Energy |
 |---|---|---|---|---|---|
-| tt | 20, 21, 15 | 0 / 130 | 710.6 mV | 0.753 UI | 18.05 pJ/bit |
-| ss | 36, 45, 14 | 0 / 132 | 628.9 mV | 0.508 UI | 16.21 pJ/bit |
-| ff | 8, 5, 17 | 0 / 130 | 734.6 mV | 0.785 UI | 20.03 pJ/bit |
+| tt | 15, 18, 20 | 0 / 130 | 706.3 mV | 0.756 UI | 18.09 pJ/bit |
+| ss | 13, 16, 17 | 0 / 132 | 621.8 mV | 0.527 UI | 16.24 pJ/bit |
+| ff | 17, 19, 21 | 0 / 130 | 727.9 mV | 0.782 UI | 20.05 pJ/bit |
 
-Limits: no errors and 200 mV at every corner; 20 pJ/bit at tt is a stretch goal, met.
+Limits: no errors and 200 mV at every corner; 20 pJ/bit at tt is a stretch goal, met. The model's eye width in short mode is 54 % off the transistors' at ss (an open item in `signoff/pending`).
 
 ### The byte on the model
 
-Eight lanes and the clock pair on the nine-pair ladder, trained by the logic, eye at an estimated 1e-12 with 2 ps rms of random jitter, 1 mV rms of noise, sampler offsets with the worst lane at 20 mV, duty mismatch with the worst lane and the clock path at 3 sigma (1.37 % sigma), and RX duty errors of 1.18 % (runs me/m9_tt, me/m9_ss, me/m9_ff, model on block runs of the schematic with extracted cursor_path):
+Eight lanes and the clock pair on the nine-pair ladder, trained by the logic, eye at an estimated 1e-12 with 2 ps rms of random jitter, 1 mV rms of noise, sampler offsets with the worst lane at 20 mV, duty mismatch with the worst lane and the clock path at 3 sigma (1.37 % sigma), and RX duty errors of 1.18 % (runs me/m9_tt, me/m9_ss, me/m9_ff, repeated with the same figures in the CI run of af14a9d; model on block runs of the schematic with extracted cursor_path):
 
 | Corner | Lanes trained | Main trims | Clock trim | Phase | Timing margin |
 |---|---|---|---|---|---|
