@@ -67,4 +67,4 @@ CPU of the command benches at each corner, user and system time (schematic with 
 
 Block runs take 300 to 500 s for the edges run alone against the two minutes budgeted for each (pending item block_run_cpu), and lane_short takes about 75 CPU minutes for its three corners against 25 (pending item lane_short_cpu).
 
-The clean-clone `.ci/run` of commit 8751555, with the faults fault_logic, fault_circuit_model and fault_layout, took 4,078 s of wall time on this machine's 8 cores and 24,047 CPU seconds (401 CPU minutes, user and system), against the 30 minutes that the specification aims at and the architecture's 200 CPU minutes. Since then the duty benches, margin, lane_short, flow and fault_circuit_block have joined CI, about 150 CPU minutes more. On a 2-core machine that would pass CI's 120-minute stop, so the block runs and the short lane are the places to cut next.
+The clean-clone `.ci/run` of commit af14a9d, with the faults fault_logic, fault_circuit_model, fault_circuit_block and fault_layout, took 5,123 s of wall time on this machine's 8 cores (85 minutes, with other simulations sharing the cores for its first hour) and 30,002 CPU seconds (500 CPU minutes, user and system), against the 30 minutes that the specification aims at and the architecture's 200 CPU minutes. On a 2-core machine that would pass CI's 120-minute stop, so the block runs and the short lane are the places to cut next.
