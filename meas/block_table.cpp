@@ -34,16 +34,6 @@ std::string ps_text(double seconds)
   return text;
 }
 
-std::vector<std::string> split_words(const std::string& line)
-{
-  std::istringstream stream(line);
-  std::vector<std::string> words;
-  std::string word;
-  while (stream >> word)
-    words.push_back(word);
-  return words;
-}
-
 bool read_number(const std::string& text, double& value)
 {
   const char* begin = text.c_str();

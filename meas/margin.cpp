@@ -28,16 +28,6 @@ std::string seconds_text(double seconds)
   return text;
 }
 
-std::vector<std::string> split(const std::string& line)
-{
-  std::istringstream stream(line);
-  std::vector<std::string> words;
-  std::string word;
-  while (stream >> word)
-    words.push_back(word);
-  return words;
-}
-
 std::string code_suffix(int code)
 {
   if (code < 0)
@@ -62,7 +52,7 @@ std::vector<MarginWindow> read_margin_windows(const std::string& path)
   while (std::getline(file, line)) {
     ++number;
     const std::string where = "windows '" + path + "' line " + std::to_string(number);
-    std::vector<std::string> words = split(line);
+    std::vector<std::string> words = split_words(line);
     if (words.empty() || words.front()[0] == '#')
       continue;
     if (!header_seen) {

@@ -3,10 +3,21 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <sstream>
 
 #include "meas/error.hpp"
 
 namespace meas {
+
+std::vector<std::string> split_words(const std::string& line)
+{
+  std::istringstream stream(line);
+  std::vector<std::string> words;
+  std::string word;
+  while (stream >> word)
+    words.push_back(word);
+  return words;
+}
 
 double parse_number(const std::string& text, const std::string& what)
 {

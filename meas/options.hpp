@@ -9,6 +9,7 @@ namespace meas {
 
 double parse_number(const std::string& text, const std::string& what);
 long parse_integer(const std::string& text, const std::string& what);
+std::vector<std::string> split_words(const std::string& line);  // at white space
 
 class Options {
 public:

@@ -10,6 +10,7 @@
 #include <sstream>
 
 #include "meas/error.hpp"
+#include "meas/options.hpp"
 
 namespace meas {
 
@@ -38,16 +39,6 @@ std::string seconds_text(double seconds)
   char text[40];
   std::snprintf(text, sizeof text, "%.9g", seconds);
   return text;
-}
-
-std::vector<std::string> split(const std::string& line)
-{
-  std::istringstream stream(line);
-  std::vector<std::string> words;
-  std::string word;
-  while (stream >> word)
-    words.push_back(word);
-  return words;
 }
 
 bool is_blank(const std::string& line)
@@ -98,7 +89,7 @@ Waveform read_wrdata(const std::string& path, const std::vector<std::string>& na
   std::vector<std::string> header;
   while (header.empty() && std::getline(file, line)) {
     ++line_number;
-    header = split(line);
+    header = split_words(line);
   }
   if (header.empty())
     throw Error("waveform '" + path + "' is empty");
