@@ -76,5 +76,26 @@ let routing[2] = abs(a_after-zq_after)
 let routing[3] = abs(b_after-ref_after)
 let chop_route_errors = length(routing)*mean(routing gt 1m)
 print chop_route_errors
+
+* COLD REPEAT AT THE RUN'S SUPPLY
+* At ss this is the crossing of 1.71 V, high poly and -40 C, where the gates sit nearest threshold.
+* The measures take new names because a failed meas would keep the value of the warm run.
+option temp=-40
+op
+let ron_cold = vector(4)
+let ron_cold[0] = 1m/abs(i(vlo0a))
+let ron_cold[1] = 1m/abs(i(vlo0b))
+let ron_cold[2] = 1m/abs(i(vlo1a))
+let ron_cold[3] = 1m/abs(i(vlo1b))
+let chop_ron_cold_ohm = vecmax(ron_cold)
+print chop_ron_cold_ohm
+
+tran 5p 60n
+let erra_cold = abs(v(outa)-v(zqs))
+let errb_cold = abs(v(outb)-v(tref)[0])
+meas tran settle_cold_a when erra_cold=1m cross=last
+meas tran settle_cold_b when errb_cold=1m cross=last
+let chop_settle_cold_ns = 1e9*(max(settle_cold_a, settle_cold_b)-20.025n)
+print chop_settle_cold_ns
 .endc
 .end

@@ -293,3 +293,65 @@ next stages by a reader who had no part in it (T rows).
      - minor
      - The input pairs and their tails are 1.5 times the area. clock_duty_mismatch reads -0.94 to +0.96 %.
      - Row clock_duty_mismatch (note "Clock receiver duty error under mismatch").
+
+Review of the trained byte
+--------------------------
+
+The landed logic was then synthesised with its hierarchy kept and timed at the slow and fast Liberty
+before placement, with ideal clocks, a 5 % late derate and no wires. Rows L1 to L5 come from that reading
+of the logic against its flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - Eight latency candidates at once, a 160-bit history and snapshot and a 63:1 select made 30,187 of
+       the byte's 45,222 cells, and the search took 24.3 ns at ss against 8 ns.
+     - serious
+     - One candidate a cycle. Each lane's expected bits come from its own PRBS7 state, stepped 14 bits a
+       cycle by a fixed XOR matrix, and are compared with the live window of the last two returned words.
+       The mismatch counts are registered by even and odd bits before they are summed and ranked. One
+       sequencer steps the search and the count of all eight lanes. Latency stays in whole 2-UI steps,
+       63 of them, and a one-bit slip counts errors. A point takes S + W + 73 cycles instead of S + W + 13.
+     - Logic bench (all 23 cases, one_bit_slip among them), fault_logic (candidates one bit apart, seven
+       cases fail), and the flow's slack rows.
+   * - L2
+     - The trainer's 24-bit ripple compares of its score tables took 12.6 ns at ss and the tally 6.5 ns, and
+       the run finder fed the clock trim's arithmetic in the same cycle (10.9 ns).
+     - serious
+     - The tables are updated one lane a cycle through one registered adder, whose low 16 bits are summed a
+       nibble at a time for both carries in, while the next point settles. The judge visits the lanes one a
+       cycle through one registered comparator. The clock trim's skew, product, move and clamp take a
+       register stage each, and the run finder registers its mask and results.
+     - Logic bench (same codes and fail codes as before on every case), and the flow's slack rows.
+   * - L3
+     - The gearbox's falling-edge paths missed their 2 ns by 0.81 ns at ss (T2), reg_addr to reg_rdata was a
+       5.2 ns port-to-port path, and static outputs were timed as 8 ns paths.
+     - serious
+     - Read data is registered. The select codes, trims, phase and detector selection are false paths in
+       the SDC, because they change only between training points and are used after SETTLE words. The
+       gearbox crosses the half cycle through single flops with no logic between them. The byte forwards
+       ck250 from flops of the clk_ser tree, and each d leaves through a delay cell, so the window of 0.2 to
+       1.6 ns after ck250 holds at both corners with the tree in place. The window's ends are unchanged, so
+       serial_setup_slack and serial_hold_slack were not rerun.
+     - Flow bench (window.sdc in each corner's own timing session), logic bench, Icarus reset test.
+   * - L4
+     - No size gate. The byte had 5,639 flops and 1,226 pins, and the trial flow spent 93 CPU minutes before
+       detailed routing.
+     - minor
+     - ``make rtl`` prints cells, flops and area and fails above 15,000 cells.
+     - ``make rtl`` in CI's build.
+   * - L5
+     - The stock flow reads plain Verilog and a typical Liberty by default, and an SDC pattern ``d*`` also
+       matched duty_sel and duty_on.
+     - minor
+     - SYNTH_HDL_FRONTEND = slang, CORNERS = slow fast with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty,
+       and every port list in the SDC by exact name.
+     - Flow bench, rows route_violations, antenna_violations, setup and hold slack at each corner and
+       timing_derate.

@@ -3,6 +3,7 @@
 #include <array>
 
 #include "Vwphy_byte.h"
+#include "Vwphy_byte___024root.h"
 #include "model/tables.hpp"
 #include "verilated.h"
 
@@ -178,7 +179,25 @@ int Harness::read(int address)
   auto& logic = top_->logic;
   logic.reg_addr = static_cast<CData>(address);
   logic.eval();
+  cycle();
+  cycle();
   return logic.reg_rdata;
+}
+
+// The harness's own records and the benches take STATUS, ERRORS_n and LATENCY_n at point boundaries and several
+// in one cycle, which the port, registered twice, cannot give. They are read from the byte's own signals.
+int Harness::peek(int address)
+{
+  const auto& root = *top_->logic.rootp;
+  if (address == reg::status)
+    return root.wphy_byte__DOT__status_word;
+  if (address >= reg::errors && address < reg::errors + lanes_of_logic)
+    return static_cast<int>(field(root.wphy_byte__DOT__errors.data(), 16 * (address - reg::errors), 16));
+  if (address >= reg::latency && address < reg::latency + lanes_of_logic) {
+    const std::uint64_t latency = root.wphy_byte__DOT__latency;
+    return static_cast<int>((latency >> (6 * (address - reg::latency))) & 63u);
+  }
+  throw Error("the harness cannot peek at register " + std::to_string(address));
 }
 
 void Harness::set_word(int lane, unsigned word)
@@ -328,10 +347,7 @@ void Harness::take_settings()
   // opens a point of its own.
   int step = step_clock;
   if (recording_ && !points_.empty() && points_.back().cycles == 0 && points_.back().step == step_clock) {
-    const auto address = logic.reg_addr;
     step = status().step;
-    logic.reg_addr = address;
-    logic.eval();
   }
   if (step != step_clock && now == settings_) {
     end_point();
@@ -433,7 +449,7 @@ void Harness::end_point()
   Point& point = points_.back();
   point.cycles = cycle_ - point.first_cycle;
   for (int lane = 0; lane < lanes_of_logic; ++lane)
-    point.errors.push_back(read(reg::errors + lane));
+    point.errors.push_back(peek(reg::errors + lane));
 }
 
 }  // namespace model

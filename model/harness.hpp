@@ -122,8 +122,9 @@ public:
   void reset();
   void cycle();
   void write(int address, int data);
-  int read(int address);
-  Status status() { return decode_status(read(reg::status)); }
+  int read(int address);   // through reg_rdata, two clk_word cycles later
+  int peek(int address);   // STATUS, ERRORS_n or LATENCY_n as they stand, with no clock
+  Status status() { return decode_status(peek(reg::status)); }
   long cycles() const { return cycle_; }
 
   void set_word(int lane, unsigned word);

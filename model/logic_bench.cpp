@@ -28,6 +28,10 @@ constexpr int lanes = 8;
 constexpr int all_lanes = 0xff;
 constexpr long training_limit = 2000000;  // clk_word cycles; a healthy training ends near 200,000
 
+// Cycles of a training point beyond SETTLE and the counted words: the start, the latency search and the
+// checker's pipeline, and the trainer's step to the next point
+constexpr int point_overhead = 73;
+
 constexpr int search_settings = 3 * 6;
 constexpr int search_offsets = 9;
 constexpr int search_points = search_settings * phase_codes * search_offsets;
@@ -251,8 +255,8 @@ void expect_status(Case& c, const Run& run, int fail, bool loaded)
 }
 
 // POINTS OF A TRAINING
-// The harness opens a point at every change of the link settings. A real point lasts SETTLE + words + 13
-// cycles; the one-cycle stretches between settings and the run finder's wait carry the previous errors.
+// The harness opens a point at every change of the link settings. A real point lasts SETTLE + words +
+// point_overhead cycles; the one-cycle stretches between settings and the run finder's wait carry the previous errors.
 
 struct Points {
   std::vector<Point> search;
@@ -264,7 +268,7 @@ struct Points {
 Points real_points(const Harness& harness, int settle, int bits)
 {
   Points points;
-  points.length = settle + (bits + 15) / 16 + 13;
+  points.length = settle + (bits + 15) / 16 + point_overhead;
   std::vector<Point> real;
   for (const auto& point : harness.points())
     if (point.step >= step_search && point.step <= step_centre && !point.errors.empty() &&
@@ -499,8 +503,8 @@ void read_codes(Harness& harness, Trained& trained)
     const int taps = harness.read(reg::taps + lane);
     trained.pre.push_back(taps & 3);
     trained.post.push_back((taps >> 4) & 7);
-    trained.errors.push_back(harness.read(reg::errors + lane));
-    trained.delay.push_back(16 + 2 * (harness.read(reg::latency + lane) & 63));
+    trained.errors.push_back(harness.peek(reg::errors + lane));
+    trained.delay.push_back(16 + 2 * (harness.peek(reg::latency + lane) & 63));
     trained.trim_main.push_back(harness.read(reg::trim_main + lane) & 31);
   }
   trained.trim_clock = harness.read(reg::trim_clock) & 31;
@@ -722,6 +726,20 @@ void expect_duty_stop(Case& c, const Spoiled& spoiled, int fail, int path)
   c.expect(spoiled.pu == 32 && spoiled.pd == 32, text("pu %d, pd %d after a failed duty step", spoiled.pu, spoiled.pd));
 }
 
+// Cycles of each step of a training, in the order the steps run
+std::string steps_text(const Run& run)
+{
+  const std::pair<int, const char*> steps[] = {{step_duty, "duty"},       {step_zq_pd, "ZQ pull-down"},
+                                               {step_zq_pu, "ZQ pull-up"}, {step_search, "search"},
+                                               {step_compare, "comparison"}, {step_clock, "clock"},
+                                               {step_scan, "scan"},          {step_centre, "centring"}};
+  std::string line = text("%ld in all", run.cycles);
+  for (const auto& [step, name] : steps)
+    if (run.step_cycles.count(step))
+      line += text(", %s %ld", name, run.step_cycles.at(step));
+  return line;
+}
+
 // OVERRIDE RUNS: the byte's codes set by hand, PRBS7 checked point after point
 
 struct Override {
@@ -734,12 +752,12 @@ Override point_at(Harness& harness, ByteLink& link, Driver& driver, int phase)
 {
   driver.write(reg::phase, phase);
   // The point running when the code changes straddles it, so the second complete point is the one read.
-  const int length = (harness.read(reg::settle) & 0xff) + 16 + 13;
+  const int length = (harness.read(reg::settle) & 0xff) + 16 + point_overhead;
   driver.cycles(3 * length);
   Override result;
   for (int lane = 0; lane < lanes; ++lane) {
-    result.errors.push_back(harness.read(reg::errors + lane));
-    result.delay.push_back(16 + 2 * (harness.read(reg::latency + lane) & 63));
+    result.errors.push_back(harness.peek(reg::errors + lane));
+    result.delay.push_back(16 + 2 * (harness.peek(reg::latency + lane) & 63));
   }
   result.predicted = predicted_delay(link);
   return result;
@@ -801,6 +819,7 @@ int main(int argc, char** argv)
                   nominal.delay[0]));
       if (nominal_expected.complete)
         c.note("overlap " + mask_text(nominal_expected.overlap));
+      c.note("cycles " + steps_text(nominal.run));
     });
 
     book.run("zq_open", [&](Case& c) {

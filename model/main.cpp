@@ -135,8 +135,8 @@ Trained run_until_done(Harness& harness, int control)
     const int taps = harness.read(reg::taps + lane);
     trained.pre.push_back(taps & 3);
     trained.post.push_back((taps >> 4) & 7);
-    trained.latency.push_back(16 + 2 * (harness.read(reg::latency + lane) & 63));
-    trained.errors.push_back(harness.read(reg::errors + lane));
+    trained.latency.push_back(16 + 2 * (harness.peek(reg::latency + lane) & 63));
+    trained.errors.push_back(harness.peek(reg::errors + lane));
     trained.trim_main.push_back(harness.read(reg::trim_main + lane) & 31);
   }
   trained.trim_clock = harness.read(reg::trim_clock) & 31;

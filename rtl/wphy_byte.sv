@@ -14,6 +14,7 @@ module wphy_byte
   input  logic [LANES*16-1:0]   word,
   input  logic [LANES*16-1:0]   rx_word,
   output logic [LANES*8-1:0]    d,
+  output logic                  ck250,
   output logic [LANES*32*3-1:0] sel,
   output logic [8*3-1:0]        clk_sel,
   output logic [5:0]            pun,
@@ -77,7 +78,7 @@ module wphy_byte
   logic [15:0]       timeout_ffe_q;
   logic [15:0]       timeout_phase_q;
   logic [15:0]       bits_q;
-  logic              loaded_q;           // training has loaded codes since the last start
+  logic              loaded_q;  // training has loaded codes since the last start
   logic [7:0]        duty_settle_q;
   logic [3:0]        clock_gain_q;
   logic [1:0]        clock_passes_q;
@@ -91,6 +92,7 @@ module wphy_byte
 
   logic              write_ctrl;
   logic              start;
+  logic              start_q;            // start reaches the sequencer a cycle after the write
   logic              editable;           // codes writable by software
 
   // TRAINING AND ZQ
@@ -116,7 +118,7 @@ module wphy_byte
   logic                check_start;
   logic [LANES-1:0]    check_busy;
   logic [LANES-1:0]    check_done;
-  logic [LANES*16-1:0] errors;
+  logic [LANES*16-1:0] errors /* verilator public_flat_rd */;
   logic [1:0]          check_samplers;
   logic                zq_swap_zq;
   logic                zq_strobe_zq;
@@ -133,7 +135,7 @@ module wphy_byte
   logic [4:0]          link_clock_trim;
   logic                clock_load;
   logic signed [5:0]   clock_skew;
-  logic [LANES*6-1:0]  latency;
+  logic [LANES*6-1:0]  latency /* verilator public_flat_rd */;
   logic [12:0]         check_words;
 
   assign write_ctrl  = reg_we && (reg_addr == AddrCtrl);
@@ -165,7 +167,7 @@ module wphy_byte
       skip_clock_q    <= 1'b0;
       skip_duty_q     <= 1'b0;
       timeout_duty_q  <= 16'd16;
-      timeout_clock_q <= 16'd64;
+      timeout_clock_q <= 16'd128;
       trim_clock_q    <= TrimMid;
       duty_path_q     <= PathNone;
       for (int l = 0; l < LANES; l++) begin
@@ -278,36 +280,62 @@ module wphy_byte
   end
 
   // REGISTER READS
+  // The address and the read data are both registered, so reg_rdata shows the register that reg_addr named two
+  // clk_word edges before. The read mux then has a whole cycle, where behind the port budget it missed at the
+  // slow corner.
+  logic [5:0]  read_addr_q;
+  logic [15:0] read_data;
+  logic [15:0] status_word /* verilator public_flat_rd */;
+
+  // A start already written counts as busy, so that a poll in the cycle before the sequencer takes it never
+  // reads the done of the training before.
+  assign status_word = {5'd0, loaded_q, train_fail, train_done && !start_q, train_busy || start_q, step};
+  logic [15:0] reg_rdata_q;
+
   always_comb begin
-    reg_rdata = '0;
-    unique case (reg_addr)
-      AddrCtrl:         reg_rdata = {11'd0, prbs_q, override_q, mode_q, 1'b0};
-      AddrStatus:       reg_rdata = {5'd0, loaded_q, train_fail, train_done, train_busy, step};
-      AddrTrim:         reg_rdata = {2'd0, pd_q, 2'd0, pu_q};
-      AddrPhase:        reg_rdata = {11'd0, phase_q};
-      AddrOffset:       reg_rdata = {{12{offset_q[3]}}, offset_q};
-      AddrLanes:        reg_rdata = 16'(lanes_q);
-      AddrSettle:       reg_rdata = {4'd0, settle_zq_q, settle_words_q};
-      AddrDuty:         reg_rdata = {skip_duty_q, skip_clock_q, clock_passes_q, clock_gain_q, duty_settle_q};
-      AddrTimeoutZq:    reg_rdata = timeout_zq_q;
-      AddrTimeoutFfe:   reg_rdata = timeout_ffe_q;
-      AddrTimeoutPhase: reg_rdata = timeout_phase_q;
-      AddrBits:         reg_rdata = bits_q;
-      AddrTimeoutDuty:  reg_rdata = timeout_duty_q;
-      AddrTimeoutClock: reg_rdata = timeout_clock_q;
-      AddrClockSkew:    reg_rdata = 16'(clock_skew);
-      AddrDutyPath:     reg_rdata = {12'd0, duty_path_q};
-      AddrTrimClock:    reg_rdata = {11'd0, trim_clock_q};
+    read_data = '0;
+    unique case (read_addr_q)
+      AddrCtrl:         read_data = {11'd0, prbs_q, override_q, mode_q, 1'b0};
+      AddrStatus:       read_data = status_word;
+      AddrTrim:         read_data = {2'd0, pd_q, 2'd0, pu_q};
+      AddrPhase:        read_data = {11'd0, phase_q};
+      AddrOffset:       read_data = {{12{offset_q[3]}}, offset_q};
+      AddrLanes:        read_data = 16'(lanes_q);
+      AddrSettle:       read_data = {4'd0, settle_zq_q, settle_words_q};
+      AddrDuty:         read_data = {skip_duty_q, skip_clock_q, clock_passes_q, clock_gain_q, duty_settle_q};
+      AddrTimeoutZq:    read_data = timeout_zq_q;
+      AddrTimeoutFfe:   read_data = timeout_ffe_q;
+      AddrTimeoutPhase: read_data = timeout_phase_q;
+      AddrBits:         read_data = bits_q;
+      AddrTimeoutDuty:  read_data = timeout_duty_q;
+      AddrTimeoutClock: read_data = timeout_clock_q;
+      AddrClockSkew:    read_data = 16'(clock_skew);
+      AddrDutyPath:     read_data = {12'd0, duty_path_q};
+      AddrTrimClock:    read_data = {11'd0, trim_clock_q};
       default: ;
     endcase
     for (int l = 0; l < LANES; l++) begin
-      if (reg_addr == AddrTaps + 6'(l))    reg_rdata = {9'd0, post_q[l], 2'd0, pre_q[l]};
-      if (reg_addr == AddrErrors + 6'(l))  reg_rdata = errors[l*16 +: 16];
-      if (reg_addr == AddrSeed + 6'(l))    reg_rdata = {9'd0, seed_q[l]};
-      if (reg_addr == AddrLatency + 6'(l)) reg_rdata = {10'd0, latency[l*6 +: 6]};
-      if (reg_addr == AddrTrimMain + 6'(l)) reg_rdata = {11'd0, trim_main_q[l]};
+      if (read_addr_q == AddrTaps + 6'(l))    read_data = {9'd0, post_q[l], 2'd0, pre_q[l]};
+      if (read_addr_q == AddrErrors + 6'(l))  read_data = errors[l*16 +: 16];
+      if (read_addr_q == AddrSeed + 6'(l))    read_data = {9'd0, seed_q[l]};
+      if (read_addr_q == AddrLatency + 6'(l)) read_data = {10'd0, latency[l*6 +: 6]};
+      if (read_addr_q == AddrTrimMain + 6'(l)) read_data = {11'd0, trim_main_q[l]};
     end
   end
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      read_addr_q <= '0;
+      reg_rdata_q <= '0;
+      start_q     <= 1'b0;
+    end else begin
+      read_addr_q <= reg_addr;
+      reg_rdata_q <= read_data;
+      start_q     <= start;
+    end
+  end
+
+  assign reg_rdata = reg_rdata_q;
 
   // ZQ CALIBRATION
   wphy_zq u_zq (
@@ -354,8 +382,8 @@ module wphy_byte
   ) u_train (
     .clk              (clk_word),
     .rst_n            (rst_n),
-    .start            (start),
-    .mode             (mode_e'(reg_wdata[2:1])),
+    .start            (start_q),
+    .mode             (mode_q),
     .lanes            (lanes_q),
     .settle_words     (settle_words_q),
     .timeout_ffe      (timeout_ffe_q),
@@ -456,6 +484,56 @@ module wphy_byte
     end
   end
 
+  // CHECKERS OF THE LANES
+  logic [LANES*7-1:0]  lane_prbs;
+  logic [LANES*16-1:0] lane_rx;
+  logic                checks_busy;
+  logic                checks_done;
+
+  wphy_check #(
+    .Lanes(LANES)
+  ) u_check (
+    .clk      (clk_word),
+    .rst_n    (rst_n),
+    .start    (check_start),
+    .words    (check_words),
+    .prbs     (lane_prbs),
+    .rx       (lane_rx),
+    .samplers (check_samplers),
+    .busy     (checks_busy),
+    .done     (checks_done),
+    .errors   (errors),
+    .latency  (latency)
+  );
+
+  assign check_busy = {LANES{checks_busy}};
+  assign check_done = {LANES{checks_done}};
+
+  // FORWARDED CK250
+  // The slice's 8:4 stage takes d on this copy of clk_ser, launched from flops of the same tree as the
+  // gearbox, so the tree's insertion delay cancels in the gearbox window. ck250 rises when the toggle flop
+  // changes and falls when the falling-edge flop has copied it, whatever the phase after reset.
+  logic ck250_toggle_q;
+  logic ck250_copy_q;
+
+  always_ff @(posedge clk_ser or negedge rst_n) begin
+    if (!rst_n) begin
+      ck250_toggle_q <= 1'b0;
+    end else begin
+      ck250_toggle_q <= ~ck250_toggle_q;
+    end
+  end
+
+  always_ff @(negedge clk_ser or negedge rst_n) begin
+    if (!rst_n) begin
+      ck250_copy_q <= 1'b0;
+    end else begin
+      ck250_copy_q <= ck250_toggle_q;
+    end
+  end
+
+  assign ck250 = ck250_toggle_q ^ ck250_copy_q;
+
   // LANES
   for (genvar l = 0; l < LANES; l++) begin : g_lane
     wphy_lane u_lane (
@@ -467,13 +545,8 @@ module wphy_byte
       .send_prbs      (train_busy || prbs_q),
       .send_clock     (duty_on),
       .seed           (seed_q[l]),
-      .check_start    (check_start),
-      .check_words    (check_words),
-      .check_samplers (check_samplers),
-      .check_busy     (check_busy[l]),
-      .check_done     (check_done[l]),
-      .errors         (errors[l*16 +: 16]),
-      .latency        (latency[l*6 +: 6]),
+      .prbs           (lane_prbs[l*7 +: 7]),
+      .rx             (lane_rx[l*16 +: 16]),
       .mode           (mode_out),
       .park           (parked || (!override_q && !lanes_q[l])),
       .pre            (from_training ? link_pre[l*2 +: 2] : pre_q[l]),

@@ -65,31 +65,44 @@ module wphy_train
   output logic [4:0]          result_phase
 );
 
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     Idle,
     DutyNext,
     DutyWait,
     Zq,
+    Clear,
     Settle,
     Check,
     Wait,
-    Tally,
+    Next,
     Judge,
+    Decide,
     ArcStart,
     ArcWait,
     ClockArcStart,
     ClockArcWait,
+    ClockSkew,
+    ClockProduct,
+    ClockSize,
+    ClockTrim,
     ClockJudge,
     Finish
   } state_e;
 
   localparam logic [23:0] TotalMax  = 24'hffffff;
   localparam logic [3:0]  ClockPath = 4'd8;
-  localparam logic [4:0]  EvenAll   = 5'(2 * Lanes);       // arc of the even samplers' overlap
-  localparam logic [4:0]  OddAll    = 5'(2 * Lanes + 1);
+
+  // Arcs of the clock step
+  localparam logic [1:0] ArcEven    = 2'd0;        // lanes' even runs
+  localparam logic [1:0] ArcOdd     = 2'd1;
+  localparam logic [1:0] ArcEvenAll = 2'd2;        // even overlap
+  localparam logic [1:0] ArcOddAll  = 2'd3;
 
   state_e            state_q, state_d;
   step_e             step_q, step_d;
+  logic              search_q;                  // step decodes, registered for their fan-out
+  logic              compare_q;
+  logic              clocking_q;
   mode_e             mode_q, mode_d;
   logic [Lanes-1:0]  lanes_q, lanes_d;
   logic [1:0]        pre_q, pre_d;              // search setting, 12-segment data set
@@ -100,7 +113,7 @@ module wphy_train
   logic [7:0]        settle_q, settle_d;
   logic [7:0]        tick_q, tick_d;
   logic [15:0]       units_q, units_d;
-  logic [2:0]        lane_q, lane_d;
+  logic [Lanes-1:0]  lane_q, lane_d;             // one-hot lane of an arc
   logic [31:0]       overlap_q, overlap_d;
   logic              arc_final_q, arc_final_d;
   logic              done_q, done_d;
@@ -110,17 +123,24 @@ module wphy_train
   logic              free_start_q;
   logic [3:0]        path_q, path_d;
   logic [9:0]        lead_q, lead_d;               // clock pattern before the first duty search
-  logic [4:0]        clock_arc_q, clock_arc_d;     // lanes' even runs, their odd runs, then both overlaps
+  logic              lead_over_q;
+  logic [1:0]        clock_arc_q, clock_arc_d;
   logic [31:0]       overlap_odd_q, overlap_odd_d;
   logic [5:0]        even_centre_q, even_centre_d; // in half codes
+  logic [5:0]        odd_centre_q, odd_centre_d;
   logic [1:0]        clock_pass_q, clock_pass_d;
   logic              damped_q, damped_d;           // a pass has seen the skew change sign
   logic              odd_late_q, odd_late_d;       // sign of the previous pass's skew
   logic              odd_half_q, odd_half_d;       // second scan of a clock pass, odd sampler alone
   logic [4:0]        clock_trim_q, clock_trim_d;
   logic signed [5:0] clock_skew_q, clock_skew_d;
+  logic [8:0]        product_q, product_d;         // skew magnitude times the gain
+  logic signed [8:0] move_q, move_d;               // trim move, halved or quartered product
+  logic [4:0]        trim_next_q, trim_next_d;     // clamped to 1 to 30
+  logic              at_limit_q, at_limit_d;
+  logic              judged_q, judged_d;           // the judge walk of this setting is over
 
-  // PER-LANE SCORES
+  // PER-LANE TABLES
   logic [8:0]  score_q [Lanes];
   logic [8:0]  score_d [Lanes];
   logic [23:0] total_q [Lanes];
@@ -135,51 +155,120 @@ module wphy_train
   logic [2:0]  best_post_d [Lanes];
   logic [2:0]  mapped_post_q [Lanes];
   logic [2:0]  mapped_post_d [Lanes];
-  logic [31:0] mask_q [Lanes];                 // error-free codes, the even sampler's alone in the clock step
+  logic [31:0] mask_q [Lanes];                 // error-free codes, one sampler's alone in the clock step
   logic [31:0] mask_d [Lanes];
-  logic [31:0] mask_odd_q [Lanes];
-  logic [31:0] mask_odd_d [Lanes];
+
+  // LANE WALK
+  // The clear before the first point, the tally of a point and the judge of a setting visit the lanes in turn.
+  // A lane's entries are read into the operand registers, and its new entries are registered in the next cycle
+  // and written back in the one after. The judge registers its compares first, with a copy of the operands,
+  // and its new entries a cycle later.
+  logic [Lanes-1:0] walk_read_q, walk_read_d;    // one-hot
+  logic [Lanes-1:0] walk_compare_q, walk_compare_d;
+  logic [Lanes-1:0] walk_verdict_q, walk_verdict_d;
+  logic [Lanes-1:0] walk_write_q, walk_write_d;
+  logic             judge_final_q;             // last search setting, the winner is mapped to 16 segments
+  logic             walk_judge_q, walk_judge_d;  // judge walk
+  logic             walk_clear_q, walk_clear_d;  // clears the tables before the first point
+  logic             walk_reading_q;              // a lane is read, registered for the state logic
+  logic             walk_busy_q;
+  logic             walk_idle;
+  logic [4:0]       tally_phase_q, tally_phase_d;
+  logic             tally_scores_q, tally_scores_d;
+  logic             tally_masks_q, tally_masks_d;
+  logic             judge_failed_q, judge_failed_d;
+
+  logic [Lanes-1:0] clean;                     // error-free this point
+  logic [Lanes-1:0] clean_q, clean_d;          // one a lane, so no net fans out to every mask bit
+  logic [8:0]       op_score_q, op_score_d;
+  logic [23:0]      op_total_q, op_total_d;
+  logic             op_full_q, op_full_d;      // total saturates at this point
+  logic [15:0]      op_errors_q, op_errors_d;
+  logic             op_clean_q, op_clean_d;
+  logic [8:0]       op_best_score_q, op_best_score_d;
+  logic [23:0]      op_best_total_q, op_best_total_d;
+  logic [1:0]       op_best_pre_q, op_best_pre_d;
+  logic [2:0]       op_best_post_q, op_best_post_d;
+  logic [2:0]       op_mapped_q, op_mapped_d;
+  logic             op_lane_on_q, op_lane_on_d;
+
+  assign walk_idle = !walk_busy_q;
+
+  always_comb begin
+    op_score_d      = '0;
+    op_total_d      = '0;
+    op_errors_d     = '0;
+    op_clean_d      = 1'b0;
+    op_best_score_d = '0;
+    op_best_total_d = '0;
+    op_best_pre_d   = '0;
+    op_best_post_d  = '0;
+    op_mapped_d     = '0;
+    op_lane_on_d    = 1'b0;
+    for (int l = 0; l < Lanes; l++) begin
+      clean[l]        = (errors[l*16 +: 16] == 16'd0);
+      clean_d[l]      = walk_read_q[l] ? clean[l] : clean_q[l];
+      op_score_d      = op_score_d | (score_q[l] & {9{walk_read_q[l]}});
+      op_total_d      = op_total_d | (total_q[l] & {24{walk_read_q[l]}});
+      op_errors_d     = op_errors_d | (errors[l*16 +: 16] & {16{walk_read_q[l]}});
+      op_clean_d      = op_clean_d | (clean[l] & walk_read_q[l]);
+      op_best_score_d = op_best_score_d | (best_score_q[l] & {9{walk_read_q[l]}});
+      op_best_total_d = op_best_total_d | (best_total_q[l] & {24{walk_read_q[l]}});
+      op_best_pre_d   = op_best_pre_d | (best_pre_q[l] & {2{walk_read_q[l]}});
+      op_best_post_d  = op_best_post_d | (best_post_q[l] & {3{walk_read_q[l]}});
+      op_mapped_d     = op_mapped_d | (mapped_post_q[l] & {3{walk_read_q[l]}});
+      op_lane_on_d    = op_lane_on_d | (lanes_q[l] & walk_read_q[l]);
+    end
+
+    op_full_d = (op_total_d > TotalMax - 24'h00ffff);
+  end
 
   // ARC FINDER
+  // Its start and mask are registered, so the lane's mask select does not reach the finder's own registers.
   logic        arc_start;
+  logic        arc_start_q;
   logic        arc_done;
   logic [31:0] arc_mask;
+  logic [31:0] arc_mask_q;
   logic [5:0]  arc_length;
   logic [4:0]  arc_centre;
   logic [31:0] arc_run;
+  logic [5:0]  arc_half_codes;
   logic        unused_arc_busy;
 
-  // Lane of a clock-step arc
-  logic [2:0] clock_lane;
+  logic [31:0] lane_mask;
+  logic        lane_on;                        // the arc's lane takes part
+  logic [Lanes-1:0] lane_next;
 
-  assign clock_lane = (clock_arc_q < 5'(Lanes)) ? clock_arc_q[2:0] : 3'(clock_arc_q - 5'(Lanes));
+  assign lane_on   = |(lanes_q & lane_q);
+  assign lane_next = {lane_q[Lanes-2:0], lane_q[Lanes-1]};
 
   always_comb begin
-    arc_mask = arc_final_q ? overlap_q : mask_q[lane_q];
-    if (state_q == ClockArcStart || state_q == ClockArcWait) begin
-      if (clock_arc_q == EvenAll) begin
-        arc_mask = overlap_q;
-      end else if (clock_arc_q == OddAll) begin
-        arc_mask = overlap_odd_q;
-      end else if (clock_arc_q < 5'(Lanes)) begin
-        arc_mask = mask_q[clock_lane];
-      end else begin
-        arc_mask = mask_odd_q[clock_lane];
-      end
+    lane_mask = '0;
+    for (int l = 0; l < Lanes; l++) lane_mask = lane_mask | (mask_q[l] & {32{lane_q[l]}});
+    arc_mask = arc_final_q ? overlap_q : lane_mask;
+    if (state_q == ClockArcStart) begin
+      unique case (clock_arc_q)
+        ArcEvenAll: arc_mask = overlap_q;
+        ArcOddAll:  arc_mask = overlap_odd_q;
+        default:    arc_mask = lane_mask;
+      endcase
     end
   end
 
   wphy_arc u_arc (
     .clk    (clk),
     .rst_n  (rst_n),
-    .start  (arc_start),
-    .mask   (arc_mask),
+    .start  (arc_start_q),
+    .mask   (arc_mask_q),
     .busy   (unused_arc_busy),
     .done   (arc_done),
     .length (arc_length),
     .centre (arc_centre),
     .run    (arc_run)
   );
+
+  assign arc_half_codes = (arc_length == 6'd32) ? 6'd32 : {arc_centre, 1'b0} + 6'(~arc_length[0]);
 
   // CANDIDATE POST OF THE LONG-MODE COMPARISON
   function automatic logic [2:0] candidate_post(input logic [2:0] mapped, input logic [1:0] candidate);
@@ -199,71 +288,149 @@ module wphy_train
   endfunction
 
   logic        all_done;
-  logic        timed_out;
-  logic [15:0] timeout;
-  logic        last_lane;
+  logic        counting_q;                     // the state counts towards the time-out
+  logic        unit_ends;
+  logic        timed_out_q, timed_out_d;
+  fail_e       timeout_fail_q, timeout_fail_d;
 
-  assign all_done  = &check_done;
-  assign timed_out = (timeout != 16'd0) && (units_q >= timeout);
-  assign last_lane = (lane_q == 3'(Lanes - 1));
+  assign all_done = &check_done;
+
+  // TIME-OUT
+  // The compare is registered, so it looks one cycle ahead. It is ignored in the cycle after the units were
+  // cleared, which is the only way they read 0 with the compare set. The duty FSM and the ZQ FSM keep their
+  // own time-outs.
+  function automatic logic counts(input state_e state);
+    return state != Idle && state != DutyNext && state != DutyWait && state != Zq && state != Clear &&
+           state != Finish;
+  endfunction
+
+  function automatic logic reached(input logic [15:0] units, input logic last_tick, input logic [15:0] limit);
+    return limit != 16'd0 && (units >= limit || (last_tick && units == limit - 16'd1));
+  endfunction
+
+  assign unit_ends = counting_q && (tick_q == 8'hff);
 
   always_comb begin
-    unique case (step_q)
-      StepSearch, StepCompare: timeout = timeout_ffe;
-      StepClock:               timeout = timeout_clock;
-      default:                 timeout = timeout_phase;
-    endcase
+    if (search_q || compare_q) begin
+      timed_out_d    = reached(units_q, unit_ends, timeout_ffe);
+      timeout_fail_d = FailFfeTimeout;
+    end else if (clocking_q) begin
+      timed_out_d    = reached(units_q, unit_ends, timeout_clock);
+      timeout_fail_d = FailClockTimeout;
+    end else begin
+      timed_out_d    = reached(units_q, unit_ends, timeout_phase);
+      timeout_fail_d = FailPhaseTimeout;
+    end
   end
 
-  // The duty FSM and the ZQ FSM keep their own time-outs.
-  logic counting;
+  // TALLY OF ONE LANE
+  logic [7:0]  tally_high_q;
+  logic [7:0]  tally_high_next_q;
+  logic [8:0]  tally_score_q;
 
-  assign counting = (state_q != Idle && state_q != DutyNext && state_q != DutyWait && state_q != Zq &&
-                     state_q != Finish);
+
+  // The lower 16 bits are summed a nibble at a time for both carries in, and the carries are resolved at the
+  // write-back, where the upper byte's increment is chosen too. No carry ripples further than four bits in one
+  // cycle, because the mapper builds a slow ripple from a wider add.
+  logic [4:0]  nibble_sum [4][2];               // [nibble][carry in]
+  logic [4:0]  nibble_sum_q [4][2];
+  logic        low_carry;
+  logic [15:0] low_sum;
+
+  always_comb begin
+    for (int n = 0; n < 4; n++) begin
+      nibble_sum[n][0] = {1'b0, op_total_q[n*4 +: 4]} + {1'b0, op_errors_q[n*4 +: 4]};
+      nibble_sum[n][1] = {1'b0, op_total_q[n*4 +: 4]} + {1'b0, op_errors_q[n*4 +: 4]} + 5'd1;
+      if (op_full_q) begin
+        nibble_sum[n][0] = 5'h0f;
+        nibble_sum[n][1] = 5'h0f;
+      end
+    end
+  end
+
+  always_comb begin
+    logic carry;
+
+    carry = 1'b0;
+    for (int n = 0; n < 4; n++) begin
+      low_sum[n*4 +: 4] = nibble_sum_q[n][carry][3:0];
+      carry             = nibble_sum_q[n][carry][4];
+    end
+    low_carry = carry;
+  end
+
+
+  // JUDGE OF ONE LANE
+  // A setting scores its error-free points, and the lower total breaks a tie. In the comparison the mapped
+  // post goes first, so a full tie keeps it.
+  logic        judge_win;
+  logic        judge_final;
+  logic [8:0]  judge_score;
+  logic [8:0]  judge_score_q, judge_score_d;
+  logic [23:0] judge_total_q, judge_total_d;
+  logic [1:0]  judge_pre;
+  logic [1:0]  judge_pre_q, judge_pre_d;
+  logic [2:0]  judge_post;
+  logic [2:0]  judge_post_q, judge_post_d;
+
+  logic        higher_q;
+  logic        same_q;
+  logic        lower_total_q;
+  logic        legal_q;                        // the candidate post exists for this lane
+  logic [2:0]  candidate_post_q;
+  logic        first_candidate_q;
+  logic [8:0]  copy_score_q;
+  logic [23:0] copy_total_q;
+  logic [8:0]  copy_best_score_q;
+  logic [23:0] copy_best_total_q;
+  logic [1:0]  copy_best_pre_q;
+  logic [2:0]  copy_best_post_q;
+  logic        copy_lane_on_q;
+
+  always_comb begin
+    if (search_q) begin
+      judge_win = higher_q || (same_q && copy_score_q != 9'd0 && lower_total_q);
+    end else begin
+      judge_win = legal_q && (first_candidate_q || higher_q || (same_q && lower_total_q));
+    end
+    judge_final   = search_q && (pre_q == 2'd2) && (post_q == 3'd5);
+    judge_score   = judge_win ? copy_score_q : copy_best_score_q;
+    judge_pre     = (judge_win && search_q) ? pre_q : copy_best_pre_q;
+    judge_post    = copy_best_post_q;
+    if (judge_win) judge_post = search_q ? post_q : candidate_post_q;
+    judge_score_d = judge_final ? 9'd0 : judge_score;
+    judge_total_d = judge_final ? 24'd0 : (judge_win ? copy_total_q : copy_best_total_q);
+    judge_pre_d   = judge_final ? pre_to_long(judge_pre) : judge_pre;
+    judge_post_d  = judge_final ? post_to_long(judge_post) : judge_post;
+  end
 
   // CLOCK TRIM FROM THE EVEN AND ODD CENTRES
-  // The correction is the odd less even centre times the gain, halved and rounded away from zero. Once the
-  // skew has changed sign it is quartered instead, because near the centre the scan's half-code steps make the
-  // trim swing between two codes on either side of the best.
-  logic signed [5:0]  skew_now;
-  logic signed [10:0] product;
-  logic [10:0]        magnitude;
-  logic signed [10:0] halved;
-  logic signed [10:0] quartered;
-  logic signed [10:0] size;
+  // The odd centre, the skew, its product with the gain, the move and the next trim are registered one after
+  // the other. The move is the product halved and rounded away from zero. Once the skew has changed sign it is
+  // quartered instead, because near the centre the scan's half-code steps make the trim swing between two codes
+  // on either side of the best.
+  logic [5:0]         magnitude_q, magnitude_d;  // of the skew
+  logic [7:0]         size;
   logic               damped_now;
-  logic signed [10:0] correction;
   logic signed [10:0] trim_next;
-  logic [5:0]         odd_centre;
   logic [1:0]         passes;
   logic               skew_small;
   logic               skew_fine;
-  logic               at_limit;
-  logic [4:0]         clock_trim_clamped;
 
-  assign odd_centre = (arc_length == 6'd32) ? 6'd32 : {arc_centre, 1'b0} + 6'(~arc_length[0]);
-  assign skew_now   = $signed(odd_centre - even_centre_q);
-  assign product    = 11'(skew_now) * $signed({7'd0, clock_gain});
-  assign magnitude  = (product < 0) ? 11'(-product) : 11'(product);
-  assign halved     = $signed(11'((magnitude + 11'd1) >> 1));
-  assign quartered  = $signed(11'((magnitude + 11'd2) >> 2));
-  assign size       = damped_now ? quartered : halved;
-  assign correction = (product < 0) ? -size : size;
-  assign trim_next  = $signed({6'd0, clock_trim_q}) + correction;
-  assign passes     = (clock_passes == 2'd0) ? 2'd1 : clock_passes;
-  assign skew_small = (skew_now == 6'sd0);
-  assign damped_now = damped_q || (clock_pass_q != 2'd0 && odd_late_q != (skew_now > 0));
-  assign skew_fine  = (skew_now >= -6'sd1) && (skew_now <= 6'sd1);
+  assign size           = damped_now ? 8'((product_q + 9'd2) >> 2) : 8'((product_q + 9'd1) >> 1);
+  assign move_d         = (clock_skew_q < 0) ? -$signed({1'b0, size}) : $signed({1'b0, size});
+  assign trim_next      = $signed({6'd0, clock_trim_q}) + 11'(move_q);
+  assign passes         = (clock_passes == 2'd0) ? 2'd1 : clock_passes;
+  assign skew_small     = (clock_skew_q == 6'sd0);
+  assign damped_now     = damped_q || (clock_pass_q != 2'd0 && odd_late_q != (clock_skew_q > 0));
+  assign skew_fine      = (clock_skew_q >= -6'sd1) && (clock_skew_q <= 6'sd1);
 
   // The clock trim stays within 1 to 30. It fails only when it sits at a limit and the centres still differ by a
   // whole phase code or more the way it cannot go, because half a code is the scan's own resolution.
-  assign at_limit = (trim_next < 11'sd1 && clock_trim_q == 5'd1) || (trim_next > 11'sd30 && clock_trim_q == 5'd30);
-  assign clock_trim_clamped = (trim_next < 11'sd1) ? 5'd1 : (trim_next > 11'sd30) ? 5'd30 : 5'(trim_next);
+  assign at_limit_d  = (trim_next < 11'sd1 && clock_trim_q == 5'd1) || (trim_next > 11'sd30 && clock_trim_q == 5'd30);
+  assign trim_next_d = (trim_next < 11'sd1) ? 5'd1 : (trim_next > 11'sd30) ? 5'd30 : 5'(trim_next);
 
   always_comb begin
-    logic failed;                                // a participating lane has no error-free point
-
-    failed         = 1'b0;
     state_d        = state_q;
     step_d         = step_q;
     mode_d         = mode_q;
@@ -288,12 +455,26 @@ module wphy_train
     clock_arc_d    = clock_arc_q;
     overlap_odd_d  = overlap_odd_q;
     even_centre_d  = even_centre_q;
+    odd_centre_d   = odd_centre_q;
     clock_pass_d   = clock_pass_q;
     damped_d       = damped_q;
     odd_late_d     = odd_late_q;
     odd_half_d     = odd_half_q;
     clock_trim_d   = clock_trim_q;
     clock_skew_d   = clock_skew_q;
+    product_d      = product_q;
+    magnitude_d    = magnitude_q;
+    judged_d       = judged_q;
+    walk_read_d    = walk_read_q << 1;
+    walk_compare_d = walk_read_q;
+    walk_verdict_d = walk_judge_q ? walk_compare_q : '0;
+    walk_write_d   = walk_judge_q ? walk_verdict_q : walk_compare_q;
+    walk_judge_d   = walk_judge_q;
+    walk_clear_d   = walk_clear_q;
+    tally_phase_d  = tally_phase_q;
+    tally_scores_d = tally_scores_q;
+    tally_masks_d  = tally_masks_q;
+    judge_failed_d = judge_failed_q;
     zq_start       = 1'b0;
     arc_start      = 1'b0;
     duty_start     = 1'b0;
@@ -307,14 +488,38 @@ module wphy_train
       best_post_d[l]   = best_post_q[l];
       mapped_post_d[l] = mapped_post_q[l];
       mask_d[l]        = mask_q[l];
-      mask_odd_d[l]    = mask_odd_q[l];
     end
 
     // TIME-OUT IN UNITS OF 256 CYCLES
-    if (counting) begin
-      tick_d = tick_q + 8'd1;
-      if (tick_q == 8'hff) units_d = units_q + 16'd1;
+    if (counting_q) tick_d = tick_q + 8'd1;
+    if (unit_ends) units_d = units_q + 16'd1;
+
+    // WRITE-BACK OF THE WALKED LANE
+    for (int l = 0; l < Lanes; l++) begin
+      if (walk_write_q[l] && walk_clear_q) begin
+        score_d[l]      = '0;
+        total_d[l]      = '0;
+        best_score_d[l] = '0;
+        best_total_d[l] = '0;
+        best_pre_d[l]   = '0;
+        best_post_d[l]  = '0;
+      end else if (walk_write_q[l] && walk_judge_q) begin
+        score_d[l]      = '0;
+        total_d[l]      = '0;
+        best_score_d[l] = judge_score_q;
+        best_total_d[l] = judge_total_q;
+        best_pre_d[l]   = judge_pre_q;
+        best_post_d[l]  = judge_post_q;
+        if (judge_final_q) mapped_post_d[l] = judge_post_q;
+      end else if (walk_write_q[l]) begin
+        if (tally_scores_q) begin
+          score_d[l] = tally_score_q;
+          total_d[l] = {low_carry ? tally_high_next_q : tally_high_q, low_sum};
+        end
+        if (tally_masks_q) mask_d[l][tally_phase_q] = clean_q[l];
+      end
     end
+    if (|walk_verdict_q && copy_lane_on_q && judge_score == 9'd0) judge_failed_d = 1'b1;
 
     unique case (state_q)
       Idle: begin
@@ -340,7 +545,7 @@ module wphy_train
       // A lane's detector starts from a rail, because the lane sent no clock pattern before this step, so
       // the first search waits four settle times.
       DutyNext: begin
-        if (lead_q != 10'd0) begin
+        if (!lead_over_q) begin
           lead_d = lead_q - 10'd1;
         end else if (path_q > ClockPath) begin
           step_d   = StepZqPd;
@@ -374,79 +579,69 @@ module wphy_train
           if (zq_fail != 3'd0) begin
             fail_d  = fail_e'({1'b0, zq_fail});
             state_d = Finish;
+          end else if (mode_q == ModeLong || mode_q == ModeShort) begin
+            walk_read_d  = Lanes'(1);
+            walk_judge_d = 1'b0;
+            walk_clear_d = 1'b1;
+            state_d      = Clear;
           end else begin
-            tick_d       = '0;
-            units_d      = '0;
-            phase_d      = '0;
-            settle_d     = settle_words;
-            clock_pass_d = '0;
-            damped_d     = 1'b0;
-            clock_trim_d = clock_trim_start;
-            for (int l = 0; l < Lanes; l++) begin
-              score_d[l]      = '0;
-              total_d[l]      = '0;
-              best_score_d[l] = '0;
-              best_total_d[l] = '0;
-              best_pre_d[l]   = '0;
-              best_post_d[l]  = '0;
-              mask_d[l]       = '0;
-              mask_odd_d[l]   = '0;
-            end
-            unique case (mode_q)
-              ModeLong: begin
-                step_d   = StepSearch;
-                pre_d    = '0;
-                post_d   = '0;
-                offset_d = -4'sd4;
-                state_d  = Settle;
-              end
-              ModeShort: begin
-                step_d  = StepClock;
-                state_d = Settle;
-                if (skip_clock) step_d = StepScan;
-              end
-              default: state_d = Finish;
-            endcase
+            state_d = Finish;
+          end
+        end
+      end
+
+      // Short mode's first point runs at the cleared taps, so it settles after the clear walk.
+      Clear: begin
+        if (walk_idle) begin
+          tick_d       = '0;
+          units_d      = '0;
+          phase_d      = '0;
+          settle_d     = settle_words;
+          clock_pass_d = '0;
+          damped_d     = 1'b0;
+          clock_trim_d = clock_trim_start;
+          state_d      = Settle;
+          if (mode_q == ModeLong) begin
+            step_d   = StepSearch;
+            pre_d    = '0;
+            post_d   = '0;
+            offset_d = -4'sd4;
+          end else begin
+            step_d = StepClock;
+            if (skip_clock) step_d = StepScan;
           end
         end
       end
 
       // ONE POINT: SETTLE, ALIGN AND COUNT IN EVERY LANE
+      // The tally walk of the previous point must have read every lane before the next check can change the
+      // errors.
       Settle: begin
-        if (settle_q == 8'd0) begin
-          state_d = Check;
-        end else begin
+        if (settle_q != 8'd0) begin
           settle_d = settle_q - 8'd1;
+        end else if (!walk_reading_q) begin
+          state_d = Check;
         end
       end
 
       Check: state_d = Wait;
 
+      // The next point starts while the lanes of this one are tallied.
       Wait: begin
-        if (all_done) state_d = Tally;
+        if (all_done) begin
+          walk_read_d    = Lanes'(1);
+          walk_judge_d   = 1'b0;
+          walk_clear_d   = 1'b0;
+          tally_phase_d  = phase_q;
+          tally_scores_d = search_q || compare_q;
+          tally_masks_d  = (step_q == StepClock || step_q == StepScan);
+          state_d        = Next;
+        end
       end
 
-      Tally: begin
+      Next: begin
         settle_d = settle_words;
         state_d  = Settle;
-        for (int l = 0; l < Lanes; l++) begin
-          if (step_q == StepClock) begin
-            if (odd_half_q) begin
-              mask_odd_d[l][phase_q] = (errors[l*16 +: 16] == 16'd0);
-            end else begin
-              mask_d[l][phase_q] = (errors[l*16 +: 16] == 16'd0);
-            end
-          end else if (errors[l*16 +: 16] == 16'd0) begin
-            score_d[l]            = score_q[l] + 9'd1;
-            mask_d[l][phase_q]    = 1'b1;
-          end
-          if (total_q[l] > TotalMax - 24'h00ffff) begin
-            total_d[l] = TotalMax;
-          end else begin
-            total_d[l] = total_q[l] + {8'd0, errors[l*16 +: 16]};
-          end
-        end
-
         unique case (step_q)
           StepSearch: begin
             offset_d = offset_q + 4'sd1;
@@ -454,14 +649,6 @@ module wphy_train
               offset_d = -4'sd4;
               phase_d  = phase_q + 5'd1;
               if (phase_q == 5'd31) state_d = Judge;
-            end
-          end
-          // A clock pass scans the even samplers and then the odd ones.
-          StepClock: begin
-            phase_d = phase_q + 5'd1;
-            if (phase_q == 5'd31) begin
-              odd_half_d = !odd_half_q;
-              if (odd_half_q) state_d = Judge;
             end
           end
           // The last point runs at the trained codes, so ERRORS and LATENCY show them.
@@ -477,62 +664,44 @@ module wphy_train
       end
 
       // END OF A SETTING OR SCAN
+      // The judge walk waits for the tally walk of the last point.
       Judge: begin
+        if (walk_idle) begin
+          if ((search_q || compare_q) && !judged_q) begin
+            walk_read_d    = Lanes'(1);
+            walk_judge_d   = 1'b1;
+            walk_clear_d   = 1'b0;
+            judge_failed_d = 1'b0;
+            judged_d       = 1'b1;
+          end else begin
+            judged_d = 1'b0;
+            state_d  = Decide;
+          end
+        end
+      end
+
+      Decide: begin
         settle_d = settle_words;
         state_d  = Settle;
-        for (int l = 0; l < Lanes; l++) begin
-          score_d[l] = '0;
-          total_d[l] = '0;
-        end
-
         unique case (step_q)
-          // A setting scores its error-free points, and the lower total breaks a tie.
           StepSearch: begin
-            for (int l = 0; l < Lanes; l++) begin
-              if (score_q[l] > best_score_q[l] ||
-                  (score_q[l] == best_score_q[l] && score_q[l] != 9'd0 && total_q[l] < best_total_q[l])) begin
-                best_score_d[l] = score_q[l];
-                best_total_d[l] = total_q[l];
-                best_pre_d[l]   = pre_q;
-                best_post_d[l]  = post_q;
-              end
-              if (lanes_q[l] && best_score_d[l] == 9'd0) failed = 1'b1;
-            end
             post_d = post_q + 3'd1;
             if (post_q == 3'd5) begin
               post_d = '0;
               pre_d  = pre_q + 2'd1;
               if (pre_q == 2'd2) begin
-                if (failed) begin
+                if (judge_failed_q) begin
                   fail_d  = FailNoErrorFree;
                   state_d = Finish;
                 end else begin
                   step_d      = StepCompare;
                   candidate_d = '0;
-                  for (int l = 0; l < Lanes; l++) begin
-                    best_pre_d[l]    = pre_to_long(best_pre_d[l]);
-                    mapped_post_d[l] = post_to_long(best_post_d[l]);
-                    best_post_d[l]   = mapped_post_d[l];
-                    best_score_d[l]  = '0;
-                    best_total_d[l]  = '0;
-                  end
                 end
               end
             end
           end
 
-          // The mapped post goes first, so a full tie keeps it.
           StepCompare: begin
-            for (int l = 0; l < Lanes; l++) begin
-              if (candidate_legal(mapped_post_q[l], candidate_q) &&
-                  (candidate_q == 2'd0 || score_q[l] > best_score_q[l] ||
-                   (score_q[l] == best_score_q[l] && total_q[l] < best_total_q[l]))) begin
-                best_score_d[l] = score_q[l];
-                best_total_d[l] = total_q[l];
-                best_post_d[l]  = candidate_post(mapped_post_q[l], candidate_q);
-              end
-              if (lanes_q[l] && best_score_d[l] == 9'd0) failed = 1'b1;
-            end
             candidate_d = candidate_q + 2'd1;
             if (candidate_q == 2'd2) begin
               step_d       = StepClock;
@@ -542,27 +711,27 @@ module wphy_train
               damped_d     = 1'b0;
               clock_trim_d = clock_trim_start;
               if (skip_clock) step_d = StepScan;
-              for (int l = 0; l < Lanes; l++) begin
-                mask_d[l]     = '0;
-                mask_odd_d[l] = '0;
+              if (judge_failed_q) begin
+                fail_d  = FailNoErrorFree;
+                state_d = Finish;
               end
-            end
-            if (candidate_q == 2'd2 && failed) begin
-              fail_d  = FailNoErrorFree;
-              state_d = Finish;
             end
           end
 
+          // The lanes' even runs are found between the two scans of a pass, so one mask serves both.
           StepClock: begin
-            clock_arc_d   = '0;
-            overlap_d     = '1;
-            overlap_odd_d = '1;
-            state_d       = ClockArcStart;
+            state_d = ClockArcStart;
+            if (!odd_half_q) begin
+              clock_arc_d   = ArcEven;
+              lane_d        = Lanes'(1);
+              overlap_d     = '1;
+              overlap_odd_d = '1;
+            end
           end
 
           default: begin
             step_d      = StepCentre;
-            lane_d      = '0;
+            lane_d      = Lanes'(1);
             overlap_d   = '1;
             arc_final_d = 1'b0;
             state_d     = ArcStart;
@@ -572,9 +741,9 @@ module wphy_train
 
       // OVERLAP OF THE LANES' ERROR-FREE RANGES, THEN ITS CENTRE
       ArcStart: begin
-        if (!arc_final_q && !lanes_q[lane_q]) begin
-          lane_d = lane_q + 3'd1;
-          if (last_lane) arc_final_d = 1'b1;
+        if (!arc_final_q && !lane_on) begin
+          lane_d = lane_next;
+          if (lane_q[Lanes-1]) arc_final_d = 1'b1;
         end else begin
           arc_start = 1'b1;
           state_d   = ArcWait;
@@ -599,16 +768,21 @@ module wphy_train
             state_d = Finish;
           end else begin
             overlap_d = overlap_q & arc_run;
-            lane_d    = lane_q + 3'd1;
-            if (last_lane) arc_final_d = 1'b1;
+            lane_d    = lane_next;
+            if (lane_q[Lanes-1]) arc_final_d = 1'b1;
           end
         end
       end
 
       // EVEN AND ODD OVERLAPS OF THE LANES' RUNS, THEN THEIR CENTRES
       ClockArcStart: begin
-        if (clock_arc_q < EvenAll && !lanes_q[clock_lane]) begin
-          clock_arc_d = clock_arc_q + 5'd1;
+        if (clock_arc_q == ArcOdd && !odd_half_q) begin
+          odd_half_d = 1'b1;
+          settle_d   = settle_words;
+          state_d    = Settle;
+        end else if (!clock_arc_q[1] && !lane_on) begin
+          lane_d = lane_next;
+          if (lane_q[Lanes-1]) clock_arc_d = clock_arc_q + 2'd1;
         end else begin
           arc_start = 1'b1;
           state_d   = ClockArcWait;
@@ -618,63 +792,78 @@ module wphy_train
       ClockArcWait: begin
         if (arc_done) begin
           state_d     = ClockArcStart;
-          clock_arc_d = clock_arc_q + 5'd1;
+          clock_arc_d = clock_arc_q + 2'd1;
+          if (!clock_arc_q[1]) begin
+            lane_d = lane_next;
+            if (!lane_q[Lanes-1]) clock_arc_d = clock_arc_q;
+          end
           if (arc_length == 6'd0) begin
-            fail_d  = FailNoOverlap;
+            fail_d  = FailNoErrorFree;
             state_d = Finish;
-            if (clock_arc_q < EvenAll) fail_d = FailNoErrorFree;
-          end else if (clock_arc_q == OddAll) begin
-            state_d = ClockJudge;
-          end else if (clock_arc_q == EvenAll) begin
-            even_centre_d = (arc_length == 6'd32) ? 6'd32 : {arc_centre, 1'b0} + 6'(~arc_length[0]);
-          end else if (clock_arc_q < 5'(Lanes)) begin
-            overlap_d = overlap_q & arc_run;
+            if (clock_arc_q[1]) fail_d = FailNoOverlap;
           end else begin
-            overlap_odd_d = overlap_odd_q & arc_run;
+            unique case (clock_arc_q)
+              ArcEven: overlap_d = overlap_q & arc_run;
+              ArcOdd:  overlap_odd_d = overlap_odd_q & arc_run;
+              ArcEvenAll: even_centre_d = arc_half_codes;
+              default: begin
+                odd_centre_d = arc_half_codes;
+                state_d      = ClockSkew;
+              end
+            endcase
           end
         end
       end
 
-      // The odd overlap's arc is still on the run finder's outputs.
+      ClockSkew: begin
+        clock_skew_d = $signed(odd_centre_q - even_centre_q);
+        magnitude_d  = (clock_skew_d < 0) ? 6'(-clock_skew_d) : 6'(clock_skew_d);
+        state_d      = ClockProduct;
+      end
+
+      ClockProduct: begin
+        product_d = 9'(magnitude_q * clock_gain);
+        state_d   = ClockSize;
+      end
+
+      ClockSize: state_d = ClockTrim;
+
+      ClockTrim: state_d = ClockJudge;
+
       ClockJudge: begin
-        clock_skew_d = skew_now;
-        settle_d     = settle_words;
-        state_d      = Settle;
-        for (int l = 0; l < Lanes; l++) begin
-          mask_d[l]     = '0;
-          mask_odd_d[l] = '0;
-        end
-        if (at_limit && !skew_fine) begin
+        settle_d   = settle_words;
+        state_d    = Settle;
+        odd_half_d = 1'b0;
+        if (at_limit_q && !skew_fine) begin
           fail_d  = FailClockEnd;
           state_d = Finish;
-        end else if (skew_small || at_limit || clock_pass_q + 2'd1 >= passes) begin
+        end else if (skew_small || at_limit_q || clock_pass_q + 2'd1 >= passes) begin
           clock_load = 1'b1;
           step_d     = StepScan;
           tick_d     = '0;
           units_d    = '0;
         end else begin
-          clock_trim_d = clock_trim_clamped;
+          clock_trim_d = trim_next_q;
           clock_pass_d = clock_pass_q + 2'd1;
           damped_d     = damped_now;
-          odd_late_d   = (skew_now > 0);
+          odd_late_d   = (clock_skew_q > 0);
         end
       end
 
+      // A clock step left between its scans must not start the next training with the odd sampler.
       Finish: begin
-        done_d  = 1'b1;
-        step_d  = StepIdle;
-        state_d = Idle;
+        done_d     = 1'b1;
+        step_d     = StepIdle;
+        state_d    = Idle;
+        odd_half_d = 1'b0;
+        judged_d   = 1'b0;
       end
 
       default: state_d = Idle;
     endcase
 
-    if (timed_out && counting) begin
-      unique case (step_q)
-        StepSearch, StepCompare: fail_d = FailFfeTimeout;
-        StepClock:               fail_d = FailClockTimeout;
-        default:                 fail_d = FailPhaseTimeout;
-      endcase
+    if (timed_out_q && counting_q && units_q != 16'd0) begin
+      fail_d  = timeout_fail_q;
       state_d = Finish;
     end
   end
@@ -682,37 +871,102 @@ module wphy_train
   // REGISTERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state_q        <= Idle;
-      step_q         <= StepIdle;
-      mode_q         <= ModeLong;
-      lanes_q        <= '0;
-      pre_q          <= '0;
-      post_q         <= '0;
-      phase_q        <= '0;
-      offset_q       <= '0;
-      candidate_q    <= '0;
-      settle_q       <= '0;
-      tick_q         <= '0;
-      units_q        <= '0;
-      lane_q         <= '0;
-      overlap_q      <= '0;
-      arc_final_q    <= 1'b0;
-      done_q         <= 1'b0;
-      fail_q         <= FailNone;
-      result_phase_q <= '0;
-      load_link_q    <= 1'b0;
-      free_start_q   <= 1'b0;
-      path_q         <= '0;
-      lead_q         <= '0;
-      clock_arc_q    <= '0;
-      overlap_odd_q  <= '0;
-      even_centre_q  <= '0;
-      clock_pass_q   <= '0;
-      damped_q       <= 1'b0;
-      odd_late_q     <= 1'b0;
-      odd_half_q     <= 1'b0;
-      clock_trim_q   <= 5'd16;
-      clock_skew_q   <= '0;
+      state_q         <= Idle;
+      step_q          <= StepIdle;
+      search_q        <= 1'b0;
+      compare_q       <= 1'b0;
+      clocking_q      <= 1'b0;
+      mode_q          <= ModeLong;
+      lanes_q         <= '0;
+      pre_q           <= '0;
+      post_q          <= '0;
+      phase_q         <= '0;
+      offset_q        <= '0;
+      candidate_q     <= '0;
+      settle_q        <= '0;
+      tick_q          <= '0;
+      units_q         <= '0;
+      lane_q          <= Lanes'(1);
+      overlap_q       <= '0;
+      arc_final_q     <= 1'b0;
+      done_q          <= 1'b0;
+      fail_q          <= FailNone;
+      result_phase_q  <= '0;
+      load_link_q     <= 1'b0;
+      free_start_q    <= 1'b0;
+      path_q          <= '0;
+      lead_q          <= '0;
+      lead_over_q     <= 1'b1;
+      clock_arc_q     <= '0;
+      overlap_odd_q   <= '0;
+      even_centre_q   <= '0;
+      odd_centre_q    <= '0;
+      clock_pass_q    <= '0;
+      damped_q        <= 1'b0;
+      odd_late_q      <= 1'b0;
+      odd_half_q      <= 1'b0;
+      clock_trim_q    <= 5'd16;
+      clock_skew_q    <= '0;
+      product_q       <= '0;
+      move_q          <= '0;
+      magnitude_q     <= '0;
+      trim_next_q     <= '0;
+      at_limit_q      <= 1'b0;
+      judged_q        <= 1'b0;
+      arc_start_q     <= 1'b0;
+      arc_mask_q      <= '0;
+      timed_out_q     <= 1'b0;
+      timeout_fail_q  <= FailNone;
+      walk_read_q     <= '0;
+      walk_compare_q  <= '0;
+      walk_verdict_q  <= '0;
+      higher_q        <= 1'b0;
+      same_q          <= 1'b0;
+      lower_total_q   <= 1'b0;
+      legal_q           <= 1'b0;
+      candidate_post_q  <= '0;
+      first_candidate_q <= 1'b0;
+      copy_score_q      <= '0;
+      copy_total_q      <= '0;
+      copy_best_score_q <= '0;
+      copy_best_total_q <= '0;
+      copy_best_pre_q   <= '0;
+      copy_best_post_q  <= '0;
+      copy_lane_on_q    <= 1'b0;
+      walk_reading_q  <= 1'b0;
+      walk_busy_q     <= 1'b0;
+      counting_q      <= 1'b0;
+      walk_write_q    <= '0;
+      judge_final_q   <= 1'b0;
+      judge_score_q   <= '0;
+      judge_total_q   <= '0;
+      judge_pre_q     <= '0;
+      judge_post_q    <= '0;
+      for (int n = 0; n < 4; n++) begin
+        nibble_sum_q[n][0] <= '0;
+        nibble_sum_q[n][1] <= '0;
+      end
+      tally_high_q      <= '0;
+      tally_high_next_q <= '0;
+      tally_score_q   <= '0;
+      walk_judge_q    <= 1'b0;
+      walk_clear_q    <= 1'b0;
+      tally_phase_q   <= '0;
+      tally_scores_q  <= 1'b0;
+      tally_masks_q   <= 1'b0;
+      judge_failed_q  <= 1'b0;
+      op_score_q      <= '0;
+      op_total_q      <= '0;
+      op_full_q       <= 1'b0;
+      op_errors_q     <= '0;
+      op_clean_q      <= 1'b0;
+      clean_q         <= '0;
+      op_best_score_q <= '0;
+      op_best_total_q <= '0;
+      op_best_pre_q   <= '0;
+      op_best_post_q  <= '0;
+      op_mapped_q     <= '0;
+      op_lane_on_q    <= 1'b0;
       for (int l = 0; l < Lanes; l++) begin
         score_q[l]       <= '0;
         total_q[l]       <= '0;
@@ -722,40 +976,104 @@ module wphy_train
         best_post_q[l]   <= '0;
         mapped_post_q[l] <= '0;
         mask_q[l]        <= '0;
-        mask_odd_q[l]    <= '0;
       end
     end else begin
-      state_q        <= state_d;
-      step_q         <= step_d;
-      mode_q         <= mode_d;
-      lanes_q        <= lanes_d;
-      pre_q          <= pre_d;
-      post_q         <= post_d;
-      phase_q        <= phase_d;
-      offset_q       <= offset_d;
-      candidate_q    <= candidate_d;
-      settle_q       <= settle_d;
-      tick_q         <= tick_d;
-      units_q        <= units_d;
-      lane_q         <= lane_d;
-      overlap_q      <= overlap_d;
-      arc_final_q    <= arc_final_d;
-      done_q         <= done_d;
-      fail_q         <= fail_d;
-      result_phase_q <= result_phase_d;
-      load_link_q    <= load_link_d;
-      free_start_q   <= free_check && state_q == Idle && !start && !free_start_q && !(|check_busy);
-      path_q         <= path_d;
-      lead_q         <= lead_d;
-      clock_arc_q    <= clock_arc_d;
-      overlap_odd_q  <= overlap_odd_d;
-      even_centre_q  <= even_centre_d;
-      clock_pass_q   <= clock_pass_d;
-      damped_q       <= damped_d;
-      odd_late_q     <= odd_late_d;
-      odd_half_q     <= odd_half_d;
-      clock_trim_q   <= clock_trim_d;
-      clock_skew_q   <= clock_skew_d;
+      state_q         <= state_d;
+      step_q          <= step_d;
+      search_q        <= (step_d == StepSearch);
+      compare_q       <= (step_d == StepCompare);
+      clocking_q      <= (step_d == StepClock);
+      mode_q          <= mode_d;
+      lanes_q         <= lanes_d;
+      pre_q           <= pre_d;
+      post_q          <= post_d;
+      phase_q         <= phase_d;
+      offset_q        <= offset_d;
+      candidate_q     <= candidate_d;
+      settle_q        <= settle_d;
+      tick_q          <= tick_d;
+      units_q         <= units_d;
+      lane_q          <= lane_d;
+      overlap_q       <= overlap_d;
+      arc_final_q     <= arc_final_d;
+      done_q          <= done_d;
+      fail_q          <= fail_d;
+      result_phase_q  <= result_phase_d;
+      load_link_q     <= load_link_d;
+      free_start_q    <= free_check && state_q == Idle && !start && !free_start_q && !(|check_busy);
+      path_q          <= path_d;
+      lead_q          <= lead_d;
+      lead_over_q     <= (lead_d == 10'd0);
+      clock_arc_q     <= clock_arc_d;
+      overlap_odd_q   <= overlap_odd_d;
+      even_centre_q   <= even_centre_d;
+      odd_centre_q    <= odd_centre_d;
+      clock_pass_q    <= clock_pass_d;
+      damped_q        <= damped_d;
+      odd_late_q      <= odd_late_d;
+      odd_half_q      <= odd_half_d;
+      clock_trim_q    <= clock_trim_d;
+      clock_skew_q    <= clock_skew_d;
+      product_q       <= product_d;
+      move_q          <= move_d;
+      magnitude_q     <= magnitude_d;
+      trim_next_q     <= trim_next_d;
+      at_limit_q      <= at_limit_d;
+      judged_q        <= judged_d;
+      arc_start_q     <= arc_start;
+      arc_mask_q      <= arc_mask;
+      timed_out_q     <= timed_out_d;
+      timeout_fail_q  <= timeout_fail_d;
+      walk_read_q     <= walk_read_d;
+      walk_compare_q  <= walk_compare_d;
+      walk_verdict_q  <= walk_verdict_d;
+      higher_q        <= (op_score_q > op_best_score_q);
+      same_q          <= (op_score_q == op_best_score_q);
+      lower_total_q   <= (op_total_q < op_best_total_q);
+      legal_q           <= candidate_legal(op_mapped_q, candidate_q);
+      candidate_post_q  <= candidate_post(op_mapped_q, candidate_q);
+      first_candidate_q <= (candidate_q == 2'd0);
+      copy_score_q      <= op_score_q;
+      copy_total_q      <= op_total_q;
+      copy_best_score_q <= op_best_score_q;
+      copy_best_total_q <= op_best_total_q;
+      copy_best_pre_q   <= op_best_pre_q;
+      copy_best_post_q  <= op_best_post_q;
+      copy_lane_on_q    <= op_lane_on_q;
+      walk_reading_q  <= |walk_read_d;
+      walk_busy_q     <= |{walk_read_d, walk_compare_d, walk_verdict_d, walk_write_d};
+      counting_q      <= counts(state_d);
+      walk_write_q    <= walk_write_d;
+      judge_final_q   <= judge_final;
+      judge_score_q   <= judge_score_d;
+      judge_total_q   <= judge_total_d;
+      judge_pre_q     <= judge_pre_d;
+      judge_post_q    <= judge_post_d;
+      for (int n = 0; n < 4; n++) begin
+        nibble_sum_q[n][0] <= nibble_sum[n][0];
+        nibble_sum_q[n][1] <= nibble_sum[n][1];
+      end
+      tally_high_q      <= op_full_q ? 8'hff : op_total_q[23:16];
+      tally_high_next_q <= op_full_q ? 8'hff : op_total_q[23:16] + 8'd1;
+      tally_score_q   <= op_score_q + 9'(op_clean_q);
+      walk_judge_q    <= walk_judge_d;
+      walk_clear_q    <= walk_clear_d;
+      tally_phase_q   <= tally_phase_d;
+      tally_scores_q  <= tally_scores_d;
+      tally_masks_q   <= tally_masks_d;
+      judge_failed_q  <= judge_failed_d;
+      op_score_q      <= op_score_d;
+      op_total_q      <= op_total_d;
+      op_full_q       <= op_full_d;
+      op_errors_q     <= op_errors_d;
+      op_clean_q      <= op_clean_d;
+      clean_q         <= clean_d;
+      op_best_score_q <= op_best_score_d;
+      op_best_total_q <= op_best_total_d;
+      op_best_pre_q   <= op_best_pre_d;
+      op_best_post_q  <= op_best_post_d;
+      op_mapped_q     <= op_mapped_d;
+      op_lane_on_q    <= op_lane_on_d;
       for (int l = 0; l < Lanes; l++) begin
         score_q[l]       <= score_d[l];
         total_q[l]       <= total_d[l];
@@ -765,7 +1083,6 @@ module wphy_train
         best_post_q[l]   <= best_post_d[l];
         mapped_post_q[l] <= mapped_post_d[l];
         mask_q[l]        <= mask_d[l];
-        mask_odd_q[l]    <= mask_odd_d[l];
       end
     end
   end
@@ -787,20 +1104,16 @@ module wphy_train
     endcase
 
     for (int l = 0; l < Lanes; l++) begin
-      unique case (step_q)
-        StepSearch: begin
-          link_pre[l*2 +: 2]  = pre_q;
-          link_post[l*3 +: 3] = post_q;
-        end
-        StepCompare: begin
-          link_pre[l*2 +: 2]  = best_pre_q[l];
-          link_post[l*3 +: 3] = candidate_post(mapped_post_q[l], candidate_q);
-        end
-        default: begin
-          link_pre[l*2 +: 2]  = best_pre_q[l];
-          link_post[l*3 +: 3] = best_post_q[l];
-        end
-      endcase
+      if (search_q) begin
+        link_pre[l*2 +: 2]  = pre_q;
+        link_post[l*3 +: 3] = post_q;
+      end else if (compare_q) begin
+        link_pre[l*2 +: 2]  = best_pre_q[l];
+        link_post[l*3 +: 3] = candidate_post(mapped_post_q[l], candidate_q);
+      end else begin
+        link_pre[l*2 +: 2]  = best_pre_q[l];
+        link_post[l*3 +: 3] = best_post_q[l];
+      end
       result_pre[l*2 +: 2]  = best_pre_q[l];
       result_post[l*3 +: 3] = best_post_q[l];
     end
@@ -825,9 +1138,9 @@ module wphy_train
   assign result_phase = result_phase_q;
 
   assign duty_step       = (state_q == DutyNext || state_q == DutyWait) && path_q <= ClockPath;
-  assign check_samplers  = (step_q != StepClock) ? 2'd3 : (odd_half_q ? 2'd2 : 2'd1);
+  assign check_samplers  = !clocking_q ? 2'd3 : (odd_half_q ? 2'd2 : 2'd1);
   assign duty_path       = path_q;
-  assign clock_trim_on   = (step_q == StepClock);
+  assign clock_trim_on   = clocking_q;
   assign link_clock_trim = clock_trim_q;
   assign clock_skew      = clock_skew_q;
 

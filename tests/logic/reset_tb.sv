@@ -14,6 +14,7 @@ module reset_tb;
   logic [Lanes*16-1:0]   rx_word  = '0;
   logic [Lanes*8-1:0]    d;
   logic [Lanes*32*3-1:0] sel;
+  logic                  ck250;
   logic [8*3-1:0]        clk_sel;
   logic [5:0]            pun;
   logic [5:0]            pd;
@@ -44,11 +45,13 @@ module reset_tb;
   endfunction
 
   int unknown = 0;
+  logic [5:0] forced_addr = '0;
   int worst = 0;
 
   task automatic count_outputs;
     unknown = 0;
     unknown += unknown_bits(d, $bits(d));
+    unknown += unknown_bits(ck250, 1);
     unknown += unknown_bits(sel, $bits(sel));
     unknown += unknown_bits(clk_sel, $bits(clk_sel));
     unknown += unknown_bits(pun, $bits(pun));
@@ -57,12 +60,17 @@ module reset_tb;
     unknown += unknown_bits({zq_pd_on, zq_pu_on, zq_swap, zq_strobe}, 4);
     unknown += unknown_bits(trim_main, $bits(trim_main));
     unknown += unknown_bits({trim_clock, duty_sel, duty_on}, 10);
+    unknown += unknown_bits(reg_rdata, $bits(reg_rdata));
+    // The port registers its address and its data, so every address is read at the mux between them, with the
+    // address register forced for a moment.
     for (int a = 0; a < 64; a++) begin
-      reg_addr = 6'(a);
+      forced_addr = 6'(a);
+      force dut.read_addr_q = forced_addr;
       #0.01;
-      unknown += unknown_bits(reg_rdata, $bits(reg_rdata));
+      unknown += unknown_bits(dut.read_data, $bits(dut.read_data));
     end
-    reg_addr = '0;
+    release dut.read_addr_q;
+    #0.01;
     if (unknown > worst) worst = unknown;
   endtask
 

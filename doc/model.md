@@ -133,7 +133,7 @@ The model also makes these approximations:
 
 rx_word of clk_word edge w holds the 16 decisions of clock periods 8(w-2) to 8(w-2)+7 in time order, even sampler in the even bits. Two windows of delay keep every sample on bits already read from `d`. The logic's checker then finds a loop delay of 42 line bits at tt (LATENCY_n = 13), inside its window of 16 to 140. A parked clock leaves both samplers holding their last decisions.
 
-Registers are written with `reg_we` for one clk_word cycle and read combinationally (register map in the logic's README, repeated once in `model/harness.hpp` for the model and the logic bench). Training is started with CTRL = 0x0001, ZQ alone with CTRL = 0x0007 and DUTY[15] set, since `wphy_model zq` has no detectors, and STATUS is polled every 64 cycles. The harness reads `trim_main` and `trim_clock` after every clk_word edge and passes a changed code to its path's duty on the line and at its detector, and a run without a duty table stops if the logic moves a trim from 16.
+Registers are written with `reg_we` for one clk_word cycle (register map in the logic's README, repeated once in `model/harness.hpp` for the model and the logic bench). A read through `reg_rdata` takes two clk_word cycles, because the address and the read data are registered. STATUS, ERRORS_n and LATENCY_n are taken from the byte's own signals instead, with no clock (Verilator's public access to `status_word`, `errors` and `latency`), because the harness records them at point boundaries and several in one cycle. Training is started with CTRL = 0x0001, ZQ alone with CTRL = 0x0007 and DUTY[15] set, since `wphy_model zq` has no detectors, and STATUS is polled every 64 cycles. The harness reads `trim_main` and `trim_clock` after every clk_word edge and passes a changed code to its path's duty on the line and at its detector, and a run without a duty table stops if the logic moves a trim from 16.
 
 ### Pattern tables
 

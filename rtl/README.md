@@ -12,10 +12,11 @@ Training is byte-wide. The byte has one pair of impedance trim codes, one clock 
 | clk_ser | in | 1 | | 250 MHz, rising edges aligned with clk_word |
 | rst_n | in | 1 | | asserted asynchronously, released just after a clk_word rising edge |
 | reg_addr, reg_wdata, reg_we | in | 6, 16, 1 | clk_word | register write on the rising edge |
-| reg_rdata | out | 16 | none | combinational read of reg_addr |
+| reg_rdata | out | 16 | clk_word | the register that reg_addr named at the last rising edge |
 | word | in | 8 x 16 | clk_word | user word of lane l at [l*16 +: 16], bit 0 first on the line |
 | rx_word | in | 8 x 16 | clk_word | returned decisions of lane l, bit 0 earliest, bit 2k from the even sampler |
-| d | out | 8 x 8 | clk_ser | lane l at [l*8 +: 8], d[0] first, changes after clk_ser rising edges |
+| d | out | 8 x 8 | ck250 | lane l at [l*8 +: 8], d[0] first, changes 0.2 to 1.6 ns after each ck250 rising edge |
+| ck250 | out | 1 | | forwarded copy of clk_ser for the slice's 8:4 stage, launched from clk_ser flops |
 | sel | out | 8 x 32 x 3 | static | lane l, side s at [(l*32+s)*3 +: 3]; s = 0 to 15 is side P of segment s, 16 to 31 side N |
 | clk_sel | out | 8 x 3 | static | clock segment k side P at [k*3 +: 3], side N at [(4+k)*3 +: 3] |
 | pun, pd | out | 6, 6 | static | trim codes, pull-up active-low (pun = ~pu) |
@@ -31,13 +32,13 @@ Every output comes from a flop or from static logic on flops, and every flop has
 
 ## Gearbox and latency
 
-The lane registers its word (PRBS7 or `word`) on clk_word. The clk_ser side copies it on the clk_ser edge in the middle of the clk_word cycle and sends bits [7:0] in the clk_ser cycle that starts with the next clk_word edge and bits [15:8] in the one after. That middle edge is found by sampling a clk_word toggle flop on falling clk_ser edges. No flop therefore samples a signal on the edge that changes it, and the result is the same whichever of the two clocks a simulator evaluates first (checked with clk_word 10 ps ahead of and behind clk_ser). The flow must time two falling-edge flops a lane, a half-cycle (2 ns) path from clk_word.
+The lane registers its word (PRBS7 or `word`) on clk_word. The clk_ser side copies it on the clk_ser edge in the middle of the clk_word cycle and sends bits [7:0] in the clk_ser cycle that starts with the next clk_word edge and bits [15:8] in the one after. That middle edge is found by sampling a clk_word toggle flop on every rising clk_ser edge, and a load select is registered for the whole clk_ser cycle before the middle edge. At a shared edge the sample must be the toggle's value from before the clk_word edge. The flow's hold check from clk_word to clk_ser holds that in silicon, and the model's harness and the Icarus test raise both clocks in one time step, which gives the same. The word register and the gearbox then meet on full 4 ns paths, with no falling-edge flop. An earlier form sampled the toggle on falling clk_ser edges, and after the clock tree that half-cycle path missed by 0.7 ns at the slow corner, because the clk_word tree is about 1 ns deeper than the clk_ser tree.
 
-Number the line bits n = 8e + j for d[j] after clk_ser rising edge e, and the returned bits m = 16w + j for rx_word[j] registered at clk_word rising edge w, with e = 2w on a shared edge. Returned bit m must then be line bit m - D, and the checker finds D as long as it is even and 16 ≤ D ≤ 140. LATENCY_n reads k = (D - 16) / 2. Inside, the checker tries 63 latencies of 32 + 2k bits from the word register to the rx register, k = 0 to 62. A 126-bit span stays under the 127-bit period of PRBS7, so a one-bit slip (odd D) aliases outside the window and counts errors.
+Number the line bits n = 8e + j for d[j] after clk_ser rising edge e, and the returned bits m = 16w + j for rx_word[j] registered at clk_word rising edge w, with e = 2w on a shared edge. Returned bit m must then be line bit m - D, and the checker finds D as long as it is even and 16 ≤ D ≤ 140. LATENCY_n reads k = (D - 16) / 2. Inside, the checker tries 63 latencies of 48 + 2k bits from the lane's PRBS7 state to the rx register, one a cycle, k = 0 to 62. It generates the expected bits from that state, stepped to each candidate's latency, and compares them with the live window of the last two rx words, so a point can be checked only while the lanes send PRBS7 from their own state. A 126-bit span stays under the 127-bit period of PRBS7, so a one-bit slip (odd D) aliases outside the window and counts errors. One sequencer steps the search and the count for all eight lanes, and each lane keeps its own expected state, score, best candidate and error count.
 
 ## Registers
 
-Registers are 16 bits, written on a clk_word rising edge with `reg_we`, and read combinationally. Unlisted addresses read 0.
+Registers are 16 bits, written on a clk_word rising edge with `reg_we`. Read data is registered, so reg_rdata shows the register that reg_addr named at the last rising edge. Unlisted addresses read 0.
 
 | Address | Name | Bits | Reset | Access |
 |---|---|---|---|---|
@@ -57,7 +58,7 @@ Registers are 16 bits, written on a clk_word rising edge with `reg_we`, and read
 | 0x22 | TIMEOUT_PHASE | units of 256 cycles for scan, centring and last point, 0 = no limit | 64 | read-write |
 | 0x23 | BITS_PER_POINT | bits counted a point, rounded up to whole words | 254 | read-write, writes under 254 give 254 |
 | 0x24 | TIMEOUT_DUTY | units of 256 cycles for each path's duty search, 0 = no limit | 16 | read-write |
-| 0x25 | TIMEOUT_CLOCK | units of 256 cycles for the clock step, 0 = no limit | 64 | read-write |
+| 0x25 | TIMEOUT_CLOCK | units of 256 cycles for the clock step, 0 = no limit | 128 | read-write |
 | 0x26 | CLOCK_SKEW | [5:0] odd less even eye centre of the last clock pass, half phase codes, reads sign-extended | 0 | read-only |
 | 0x27 | DUTY_PATH | [3:0] path of the last duty search, 0 to 7 a lane, 8 the clock path | 15 | read-only |
 | 0x28 + n | LATENCY_n | [5:0] k of lane n in its last point, D = 16 + 2k | 0 | read-only |
@@ -103,7 +104,7 @@ Every data and clock segment is parked after reset, after a failed training and 
 
 ## Training
 
-CTRL.start runs the sequence of the mode written with it. Every mode begins with the duty trims unless DUTY[15] is set. Long mode then runs every step below, short mode runs ZQ, the clock trim and steps 5 and 6 with pre 0 and post 0 in the short map, and margin and calibrate modes run ZQ only. DUTY[14] leaves the clock trim out. Each point changes the link, waits SETTLE words, takes two words to align every lane, tries 8 latency candidates a cycle for 8 cycles, and then counts errors over BITS_PER_POINT bits in every lane at once. The list is in order of execution, with the STATUS step in parentheses.
+CTRL.start runs the sequence of the mode written with it. Every mode begins with the duty trims unless DUTY[15] is set. Long mode then runs every step below, short mode runs ZQ, the clock trim and steps 5 and 6 with pre 0 and post 0 in the short map, and margin and calibrate modes run ZQ only. DUTY[14] leaves the clock trim out. Each point changes the link, waits SETTLE words, tries the 63 latency candidates one a cycle in every lane, and then counts errors over BITS_PER_POINT bits in every lane at once. The list is in order of execution, with the STATUS step in parentheses.
 
 1. Duty trims (7). `duty_on` is set, every segment is parked and every lane sends the clock pattern (d = 0x55, so even line bits are 1). After four DUTY settle times, because a lane's detector starts from a rail when its lane has sent no clock pattern, `wphy_duty` trims each participating lane's main path in turn (`duty_sel` = lane) and then the clock path (`duty_sel` = 8). A path's trim follows its search, so it holds the result, or the last trial of a failed search. The search is described below.
 2. ZQ pull-down (1). `zq_pd_on` is set and pd is found by a 6-bit successive approximation, run with zq_swap 0 and then 1. The decision is above = zq_high ^ zq_swap, and above raises pd. The mean of the two runs, rounded half up, is kept.
@@ -126,21 +127,21 @@ Without a tie band the result is the highest code below half, which leaves betwe
 
 The even and odd samplers' eye centres should sit at the same phase code, since they are half a clock period apart in time as their clocks are. The clock step measures their difference and moves the clock path's trim until it is gone, which also takes out the skew of clk and clkb at the DRAM end and the duty error of clk_rx, both out of reach of the TX detectors.
 
-A pass scans the 32 phase codes with only the even samplers' bits counted, then again with only the odd samplers'. In these points the checker also aligns on the counted sampler's bits alone, because near the edge of one sampler's range the other sampler slips by a bit and would take a shared alignment with it (note "Clock trim and the checker's alignment"). Each participating lane's longest run of error-free codes for each sampler is ANDed into an even and an odd overlap. The skew is the odd overlap's centre less the even one's, in half phase codes modulo 64, and CLOCK_SKEW shows it. A skew of 0 ends the step. Otherwise the trim moves by skew x DUTY[11:8] / 2, rounded away from zero and held within 1 to 30, and another pass follows, up to DUTY[13:12] passes, after which the last trim stands. Once the skew has changed sign between passes the move is a quarter of the product instead of a half, because near the centre the scan's half-code steps would otherwise swing the trim between codes on either side of the best. A positive skew means the odd eyes sit later, so the trim goes up, out stays high longer and clkb comes later.
+A pass scans the 32 phase codes with only the even samplers' bits counted, finds each participating lane's longest run of error-free codes, and then scans again with only the odd samplers' bits counted. In these points the checker also aligns on the counted sampler's bits alone, because near the edge of one sampler's range the other sampler slips by a bit and would take a shared alignment with it (note "Clock trim and the checker's alignment"). Each participating lane's longest run of error-free codes for each sampler is ANDed into an even and an odd overlap. The skew is the odd overlap's centre less the even one's, in half phase codes modulo 64, and CLOCK_SKEW shows it. A skew of 0 ends the step. Otherwise the trim moves by skew x DUTY[11:8] / 2, rounded away from zero and held within 1 to 30, and another pass follows, up to DUTY[13:12] passes, after which the last trim stands. Once the skew has changed sign between passes the move is a quarter of the product instead of a half, because near the centre the scan's half-code steps would otherwise swing the trim between codes on either side of the best. A positive skew means the odd eyes sit later, so the trim goes up, out stays high longer and clkb comes later.
 
 The trim fails (FailClockEnd) only when it sits at 1 or 30 and the skew still asks for a whole phase code or more beyond it. Half a code is the scan's own resolution, so a trim that reached its limit with that much left stands. The reset gain of 4 steps a phase code is 31.25 ps over a trim step of 0.5 % of 1 ns and the channel's gain from the TX duty to the samplers' clk/clkb spacing, 1.1 on the logic bench's synthetic channel and 1.8 on the long channel at tt (the model's `clock_crossing_gain`). Those give 5.6 and 3.5 steps a code, and a gain between them converges within two passes.
 
 ### Time
 
-ZQ compares take settle + 2 cycles (the strobe is high for one cycle, and zq_high is sampled at the edge that ends the cycle after it). A ZQ step is therefore 12 compares. A training point takes S + W + 13 cycles, with S = SETTLE[7:0] and W = ceil(BITS_PER_POINT / 16). A clock pass is 64 points and the run finder's 18 runs of 66 cycles.
+ZQ compares take settle + 2 cycles (the strobe is high for one cycle, and zq_high is sampled at the edge that ends the cycle after it). A ZQ step is therefore 12 compares. A training point takes S + W + 73 cycles, with S = SETTLE[7:0] and W = ceil(BITS_PER_POINT / 16), when S is 7 or more: the checker's 63 candidates and its pipeline take 70 cycles before the W counted words. The next point settles while the sequencer tallies this one's errors one lane a cycle, and its check waits until every lane has been read, so a point takes W + 80 cycles at smaller S. The judge of a search setting or comparison candidate then visits the lanes one a cycle and adds 22 cycles, and the end of a scan adds 10. A clock pass is 64 points and the run finder's 18 runs of 68 cycles.
 
 | Mode | Cycles at reset settings | Of which | Time at 125 MHz |
 |---|---|---|---|
-| long | 206,731 | duty 5,828, ZQ 146, search 191,826, comparison 3,555, clock 3,558 (one pass), scan 1,185, centring and last point 632 | 1.65 ms |
-| short | 14,908 | duty 5,828, ZQ 146, clock 7,116 (two passes), scan, centring and last point 1,817 | 119 µs |
-| calibrate, margin | 5,976 | duty 5,828, ZQ 147 | 48 µs |
+| long | 544,834 | duty 5,828, ZQ 157, search 503,262, comparison 9,381, clock 22,380 (three passes), scan 3,115, centring and last point 710 | 4.36 ms |
+| short | about 24,700 | duty 5,828, ZQ 157, clock about 14,900 (two passes), scan and centring about 3,800 | about 198 µs |
+| calibrate, margin | about 5,990 | duty 5,828, ZQ 157 | 48 µs |
 
-The figures were measured from the CTRL write to done in a Verilator run of the byte on the logic bench's synthetic tables with the model's mismatch draws. The duty step tries 2 to 12 codes a path at 132 cycles each, after a lead-in of 256 cycles. The reset FFE time-out (4,096 units, 1,048,576 cycles) covers steps 3 and 4 more than five times over, and so still covers BITS_PER_POINT up to about 2,800. The phase time-out (64 units) covers steps 5 and 6 about eight times over, and the clock time-out (64 units) three passes 1.5 times. The duty time-out (16 units) covers the longest healthy walk, 17 codes, 1.8 times at the reset settle, and must be raised with DUTY[7:0].
+The long-mode figures were measured from the CTRL write to done in a Verilator run of the byte on the logic bench's synthetic tables with the model's mismatch draws (case trained_byte). The short and calibrate rows are computed from those steps. The duty step tries 2 to 12 codes a path at 132 cycles each, after a lead-in of 256 cycles. The reset FFE time-out (4,096 units, 1,048,576 cycles) covers steps 3 and 4 about twice over, and so still covers BITS_PER_POINT up to about 1,800. The phase time-out (64 units) covers steps 5 and 6 about four times over, and the clock time-out (128 units) three passes 1.5 times. The duty time-out (16 units) covers the longest healthy walk, 17 codes, 1.8 times at the reset settle, and must be raised with DUTY[7:0].
 
 ## Fail codes
 
@@ -174,7 +175,8 @@ Only pu, pd and the duty trims fail at an end of their range, and the clock trim
 | Check | Command | Result |
 |---|---|---|
 | lint | `make rtl` (`verilator --lint-only -Wall`) | no warning |
-| synthesis | `make rtl` (Yosys with read_slang to sky130_fd_sc_hd tt, netlist and log in build/rtl/) | 45,158 cells, 5,639 flops, 0.405 mm², no latch |
+| synthesis | `make rtl` (Yosys with read_slang to sky130_fd_sc_hd tt, flattened, netlist and log in build/rtl/) | 14,734 cells, 3,271 flops, 0.153 mm², no latch; fails above 15,000 cells |
+| place and route | `make flow` or bench `flow` (the kit's stock OpenROAD flow, `flow/`) | violations and slack at each corner, see the flow's README section in the top-level README |
 | reset | `bash benches/reset.sh FOLDER` (Icarus, tests/logic/reset_tb.sv) | reset_unknown_outputs = 0 |
 
 The synthesis fails on any latch cell and on any combinational loop (`check -assert`), because read_slang builds an incomplete always_comb as a loop rather than a latch. The reset test counts X and Z bits of every output and of every register read, during reset, for 32 cycles after release, and for 400 cycles of a long-mode training started after that. With the reset of the gearbox register removed in a copy it reported 64, with the reset of the checker's latency register removed, 48, and with that of the lanes' duty trims removed, 80.
@@ -191,3 +193,6 @@ The synthesis fails on any latch cell and on any combinational loop (`check -ass
 - Start in margin mode calibrates ZQ only. The margin map is used by training's search and by benches under override.
 - Training ends with one point at the trained codes, so ERRORS_n and LATENCY_n describe them rather than the last code of the scan (note "Errors after training").
 - Under override every code comes from the registers, and start is ignored, because training needs the outputs.
+- Read data is registered, so a read takes one clk_word cycle and reg_addr to reg_rdata is no longer a path through the block.
+- The byte forwards ck250, launched from clk_ser flops, so the gearbox window is held against the edge that reaches the slice and the clock tree's insertion delay cancels.
+- The checker tries one latency candidate a cycle from each lane's PRBS7 state, under one sequencer for all lanes, instead of eight candidates a cycle from a 160-bit history. A point takes 60 cycles more, and training about 2.5 times as long. The clock time-out's reset value went from 64 to 128 units to cover three clock passes.

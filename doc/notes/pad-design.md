@@ -50,25 +50,14 @@ The termination is untrimmed and follows the kit's poly corner, +17 % at ss and 
 
 Each half is four res_high_po units of 5.73 x 130.9 um in series (7.5 kΩ a unit, 30 kΩ a half, 3000 um2 of body a half). Two 31 x 31 um MIM capacitors, one to each rail, decouple `ref`. Splitting them keeps `ref` at vdd/2 above the 2.7 MHz corner of the 15 kΩ source, as the divider does below it. In layout the units of the two halves should be interleaved, since the kit's mismatch model covers random mismatch only and gradients must cancel by placement.
 
-| Figure (bench `passives`) | tt | ss | ff |
+| Figure (bench `passives`, runs final_tt, final_ss, final_ff of that note) | tt | ss | ff |
 |---|---|---|---|
-| vref_ratio_error_pct, nominal | 0.0000 | 0.0000 | 0.0000 |
-| vref_current_ua | 30.05 | 24.01 | 38.02 |
-
-The nominal ratio error is under 1e-10 % because the halves are identical and the model has no voltage coefficient. In 20 mismatch samples at tt the ratio error has a sigma of 0.035 % and reads 0.115 % at 3 sigma about the mean, against 0.2 %. The kit's coefficients (2.06 % um on the body, 6.3 % um^0.5 on the head) predict a sigma of 0.027 %. The samples at ss and ff read the same values, because the seeds are fixed and the ratio has no corner term.
-
-## chop_switch
-
-Four transmission gates of W=2 nfet and W=2 pfet at L=0.15 route `a` and `b` straight when `swap` is low and crossed when it is high. The cell has its own inverter (0.84 and 0.42 um) for the complement. The comparator input sits near vdd/2, where both halves of a gate are weakest, so the on-resistance is measured there.
-
-The bench loads each output with 40 fF for the StrongARM input pair (W=10 L=0.4). `a` comes from a `vref_div` and `b` from a 200 Ω source 50 mV above it, which is wider than the ZQ pad's usual distance from vdd/2. `swap` rises at 20 ns.
-
-| Figure (bench `passives`) | tt | ss | ff |
-|---|---|---|---|
-| chop_ron_ohm, worst of four paths at vdd/2 | 4374 | 6783 | 2217 |
-| chop_settle_ns, both outputs within 1 mV | 1.39 | 1.86 | 0.77 |
-| chop_ref_kick_mv, peak disturbance of ref | 0.61 | 0.54 | 0.70 |
-| chop_cin_ff, input with the 40 fF load | 56.0 | 56.9 | 55.1 |
+| chop_ron_ohm, worst of four paths at vdd/2 | 1444 | 2699 | 783 |
+| chop_settle_ns, both outputs within 1 mV | 0.46 | 0.79 | 0.28 |
+| chop_ron_cold_ohm, the same at -40 °C | 1462 | 4375 | 783 |
+| chop_settle_cold_ns, the same at -40 °C | 0.49 | 1.44 | 0.28 |
+| chop_ref_kick_mv, peak disturbance of ref | 0.68 | 0.59 | 0.80 |
+| chop_cin_ff, input with the 40 fF load | 59.4 | 60.0 | 58.8 |
 | chop_route_errors, outputs more than 1 mV from their sources | 0 | 0 | 0 |
 
 `swap` is static within a ZQ search, so charge is injected only at the swap edge. The kick on `ref` is under a tenth of the 9 mV that one 2 % step moves the ZQ pad (vdd/4 x 2 %).
