@@ -34,16 +34,16 @@ xbck500 bck500 ck500 vbench 0 bench_buffer
 xbck1g bck1g ck1g vbench 0 bench_buffer
 
 * DATA WORDS
-* Sixteen words of PRBS7, d0 sent first. Even words change 0.2 ns and odd words 1.6 ns
+* Sixteen words of PRBS7, d0 sent first. Even words change 0.2 ns and odd words 1.7 ns
 * after the ck250 rise.
-vd0 sd0 0 pwl(0 {vdd} 200p {vdd} 250p 0 13600p 0 13650p {vdd} 16200p {vdd} 16250p 0 21600p 0 21650p {vdd} 24200p {vdd} 24250p 0 37600p 0 37650p {vdd} 53600p {vdd} 53650p 0 61600p 0 61650p {vdd})
-vd1 sd1 0 pwl(0 {vdd} 200p {vdd} 250p 0 13600p 0 13650p {vdd} 16200p {vdd} 16250p 0 21600p 0 21650p {vdd} 29600p {vdd} 29650p 0 37600p 0 37650p {vdd} 48200p {vdd} 48250p 0 53600p 0 53650p {vdd} 56200p {vdd} 56250p 0 61600p 0 61650p {vdd})
-vd2 sd2 0 pwl(0 {vdd} 200p {vdd} 250p 0 8200p 0 8250p {vdd} 29600p {vdd} 29650p 0 32200p 0 32250p {vdd} 37600p {vdd} 37650p 0 53600p 0 53650p {vdd})
-vd3 sd3 0 pwl(0 {vdd} 200p {vdd} 250p 0 13600p 0 13650p {vdd} 16200p {vdd} 16250p 0 24200p 0 24250p {vdd} 29600p {vdd} 29650p 0 37600p 0 37650p {vdd} 45600p {vdd} 45650p 0 48200p 0 48250p {vdd} 56200p {vdd} 56250p 0 61600p 0 61650p {vdd})
-vd4 sd4 0 pwl(0 {vdd} 200p {vdd} 250p 0 5600p 0 5650p {vdd} 13600p {vdd} 13650p 0 16200p 0 16250p {vdd} 32200p {vdd} 32250p 0 37600p 0 37650p {vdd} 45600p {vdd} 45650p 0 56200p 0 56250p {vdd})
-vd5 sd5 0 pwl(0 {vdd} 200p {vdd} 250p 0 5600p 0 5650p {vdd} 8200p {vdd} 8250p 0 16200p 0 16250p {vdd} 21600p {vdd} 21650p 0 24200p 0 24250p {vdd} 37600p {vdd} 37650p 0 40200p 0 40250p {vdd} 53600p {vdd} 53650p 0 61600p 0 61650p {vdd})
-vd6 sd6 0 pwl(0 0 200p 0 250p {vdd} 5600p {vdd} 5650p 0 13600p 0 13650p {vdd} 16200p {vdd} 16250p 0 21600p 0 21650p {vdd} 24200p {vdd} 24250p 0 29600p 0 29650p {vdd} 32200p {vdd} 32250p 0 37600p 0 37650p {vdd})
-vd7 sd7 0 pwl(0 {vdd} 200p {vdd} 250p 0 24200p 0 24250p {vdd} 29600p {vdd} 29650p 0 48200p 0 48250p {vdd} 56200p {vdd} 56250p 0)
+vd0 sd0 0 pwl(0 {vdd} 200p {vdd} 250p 0 13700p 0 13750p {vdd} 16200p {vdd} 16250p 0 21700p 0 21750p {vdd} 24200p {vdd} 24250p 0 37700p 0 37750p {vdd} 53700p {vdd} 53750p 0 61700p 0 61750p {vdd})
+vd1 sd1 0 pwl(0 {vdd} 200p {vdd} 250p 0 13700p 0 13750p {vdd} 16200p {vdd} 16250p 0 21700p 0 21750p {vdd} 29700p {vdd} 29750p 0 37700p 0 37750p {vdd} 48200p {vdd} 48250p 0 53700p 0 53750p {vdd} 56200p {vdd} 56250p 0 61700p 0 61750p {vdd})
+vd2 sd2 0 pwl(0 {vdd} 200p {vdd} 250p 0 8200p 0 8250p {vdd} 29700p {vdd} 29750p 0 32200p 0 32250p {vdd} 37700p {vdd} 37750p 0 53700p 0 53750p {vdd})
+vd3 sd3 0 pwl(0 {vdd} 200p {vdd} 250p 0 13700p 0 13750p {vdd} 16200p {vdd} 16250p 0 24200p 0 24250p {vdd} 29700p {vdd} 29750p 0 37700p 0 37750p {vdd} 45700p {vdd} 45750p 0 48200p 0 48250p {vdd} 56200p {vdd} 56250p 0 61700p 0 61750p {vdd})
+vd4 sd4 0 pwl(0 {vdd} 200p {vdd} 250p 0 5700p 0 5750p {vdd} 13700p {vdd} 13750p 0 16200p 0 16250p {vdd} 32200p {vdd} 32250p 0 37700p 0 37750p {vdd} 45700p {vdd} 45750p 0 56200p 0 56250p {vdd})
+vd5 sd5 0 pwl(0 {vdd} 200p {vdd} 250p 0 5700p 0 5750p {vdd} 8200p {vdd} 8250p 0 16200p 0 16250p {vdd} 21700p {vdd} 21750p 0 24200p 0 24250p {vdd} 37700p {vdd} 37750p 0 40200p 0 40250p {vdd} 53700p {vdd} 53750p 0 61700p 0 61750p {vdd})
+vd6 sd6 0 pwl(0 0 200p 0 250p {vdd} 5700p {vdd} 5750p 0 13700p 0 13750p {vdd} 16200p {vdd} 16250p 0 21700p 0 21750p {vdd} 24200p {vdd} 24250p 0 29700p 0 29750p {vdd} 32200p {vdd} 32250p 0 37700p 0 37750p {vdd})
+vd7 sd7 0 pwl(0 {vdd} 200p {vdd} 250p 0 24200p 0 24250p {vdd} 29700p {vdd} 29750p 0 48200p 0 48250p {vdd} 56200p {vdd} 56250p 0)
 rd0 sd0 bd0 50
 rd1 sd1 bd1 50
 rd2 sd2 bd2 50

@@ -336,11 +336,13 @@ of the logic against its flow.
      - serious
      - Read data is registered. The select codes, trims, phase and detector selection are false paths in
        the SDC, because they change only between training points and are used after SETTLE words. The
-       gearbox crosses the half cycle through single flops with no logic between them. The byte forwards
-       ck250 from flops of the clk_ser tree, and each d leaves through a delay cell, so the window of 0.2 to
-       1.6 ns after ck250 holds at both corners with the tree in place. The window's ends are unchanged, so
-       serial_setup_slack and serial_hold_slack were not rerun.
-     - Flow bench (window.sdc in each corner's own timing session), logic bench, Icarus reset test.
+       gearbox samples the clk_word toggle on rising clk_ser edges, so no path crosses a half cycle. The
+       byte forwards ck250 from flops of the clk_ser tree, and each d leaves through two delay cells, so the
+       window holds at both corners with the tree in place. The window's late end moved from 1.6 to 1.7 ns,
+       and the serializer bench was rerun there (serial_setup_slack 0.238, 0.226 and 0.247 ns at tt, ss
+       and ff against 0.1).
+     - Flow bench (window.sdc in each corner's own timing session), rows serial_setup_slack and
+       serial_hold_slack, logic bench, Icarus reset test.
    * - L4
      - No size gate. The byte had 5,639 flops and 1,226 pins, and the trial flow spent 93 CPU minutes before
        detailed routing.

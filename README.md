@@ -2,7 +2,7 @@
 
 tailored-write-phy is the write-direction DQ slice of a memory controller's DRAM interface on SKY130 at 1.8 V, carrying 2 Gb/s NRZ on one differential pair. All equalisation and margining sit on the controller side. A segmented source-series-terminated (SST) driver of 16 segments per side forms a three-tap FFE, the same segments regroup into data and offset sets for a transmitter-side margining offset, and a four-segment copy of the driver forwards a 1 GHz clock. The DRAM end holds a 100 Ω termination, a clock receiver and two half-rate StrongARM samplers with SR latches.
 
-Every block of the lane's data and clock paths is on transistors (`cells/`, one leaf a file, with the levels `tx_slice`, `clk_fwd`, `dram_end` and `zq_cal` in `levels/`), beside the channel generator (`channel/`), the lane's measurements in C++ (`meas/`), the logic of the byte in SystemVerilog (`rtl/`, described in its own README) and a bit-by-bit C++ link model around the Verilated logic (`model/`, described in `doc/model.md`). The logic trims the duty of every cursor path from a detector read by the ZQ comparator, calibrates the driver by ZQ and trains the taps, the clock path's duty and the forwarded-clock phase on the model, and the transistor lane runs with the codes it found. cursor_path, the final mux with its ck1g split, duty trim and pre-driver, is drawn by `layout/cursor_path.py` (klayout.db), and every bench simulates its extracted netlist. The margining and short-mode benches run on transistors; the logic's OpenROAD flow is not part of CI yet. The datasheet, `doc/datasheet.md`, describes the IP and gives its results at every corner; `signoff/pending` lists what is still open.
+Every block of the lane's data and clock paths is on transistors (`cells/`, one leaf a file, with the levels `tx_slice`, `clk_fwd`, `dram_end` and `zq_cal` in `levels/`), beside the channel generator (`channel/`), the lane's measurements in C++ (`meas/`), the logic of the byte in SystemVerilog (`rtl/`, described in its own README) and a bit-by-bit C++ link model around the Verilated logic (`model/`, described in `doc/model.md`). The logic trims the duty of every cursor path from a detector read by the ZQ comparator, calibrates the driver by ZQ and trains the taps, the clock path's duty and the forwarded-clock phase on the model, and the transistor lane runs with the codes it found. cursor_path, the final mux with its ck1g split, duty trim and pre-driver, is drawn by `layout/cursor_path.py` (klayout.db), and every bench simulates its extracted netlist. The margining and short-mode benches run on transistors, and the logic goes through the kit's stock OpenROAD flow by one script (`flow/`), timed after routing at the slow and the fast Liberty. The datasheet, `doc/datasheet.md`, describes the IP and gives its results at every corner; `signoff/pending` lists what is still open.
 
 ```
  word bits d[7:0] @250M -> 8:4 (ck250) -> 4:2 (ck500) -> ffe_retime (ck1g) -> cursor_path x3 (pre, main, post)
@@ -32,13 +32,14 @@ The duty trim's rise bank was widened for the clock path at ff in this step (not
 | Command | What it does |
 |---|---|
 | `make test` | builds everything from source, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
-| `make all` | builds the channel netlists, the measurement and block-table tools, the Verilated model (`build/bin/wphy_model`), the logic bench and the logic's synthesis (`make rtl`: Verilator lint, then Yosys to sky130hd cells, failing on any latch or combinational loop) |
+| `make all` | builds the channel netlists, the measurement and block-table tools, the Verilated model (`build/bin/wphy_model`), the logic bench and the logic's synthesis (`make rtl`: Verilator lint, then Yosys to sky130hd cells, printing cells, flops and area and failing on any latch, any combinational loop or more than 15,000 cells) |
 | `make lane` | runs the lane at the typical corner: block runs, training on the model, the transistor lane and the comparison |
 | `signoff sim signoff/wphy.toml model --corner tt` | the eight-lane byte on the model: block runs at the corner, ZQ and training by the logic, the timing margin at an estimated 1e-12 |
 | `signoff sim signoff/wphy.toml lane --corner ss --at phase=7,10,13` | repeats the lane with the forwarded clock at other phase codes than the trained one |
 | `signoff sim signoff/wphy.toml lane_short --corner tt` | the lane in short mode on the short channel (`bash benches/lane.sh --mode short`), codes trained in short mode on the model |
 | `signoff sim signoff/wphy.toml margin --corner ss` | the transistor tx_slice in margin mode on the long channel, offset codes -4 to +4 from the logic's segment map |
 | `bash benches/reset.sh FOLDER` | the Icarus reset test of the logic alone |
+| `make flow`, `make flow-plot` | the logic's OpenROAD flow into build/flow (also bench `flow`), and the routed-block plot from its GDS |
 | `make crossed` | every deck bench at the four crossed corners, outside CI (note "Crossed corners") |
 | `python3 scripts/plot_training.py TRACE`, `python3 scripts/plot_bathtub.py BATHTUB` | the training-trace and bathtub plots from a model bench run's trace.txt and bathtub.txt |
 | `python3 scripts/plot_margin.py --run ss=... --run ff=... --trace ...` | the margin-scan plot from margin bench runs and a model bench trace |

@@ -50,7 +50,7 @@ The logic's own ports are listed in `rtl/README.md`.
 
 ## Registers
 
-The byte's registers are 16 bits at addresses 0x00 to 0x38 on clk_word. The main ones are below, and `rtl/README.md` gives every field.
+The byte's registers are 16 bits at addresses 0x00 to 0x38 on clk_word. A write takes effect at the clk_word edge that sees `reg_we`, and a read returns on `reg_rdata` two edges after its address, because the address and the data are both registered. The main registers are below, and `rtl/README.md` gives every field.
 
 | Address | Register | Use |
 |---|---|---|
@@ -91,7 +91,7 @@ A start in long mode runs these steps in order, each with its own time-out and f
 5. Clock trim: the even and odd samplers' error-free phase ranges are found apart, and the clock path's trim moves until their centres agree.
 6. Phase scan and centring: the byte's code is the centre of the overlap of all lanes' error-free ranges, modulo 32, and a last point runs at the trained codes.
 
-Short mode runs the duty trims, ZQ, the clock trim and steps 6 with pre 0 and post off. Margin and calibrate modes run the duty trims and ZQ. At 125 MHz a long-mode training takes 1.65 ms and a short-mode one 119 µs.
+Short mode runs the duty trims, ZQ, the clock trim and steps 6 with pre 0 and post off. Margin and calibrate modes run the duty trims and ZQ. At 125 MHz a long-mode training takes 544,840 clk_word cycles, 4.36 ms (logic bench, case trained_byte), and a short-mode one about 198 µs (computed from the same steps). The FFE search dominates, at 63 latency candidates and S + W + 73 cycles a point.
 
 ## Results
 

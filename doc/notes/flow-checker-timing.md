@@ -18,4 +18,12 @@ against an 8 ns period less 0.2 ns of uncertainty and the setup time. After plac
 
 ## Remedy
 
-This is an RTL change in `wphy_check`, outside the flow: register the eight scores before the comparison, and compare them as a tree rather than a chain, or take fewer candidates a cycle. The slack rows stay in `signoff/pending` until then. No constraint of the flow is relaxed for it.
+The search was rebuilt in the RTL, and no constraint of the flow was relaxed for it.
+
+- One latency candidate a cycle. Each lane's expected bits come from its own PRBS7 state, stepped by a fixed XOR matrix, and are compared with the live window of the last two returned words, so no history, snapshot or 63:1 select is left.
+- The mismatch counts are registered by even and odd bits before they are summed, and the ranking against the best candidate is a 6-bit compare a cycle later.
+- One sequencer steps the search and the count for all eight lanes, so the control is not built eight times.
+
+Timed alone before placement (Yosys to sky130hd, OpenSTA, ideal clocks, 5 % derate, no wires), one lane's checker went from -25.5 ns to +1.23 ns of setup slack at ss_100C_1v60 and 3,752 to 642 cells, and the byte from 45,222 to 14,676 cells (`make rtl`). A point now takes 60 cycles more, so a long-mode training takes 544,840 cycles instead of 213,850. The bounds on the flow's setup repair (TNS_END_PERCENT and an iteration limit) and the skipped repair after global routing were taken out again.
+
+The first flow run on the rebuilt logic (run `flow2`) then missed by 1.4 ns at ss in the time-out counters of `wphy_zq` and `wphy_train`, 24-bit increments that the stock flow had mapped to a ripple of the kit's half-adder cells. The flow now leaves adders to abc (ADDER_MAP_FILE empty in `flow/config.mk`). The register writes and reads then missed by up to 1.3 ns at ss behind the 2.4 ns port budget (run `flow4`), so CTRL's start reaches the sequencer a cycle after the write, and the read address and data are both registered.

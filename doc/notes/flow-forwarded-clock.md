@@ -1,6 +1,6 @@
 # Forwarded ck250
 
-The byte forwards ck250 to the slice so that the gearbox window (d changes 0.2 to 1.6 ns after the ck250 rise) is held against the edge that reaches the slice, and the clock tree's insertion delay cancels. ck250 is now clk_ser gated by an AND at a sink of the byte's clock tree, with its enable from a falling-edge flop. Two earlier forms failed.
+The byte forwards ck250 to the slice so that the gearbox window (d changes 0.2 to 1.7 ns after the ck250 rise, 0.2 to 1.6 ns before the window's late end moved) is held against the edge that reaches the slice, and the clock tree's insertion delay cancels. Four earlier forms failed.
 
 ## Toggle flops: ck250 inverted after reset
 
@@ -12,11 +12,22 @@ With both edges launched from flops, ck250 carries a clock-to-Q, the XOR and a p
 
 The flow's own repair made it worse. It times both corners in one session, where the generated clock's latency came from the slow corner against fast data: it read -3.15 ns on `d[55]` and added 180 hold buffers without meeting it. A fixed delay behind every d, set by hand, could not fit both corners either: with a strong ck250 port buffer and a clkdlybuf4s50_1 and a dlygate4sd3_1 behind each flop, the fast corner held its early end by 0.09 ns while the slow corner missed its late end by 0.32 ns, because the delay cells are 2.5 to 3 times slower at the slow corner and the window is the same at both.
 
-## Fix, and what is left
+## Gated clk_ser: the gate's branch early
 
-- ck250 = clk_ser AND an enable. The clock tree builder treats the gate's clock pin as a sink and builds it a short branch from the same root, so ck250 leaves the tree close to where the gearbox flops do, and d follows it by the flops' clock-to-Q and port buffer.
-- The enable comes from a falling-edge flop that copies a clk_word flop set once after reset, so it never changes while clk_ser is high, and ck250 starts only after a clk_word edge has seen the release (note "Reset release in the flow").
-- The window is no longer in the flow's SDC. `flow/window.sdc` declares ck250 as a combinational generated clock on its port and holds d to it, and `flow/run.sh` reads it only in the timing sessions with one corner loaded, after routing. The flow therefore repairs nothing against a mixed-corner ck250.
-- The tree builder leaves ck250's port net alone, and after the tree its port buffer was a buf_1 on 0.1 pF (0.68 ns at the fast corner, 1.53 ns at the slow one). `flow/post_cts.tcl` now sets that buffer to a clkbuf_8 and every d port buffer to a buf_4 and keeps them from the repair.
+ck250 was then clk_ser gated by an AND at a sink of the byte's clock tree, with its enable from a falling-edge flop. The tree builder took the gate's clock pin as a sink of its own and reached it about 1.0 ns (slow) and 0.33 ns (fast) ahead of the register leaves, so d was late at the slow corner, and d itself spread by 0.67 ns across the lanes there. After the clock tree of run `flow/bench2` the early end held at the fast corner by 0.13 ns, and the late end missed at the slow corner by 0.24 ns on `d[18]`.
 
-After the clock tree of run `flow/bench2` (logic, placement parasitics, each corner alone, with those port cells set in a separate openroad session), the early end held at the fast corner by 0.13 ns, and the late end missed at the slow corner by 0.24 ns on `d[18]`. The gate's branch reaches the AND about 1.0 ns (slow) and 0.33 ns (fast) ahead of the register leaves, which puts d late at the slow corner, and d itself spreads by 0.67 ns across the lanes there (clock leaves and wires to the bottom edge). The late end therefore still needs either a balanced branch for the gate or the gearbox flops of every lane placed by the d pins; the window ends are not moved.
+## Root-aligned window: the tree in the way
+
+With the rebuilt logic the window was first held against clk_ser at the port, as if the slice's ck250 shared the root edge. After the clock tree (run `flow2`, slow Liberty alone) d reached its port 2.87 ns after the root edge against 1.4 ns (1.6 ns less the clock uncertainty): 1.62 ns of clk_ser tree, 0.94 ns of clock-to-Q and 0.31 ns of port buffer. At the fast corner the same path is about 1.1 ns, so the spread between the corners alone is wider than the 1.4 ns window, and no launch edge can meet both. The window must be held against a forwarded clock.
+
+## Fix
+
+- ck250 comes from two clk_ser flops of the gearbox's own tree, the XOR of a toggle flop and a falling-edge flop that copies it, so it rises when the toggle changes and falls half a cycle later whatever the phase after reset. Both are ordinary sinks of the tree, so the tree's insertion delay cancels between d and ck250.
+- d then changes about when ck250 rises, and each d is held behind it by two clkdlybuf4s50_2 delay cells that `flow/post_cts.tcl` puts in after the tree (the port buffer made one of them, and a second inserted in front of it). The same script sets ck250's gate to an xor2_2, its toggle flop to a dfrtp_2 and its port driver to a clkbuf_16, and keeps all of them from the repair. clkdlybuf4s50_2 was chosen because its delay is close for rising and falling edges (0.95 and 0.96 ns at ss_100C_1v60, 0.37 and 0.38 ns at ff_n40C_1v95 into 10 fF), where a dlygate4sd3_1 differs by 0.1 ns between its edges and spreads the window at the slow corner by twice as much.
+- The window is in `flow/window.sdc`, read only in the timing sessions with one corner loaded, after routing. It declares ck250 a generated clock on its port whose latency runs through the toggle flop, and disables the copy flop's input to the XOR, since the timer cannot tell which input of the gate makes the rising edge.
+
+On the placed block after the clock tree, a single dlygate4sd3_1 a d left the early end 0.30 ns short at the slow corner and 0.25 ns at the fast one (run `flow3`, cells swapped in a separate session). With two clkdlybuf4s50_2 and the faster ck250 gate the early end held by +0.45 ns (slow) and +0.04 ns (fast), and the late end missed by 0.02 ns at the slow corner (run `flow5`, placement parasitics). The spread between the corners and between rising and falling edges is close to the 1.4 ns window, because a 5 % derate on four nanoseconds of path at the slow corner alone takes 0.3 ns of it.
+
+## Late end moved to 1.7 ns
+
+The serialiser's 8:4 inputs arrive at least 0.3 ns before the ck250 fall with the late end at 1.7 ns, against a latch setup of 135 ps at ss, so the late end was moved by 0.1 ns. The serializer bench now changes its odd words 1.7 ns after the ck250 rise, and serial_setup_slack reads 0.238, 0.226 and 0.247 ns at tt, ss and ff (schematic with the extracted cursor_path, runs ser/s1700_*), against 0.1. The early end stays at 0.2 ns, where serial_hold_slack is 0.077, 0.101 and 0.056 ns against 0.05. The placed block's late end at ss then holds by 0.08 ns.

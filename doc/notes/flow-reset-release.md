@@ -13,5 +13,5 @@ All figures are from the flow's own timing at the slow Liberty after placement, 
 ## Fixes
 
 - rst_n has an input budget of 1.0 ns, one clock-to-Q of the synchroniser and its wire, instead of the 30 % of a period that the data ports get.
-- ck250's enable rises only once a clk_word flop (`ck250_run_q`) has seen the release. Every clk_ser flop then has its reset value at its D input until a clk_word edge after the release: seen_q follows toggle_q, previous_q follows seen_q, buffer_q loads only when they differ, d_q copies buffer_q, and ck250_enable_q copies ck250_run_q. Leaving reset one clk_ser cycle late therefore changes no state, and the SDC checks the recovery of every clk_ser flop from rst_n one clk_ser cycle later (multicycle 2, removal kept where it was). The clk_word flops keep the full check.
+- Every clk_ser flop has its reset value at its D input until toggle_q first changes, at the first clk_word edge after the release: seen_q follows toggle_q, seen_last_q follows seen_q, load_q is their XOR, buffer_q loads only with load_q, and d_q copies buffer_q. The forwarded clock's toggle flop only starts ck250 a cycle later. Leaving reset one clk_ser cycle late therefore changes no state, and the SDC checks the recovery of every clk_ser flop from rst_n one clk_ser cycle later (multicycle 2, removal kept where it was). The clk_word flops keep the full check.
 - The SDC limits fanout to 20 and transitions to 1.0 ns, and the flow keeps the kit's delay cells (clkdlybuf4s, dlygate4sd, dlymetal6s) out of buffering, so rst_n is built as a tree of sized buffers.
