@@ -47,9 +47,9 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate4
 # The flow's own metrics pass times every path from every port, which a block this size does not need, and
 # the router's iterations are bounded so that a run that cannot close stops early.
 export SKIP_REPORT_METRICS          = 1
-export DETAILED_ROUTE_END_ITERATION = 20
+export DETAILED_ROUTE_END_ITERATION = 12
 
-# Every antenna repair after detailed routing routes the whole block again, and the stock five of them took
-# hours of CPU, so one repair with diodes and one more route stand, and what is left is reported.
-export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
+# Every antenna repair after detailed routing routes the whole block again, which took the flow past CI's time,
+# so antennas are repaired with diodes after global routing only, and what the router leaves is reported.
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export OR_SEED = 7

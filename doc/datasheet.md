@@ -163,7 +163,7 @@ cursor_path is 34.23 × 24.12 µm (828.19 µm²). It has no DRC error in the kit
 
 ### Logic
 
-wphy_byte synthesises with Yosys to 0.404 mm² of sky130hd cells with no latch. The logic bench runs 23 cases around the model with no failure, and no output is unknown after reset in Icarus (run me/logic1). The logic's place-and-route flow and its slack and violation rows are not yet part of CI, and stand in `signoff/pending`.
+wphy_byte synthesises with Yosys to 14,676 sky130hd cells, 3,278 flops and 0.154 mm² with no latch (`make rtl`, which fails above 15,000 cells). The logic bench runs 23 cases around the model with no failure, and no output is unknown after reset in Icarus (run logic5). The byte goes through the kit's stock OpenROAD flow in CI (bench `flow`) with the slow and fast Liberty, a 5 % derate early and late, and the gearbox window of d against the forwarded ck250 timed with each corner alone. What it has not met yet stands in `signoff/pending` with its figure.
 
 ## Plots
 
