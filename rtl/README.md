@@ -176,7 +176,7 @@ Only pu, pd and the duty trims fail at an end of their range, and the clock trim
 |---|---|---|
 | lint | `make rtl` (`verilator --lint-only -Wall`) | no warning |
 | synthesis | `make rtl` (Yosys with read_slang to sky130_fd_sc_hd tt, flattened, netlist and log in build/rtl/) | 14,734 cells, 3,271 flops, 0.153 mm², no latch; fails above 15,000 cells |
-| place and route | `make flow` or bench `flow` (the kit's stock OpenROAD flow, `flow/`) | violations and slack at each corner, see the flow's README section in the top-level README |
+| place and route | `make flow` or bench `flow` (the kit's stock OpenROAD flow, `flow/`) | route and antenna violations, setup and hold slack at ss and ff with the gearbox window, derate; what is not met yet stands in `signoff/pending` |
 | reset | `bash benches/reset.sh FOLDER` (Icarus, tests/logic/reset_tb.sv) | reset_unknown_outputs = 0 |
 
 The synthesis fails on any latch cell and on any combinational loop (`check -assert`), because read_slang builds an incomplete always_comb as a loop rather than a latch. The reset test counts X and Z bits of every output and of every register read, during reset, for 32 cycles after release, and for 400 cycles of a long-mode training started after that. With the reset of the gearbox register removed in a copy it reported 64, with the reset of the checker's latency register removed, 48, and with that of the lanes' duty trims removed, 80.
