@@ -26,7 +26,7 @@ With the rebuilt logic the window was first held against clk_ser at the port, as
 - d then changes about when ck250 rises, and each d is held behind it by two clkdlybuf4s50_2 delay cells that `flow/post_cts.tcl` puts in after the tree (the port buffer made one of them, and a second inserted in front of it). The same script sets ck250's gate to an xor2_2, its toggle flop to a dfrtp_2 and its port driver to a clkbuf_16, and keeps all of them from the repair. clkdlybuf4s50_2 was chosen because its delay is close for rising and falling edges (0.95 and 0.96 ns at ss_100C_1v60, 0.37 and 0.38 ns at ff_n40C_1v95 into 10 fF), where a dlygate4sd3_1 differs by 0.1 ns between its edges and spreads the window at the slow corner by twice as much.
 - The window is in `flow/window.sdc`, read only in the timing sessions with one corner loaded, after routing. It declares ck250 a generated clock on its port whose latency runs through the toggle flop, and disables the copy flop's input to the XOR, since the timer cannot tell which input of the gate makes the rising edge.
 
-On the placed block after the clock tree, a single dlygate4sd3_1 a d left the early end 0.30 ns short at the slow corner and 0.25 ns at the fast one (run `flow3`, cells swapped in a separate session). With two clkdlybuf4s50_2 and the faster ck250 gate the early end held by +0.45 ns (slow) and +0.04 ns (fast), and the late end missed by 0.02 ns at the slow corner (run `flow5`, placement parasitics). The spread between the corners and between rising and falling edges is close to the 1.4 ns window, because a 5 % derate on four nanoseconds of path at the slow corner alone takes 0.3 ns of it.
+On the placed block after the clock tree, a single dlygate4sd3_1 on each d left the early end 0.30 ns short at the slow corner and 0.25 ns at the fast one (run `flow3`, cells swapped in a separate session). With two clkdlybuf4s50_2 and the faster ck250 gate the early end held by +0.45 ns (slow) and +0.04 ns (fast), and the late end missed by 0.02 ns at the slow corner (run `flow5`, placement parasitics). The spread between the corners and between rising and falling edges is close to the 1.4 ns window, because a 5 % derate on four nanoseconds of path at the slow corner alone takes 0.3 ns of it.
 
 ## Late end moved to 1.7 ns
 
