@@ -9,12 +9,12 @@ source "$root/benches/run_deck.sh"
 # LOGIC CLOCK, SETTLE AND LENGTH
 # The FSM runs on a 125 MHz clock, as clk_word. The detector's slower pole is 15 ns at tt, and settle 3
 # gives it 32 ns before the strobe, which leaves under 3 mV of a one-code step of 21 mV, an eighth of
-# a code (note "Duty detector"). A code costs 2 * (settle + 2) cycles. The run stops 12 ns after done,
+# a code (note "Duty detector"). A code costs 2 * (settle + 3) cycles. The run stops 12 ns after done,
 # and codes only bounds a walk that does not end: signoff sim ... duty_loop --at codes=N allows more.
 period=8e-9
 settle=${SIGNOFF_SETTLE:-3}
 codes=${SIGNOFF_CODES:-4}
-timeout=1                         # 256 cycles against 10 a code at settle 3
+timeout=1                         # 256 cycles against 12 a code at settle 3
 for value in "$settle" "$codes"; do
   [[ $value =~ ^([0-9]+)(\.0*)?$ ]] && [ "${BASH_REMATCH[1]}" -ge 1 ] && [ "${BASH_REMATCH[1]}" -le 16 ] || {
     echo "duty_loop: settle and codes must be whole numbers from 1 to 16 (got '$value')" >&2; exit 1; }
@@ -34,7 +34,7 @@ iverilog -g2012 -o duty_cosim.vvp -Pduty_cosim.SETTLE="$settle" -Pduty_cosim.TIM
 # TIMING
 # Start is taken on the clock edge at 3.5 periods; done follows the codes and two finishing cycles.
 awk -v p=$period -v s=$settle -v n=$codes 'BEGIN {
-  stop = (3.5 + n * 2 * (s + 2) + 2) * p + 14e-9
+  stop = (3.5 + n * 2 * (s + 3) + 2) * p + 14e-9
   printf ".param period=%g t_stop=%g\n.csparam t_stop=%g\n", p, stop, stop
 }' > duty_timing.sp
 

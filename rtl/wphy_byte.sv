@@ -167,7 +167,7 @@ module wphy_byte
       skip_clock_q    <= 1'b0;
       skip_duty_q     <= 1'b0;
       timeout_duty_q  <= 16'd16;
-      timeout_clock_q <= 16'd128;
+      timeout_clock_q <= 16'd192;
       trim_clock_q    <= TrimMid;
       duty_path_q     <= PathNone;
       for (int l = 0; l < LANES; l++) begin

@@ -22,6 +22,7 @@ module wphy_duty
     Idle,
     Settle,
     Strobe,
+    Capture,
     Decide,
     Finish
   } state_e;
@@ -36,6 +37,7 @@ module wphy_duty
   logic [4:0]  below_q, below_d;         // highest code found below half
   logic [4:0]  above_q, above_d;         // lowest code found above half
   logic        strobe_q;
+  logic        high_q;                   // comparator decision, registered at its input (L4)
   logic [7:0]  tick_q, tick_d;
   logic [15:0] units_q, units_d;
   logic        done_q, done_d;
@@ -54,7 +56,7 @@ module wphy_duty
   // CHOPPED DECISION
   // Above means out is high for more than half the period, so the code must go down. A code whose two
   // decisions disagree is a tie, because the comparator's offset then exceeds the detector's signal.
-  assign above      = zq_high ^ swap_q;
+  assign above      = high_q ^ swap_q;
   assign both_above = first_q && above;
   assign both_below = !first_q && !above;
 
@@ -113,7 +115,10 @@ module wphy_duty
         end
       end
 
-      Strobe: state_d = Decide;
+      // The comparator is read into high_q at the end of Capture, a cycle after the strobe as before, and
+      // the decision is taken from that register, so the input port reaches one flop and no arithmetic.
+      Strobe:  state_d = Capture;
+      Capture: state_d = Decide;
 
       // A swap or a new code goes out on the edge that takes this decision, and both wait the settle time.
       Decide: begin
@@ -189,6 +194,7 @@ module wphy_duty
       below_q      <= '0;
       above_q      <= '0;
       strobe_q     <= 1'b0;
+      high_q       <= 1'b0;
       tick_q       <= '0;
       units_q      <= '0;
       done_q       <= 1'b0;
@@ -204,6 +210,7 @@ module wphy_duty
       below_q      <= below_d;
       above_q      <= above_d;
       strobe_q     <= (state_d == Strobe);
+      high_q       <= zq_high;
       tick_q       <= tick_d;
       units_q      <= units_d;
       done_q       <= done_d;

@@ -26,7 +26,7 @@ module wphy_train
   // CLOCK TRIM IN TRAINING
   input  logic                skip_clock,
   input  logic [3:0]          clock_gain,      // trim steps a phase code of eye-centre difference
-  input  logic [1:0]          clock_passes,    // passes at most, 0 acts as 1
+  input  logic [1:0]          clock_passes,    // passes at most, less one (1 to 4)
   input  logic [15:0]         timeout_clock,
   input  logic [4:0]          clock_trim_start,
   output logic                clock_trim_on,   // link_clock_trim drives the clock path
@@ -413,14 +413,14 @@ module wphy_train
   logic [7:0]         size;
   logic               damped_now;
   logic signed [10:0] trim_next;
-  logic [1:0]         passes;
+  logic [2:0]         passes;
   logic               skew_small;
   logic               skew_fine;
 
   assign size           = damped_now ? 8'((product_q + 9'd2) >> 2) : 8'((product_q + 9'd1) >> 1);
   assign move_d         = (clock_skew_q < 0) ? -$signed({1'b0, size}) : $signed({1'b0, size});
   assign trim_next      = $signed({6'd0, clock_trim_q}) + 11'(move_q);
-  assign passes         = (clock_passes == 2'd0) ? 2'd1 : clock_passes;
+  assign passes         = {1'b0, clock_passes} + 3'd1;
   assign skew_small     = (clock_skew_q == 6'sd0);
   assign damped_now     = damped_q || (clock_pass_q != 2'd0 && odd_late_q != (clock_skew_q > 0));
   assign skew_fine      = (clock_skew_q >= -6'sd1) && (clock_skew_q <= 6'sd1);
@@ -837,7 +837,7 @@ module wphy_train
         if (at_limit_q && !skew_fine) begin
           fail_d  = FailClockEnd;
           state_d = Finish;
-        end else if (skew_small || at_limit_q || clock_pass_q + 2'd1 >= passes) begin
+        end else if (skew_small || at_limit_q || {1'b0, clock_pass_q} + 3'd1 >= passes) begin
           clock_load = 1'b1;
           step_d     = StepScan;
           tick_d     = '0;

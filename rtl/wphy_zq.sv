@@ -25,6 +25,7 @@ module wphy_zq
     Idle,
     Settle,
     Strobe,
+    Capture,
     Decide,
     Finish
   } state_e;
@@ -38,6 +39,7 @@ module wphy_zq
   logic [5:0]  pd_q, pd_d;
   logic [5:0]  first_q, first_d;         // result of the unswapped run
   logic        strobe_q;
+  logic        high_q;                   // comparator decision, registered at its input (L4)
   logic [7:0]  tick_q, tick_d;
   logic [15:0] units_q, units_d;
   logic        done_q, done_d;
@@ -58,7 +60,7 @@ module wphy_zq
 
   // DECISION
   // Pull-down: above means too weak, so the trial bit stays. Pull-up: above means too strong, so it goes.
-  assign above  = zq_high ^ swap_q;
+  assign above  = high_q ^ swap_q;
   assign keep   = pull_up_q ? ~above : above;
   assign code   = pull_up_q ? pu_q : pd_q;
   assign result = keep ? code : (code & ~(6'd1 << bit_q));
@@ -120,7 +122,10 @@ module wphy_zq
         end
       end
 
-      Strobe: state_d = Decide;
+      // The comparator is read into high_q at the end of Capture, a cycle after the strobe as before, and
+      // the decision is taken from that register, so the input port reaches one flop and no arithmetic.
+      Strobe:  state_d = Capture;
+      Capture: state_d = Decide;
 
       // The next trial code goes out on the edge that takes this decision.
       Decide: begin
@@ -191,6 +196,7 @@ module wphy_zq
       pd_q      <= MidCode;
       first_q   <= '0;
       strobe_q  <= 1'b0;
+      high_q    <= 1'b0;
       tick_q    <= '0;
       units_q   <= '0;
       done_q    <= 1'b0;
@@ -205,6 +211,7 @@ module wphy_zq
       pd_q      <= pd_d;
       first_q   <= first_d;
       strobe_q  <= (state_d == Strobe);
+      high_q    <= zq_high;
       tick_q    <= tick_d;
       units_q   <= units_d;
       done_q    <= done_d;

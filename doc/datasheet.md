@@ -91,7 +91,7 @@ A start in long mode runs these steps in order, each with its own time-out and f
 5. Clock trim: the even and odd samplers' error-free phase ranges are found apart, and the clock path's trim moves until their centres agree.
 6. Phase scan and centring: the byte's code is the centre of the overlap of all lanes' error-free ranges, modulo 32, and a last point runs at the trained codes.
 
-Short mode runs the duty trims, ZQ, the clock trim and steps 6 with pre 0 and post off. Margin and calibrate modes run the duty trims and ZQ. At 125 MHz a long-mode training takes 544,840 clk_word cycles, 4.36 ms (logic bench, case trained_byte), and a short-mode one about 198 µs (computed from the same steps). The FFE search dominates, at 63 latency candidates and S + W + 73 cycles a point.
+Short mode runs the duty trims, ZQ, the clock trim and steps 6 with pre 0 and post off. Margin and calibrate modes run the duty trims and ZQ. At 125 MHz a long-mode training takes 552,403 clk_word cycles, 4.42 ms (logic bench run logic_r2, case trained_byte), and a short-mode one about 198 µs (computed from the same steps). The FFE search dominates, at 63 latency candidates and S + W + 73 cycles a point.
 
 ## Results
 

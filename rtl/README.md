@@ -49,7 +49,7 @@ Registers are 16 bits, written on a clk_word rising edge with `reg_we`. Read dat
 | 0x04 | OFFSET | [3:0] signed offset code, reads sign-extended | 0 | writable under override, clamped to -4 to +4 |
 | 0x05 | LANES | [7:0] lanes taking part | 0x00FF | read-write |
 | 0x06 | SETTLE | [7:0] words settled before each point, [11:8] ZQ settle cycles | 0x0408 | read-write, ZQ settle 0 acts as 1 |
-| 0x07 | DUTY | [7:0] settle cycles of a duty comparison, [11:8] clock trim steps a phase code, [13:12] clock passes at most, [14] skip the clock step, [15] skip the duty step | 0x3440 | read-write, settle 0 and passes 0 act as 1 |
+| 0x07 | DUTY | [7:0] settle cycles of a duty comparison, [11:8] clock trim steps a phase code, [13:12] clock passes at most, less one, [14] skip the clock step, [15] skip the duty step | 0x3440 | read-write, settle 0 acts as 1 |
 | 0x08 + n | TAPS_n | [1:0] pre, [6:4] post of lane n | 0 | writable under override, loaded by training |
 | 0x10 + n | ERRORS_n | [15:0] errors of lane n in its last point, saturating | 0 | read-only |
 | 0x18 + n | SEED_n | [6:0] PRBS7 seed of lane n | see below | read-write, 0 is written as 1 |
@@ -58,7 +58,7 @@ Registers are 16 bits, written on a clk_word rising edge with `reg_we`. Read dat
 | 0x22 | TIMEOUT_PHASE | units of 256 cycles for scan, centring and last point, 0 = no limit | 64 | read-write |
 | 0x23 | BITS_PER_POINT | bits counted a point, rounded up to whole words | 254 | read-write, writes under 254 give 254 |
 | 0x24 | TIMEOUT_DUTY | units of 256 cycles for each path's duty search, 0 = no limit | 16 | read-write |
-| 0x25 | TIMEOUT_CLOCK | units of 256 cycles for the clock step, 0 = no limit | 128 | read-write |
+| 0x25 | TIMEOUT_CLOCK | units of 256 cycles for the clock step, 0 = no limit | 192 | read-write |
 | 0x26 | CLOCK_SKEW | [5:0] odd less even eye centre of the last clock pass, half phase codes, reads sign-extended | 0 | read-only |
 | 0x27 | DUTY_PATH | [3:0] path of the last duty search, 0 to 7 a lane, 8 the clock path | 15 | read-only |
 | 0x28 + n | LATENCY_n | [5:0] k of lane n in its last point, D = 16 + 2k | 0 | read-only |
@@ -117,7 +117,7 @@ CTRL.start runs the sequence of the mode written with it. Every mode begins with
 
 ### Duty search
 
-`wphy_duty` walks the trim of one path from code 16, one code at a time. Each code gets two comparisons, zq_swap 0 and then 1, each after DUTY[7:0] settle cycles (a swap waits too, for the comparator inputs), so a code costs 2 (settle + 2) cycles. With above = zq_high ^ zq_swap, a code is above half when both say above, below half when both say below, and a tie otherwise, because the comparator's offset is then larger than the detector's signal. The walk goes down from 16 until it finds a code below half, and then, unless it has already passed a code above half, up from 17 until it finds one. The result is the floor of the mean of the highest code below and the lowest code above, which is the centre of the tie band: the code at which the detector reads half once the comparator's offset is taken out. A walk that must step past 0 or 31, or a result of 0 or 31, fails.
+`wphy_duty` walks the trim of one path from code 16, one code at a time. Each code gets two comparisons, zq_swap 0 and then 1, each after DUTY[7:0] settle cycles (a swap waits too, for the comparator inputs), so a code costs 2 (settle + 3) cycles: settle, strobe, a cycle in which the decision is registered at the zq_high input, and the decision itself. With above = zq_high ^ zq_swap, a code is above half when both say above, below half when both say below, and a tie otherwise, because the comparator's offset is then larger than the detector's signal. The walk goes down from 16 until it finds a code below half, and then, unless it has already passed a code above half, up from 17 until it finds one. The result is the floor of the mean of the highest code below and the lowest code above, which is the centre of the tie band: the code at which the detector reads half once the comparator's offset is taken out. A walk that must step past 0 or 31, or a result of 0 or 31, fails.
 
 We chose a walk over a successive approximation for three reasons. A walk moves the detector's RC average by one trim step at a time, so the settle time is set by a step of about 0.5 % rather than by an 8-code jump. Mismatch leaves most paths within a few codes of 16 (sigma 1.37 %, under three codes), where a walk tries two to four codes against the five trials of a successive approximation. And the chop's tie band has a natural place in a walk, at its centre, while a successive approximation would have to guess a direction for every tied trial. A comparator stuck at one level ties every code and walks to code 0, and a detector stuck high or low walks to an end, so both fail by name.
 
@@ -127,21 +127,21 @@ Without a tie band the result is the highest code below half, which leaves betwe
 
 The even and odd samplers' eye centres should sit at the same phase code, since they are half a clock period apart in time as their clocks are. The clock step measures their difference and moves the clock path's trim until it is gone, which also takes out the skew of clk and clkb at the DRAM end and the duty error of clk_rx, both out of reach of the TX detectors.
 
-A pass scans the 32 phase codes with only the even samplers' bits counted, finds each participating lane's longest run of error-free codes, and then scans again with only the odd samplers' bits counted. In these points the checker also aligns on the counted sampler's bits alone, because near the edge of one sampler's range the other sampler slips by a bit and would take a shared alignment with it (note "Clock trim and the checker's alignment"). Each participating lane's longest run of error-free codes for each sampler is ANDed into an even and an odd overlap. The skew is the odd overlap's centre less the even one's, in half phase codes modulo 64, and CLOCK_SKEW shows it. A skew of 0 ends the step. Otherwise the trim moves by skew x DUTY[11:8] / 2, rounded away from zero and held within 1 to 30, and another pass follows, up to DUTY[13:12] passes, after which the last trim stands. Once the skew has changed sign between passes the move is a quarter of the product instead of a half, because near the centre the scan's half-code steps would otherwise swing the trim between codes on either side of the best. A positive skew means the odd eyes sit later, so the trim goes up, out stays high longer and clkb comes later.
+A pass scans the 32 phase codes with only the even samplers' bits counted, finds each participating lane's longest run of error-free codes, and then scans again with only the odd samplers' bits counted. In these points the checker also aligns on the counted sampler's bits alone, because near the edge of one sampler's range the other sampler slips by a bit and would take a shared alignment with it (note "Clock trim and the checker's alignment"). Each participating lane's longest run of error-free codes for each sampler is ANDed into an even and an odd overlap. The skew is the odd overlap's centre less the even one's, in half phase codes modulo 64, and CLOCK_SKEW shows it. A skew of 0 ends the step. Otherwise the trim moves by skew x DUTY[11:8] / 2, rounded away from zero and held within 1 to 30, and another pass follows, up to DUTY[13:12] + 1 passes (four at reset), after which the last trim stands. Once the skew has changed sign between passes the move is a quarter of the product instead of a half, because near the centre the scan's half-code steps would otherwise swing the trim between codes on either side of the best. A positive skew means the odd eyes sit later, so the trim goes up, out stays high longer and clkb comes later.
 
 The trim fails (FailClockEnd) only when it sits at 1 or 30 and the skew still asks for a whole phase code or more beyond it. Half a code is the scan's own resolution, so a trim that reached its limit with that much left stands. The reset gain of 4 steps a phase code is 31.25 ps over a trim step of 0.5 % of 1 ns and the channel's gain from the TX duty to the samplers' clk/clkb spacing, 1.1 on the logic bench's synthetic channel and 1.8 on the long channel at tt (the model's `clock_crossing_gain`). Those give 5.6 and 3.5 steps a code, and a gain between them converges within two passes.
 
 ### Time
 
-ZQ compares take settle + 2 cycles (the strobe is high for one cycle, and zq_high is sampled at the edge that ends the cycle after it). A ZQ step is therefore 12 compares. A training point takes S + W + 73 cycles, with S = SETTLE[7:0] and W = ceil(BITS_PER_POINT / 16), when S is 7 or more: the checker's 63 candidates and its pipeline take 70 cycles before the W counted words. The next point settles while the sequencer tallies this one's errors one lane a cycle, and its check waits until every lane has been read, so a point takes W + 80 cycles at smaller S. The judge of a search setting or comparison candidate then visits the lanes one a cycle and adds 22 cycles, and the end of a scan adds 10. A clock pass is 64 points and the run finder's 18 runs of 68 cycles.
+ZQ compares take settle + 3 cycles (the strobe is high for one cycle, zq_high is registered at the edge that ends the cycle after it, and the decision is taken from that register in the next cycle, so the input port reaches one flop and no arithmetic). A ZQ step is therefore 12 compares. A training point takes S + W + 73 cycles, with S = SETTLE[7:0] and W = ceil(BITS_PER_POINT / 16), when S is 7 or more: the checker's 63 candidates and its pipeline take 70 cycles before the W counted words. The next point settles while the sequencer tallies this one's errors one lane a cycle, and its check waits until every lane has been read, so a point takes W + 80 cycles at smaller S. The judge of a search setting or comparison candidate then visits the lanes one a cycle and adds 22 cycles, and the end of a scan adds 10. A clock pass is 64 points and the run finder's 18 runs of 68 cycles.
 
 | Mode | Cycles at reset settings | Of which | Time at 125 MHz |
 |---|---|---|---|
-| long | 544,834 | duty 5,828, ZQ 157, search 503,262, comparison 9,381, clock 22,380 (three passes), scan 3,115, centring and last point 710 | 4.36 ms |
-| short | about 24,700 | duty 5,828, ZQ 157, clock about 14,900 (two passes), scan and centring about 3,800 | about 198 µs |
-| calibrate, margin | about 5,990 | duty 5,828, ZQ 157 | 48 µs |
+| long | 552,403 | duty 5,912, ZQ 181, search 503,262, comparison 9,381, clock 29,840 (four passes), scan 3,115, centring and last point 710 | 4.42 ms |
+| short | about 24,800 | duty 5,912, ZQ 181, clock about 14,900 (two passes), scan and centring about 3,800 | about 198 µs |
+| calibrate, margin | about 6,100 | duty 5,912, ZQ 181 | 49 µs |
 
-The long-mode figures were measured from the CTRL write to done in a Verilator run of the byte on the logic bench's synthetic tables with the model's mismatch draws (case trained_byte). The short and calibrate rows are computed from those steps. The duty step tries 2 to 12 codes a path at 132 cycles each, after a lead-in of 256 cycles. The reset FFE time-out (4,096 units, 1,048,576 cycles) covers steps 3 and 4 about twice over, and so still covers BITS_PER_POINT up to about 1,800. The phase time-out (64 units) covers steps 5 and 6 about four times over, and the clock time-out (128 units) three passes 1.5 times. The duty time-out (16 units) covers the longest healthy walk, 17 codes, 1.8 times at the reset settle, and must be raised with DUTY[7:0].
+The long-mode figures were measured from the CTRL write to done in a Verilator run of the byte on the logic bench's synthetic tables with the model's mismatch draws (case trained_byte). The short and calibrate rows are computed from those steps. The duty step tries 2 to 12 codes a path at 134 cycles each, after a lead-in of 256 cycles. The reset FFE time-out (4,096 units, 1,048,576 cycles) covers steps 3 and 4 about twice over, and so still covers BITS_PER_POINT up to about 1,800. The phase time-out (64 units) covers steps 5 and 6 about four times over, and the clock time-out (192 units) four passes 1.6 times. The duty time-out (16 units) covers the longest healthy walk, 17 codes, 1.8 times at the reset settle, and must be raised with DUTY[7:0].
 
 ## Fail codes
 
@@ -160,7 +160,7 @@ The long-mode figures were measured from the CTRL write to done in a Verilator r
 | 10 | FailClockEnd | the clock trim sits at 1 or 30 and the skew asks for a whole phase code more |
 | 11 | FailClockTimeout | the clock step ran out of TIMEOUT_CLOCK |
 
-Only pu, pd and the duty trims fail at an end of their range, and the clock trim at its limits as above. Tap code 0 and phase codes 0 and 31 are ordinary results. A ZQ step takes at most 12 x 17 = 204 cycles, under one unit, so code 3 guards against a stalled FSM and cannot be reached by a healthy one. FailNoErrorFree also covers a lane with no error-free code for one sampler in a clock pass. Any fail parks every segment until the next training loads codes.
+Only pu, pd and the duty trims fail at an end of their range, and the clock trim at its limits as above. Tap code 0 and phase codes 0 and 31 are ordinary results. A ZQ step takes at most 12 x 18 = 216 cycles, under one unit, so code 3 guards against a stalled FSM and cannot be reached by a healthy one. FailNoErrorFree also covers a lane with no error-free code for one sampler in a clock pass. Any fail parks every segment until the next training loads codes.
 
 ## The ZQ FSM alone
 
@@ -193,6 +193,7 @@ The synthesis fails on any latch cell and on any combinational loop (`check -ass
 - Start in margin mode calibrates ZQ only. The margin map is used by training's search and by benches under override.
 - Training ends with one point at the trained codes, so ERRORS_n and LATENCY_n describe them rather than the last code of the scan (note "Errors after training").
 - Under override every code comes from the registers, and start is ignored, because training needs the outputs.
+- The duty and ZQ searches register the comparator's decision before they use it, so the zq_high port reaches one flop and no adder (setup at ss was missed by 0.60 ns on that path in the flow); a comparison takes one cycle more.
 - Read data is registered, so a read takes one clk_word cycle and reg_addr to reg_rdata is no longer a path through the block.
 - The byte forwards ck250, launched from clk_ser flops, so the gearbox window is held against the edge that reaches the slice and the clock tree's insertion delay cancels.
-- The checker tries one latency candidate a cycle from each lane's PRBS7 state, under one sequencer for all lanes, instead of eight candidates a cycle from a 160-bit history. A point takes 60 cycles more, and training about 2.5 times as long. The clock time-out's reset value went from 64 to 128 units to cover three clock passes.
+- The checker tries one latency candidate a cycle from each lane's PRBS7 state, under one sequencer for all lanes, instead of eight candidates a cycle from a 160-bit history. A point takes 60 cycles more, and training about 2.5 times as long. The clock time-out's reset value went from 64 to 128 units to cover three clock passes, and then to 192 units when the passes went from three to four (note "Clock trim passes").
