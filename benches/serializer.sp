@@ -34,16 +34,16 @@ xbck500 bck500 ck500 vbench 0 bench_buffer
 xbck1g bck1g ck1g vbench 0 bench_buffer
 
 * DATA WORDS
-* Sixteen words of PRBS7, d0 sent first. Even words change 0.2 ns and odd words 1.7 ns
+* Sixteen words of PRBS7, d0 sent first. Even words change 0.2 ns and odd words 1.8 ns
 * after the ck250 rise.
-vd0 sd0 0 pwl(0 {vdd} 200p {vdd} 250p 0 13700p 0 13750p {vdd} 16200p {vdd} 16250p 0 21700p 0 21750p {vdd} 24200p {vdd} 24250p 0 37700p 0 37750p {vdd} 53700p {vdd} 53750p 0 61700p 0 61750p {vdd})
-vd1 sd1 0 pwl(0 {vdd} 200p {vdd} 250p 0 13700p 0 13750p {vdd} 16200p {vdd} 16250p 0 21700p 0 21750p {vdd} 29700p {vdd} 29750p 0 37700p 0 37750p {vdd} 48200p {vdd} 48250p 0 53700p 0 53750p {vdd} 56200p {vdd} 56250p 0 61700p 0 61750p {vdd})
-vd2 sd2 0 pwl(0 {vdd} 200p {vdd} 250p 0 8200p 0 8250p {vdd} 29700p {vdd} 29750p 0 32200p 0 32250p {vdd} 37700p {vdd} 37750p 0 53700p 0 53750p {vdd})
-vd3 sd3 0 pwl(0 {vdd} 200p {vdd} 250p 0 13700p 0 13750p {vdd} 16200p {vdd} 16250p 0 24200p 0 24250p {vdd} 29700p {vdd} 29750p 0 37700p 0 37750p {vdd} 45700p {vdd} 45750p 0 48200p 0 48250p {vdd} 56200p {vdd} 56250p 0 61700p 0 61750p {vdd})
-vd4 sd4 0 pwl(0 {vdd} 200p {vdd} 250p 0 5700p 0 5750p {vdd} 13700p {vdd} 13750p 0 16200p 0 16250p {vdd} 32200p {vdd} 32250p 0 37700p 0 37750p {vdd} 45700p {vdd} 45750p 0 56200p 0 56250p {vdd})
-vd5 sd5 0 pwl(0 {vdd} 200p {vdd} 250p 0 5700p 0 5750p {vdd} 8200p {vdd} 8250p 0 16200p 0 16250p {vdd} 21700p {vdd} 21750p 0 24200p 0 24250p {vdd} 37700p {vdd} 37750p 0 40200p 0 40250p {vdd} 53700p {vdd} 53750p 0 61700p 0 61750p {vdd})
-vd6 sd6 0 pwl(0 0 200p 0 250p {vdd} 5700p {vdd} 5750p 0 13700p 0 13750p {vdd} 16200p {vdd} 16250p 0 21700p 0 21750p {vdd} 24200p {vdd} 24250p 0 29700p 0 29750p {vdd} 32200p {vdd} 32250p 0 37700p 0 37750p {vdd})
-vd7 sd7 0 pwl(0 {vdd} 200p {vdd} 250p 0 24200p 0 24250p {vdd} 29700p {vdd} 29750p 0 48200p 0 48250p {vdd} 56200p {vdd} 56250p 0)
+vd0 sd0 0 pwl(0 {vdd} 200p {vdd} 250p 0 13800p 0 13850p {vdd} 16200p {vdd} 16250p 0 21800p 0 21850p {vdd} 24200p {vdd} 24250p 0 37800p 0 37850p {vdd} 53800p {vdd} 53850p 0 61800p 0 61850p {vdd})
+vd1 sd1 0 pwl(0 {vdd} 200p {vdd} 250p 0 13800p 0 13850p {vdd} 16200p {vdd} 16250p 0 21800p 0 21850p {vdd} 29800p {vdd} 29850p 0 37800p 0 37850p {vdd} 48200p {vdd} 48250p 0 53800p 0 53850p {vdd} 56200p {vdd} 56250p 0 61800p 0 61850p {vdd})
+vd2 sd2 0 pwl(0 {vdd} 200p {vdd} 250p 0 8200p 0 8250p {vdd} 29800p {vdd} 29850p 0 32200p 0 32250p {vdd} 37800p {vdd} 37850p 0 53800p 0 53850p {vdd})
+vd3 sd3 0 pwl(0 {vdd} 200p {vdd} 250p 0 13800p 0 13850p {vdd} 16200p {vdd} 16250p 0 24200p 0 24250p {vdd} 29800p {vdd} 29850p 0 37800p 0 37850p {vdd} 45800p {vdd} 45850p 0 48200p 0 48250p {vdd} 56200p {vdd} 56250p 0 61800p 0 61850p {vdd})
+vd4 sd4 0 pwl(0 {vdd} 200p {vdd} 250p 0 5800p 0 5850p {vdd} 13800p {vdd} 13850p 0 16200p 0 16250p {vdd} 32200p {vdd} 32250p 0 37800p 0 37850p {vdd} 45800p {vdd} 45850p 0 56200p 0 56250p {vdd})
+vd5 sd5 0 pwl(0 {vdd} 200p {vdd} 250p 0 5800p 0 5850p {vdd} 8200p {vdd} 8250p 0 16200p 0 16250p {vdd} 21800p {vdd} 21850p 0 24200p 0 24250p {vdd} 37800p {vdd} 37850p 0 40200p 0 40250p {vdd} 53800p {vdd} 53850p 0 61800p 0 61850p {vdd})
+vd6 sd6 0 pwl(0 0 200p 0 250p {vdd} 5800p {vdd} 5850p 0 13800p 0 13850p {vdd} 16200p {vdd} 16250p 0 21800p 0 21850p {vdd} 24200p {vdd} 24250p 0 29800p 0 29850p {vdd} 32200p {vdd} 32250p 0 37800p 0 37850p {vdd})
+vd7 sd7 0 pwl(0 {vdd} 200p {vdd} 250p 0 24200p 0 24250p {vdd} 29800p {vdd} 29850p 0 48200p 0 48250p {vdd} 56200p {vdd} 56250p 0)
 rd0 sd0 bd0 50
 rd1 sd1 bd1 50
 rd2 sd2 bd2 50

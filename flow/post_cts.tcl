@@ -6,7 +6,7 @@ source $::env(WPHY_SDC)
 # GEARBOX WINDOW BY HAND
 # The flow never times d against ck250 (window.sdc), so their drivers are set here and kept from the repair.
 # ck250 rises through its toggle flop, the gate and a clkbuf_16 into its eight lanes. Each d leaves through two
-# clkdlybuf4s50_2, which keep it at least 0.2 ns behind ck250 at the fast corner and within 1.7 ns at the slow
+# clkdlybuf4s50_2, which keep it at least 0.2 ns behind ck250 at the fast corner and within 1.8 ns at the slow
 # one, because their delay varies less between corners and edges than a dlygate's.
 proc port_driver {name} {
   set net [[[ord::get_db_block] findBTerm $name] getNet]

@@ -13,11 +13,11 @@ set_clock_uncertainty 0 [get_clocks ck250]
 # from the toggle flop alone.
 set_disable_timing [get_pins -of_objects [get_nets -of_objects [get_pins {ck250_copy_q*/Q}]] -filter "direction == input"]
 
-# d must change 0.2 to 1.7 ns after the ck250 rise that reaches the slice. Setup (multicycle 0) and hold
+# d must change 0.2 to 1.8 ns after the ck250 rise that reaches the slice. Setup (multicycle 0) and hold
 # (multicycle -1) are both checked on the ck250 edge of the same clk_ser cycle, so the late end is the
 # setup bound and the early end the hold bound.
 set gearbox_outputs [get_ports {d[*]}]
-set_output_delay -clock ck250 -max -1.7 $gearbox_outputs
+set_output_delay -clock ck250 -max -1.8 $gearbox_outputs
 set_output_delay -clock ck250 -min -0.2 $gearbox_outputs
 set_multicycle_path -setup 0 -to $gearbox_outputs
 set_multicycle_path -hold -1 -to $gearbox_outputs

@@ -103,6 +103,7 @@ module wphy_train
   logic              search_q;                  // step decodes, registered for their fan-out
   logic              compare_q;
   logic              clocking_q;
+  logic [1:0]        samplers_q;                   // check_samplers, from its own flops (fanout to every lane)
   mode_e             mode_q, mode_d;
   logic [Lanes-1:0]  lanes_q, lanes_d;
   logic [1:0]        pre_q, pre_d;              // search setting, 12-segment data set
@@ -876,6 +877,7 @@ module wphy_train
       search_q        <= 1'b0;
       compare_q       <= 1'b0;
       clocking_q      <= 1'b0;
+      samplers_q      <= 2'd3;
       mode_q          <= ModeLong;
       lanes_q         <= '0;
       pre_q           <= '0;
@@ -983,6 +985,7 @@ module wphy_train
       search_q        <= (step_d == StepSearch);
       compare_q       <= (step_d == StepCompare);
       clocking_q      <= (step_d == StepClock);
+      samplers_q      <= (step_d != StepClock) ? 2'd3 : (odd_half_d ? 2'd2 : 2'd1);
       mode_q          <= mode_d;
       lanes_q         <= lanes_d;
       pre_q           <= pre_d;
@@ -1138,7 +1141,9 @@ module wphy_train
   assign result_phase = result_phase_q;
 
   assign duty_step       = (state_q == DutyNext || state_q == DutyWait) && path_q <= ClockPath;
-  assign check_samplers  = !clocking_q ? 2'd3 : (odd_half_q ? 2'd2 : 2'd1);
+  // The same value as !clocking_q ? 3 : (odd_half_q ? 2 : 1), registered apart, so the buffer tree that takes
+  // the selection to every lane's checker stays off odd_half_q, which the sequencer's next state reads.
+  assign check_samplers  = samplers_q;
   assign duty_path       = path_q;
   assign clock_trim_on   = clocking_q;
   assign link_clock_trim = clock_trim_q;

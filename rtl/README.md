@@ -15,7 +15,7 @@ Training is byte-wide. The byte has one pair of impedance trim codes, one clock 
 | reg_rdata | out | 16 | clk_word | the register that reg_addr named at the last rising edge |
 | word | in | 8 x 16 | clk_word | user word of lane l at [l*16 +: 16], bit 0 first on the line |
 | rx_word | in | 8 x 16 | clk_word | returned decisions of lane l, bit 0 earliest, bit 2k from the even sampler |
-| d | out | 8 x 8 | ck250 | lane l at [l*8 +: 8], d[0] first, changes 0.2 to 1.7 ns after each ck250 rising edge |
+| d | out | 8 x 8 | ck250 | lane l at [l*8 +: 8], d[0] first, changes 0.2 to 1.8 ns after each ck250 rising edge |
 | ck250 | out | 1 | | forwarded copy of clk_ser for the slice's 8:4 stage, launched from clk_ser flops |
 | sel | out | 8 x 32 x 3 | static | lane l, side s at [(l*32+s)*3 +: 3]; s = 0 to 15 is side P of segment s, 16 to 31 side N |
 | clk_sel | out | 8 x 3 | static | clock segment k side P at [k*3 +: 3], side N at [(4+k)*3 +: 3] |

@@ -31,3 +31,7 @@ On the placed block after the clock tree, a single dlygate4sd3_1 on each d left 
 ## Late end moved to 1.7 ns
 
 The serialiser's 8:4 inputs arrive at least 0.3 ns before the ck250 fall with the late end at 1.7 ns, against a latch setup of 135 ps at ss, so the late end was moved by 0.1 ns. The serializer bench now changes its odd words 1.7 ns after the ck250 rise, and serial_setup_slack reads 0.238, 0.226 and 0.247 ns at tt, ss and ff (schematic with the extracted cursor_path, runs ser/s1700_*), against 0.1. The early end stays at 0.2 ns, where serial_hold_slack is 0.077, 0.101 and 0.056 ns against 0.05. The placed block's late end at ss then holds by 0.08 ns.
+
+## Late end moved to 1.8 ns
+
+With the comparator decision registered (so the ZQ path no longer set the slow corner's worst slack), the clock tree of trial flow8 (core utilisation 30 %, placement parasitics, each corner alone) left two misses at ss: d[41] at the window's late end by 0.016 ns, with its flop's clock 0.16 ns later than the toggle flop's, and the trainer's odd_half_q into counting_q by 0.257 ns through the five-buffer tree that carried odd_half_q to every lane's checker. The spread of d against ck250 over the 64 bits was 0.48 ns at ss, and the early end at ff held by 0.04 ns, so no change of the delay cells fits both ends: a clkdlybuf4s25_2, s18_2 or s15_2 in place of the inserted stage met the late end at ss but broke the early end at ff by 0.10 to 0.15 ns, and dfrtp_2 flops for d gained 0.006 ns. The late end went to 1.8 ns, and the serializer bench's odd words with it: serial_setup_slack reads 0.138, 0.126 and 0.147 ns at tt, ss and ff (schematic with the extracted cursor_path, runs ser_r1_*), against 0.1, and serial_hold_slack is unchanged at 0.077, 0.101 and 0.056 ns. The trainer's sampler selection now comes from flops of its own, so odd_half_q drives only the sequencer.
