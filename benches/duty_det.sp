@@ -9,16 +9,21 @@ Vbench vbench 0 {vdd}
 Vseg vseg 0 {vdd}
 Vterm term 0 {vdd/2}
 
-* BENCH BUFFER AND SEGMENT LOAD, AS IN THE CURSOR_PATH BENCH
+* BENCH BUFFER
 .subckt bench_buffer in out vdd vss
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
-.subckt segment_load cursor sel2 sel1 sel0 term vdd vss legs=16
-xdrv cursor vss vss sel2 sel1 sel0 pg ng vdd vss seg_drv legs={legs}
-xleg pg ng vdd vss vdd vss vdd vdd vss vdd vss vdd vss vdd pad vdd vss sst_leg legs={legs}
+
+* PARKED SEGMENT LOAD
+* The duty step runs before ZQ, so the legs hold the reset codes pu 32 and pd 32 (pun 011111),
+* and training's calibrate mode parks every segment, the forwarded-clock ones too. The path then
+* sees each seg_drv's select gates and data buffer, and the legs never switch.
+.subckt segment_load cursor term vdd vss legs=16
+xdrv cursor vss vss vss vss vss pg ng vdd vss seg_drv legs={legs}
+xleg pg ng vss vdd vdd vdd vdd vdd vdd vss vss vss vss vss pad vdd vss sst_leg legs={legs}
 rterm pad term {800/legs}
 cpad pad vss {12.5e-15*legs}
 .ends
@@ -37,10 +42,10 @@ vdt2 dt2 0 0
 vdt1 dt1 0 0
 vdt0 dt0 0 0
 
-* CLOCK-PATTERN PATH ON THE FORWARDED-CLOCK SEGMENTS, ITS DETECTOR ON THE COMPARATOR
+* CLOCK-PATTERN PATH ON THE PARKED FORWARDED-CLOCK SEGMENTS, ITS DETECTOR ON THE COMPARATOR
 xpath vs 0 ck dt4 dt3 dt2 dt1 dt0 out outb vs 0 cursor_path
-xl1 out 0 0 vseg term vseg 0 segment_load legs=16
-xl2 outb 0 0 vseg term vseg 0 segment_load legs=16
+xl1 out term vseg 0 segment_load legs=16
+xl2 outb term vseg 0 segment_load legs=16
 xdet out outb vs det_p det_n vs 0 duty_det
 Xzq zq 0 0 0 0 vs det_p det_n vs vs vs vs vs vs 0 0 0 0 0 0 high vs 0 zq_cal
 Rzq vs zq 200

@@ -337,10 +337,11 @@ of the logic against its flow.
      - Read data is registered. The select codes, trims, phase and detector selection are false paths in
        the SDC, because they change only between training points and are used after SETTLE words. The
        gearbox samples the clk_word toggle on rising clk_ser edges, so no path crosses a half cycle. The
-       byte forwards ck250 from flops of the clk_ser tree, and each d leaves through two delay cells, so the
-       window holds at both corners with the tree in place. The window's late end moved from 1.6 to 1.7 ns,
-       and the serializer bench was rerun there (serial_setup_slack 0.238, 0.226 and 0.247 ns at tt, ss
-       and ff against 0.1).
+       byte forwards ck250 from flops of the clk_ser tree, and each d leaves through two delay cells. The
+       window's late end moved from 1.6 to 1.8 ns, and the serializer bench was rerun there
+       (serial_setup_slack 0.138, 0.126 and 0.147 ns at tt, ss and ff against 0.1). After routing the
+       early end at ff is still missed by 0.11 ns, because d spreads by 0.5 ns between bits at ss; it
+       stands in ``signoff/pending`` with five recorded attempts (note "Forwarded gearbox clock").
      - Flow bench (window.sdc in each corner's own timing session), rows serial_setup_slack and
        serial_hold_slack, logic bench, Icarus reset test.
    * - L4

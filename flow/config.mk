@@ -23,13 +23,17 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export ADDER_MAP_FILE =
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION  = 45
+# Padded cells, routability-driven placement and 30 % utilisation took the router's first pass from 13,700
+# violations and three CPU hours (trial flow5) to 10,100 and 66 CPU minutes, and pin access from 14 to 5.
+export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
-export PLACE_DENSITY     = 0.55
+export PLACE_DENSITY     = 0.45
 export IO_CONSTRAINTS    = $(FLOW_DIR)/io.tcl
 export GPL_TIMING_DRIVEN = 0
-export GPL_ROUTABILITY_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 1
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 4
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
 # TIMING REPAIR
 # The tree is built before the port budgets can count from its mean arrival, so the repair after the
@@ -49,7 +53,6 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate4
 export SKIP_REPORT_METRICS          = 1
 export DETAILED_ROUTE_END_ITERATION = 12
 
-# Every antenna repair after detailed routing routes the whole block again, which took the flow past CI's time,
-# so antennas are repaired with diodes after global routing only, and what the router leaves is reported.
-export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+# One antenna repair after detailed routing, for the nets whose routes came out longer than the global router's.
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
 export OR_SEED = 7

@@ -175,7 +175,7 @@ Only pu, pd and the duty trims fail at an end of their range, and the clock trim
 | Check | Command | Result |
 |---|---|---|
 | lint | `make rtl` (`verilator --lint-only -Wall`) | no warning |
-| synthesis | `make rtl` (Yosys with read_slang to sky130_fd_sc_hd tt, flattened, netlist and log in build/rtl/) | 14,734 cells, 3,271 flops, 0.153 mm², no latch; fails above 15,000 cells |
+| synthesis | `make rtl` (Yosys with read_slang to sky130_fd_sc_hd tt, flattened, netlist and log in build/rtl/) | 14,744 cells, 3,282 flops, 0.154 mm², no latch; fails above 15,000 cells |
 | place and route | `make flow` or bench `flow` (the kit's stock OpenROAD flow, `flow/`) | route and antenna violations, setup and hold slack at ss and ff with the gearbox window, derate; what is not met yet stands in `signoff/pending` |
 | reset | `bash benches/reset.sh FOLDER` (Icarus, tests/logic/reset_tb.sv) | reset_unknown_outputs = 0 |
 

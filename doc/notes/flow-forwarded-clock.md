@@ -35,3 +35,20 @@ The serialiser's 8:4 inputs arrive at least 0.3 ns before the ck250 fall with th
 ## Late end moved to 1.8 ns
 
 With the comparator decision registered (so the ZQ path no longer set the slow corner's worst slack), the clock tree of trial flow8 (core utilisation 30 %, placement parasitics, each corner alone) left two misses at ss: d[41] at the window's late end by 0.016 ns, with its flop's clock 0.16 ns later than the toggle flop's, and the trainer's odd_half_q into counting_q by 0.257 ns through the five-buffer tree that carried odd_half_q to every lane's checker. The spread of d against ck250 over the 64 bits was 0.48 ns at ss, and the early end at ff held by 0.04 ns, so no change of the delay cells fits both ends: a clkdlybuf4s25_2, s18_2 or s15_2 in place of the inserted stage met the late end at ss but broke the early end at ff by 0.10 to 0.15 ns, and dfrtp_2 flops for d gained 0.006 ns. The late end went to 1.8 ns, and the serializer bench's odd words with it: serial_setup_slack reads 0.138, 0.126 and 0.147 ns at tt, ss and ff (schematic with the extracted cursor_path, runs ser_r1_*), against 0.1, and serial_hold_slack is unchanged at 0.077, 0.101 and 0.056 ns. The trainer's sampler selection now comes from flops of its own, so odd_half_q drives only the sequencer.
+
+## Early end at ff after routing
+
+The first routed run on the present floorplan (trial flow9, utilisation 30 %, padded cells) met the late end at ss by 0.31 ns and missed the early end at ff by 0.114 ns (d[61]). Across the 64 bits the late-end slack at ss spans 0.31 to 0.82 ns and the early-end slack at ff -0.11 to +0.06 ns, so d against ck250 spreads by 0.5 ns between bits at ss and 0.17 ns at ff. The spread at ss comes from the wire to each bit's port on weak drivers: the latest bit's flop took 1.04 ns to drive its wire against 0.79 ns for the earliest, and its two clkdlybuf4s50_2 0.25 ns more. Routing moved ck250 later against d by 0.13 to 0.18 ns at both corners, against the estimate from the placed tree.
+
+Attempts, each judged on the placed tree with placement parasitics (late-end slack at ss, early-end slack at ff):
+
+| trial | d path | ss late | ff early |
+|---|---|---|---|
+| flow9 (routed) | flop, two clkdlybuf4s50_2 at the port | +0.31 | -0.114 |
+| flow9 (placed) | same | +0.13 | +0.02 |
+| flow10 | six clkdlybuf4s18_2 at the port | -0.98 | +0.10 |
+| flow11 | six clkdlybuf4s18_2 and a buf_4 beside the flop, a clkdlybuf4s18_2 at the port | -1.61 | +0.31 |
+| flow12 | dfrtp_4 flop, clkdlybuf4s25_2 and two clkdlybuf4s50_2 at the port | -0.73 | +0.24 |
+| flow13 | clkdlybuf4s18_2 and two clkdlybuf4s50_2 spread along the line to the port | -0.35 | +0.16 |
+
+Chains of the same cells inserted on flow9's tree in a separate session gave sums of the two slacks between -0.19 and +0.38 ns, whatever the cells (clkbuf_2, buf_1, clkdlybuf4s18_2, clkdlybuf4s25_2 or clkdlybuf4s50_2), because the bit-to-bit spread sets the sum. Six or more stages a bit were spread by the legaliser up to 75 um apart in the crowded rows by the ports, which made the slow corner worse (flow10, flow11), and the dfrtp_4 is slower than the dfrtp_1 at ss into a light load (1.06 ns). No chain held both ends with the routing shift taken into account, so the flow keeps flow9's two clkdlybuf4s50_2 and hold_slack_fast stays in `signoff/pending`. What would close it is a smaller spread: the 64 gearbox flops and the toggle flop placed together by the d and ck250 ports on one clock leaf, or the serializer's hold requirement eased so that the early end can move from 0.2 ns.
