@@ -68,6 +68,6 @@ CPU of the command benches at each corner, user and system time (schematic with 
 
 Block runs take 300 to 500 s for the edges run alone against the two minutes budgeted for each (pending item block_run_cpu), and lane_short takes about 75 CPU minutes for its three corners against 25 (pending item lane_short_cpu).
 
-The logic's flow joined CI in this step. Its trials took about 42 CPU minutes up to global routing (run flow3, of which pin access about 23) and over five CPU hours in detailed routing with the stock five antenna repairs, each a whole new route (run flow5), against the 15 CPU minutes budgeted (pending item flow_cpu). The repair after routing is left out now, and a clean-clone CI run of b538140, with one such repair, had its flow still in detailed routing 70 minutes after the start, so the CI time of this step is not measured yet. The same run's transistor lanes, on the rebuilt logic's trained codes, gave 0 errors, 463.3, 438.0 and 463.0 mV and 0.577, 0.522 and 0.608 UI at tt, ss and ff.
+The logic's flow runs in CI as bench `flow`. Trial flow14, with the configuration in `flow/`, took 116 CPU minutes and 26 minutes of wall time on 8 cores, 92 of them in detailed routing and its one antenna repair, against the 15 budgeted (pending item flow_cpu, note "CPU of the logic's flow"). Routed, it has no router violation, 2 nets over their antenna ratio, setup slack of -0.347 ns at ss and +1.223 ns at ff, and hold slack of +0.031 ns at ss and -0.114 ns at ff, with a 5 % derate early and late; the three misses stand in `signoff/pending`. `doc/plots/flow_layout.png` shows the routed block (met2 to met5).
 
 The clean-clone `.ci/run` of commit af14a9d, with the faults fault_logic, fault_circuit_model, fault_circuit_block and fault_layout, took 5,123 s of wall time on this machine's 8 cores (85 minutes, with other simulations sharing the cores for its first hour) and 30,002 CPU seconds (500 CPU minutes, user and system), against the 30 minutes that the specification aims at and the architecture's 200 CPU minutes. On a 2-core machine that would pass CI's 120-minute stop, so the block runs and the short lane are the places to cut next.

@@ -151,11 +151,11 @@ Limits: 120 mV each way and no reversal. At the odd codes the common mode stays 
 |---|---|---|---|---|
 | pull-up, pull-down after ZQ | 49.3, 50.6 Ω | 48.6, 48.3 Ω | 50.5, 50.8 Ω | schematic, zq bench (me/zq_tt at tt, the clean-clone run of 8751555 at ss and ff) |
 | duty detector gain | 36.9 mV/% | 35.2 mV/% | 38.8 mV/% | extracted cursor_path, duty_det bench (me/dutycfg) |
-| duty detector offset | +0.02 mV | -11.84 mV | +4.96 mV | same, and at ss run me/det9_ss on the present cell (-10.45 mV before the rise bank grew) |
+| duty detector offset | -0.56 mV | -8.05 mV | +4.76 mV | extracted cursor_path, duty_det bench with the segments parked and the legs at the reset codes (runs final_tt, final_ss and final_ff of note "Duty detector at the product's state", and duty_det_r1_ss) |
 | chopped comparator threshold, 11 mV offset applied | -1 mV | -1 mV | +1 mV | same |
 | closed duty loop on transistors: code, residual | 17, -0.39 % | | | extracted cursor_path, duty_loop bench at tt only (me/dutycfg) |
 
-Limits: 45 to 55 Ω after ZQ; the detector and loop rows are the project's own (gain 30 mV/% or more, offset within ±10 mV, residual within ±0.5 %). The detector's offset at ss misses its row by 1.8 mV, 0.05 % of duty, and stands in `signoff/pending`.
+Limits: 45 to 55 Ω after ZQ; the detector and loop rows are the project's own (gain 30 mV/% or more, offset within ±10 mV, residual within ±0.5 %).
 
 ### Drawn block
 
@@ -163,7 +163,16 @@ cursor_path is 34.23 × 24.12 µm (828.19 µm²). It has no DRC error in the kit
 
 ### Logic
 
-wphy_byte synthesises with Yosys to 14,676 sky130hd cells, 3,278 flops and 0.154 mm² with no latch (`make rtl`, which fails above 15,000 cells). The logic bench runs 23 cases around the model with no failure, and no output is unknown after reset in Icarus (run logic5). The byte goes through the kit's stock OpenROAD flow in CI (bench `flow`) with the slow and fast Liberty, a 5 % derate early and late, and the gearbox window of d against the forwarded ck250 timed with each corner alone. What it has not met yet stands in `signoff/pending` with its figure.
+wphy_byte synthesises with Yosys to 14,744 sky130hd cells, 3,282 flops and 0.154 mm² with no latch (`make rtl`, which fails above 15,000 cells). The logic bench runs 23 cases around the model with no failure, and no output is unknown after reset in Icarus (run logic_r3). The byte goes through the kit's stock OpenROAD flow in CI (bench `flow`) with the slow and fast Liberty, a 5 % derate early and late, and the gearbox window of d against the forwarded ck250 (0.2 to 1.8 ns after its rise) timed with each corner alone.
+
+| Figure | ss_100C_1v60 | ff_n40C_1v95 | Limit |
+|---|---|---|---|
+| setup slack | -0.347 ns | +1.223 ns | 0 or more |
+| hold slack | +0.031 ns | -0.114 ns | 0 or more |
+| router violations | 0 | | 0 |
+| antenna violations | 2 | | 0 |
+
+The figures are from the routed block of trial flow14 (parasitics extracted by the flow, 0.22 mm² of core at 39 % utilisation). The setup miss is the lane gearbox's load into its output register, and the hold miss the gearbox window's early end at ff; both and the antenna nets stand in `signoff/pending`.
 
 ## Plots
 
@@ -175,6 +184,7 @@ wphy_byte synthesises with Yosys to 14,676 sky130hd cells, 3,278 flops and 0.154
 | `doc/plots/model_bathtub_tt.png` | bathtubs of every sampler | `scripts/plot_bathtub.py` |
 | `doc/plots/margin_scan.png` | offset against code at ss and ff, and the model's voltage-time error map | `scripts/plot_margin.py` |
 | `doc/plots/cursor_path_layout.png` | the drawn cursor_path | `layout/render.py` |
+| `doc/plots/flow_layout.png` | the routed logic, met2 to met5 (trial flow14) | `flow/render.py` (`make flow-plot`) |
 
 The training, bathtub and eye plots were made before the duty trims and the drawn cursor_path.
 
