@@ -70,4 +70,4 @@ Block runs take 300 to 500 s for the edges run alone against the two minutes bud
 
 The logic's flow runs in CI as bench `flow`. Trial flow14, with the configuration in `flow/`, took 116 CPU minutes and 26 minutes of wall time on 8 cores, 92 of them in detailed routing and its one antenna repair, against the 15 budgeted (pending item flow_cpu, note "CPU of the logic's flow"). Routed, it has no router violation, 2 nets over their antenna ratio, setup slack of -0.347 ns at ss and +1.223 ns at ff, and hold slack of +0.031 ns at ss and -0.114 ns at ff, with a 5 % derate early and late; the three misses stand in `signoff/pending`. `doc/plots/flow_layout.png` shows the routed block (met2 to met5).
 
-The clean-clone `.ci/run` of commit af14a9d, with the faults fault_logic, fault_circuit_model, fault_circuit_block and fault_layout, took 5,123 s of wall time on this machine's 8 cores (85 minutes, with other simulations sharing the cores for its first hour) and 30,002 CPU seconds (500 CPU minutes, user and system), against the 30 minutes that the specification aims at and the architecture's 200 CPU minutes. On a 2-core machine that would pass CI's 120-minute stop, so the block runs and the short lane are the places to cut next.
+The clean-clone `.ci/run` of commit 5d22620 took 6,483 s of wall time on this machine's 8 cores (108 minutes, with two model runs sharing the cores for its first 23 minutes) and 38,021 CPU seconds (634 CPU minutes, user and system), against the 30 minutes that the specification aims at and the architecture's 200 CPU minutes. `signoff run signoff/wphy.toml` failed there only because the transistor lane at ff was stopped by its 60-minute time-out (the tt and ss lanes took 57 and 54 minutes); every other failure was under a pending row, the faults were caught 3 of 3, and `signoff run signoff/wphy_cursor.toml` ended SIGNOFF PASS. The flow bench started about 40 minutes into the run and took 45 minutes and 127 CPU minutes with the same figures as trial flow14. The time-outs of the lane benches are now 100 minutes and that of the model bench 60, and the block runs, the transistor lanes and the flow are the places to cut next.
