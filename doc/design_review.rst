@@ -339,9 +339,10 @@ of the logic against its flow.
        gearbox samples the clk_word toggle on rising clk_ser edges, so no path crosses a half cycle. The
        byte forwards ck250 from flops of the clk_ser tree, and each d leaves through two delay cells. The
        window's late end moved from 1.6 to 1.8 ns, and the serializer bench was rerun there
-       (serial_setup_slack 0.138, 0.126 and 0.147 ns at tt, ss and ff against 0.1). After routing the
-       early end at ff is still missed by 0.11 ns, because d spreads by 0.5 ns between bits at ss; it
-       stands in ``signoff/pending`` with five recorded attempts (note "Forwarded gearbox clock").
+       (serial_setup_slack 0.138, 0.126 and 0.147 ns at tt, ss and ff against 0.1). The gearbox flops,
+       their delay cells and ck250's cells are placed by hand above their ports before global placement,
+       which took the spread of d between bits from 0.5 to 0.06 ns at ss; routed, the window holds by
+       +0.257 ns at ss and +0.072 ns at ff (trial flow17, note "Forwarded ck250").
      - Flow bench (window.sdc in each corner's own timing session), rows serial_setup_slack and
        serial_hold_slack, logic bench, Icarus reset test.
    * - L4
@@ -358,3 +359,47 @@ of the logic against its flow.
        and every port list in the SDC by exact name.
      - Flow bench, rows route_violations, antenna_violations, setup and hold slack at each corner and
        timing_derate.
+
+Review of the repaired byte
+---------------------------
+
+The review of the trained byte read its cells, benches, model and waveforms. Rows D1 to D8 and M1 to M4 come
+from it. The rows below are those repaired so far; the others stand open in ``signoff/pending`` or in
+this list's earlier rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D4
+     - duty_det.sp tied the legs at pu 20 and pd 21 with live segments, while the product trims with the
+       reset codes 32 and 32 and the main segments parked, before ZQ.
+     - serious
+     - The bench parks the segments and holds the legs at the reset codes (note "Duty detector at the
+       product's state").
+     - Row duty_detector_offset at every corner.
+   * - D7
+     - chop_switch reached 39.9 kΩ and 23.8 ns at ss, 1.71 V and -40 °C against 10 kΩ and 3 ns.
+     - minor
+     - Low-threshold gates, with the cold crossing as rows of the chop bench.
+     - Rows chop_on_resistance_cold and chop_settling_cold (passives bench).
+   * - M3
+     - The 1e-12 eye was built from one PRBS15 run with the lanes 4,093 bits apart, 32,767 joint patterns.
+     - minor
+     - A statistical eye from each stream's cursor distributions with independent bits, the clock
+       neighbour's largest cursors held pattern by pattern (note "Statistical eye of the model"). The
+       margin at tt fell from 0.367 to 0.270 UI, below the 0.3 UI row, which stands in
+       ``signoff/pending``.
+     - test_model_stateye (enumeration of all 2^10 patterns of a short pulse), row timing_margin.
+   * - M4
+     - An eye edge that never reached 1e-12 inside ±0.6 UI was returned as the scan limit and printed as a
+       width.
+     - minor
+     - The side is flagged and counted in eye_edges_beyond_scan, prints no width, and an eye whose nearer
+       edge is beyond the scan stops the estimate with an error.
+     - test_model_tails (both sides, both orders).

@@ -34,6 +34,8 @@ export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 1
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 4
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+# The gearbox window's cells are built and placed by the d and ck250 ports before global placement.
+export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)/window_place.tcl
 
 # TIMING REPAIR
 # The tree is built before the port budgets can count from its mean arrival, so the repair after the
@@ -53,6 +55,7 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate4
 export SKIP_REPORT_METRICS          = 1
 export DETAILED_ROUTE_END_ITERATION = 12
 
-# One antenna repair after detailed routing, for the nets whose routes came out longer than the global router's.
-export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
+# Up to three antenna repairs after detailed routing, for the nets whose routes came out longer than the
+# global router's. One left two nets over their ratio (trial flow14).
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 3
 export OR_SEED = 7

@@ -61,3 +61,10 @@ set_input_delay {*}$outside -min 0.1 [get_ports rst_n]
 # clk_ser cycle later, and removal where it was.
 set_multicycle_path -setup 2 -from [get_ports rst_n] -to [get_clocks clk_ser]
 set_multicycle_path -hold 1 -from [get_ports rst_n] -to [get_clocks clk_ser]
+
+# ck250's copy flop takes the toggle flop's reset value until the toggle first changes, so leaving reset one
+# clk_ser cycle late only makes ck250's first high time a whole cycle long, while d is still all zeros. Its
+# recovery is checked on the falling clk_ser edge after the toggle flop's check. The window cells sit at the end of
+# the reset tree, by the ports.
+set_multicycle_path -setup 3 -from [get_ports rst_n] -to [get_cells {ck250_copy_q*}]
+set_multicycle_path -hold 2 -from [get_ports rst_n] -to [get_cells {ck250_copy_q*}]

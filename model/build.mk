@@ -3,9 +3,9 @@
 
 MODEL_FLAGS   := -std=c++17 -I.
 MODEL_LIBRARY := $(addprefix $(OBJ)/model/,tables.o blocks.o driver.o superposition.o tails.o zq.o duty.o byte_link.o \
-                   estimate.o wave.o) $(OBJ)/meas/bits.o $(OBJ)/meas/options.o
+                   estimate.o stateye.o wave.o) $(OBJ)/meas/bits.o $(OBJ)/meas/options.o
 MODEL_TESTS   := $(addprefix build/test/,test_model_tables test_model_link test_model_tails test_model_estimate \
-                   test_model_duty)
+                   test_model_duty test_model_stateye)
 
 # VERILATED LOGIC
 # Verilator's own headers and the generated ones are system includes, so -Wshadow and friends stay on for ours.

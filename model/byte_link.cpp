@@ -499,6 +499,20 @@ int ByteLink::decide(int lane, int sampler, long period)
   return sample.at(shift + jitter) + noise - sampler_offset(lane) > 0 ? 1 : 0;
 }
 
+PatternTerms ByteLink::sample_terms(int lane, int sampler, double offset)
+{
+  if (!on_ladder(lane))
+    throw Error("lane " + std::to_string(lane) + " is not on the ladder");
+  prepare(offset);
+  return samplers_[static_cast<std::size_t>(2 * lane + sampler)].terms(link_);
+}
+
+PatternTerms ByteLink::crossing_terms(int sampler)
+{
+  prepare(built_offset_);
+  return crossing_[sampler].terms(link_);
+}
+
 long ByteLink::latest_period() const
 {
   long latest = std::numeric_limits<long>::max();

@@ -117,6 +117,11 @@ public:
   Sample probe(int lane, int sampler, long period, double offset = 0);  // at the instant, offset and clock shift
   int decide(int lane, int sampler, long period);
 
+  // Terms of a sampler's sample `offset` from its instant, and of the crosstalk at the clock crossing
+  // that times the sampler
+  PatternTerms sample_terms(int lane, int sampler, double offset);
+  PatternTerms crossing_terms(int sampler);
+
   double sampler_offset(int lane) const { return offsets_.at(static_cast<std::size_t>(lane)); }
   double tx_shift(int lane) const;    // s, launches from falling ck1g edges against those from rising
   double rx_shift(int lane) const;

@@ -263,7 +263,7 @@ void print_centres(const EyeEstimate& estimate)
   for (std::size_t i = 0; i < estimate.lanes.size(); ++i) {
     const SamplerEye& even = estimate.eyes[i][even_sampler];
     const SamplerEye& odd = estimate.eyes[i][odd_sampler];
-    if (!even.edges.open || !odd.edges.open)
+    if (!even.edges.open || !odd.edges.open || even.edges.clamped() || odd.edges.clamped())
       continue;
     const double skew = 0.5 * (odd.edges.left + odd.edges.right - even.edges.left - even.edges.right);
     figure("eye_centre_skew_ps_" + std::to_string(estimate.lanes[i]), skew * 1e12, "%.2f");
@@ -420,13 +420,18 @@ int byte_main(const std::vector<std::string>& args)
     figure("worst_lane", estimate.worst_lane, "%.0f");
     figure("worst_sampler_odd", estimate.worst_sampler, "%.0f");
     print_centres(estimate);
+    // An eye with an edge beyond the scan gets no width.
+    int clamped = 0;
     for (std::size_t i = 0; i < estimate.lanes.size(); ++i) {
       const std::string lane = std::to_string(estimate.lanes[i]);
       for (int sampler = 0; sampler < 2; ++sampler) {
         const SamplerEye& eye = estimate.eyes[i][static_cast<std::size_t>(sampler)];
         const std::string name = lane + (sampler == 0 ? "_even" : "_odd");
-        figure("eye_width_ui_" + name, eye.edges.open ? (eye.edges.right - eye.edges.left) / unit_interval : 0.0,
-               "%.4f");
+        if (eye.edges.open && eye.edges.clamped())
+          ++clamped;
+        else
+          figure("eye_width_ui_" + name, eye.edges.open ? (eye.edges.right - eye.edges.left) / unit_interval : 0.0,
+                 "%.4f");
         figure("margin_ui_" + name, 2 * eye.edges.distance() / unit_interval, "%.4f");
         if (eye.fitted) {
           figure("dj_ps_" + name, eye.dirac.dj * 1e12, "%.2f");
@@ -434,6 +439,7 @@ int byte_main(const std::vector<std::string>& args)
         }
       }
     }
+    figure("eye_edges_beyond_scan", clamped, "%.0f");
     if (options.has("--bathtub"))
       write_bathtub(options.text("--bathtub"), estimate);
   }

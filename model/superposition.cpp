@@ -202,6 +202,24 @@ void PatternTable::build(const Link& link, int victim, double phase)
   reweigh(link);
 }
 
+// Slot j + 2 holds transitions into bit n0 - j, for j from -2 to span - 1.
+std::vector<std::array<Sample, 2>> PatternTable::slot_sums(const Part& part, const Cursors& cursors)
+{
+  std::vector<std::array<Sample, 2>> slot(static_cast<std::size_t>(part.span + 2));
+  for (long j = -2; j < part.span; ++j)
+    for (int d = 0; d < 2; ++d) {
+      const std::size_t other = static_cast<std::size_t>(1 - d);
+      const Sample& main = part.unit[static_cast<std::size_t>(j + 3)][static_cast<std::size_t>(d)];
+      const Sample& pre = part.unit[static_cast<std::size_t>(j + 4)][other];
+      const Sample& post = part.unit[static_cast<std::size_t>(j + 2)][other];
+      slot[static_cast<std::size_t>(j + 2)][static_cast<std::size_t>(d)] =
+          Sample{cursors.main * main.value + cursors.pre * pre.value + cursors.post * post.value,
+                 cursors.main * main.slope + cursors.pre * pre.slope + cursors.post * post.slope,
+                 cursors.main * main.curvature + cursors.pre * pre.curvature + cursors.post * post.curvature};
+    }
+  return slot;
+}
+
 void PatternTable::reweigh(const Link& link)
 {
   constexpr double negligible = 2e-5;  // V, a stream that moves the victim less than this is left out
@@ -218,23 +236,11 @@ void PatternTable::reweigh(const Link& link)
     part.chunks.clear();
 
     // Slots of the stream's own cursor weights
-    std::vector<std::array<Sample, 2>> slot(static_cast<std::size_t>(part.span + 2));
+    const std::vector<std::array<Sample, 2>> slot = slot_sums(part, cursors);
     double reach = std::fabs(part.settled[1] - part.settled[0]);
-    for (long j = -2; j < part.span; ++j) {
-      double largest = 0;
-      for (int d = 0; d < 2; ++d) {
-        const std::size_t other = static_cast<std::size_t>(1 - d);
-        const Sample& main = part.unit[static_cast<std::size_t>(j + 3)][static_cast<std::size_t>(d)];
-        const Sample& pre = part.unit[static_cast<std::size_t>(j + 4)][other];
-        const Sample& post = part.unit[static_cast<std::size_t>(j + 2)][other];
-        Sample sum{cursors.main * main.value + cursors.pre * pre.value + cursors.post * post.value,
-                   cursors.main * main.slope + cursors.pre * pre.slope + cursors.post * post.slope,
-                   cursors.main * main.curvature + cursors.pre * pre.curvature + cursors.post * post.curvature};
-        slot[static_cast<std::size_t>(j + 2)][static_cast<std::size_t>(d)] = sum;
-        largest = std::max(largest, std::fabs(sum.value) + std::fabs(sum.slope) * largest_shift);
-      }
-      reach += largest;
-    }
+    for (const auto& sums : slot)
+      reach += std::max(std::fabs(sums[0].value) + std::fabs(sums[0].slope) * largest_shift,
+                        std::fabs(sums[1].value) + std::fabs(sums[1].slope) * largest_shift);
     if (reach < negligible && coupling.held_volts == 0)
       continue;
 
@@ -321,6 +327,24 @@ Sample PatternTable::at(const Link& link, long m) const
     }
   }
   return total;
+}
+
+PatternTerms PatternTable::terms(const Link& link) const
+{
+  PatternTerms terms;
+  terms.fixed = fixed_.value;
+  for (const auto& part : parts_) {
+    if (part.chunks.empty())
+      continue;
+    StreamTerms stream;
+    stream.stream = part.stream;
+    stream.newest = part.n0 + 2;
+    stream.settled = part.settled;
+    for (const auto& sums : slot_sums(part, link.streams[static_cast<std::size_t>(part.stream)].cursors))
+      stream.transition.push_back({sums[rise].value, sums[fall].value});
+    terms.streams.push_back(std::move(stream));
+  }
+  return terms;
 }
 
 }  // namespace model

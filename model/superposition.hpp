@@ -108,6 +108,21 @@ struct Sample {
   double at(double shift) const { return value + shift * (slope + 0.5 * shift * curvature); }
 };
 
+// How one stream moves a victim's sample, for independent bits: its settled level by the newest bit and,
+// slot by slot back from that bit, what a rising or a falling transition into the slot's bit has still to
+// move. Slot k is bit newest - k in period 0 and bit 2m + newest - k in period m.
+struct StreamTerms {
+  int stream = 0;
+  long newest = 0;
+  std::array<double, 2> settled{};
+  std::vector<std::array<double, 2>> transition;  // [slot][rise, fall], V
+};
+
+struct PatternTerms {
+  double fixed = 0;  // alternating streams, V
+  std::vector<StreamTerms> streams;
+};
+
 // Superposition at the instants m * 1 ns + phase of one victim, tabulated by bit pattern. build() takes
 // the launches and the phase; reweigh() follows a change of the streams' cursors, refresh_levels() a
 // change of held segments alone.
@@ -117,6 +132,7 @@ public:
   void reweigh(const Link& link);
   void refresh_levels(const Link& link);
   Sample at(const Link& link, long m) const;
+  PatternTerms terms(const Link& link) const;
   double phase() const { return phase_; }
 
 private:
@@ -134,6 +150,8 @@ private:
     std::array<double, 2> settled;
     std::vector<std::array<Entry, 1 << (chunk + 1)>> chunks;
   };
+  static std::vector<std::array<Sample, 2>> slot_sums(const Part& part, const Cursors& cursors);
+
   std::vector<Part> parts_;
   Sample fixed_;  // alternating streams, the same at every instant
   int victim_ = 0;

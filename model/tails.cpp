@@ -52,13 +52,18 @@ double decision_error(double margin, double slope, double noise_rms, double rj_r
 {
   double sigma = std::sqrt(noise_rms * noise_rms + slope * slope * rj_rms * rj_rms);
   if (!(sigma > 0))
-    return margin > 0 ? 0.0 : 1.0;
+    return margin > 0 ? 0.0 : margin < 0 ? 1.0 : 0.5;
   return gaussian_tail(margin / sigma);
 }
 
 double EyeEdges::distance() const
 {
-  return open ? std::min(-left, right) : 0.0;
+  if (!open)
+    return 0.0;
+  // A clamped side's edge lies somewhere beyond the scan's end.
+  if ((left_clamped && -left <= right) || (right_clamped && right <= -left))
+    throw Error("the nearer edge of an eye lies beyond the scan");
+  return std::min(-left, right);
 }
 
 EyeEdges eye_edges(const Bathtub& bathtub, double target)
@@ -88,15 +93,19 @@ EyeEdges eye_edges(const Bathtub& bathtub, double target)
   };
 
   edges.left = x.front();
+  edges.left_clamped = true;
   for (std::size_t i = centre; i > 0; --i)
     if (ber[i - 1] > target) {
       edges.left = crossing(i, i - 1);
+      edges.left_clamped = false;
       break;
     }
   edges.right = x.back();
+  edges.right_clamped = true;
   for (std::size_t i = centre; i + 1 < x.size(); ++i)
     if (ber[i + 1] > target) {
       edges.right = crossing(i, i + 1);
+      edges.right_clamped = false;
       break;
     }
   return edges;

@@ -19,11 +19,16 @@ struct Bathtub {
   std::vector<double> ber;
 };
 
-// Offsets where the bathtub rises through `target` on each side of the sampling instant (offset 0).
+// Offsets where the bathtub rises through `target` on each side of the sampling instant (offset 0). A side
+// that stays below target to the end of the scan is flagged as clamped and holds the scan's end, which is
+// no edge and must not be reported as one.
 struct EyeEdges {
   bool open = false;  // BER at the sampling instant is at most target
   double left = 0;
   double right = 0;
+  bool left_clamped = false;
+  bool right_clamped = false;
+  bool clamped() const { return left_clamped || right_clamped; }
   double distance() const;  // from the sampling instant to the nearer edge, 0 when closed
 };
 

@@ -63,28 +63,35 @@ module wphy_lane
   logic        seen_q;
   logic        seen_last_q;
   logic        load_q;
-  logic [15:0] buffer_q;
+  logic [7:0]  high_q;
+  logic [7:0]  next_q;
   logic [7:0]  d_q;
 
   // A toggle shows in seen_q from a middle edge on and in seen_last_q one clk_ser cycle later, so load_q is
   // high for the whole cycle before the next middle edge. load_q stays low until a toggle has been seen.
+  // The byte for d is chosen one cycle ahead into next_q, so d_q takes a flop's output with no logic between:
+  // the gearbox flops sit by the d ports, far from the lane's other logic, and only a wire reaches them.
+  // At the middle edge next_q takes the new word's low byte and high_q keeps its high byte for the cycle
+  // after, so d still carries the high byte of the word before, then the low and high bytes of the new one.
   always_ff @(posedge clk_ser or negedge rst_n) begin
     if (!rst_n) begin
       seen_q      <= 1'b0;
       seen_last_q <= 1'b0;
       load_q      <= 1'b0;
-      buffer_q    <= '0;
+      high_q      <= '0;
+      next_q      <= '0;
       d_q         <= '0;
     end else begin
       seen_q      <= toggle_q;
       seen_last_q <= seen_q;
       load_q      <= seen_q ^ seen_last_q;
       if (load_q) begin
-        buffer_q <= word_q;
-        d_q      <= buffer_q[15:8];
+        high_q <= word_q[15:8];
+        next_q <= word_q[7:0];
       end else begin
-        d_q      <= buffer_q[7:0];
+        next_q <= high_q;
       end
+      d_q <= next_q;
     end
   end
 

@@ -77,7 +77,7 @@ int main()
     CHECK_NEAR(crossing_shift(-0.02, 2e9, true), 10e-12, 1e-18);
   });
 
-  check::run("1e-12 edges of a clean channel sit 6.9 jitter sigmas inside the crossings", [] {
+  check::run("1e-12 edges of a clean channel sit 6.93 jitter sigmas inside the crossings", [] {
     Assumptions assumptions;
     assumptions.rj_rms = 2e-12;
     assumptions.noise_rms = 0;
@@ -99,8 +99,8 @@ int main()
     CHECK(estimate.lanes.size() == 1);
     CHECK(estimate.periods == 127 * 4);
 
-    // A bit is followed by a different one 64 times in 127, and each such bit fails with Q(d / sigma).
-    const double d = 2e-12 * inverse_gaussian_tail(1e-12 * 127 / 64);
+    // With independent bits the next one differs half the time, and each such bit fails with Q(d / sigma).
+    const double d = 2e-12 * inverse_gaussian_tail(2e-12);
     for (int sampler = 0; sampler < 2; ++sampler) {
       const SamplerEye& eye = estimate.eyes[0][static_cast<std::size_t>(sampler)];
       CHECK_NEAR(eye.agreement, 1.0, 0);

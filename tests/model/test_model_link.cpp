@@ -37,6 +37,23 @@ Step sampled(double (*shape)(double), double shift)
   return step;
 }
 
+// A sample from the terms of its table, for the bits sent
+double terms_value(const PatternTerms& terms, const Link& link, long m)
+{
+  double v = terms.fixed;
+  for (const auto& stream : terms.streams) {
+    const Bits& bits = link.streams[static_cast<std::size_t>(stream.stream)].bits;
+    const long newest = 2 * m + stream.newest;
+    v += stream.settled[static_cast<std::size_t>(bits.at(newest))];
+    for (std::size_t k = 0; k < stream.transition.size(); ++k) {
+      const long n = newest - static_cast<long>(k);
+      if (bits.at(n) != bits.at(n - 1))
+        v += stream.transition[k][bits.at(n) ? rise : fall];
+    }
+  }
+  return v;
+}
+
 PairSteps own_steps()
 {
   PairSteps steps;
@@ -146,10 +163,13 @@ int main()
     PatternTable table;
     const double phase = 0.637e-9;
     table.build(link, 0, phase);
+    const PatternTerms terms = table.terms(link);
+    CHECK(terms.streams.size() == 1 && terms.streams[0].stream == 0);
     for (long m = 12; m < 180; m += 7) {
       const double t = m * 1e-9 + phase;
       Sample sample = table.at(link, m);
       CHECK_NEAR(sample.value, link.voltage(0, t), 1e-6);
+      CHECK_NEAR(terms_value(terms, link, m), link.voltage(0, t), 1e-6);
       double slope = (link.voltage(0, t + 2e-12) - link.voltage(0, t - 2e-12)) / 4e-12;
       CHECK_NEAR(sample.slope, slope, 1e-4 * std::fabs(slope) + 1e6);
       CHECK_NEAR(sample.at(5e-12), link.voltage(0, t + 5e-12), 2e-4);
@@ -158,8 +178,10 @@ int main()
     // A held segment more moves only the level.
     link.streams[0].cursors.held = -1.5;
     table.refresh_levels(link);
-    for (long m = 12; m < 180; m += 17)
+    for (long m = 12; m < 180; m += 17) {
       CHECK_NEAR(table.at(link, m).value, link.voltage(0, m * 1e-9 + phase), 1e-6);
+      CHECK_NEAR(terms_value(table.terms(link), link, m), link.voltage(0, m * 1e-9 + phase), 1e-6);
+    }
   });
 
   check::run("unequal finals of rise and fall neither add up nor stay", [] {

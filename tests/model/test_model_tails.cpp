@@ -46,6 +46,9 @@ int main()
     CHECK_NEAR(decision_error(10e-3, 2e9, 3e-3, 2e-12), gaussian_tail(2.0), 1e-15);
     CHECK_NEAR(decision_error(-10e-3, 2e9, 3e-3, 2e-12), gaussian_tail(-2.0), 1e-15);
     CHECK_NEAR(decision_error(10e-3, 0, 0, 2e-12), 0.0, 0);
+    // Without noise a sample on the threshold goes either way.
+    CHECK_NEAR(decision_error(0, 0, 0, 0), 0.5, 0);
+    CHECK_NEAR(decision_error(-1e-9, 0, 0, 0), 1.0, 0);
   });
 
   check::run("dual-Dirac fit of a known mixture", [] {
@@ -92,6 +95,64 @@ int main()
       x += 150e-12;
     CHECK(!eye_edges(shifted, 1e-12).open);
     CHECK_NEAR(eye_edges(shifted, 1e-12).distance(), 0, 0);
+  });
+
+  check::run("an edge beyond the scan is flagged and never measured, on either side", [] {
+    const double ui = 500e-12;
+    const Bathtub whole = dual_dirac_bathtub(ui, 60e-12, 3e-12, 5e-12, 0.5);
+    const double q = inverse_gaussian_tail(1e-12 / 0.25);
+    const double left = -0.5 * ui + 30e-12 + q * 3e-12;
+    const double right = 0.5 * ui - 30e-12 - q * 5e-12;
+    auto cut = [&](double from, double to) {
+      Bathtub part;
+      for (std::size_t i = 0; i < whole.offset.size(); ++i)
+        if (whole.offset[i] >= from - 1e-15 && whole.offset[i] <= to + 1e-15) {
+          part.offset.push_back(whole.offset[i]);
+          part.ber.push_back(whole.ber[i]);
+        }
+      return part;
+    };
+
+    // The scan's end is nearer than the edge found on the other side: no distance can be given.
+    EyeEdges short_right = eye_edges(cut(-250e-12, 150e-12), 1e-12);
+    CHECK(short_right.open && short_right.right_clamped && !short_right.left_clamped);
+    CHECK_NEAR(short_right.left, left, 0.2e-12);
+    CHECK_NEAR(short_right.right, 150e-12, 1e-15);
+    CHECK_ERROR(short_right.distance(), "beyond the scan");
+    EyeEdges short_left = eye_edges(cut(-150e-12, 250e-12), 1e-12);
+    CHECK(short_left.open && short_left.left_clamped && !short_left.right_clamped);
+    CHECK_NEAR(short_left.right, right, 0.2e-12);
+    CHECK_ERROR(short_left.distance(), "beyond the scan");
+    EyeEdges neither = eye_edges(cut(-100e-12, 100e-12), 1e-12);
+    CHECK(neither.left_clamped && neither.right_clamped && neither.clamped());
+    CHECK_ERROR(neither.distance(), "beyond the scan");
+    CHECK_ERROR(timing_margin({eye_edges(whole, 1e-12), neither}), "beyond the scan");
+
+    // The edge found is the nearer one, so it gives the distance.
+    EyeEdges far_right = eye_edges(cut(-250e-12, 230e-12), 1e-12);
+    CHECK(far_right.left_clamped == false && far_right.right_clamped == false);
+    Bathtub late = whole;
+    for (auto& x : late.offset)
+      x += 150e-12;
+    EyeEdges clipped = eye_edges(late, 1e-12);
+    Bathtub cropped;
+    for (std::size_t i = 0; i < late.offset.size(); ++i)
+      if (late.offset[i] <= 200e-12) {
+        cropped.offset.push_back(late.offset[i]);
+        cropped.ber.push_back(late.ber[i]);
+      }
+    EyeEdges kept = eye_edges(cropped, 1e-12);
+    CHECK(kept.right_clamped && !kept.left_clamped && !clipped.right_clamped);
+    CHECK_NEAR(kept.distance(), -(left + 150e-12), 0.2e-12);
+    CHECK_NEAR(kept.distance(), clipped.distance(), 0);
+    Bathtub early = cropped;
+    for (std::size_t i = 0; i < cropped.offset.size(); ++i) {
+      early.offset[i] = -cropped.offset[cropped.offset.size() - 1 - i];
+      early.ber[i] = cropped.ber[cropped.offset.size() - 1 - i];
+    }
+    EyeEdges mirrored = eye_edges(early, 1e-12);
+    CHECK(mirrored.left_clamped && !mirrored.right_clamped);
+    CHECK_NEAR(mirrored.distance(), kept.distance(), 1e-18);
   });
 
   check::run("worst lane picks in both orders", [] {

@@ -23,7 +23,7 @@ The datasheet gives every result with its run and its source. In short, on trans
 | short mode, errors / bits, eye height at the pad (same run) | 0 / 130, 706.3 mV | 0 / 132, 621.8 mV | 0 / 130, 727.9 mV | 0, 200 mV |
 | short mode, energy (same run) | 18.09 pJ/bit | 16.24 | 20.05 | 20 at tt, stretch |
 | margining offset, largest positive / negative (runs margin/*) | 218.1 / 218.1 mV | 223.0 / 223.1 mV | 209.7 / 209.7 mV | 120 mV, no reversal |
-| byte on the model, lanes trained, timing margin (runs me/m9_* and the same CI run) | 8, 0.404 UI | 8, 0.343 UI | 8, 0.383 UI | 8, 0.3 UI |
+| byte on the model, lanes trained, timing margin on the statistical eye (runs stateye_model_*) | 8, 0.270 UI (missed) | 8, 0.313 UI | 8, 0.301 UI | 8, 0.3 UI |
 
 The duty trim's rise bank was widened for the clock path at ff in this step (note "Clock path out of trim range at ff"). Every open item stands in `signoff/pending` with its reason.
 
@@ -68,6 +68,6 @@ CPU of the command benches at each corner, user and system time (schematic with 
 
 Block runs take 300 to 500 s for the edges run alone against the two minutes budgeted for each (pending item block_run_cpu), and lane_short takes about 75 CPU minutes for its three corners against 25 (pending item lane_short_cpu).
 
-The logic's flow runs in CI as bench `flow`. Trial flow14, with the configuration in `flow/`, took 116 CPU minutes and 26 minutes of wall time on 8 cores, 92 of them in detailed routing and its one antenna repair, against the 15 budgeted (pending item flow_cpu, note "CPU of the logic's flow"). Routed, it has no router violation, 2 nets over their antenna ratio, setup slack of -0.347 ns at ss and +1.223 ns at ff, and hold slack of +0.031 ns at ss and -0.114 ns at ff, with a 5 % derate early and late; the three misses stand in `signoff/pending`. `doc/plots/flow_layout.png` shows the routed block (met2 to met5).
+The logic's flow runs in CI as bench `flow`. Trial flow17, with the configuration in `flow/`, took about 135 CPU minutes (user time of every stage, most in detailed routing and its two antenna repairs) against the 15 budgeted (pending item flow_cpu, note "CPU of the logic's flow"). Routed, it has no router or antenna violation, setup slack of +0.044 ns at ss and +1.268 ns at ff, and hold slack of +0.140 ns at ss and +0.072 ns at ff, with a 5 % derate early and late. `doc/plots/flow_layout.png` shows the routed block (met2 to met5).
 
 The clean-clone `.ci/run` of commit 5d22620 took 6,483 s of wall time on this machine's 8 cores (108 minutes, with two model runs sharing the cores for its first 23 minutes) and 38,021 CPU seconds (634 CPU minutes, user and system), against the 30 minutes that the specification aims at and the architecture's 200 CPU minutes. `signoff run signoff/wphy.toml` failed there only because the transistor lane at ff was stopped by its 60-minute time-out (the tt and ss lanes took 57 and 54 minutes); every other failure was under a pending row, the faults were caught 3 of 3, and `signoff run signoff/wphy_cursor.toml` ended SIGNOFF PASS. The flow bench started about 40 minutes into the run and took 45 minutes and 127 CPU minutes with the same figures as trial flow14. The time-outs of the lane benches are now 100 minutes and that of the model bench 60, and the block runs, the transistor lanes and the flow are the places to cut next.

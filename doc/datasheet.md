@@ -123,15 +123,15 @@ Limits: no errors and 200 mV at every corner; 20 pJ/bit at tt is a stretch goal,
 
 ### The byte on the model
 
-Eight lanes and the clock pair on the nine-pair ladder, trained by the logic, eye at an estimated 1e-12 with 2 ps rms of random jitter, 1 mV rms of noise, sampler offsets with the worst lane at 20 mV, duty mismatch with the worst lane and the clock path at 3 sigma (1.37 % sigma), and RX duty errors of 1.18 % (runs me/m9_tt, me/m9_ss, me/m9_ff, repeated with the same figures in the CI run of af14a9d; model on block runs of the schematic with extracted cursor_path):
+Eight lanes and the clock pair on the nine-pair ladder, trained by the logic. The eye at an estimated 1e-12 is a statistical eye with independent bits on every lane (note "Statistical eye of the model"), with 2 ps rms of random jitter, 1 mV rms of noise, sampler offsets with the worst lane at 20 mV, duty mismatch with the worst lane and the clock path at 3 sigma (1.37 % sigma), and RX duty errors of 1.18 % (runs stateye_model_tt, stateye_model_ss and stateye_model_ff; model on block runs of the schematic with extracted cursor_path):
 
 | Corner | Lanes trained | Main trims | Clock trim | Phase | Timing margin |
 |---|---|---|---|---|---|
-| tt | 8 | 14 to 19 | 24 | 15 | 0.404 UI |
-| ss | 8 | 13 to 17 | 20 | 13 | 0.343 UI |
-| ff | 8 | 13 to 21 | 30 | 17 | 0.383 UI |
+| tt | 8 | 14 to 19 | 25 | 15 | 0.270 UI |
+| ss | 8 | 13 to 17 | 21 | 13 | 0.313 UI |
+| ff | 8 | 13 to 21 | 30 | 17 | 0.301 UI |
 
-Limit: 0.3 UI and all eight lanes at every corner. At ff the clock trim sits at the clock step's limit of 30 with no skew left, so the trim's range is met there with little to spare.
+Limit: 0.3 UI and all eight lanes at every corner, missed at tt by 0.030 UI (an open item in `signoff/pending`). The earlier estimate, averaged over one PRBS15 run with the lanes 4,093 bits apart, gave 0.367, 0.389 and 0.359 UI on the same blocks and codes, because the rare patterns of the long channel's 29-bit pulse tail that set a 1e-12 edge were mostly missing from it. At ff the clock trim sits at the clock step's limit of 30 with no skew left, so the trim's range is met there with little to spare.
 
 ### Margining
 
@@ -163,16 +163,16 @@ cursor_path is 34.23 × 24.12 µm (828.19 µm²). It has no DRC error in the kit
 
 ### Logic
 
-wphy_byte synthesises with Yosys to 14,744 sky130hd cells, 3,282 flops and 0.154 mm² with no latch (`make rtl`, which fails above 15,000 cells). The logic bench runs 23 cases around the model with no failure, and no output is unknown after reset in Icarus (run logic_r3). The byte goes through the kit's stock OpenROAD flow in CI (bench `flow`) with the slow and fast Liberty, a 5 % derate early and late, and the gearbox window of d against the forwarded ck250 (0.2 to 1.8 ns after its rise) timed with each corner alone.
+wphy_byte synthesises with Yosys to 14,943 sky130hd cells, 3,282 flops and 0.153 mm² with no latch (`make rtl`, which fails above 15,000 cells). The logic bench runs 23 cases around the model with no failure, and no output is unknown after reset in Icarus (run logic_s1). The byte goes through the kit's stock OpenROAD flow in CI (bench `flow`) with the slow and fast Liberty, a 5 % derate early and late, and the gearbox window of d against the forwarded ck250 (0.2 to 1.8 ns after its rise) timed with each corner alone.
 
 | Figure | ss_100C_1v60 | ff_n40C_1v95 | Limit |
 |---|---|---|---|
-| setup slack | -0.347 ns | +1.223 ns | 0 or more |
-| hold slack | +0.031 ns | -0.114 ns | 0 or more |
+| setup slack | +0.044 ns | +1.268 ns | 0 or more |
+| hold slack | +0.140 ns | +0.072 ns | 0 or more |
 | router violations | 0 | | 0 |
-| antenna violations | 2 | | 0 |
+| antenna violations | 0 | | 0 |
 
-The figures are from the routed block of trial flow14 (parasitics extracted by the flow, 0.22 mm² of core at 39 % utilisation). The setup miss is the lane gearbox's load into its output register, and the hold miss the gearbox window's early end at ff; both and the antenna nets stand in `signoff/pending`.
+The figures are from the routed block of trial flow17 (parasitics extracted by the flow). The gearbox window holds by +0.257 ns at its late end at ss and +0.072 ns at its early end at ff, with the gearbox flops, their delay cells and ck250's cells placed by hand above their ports (note "Forwarded ck250").
 
 ## Plots
 
@@ -184,7 +184,7 @@ The figures are from the routed block of trial flow14 (parasitics extracted by t
 | `doc/plots/model_bathtub_tt.png` | bathtubs of every sampler | `scripts/plot_bathtub.py` |
 | `doc/plots/margin_scan.png` | offset against code at ss and ff, and the model's voltage-time error map | `scripts/plot_margin.py` |
 | `doc/plots/cursor_path_layout.png` | the drawn cursor_path | `layout/render.py` |
-| `doc/plots/flow_layout.png` | the routed logic, met2 to met5 (trial flow14) | `flow/render.py` (`make flow-plot`) |
+| `doc/plots/flow_layout.png` | the routed logic, met2 to met5 (trial flow17) | `flow/render.py` (`make flow-plot`) |
 
 The training, bathtub and eye plots were made before the duty trims and the drawn cursor_path.
 

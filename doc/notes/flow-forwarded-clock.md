@@ -23,7 +23,7 @@ With the rebuilt logic the window was first held against clk_ser at the port, as
 ## Fix
 
 - ck250 comes from two clk_ser flops of the gearbox's own tree, the XOR of a toggle flop and a falling-edge flop that copies it, so it rises when the toggle changes and falls half a cycle later whatever the phase after reset. Both are ordinary sinks of the tree, so the tree's insertion delay cancels between d and ck250.
-- d then changes about when ck250 rises, and each d is held behind it by two clkdlybuf4s50_2 delay cells that `flow/post_cts.tcl` puts in after the tree (the port buffer made one of them, and a second inserted in front of it). The same script sets ck250's gate to an xor2_2, its toggle flop to a dfrtp_2 and its port driver to a clkbuf_16, and keeps all of them from the repair. clkdlybuf4s50_2 was chosen because its delay is close for rising and falling edges (0.95 and 0.96 ns at ss_100C_1v60, 0.37 and 0.38 ns at ff_n40C_1v95 into 10 fF), where a dlygate4sd3_1 differs by 0.1 ns between its edges and spreads the window at the slow corner by twice as much.
+- d then changes about when ck250 rises, and each d is held behind it by delay cells. They were first put in after the tree by `flow/post_cts.tcl` and are now built and placed before global placement (section "Window cells placed by the ports"). ck250's gate is an xor2_2, its toggle flop a dfrtp_2 and its port driver a clkbuf_16, all kept from the repair. clkdlybuf4s50_2 was chosen because its delay is close for rising and falling edges (0.95 and 0.96 ns at ss_100C_1v60, 0.37 and 0.38 ns at ff_n40C_1v95 into 10 fF), where a dlygate4sd3_1 differs by 0.1 ns between its edges and spreads the window at the slow corner by twice as much.
 - The window is in `flow/window.sdc`, read only in the timing sessions with one corner loaded, after routing. It declares ck250 a generated clock on its port whose latency runs through the toggle flop, and disables the copy flop's input to the XOR, since the timer cannot tell which input of the gate makes the rising edge.
 
 On the placed block after the clock tree, a single dlygate4sd3_1 on each d left the early end 0.30 ns short at the slow corner and 0.25 ns at the fast one (run `flow3`, cells swapped in a separate session). With two clkdlybuf4s50_2 and the faster ck250 gate the early end held by +0.45 ns (slow) and +0.04 ns (fast), and the late end missed by 0.02 ns at the slow corner (run `flow5`, placement parasitics). The spread between the corners and between rising and falling edges is close to the 1.4 ns window, because a 5 % derate on four nanoseconds of path at the slow corner alone takes 0.3 ns of it.
@@ -52,3 +52,20 @@ Attempts, each judged on the placed tree with placement parasitics (late-end sla
 | flow13 | clkdlybuf4s18_2 and two clkdlybuf4s50_2 spread along the line to the port | -0.35 | +0.16 |
 
 Chains of the same cells inserted on flow9's tree in a separate session gave sums of the two slacks between -0.19 and +0.38 ns, whatever the cells (clkbuf_2, buf_1, clkdlybuf4s18_2, clkdlybuf4s25_2 or clkdlybuf4s50_2), because the bit-to-bit spread sets the sum. Six or more stages a bit were spread by the legaliser up to 75 um apart in the crowded rows by the ports, which made the slow corner worse (flow10, flow11), and the dfrtp_4 is slower than the dfrtp_1 at ss into a light load (1.06 ns). No chain held both ends with the routing shift taken into account, so the flow keeps flow9's two clkdlybuf4s50_2 and hold_slack_fast stays in `signoff/pending`. What would close it is a smaller spread: the 64 gearbox flops and the toggle flop placed together by the d and ck250 ports on one clock leaf, or the serializer's hold requirement eased so that the early end can move from 0.2 ns.
+
+## Window cells placed by the ports
+
+The spread between bits came from where the placer put the gearbox flops, up to 100 um from their ports, and from the weak cells that drove those wires. Two changes took it away.
+
+- The lane chooses the byte for d a cycle ahead into a register of its own, so the d flop takes that register's output with no logic between (same bits on the same cycles, logic bench run logic_s1). The setup miss of trial flow14, the load select into d_q through weak buffers on a long wire, goes with it.
+- `flow/window_place.tcl`, run before global placement, builds each bit's chain behind its flop and puts the flop and its chain in a block of sixteen rows above the ports, four chains a row in port order, with ck250's flops, gate and driver in the row below. The cells are firm. The gates and delay cells and the nets between them are kept from the repair, and the flops are not, because the repair must be free to buffer the reset net they share. ck250's copy flop then sits at the end of the reset tree, and its recovery is checked one falling edge later (it holds the toggle flop's reset value until the toggle first changes, so a late release only lengthens ck250's first high time).
+
+Each trial was judged on its clock-tree database with placement parasitics, each corner alone (late-end slack at ss, early-end slack at ff, worst and best bit), then routed:
+
+| trial | layout and chain | ss late | ff early | routed ss late | routed ff early |
+|---|---|---|---|---|---|
+| flow15 | eight rows, two clkdlybuf4s50_2 | +0.405 to +0.536 | +0.011 to +0.051 | | |
+| flow16 | eight rows, two buf_1 and two clkdlybuf4s50_2 | +0.020 to +0.200 | +0.105 to +0.171 | +0.073 | +0.079 |
+| flow17 | sixteen rows, two clkdlybuf4s50_2, a buf_1 and a clkbuf_4 | +0.219 to +0.283 | +0.085 to +0.114 | +0.257 | +0.072 |
+
+The spread between bits fell from 0.5 to 0.06 ns at ss and from 0.17 to 0.03 ns at ff. In flow16 the port was driven by a delay cell, and the longest port wires (30 fF) made the last cell 0.16 ns slower, so a clkbuf_4 drives the port in flow17 and the block is narrower. Every cell tried in the chain added about three times as much delay at ss as at ff (buf_1, clkbuf_1, clkbuf_2, buf_2, dlygate4sd1_1, clkdlybuf4s15_1, clkdlybuf4s25_2, clkdlybuf4s50_1 and dlygate4sd3_1 in place of or beside the chain's cells, in a separate timing run on flow15's and flow16's trees), so the two ends cannot both gain, and the buf_1 sets the centre. Routing moved the window by less than 0.06 ns. Trial flow17 is the configuration in `flow/`, and its routed block meets every row of the flow.
