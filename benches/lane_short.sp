@@ -74,7 +74,12 @@ Xdram dqp dqn ckp ckn q_even q_odd clk clkb vrx 0 dram_end
 
 * KLU for the channel's sparse matrix. A 10 ps maximum step moved the eye by 1 mV and 0.001 UI
 * against 5 ps at tt, for 17 % less CPU time (note "Lane bring-up").
-.options klu
+* Source breakpoints nearer than one maximum step are dropped (minbreak), so the corners of the
+* bench clocks and the aggressor streams no longer restart the step at a tenth of its length. With
+* device bypass and looser absolute tolerances this takes about a third off the CPU time, and the
+* eye moves by under 1 mV (note "CPU of the transistor lane"). Keep minbreak equal to the maximum
+* step when either changes.
+.options klu bypass=1 abstol=1e-10 vntol=1e-5 minbreak=10p
 .tran 2p {tstop} 0 10p
 
 .control
