@@ -6,7 +6,7 @@ Every run here shared the machine's eight cores with other simulations, at a loa
 
 ## Where the time goes
 
-A 25 ns copy of the tt deck of run `base_tt`, with `rusage all` after the run, was simulated by itself (run `prof/tt_base_25n`).
+A 25 ns copy of the tt deck of run `base_tt`, with `rusage all` after the run, was run through ngspice outside the bench (run `prof/tt_base_25n`).
 
 | item | figure |
 |---|---|
@@ -19,7 +19,7 @@ A 25 ns copy of the tt deck of run `base_tt`, with `rusage all` after the run, w
 | solution | 12.0 s, 3 % |
 | truncation error check | 23.9 s, 6 % |
 
-The rusage times are elapsed seconds (379 s of transient against 325 s of CPU on the shared machine), so their shares are what counts. Device evaluation dominates, at about 17 ms of elapsed time an iteration, and each time point takes 3.6 iterations on average. The operating point is under 2 % of this copy and under 0.5 % of a whole long run. The 12 ns that the measurement skips are 7 % of the long run; they carry the power-up ramp and the channel's slow branches (note "Lane bring-up", section "Operating point and the channel's slow branches") and were left as they are.
+The rusage times are elapsed seconds (379 s of transient against 325 s of CPU on the shared machine), so their shares are what counts. Device evaluation dominates, at about 17 ms of elapsed time an iteration, and each time point takes 3.6 iterations on average. The operating point is under 2 % of this copy and under 0.5 % of a whole long run. The 12 ns that the measurement skips are 7 % of the long run. They carry the power-up ramp and the channel's slow branches (note "Lane bring-up", section "Operating point and the channel's slow branches") and were left as they are.
 
 The time step, not the device count, is where the transient spends more than it needs to. The 3,996 accepted steps average 6.3 ps against the 10 ps maximum:
 
@@ -45,7 +45,7 @@ Each setting was first added to the `.options klu` line of the 25 ns copy at tt.
 
 1. **Device bypass.** Devices whose terminal voltages and currents have not moved beyond the tolerances keep their last evaluation. The same iterations cost 19 % less device evaluation, 12 % less CPU in all, and the waveform did not move.
 2. **Absolute tolerances.** `abstol` from 1 pA to 100 pA and `vntol` from 1 µV to 10 µV took 3.5 % of the iterations away. The CPU figure of this run is mostly the machine's spread, because its device evaluation time rose while its iterations fell. Both tolerances also let bypass skip more devices near 0 V.
-3. **Breakpoints nearer than the maximum step dropped.** ngspice discards every breakpoint within `minbreak` of the present time point. At `minbreak` equal to the 10 ps maximum step no source corner can force a step any more, and the sources are evaluated exactly at every time point, so a corner is only cut by up to one step. With this setting 1,806 of 2,946 steps ran at the maximum, the time points fell by 25 % and the iterations by 21 %. It moves the waveform more than the others, mostly through the aggressor streams, which drive the channel through 50 Ω without a buffer.
+3. **Breakpoints nearer than the maximum step dropped.** ngspice discards every breakpoint within `minbreak` of the present time point. At `minbreak` equal to the 10 ps maximum step no source corner can force a step any more, and the sources are evaluated exactly at every time point, so a corner is only cut by up to one step. With this setting 1,806 of 2,946 steps ran at the maximum, the time points fell by 25 % and the iterations by 21 %. It moves the waveform more than the others. The aggressor streams drive the channel through 50 Ω without a buffer, so their cut corners are the likely cause, which was not checked separately.
 
 None of the three alone reaches a third, so all three were put together (candidate `c1`: `.options klu bypass=1 abstol=1e-10 vntol=1e-5 minbreak=10p`, the `.tran` line unchanged). It was first rerun as a deck alone in each finished baseline run folder, with the same stimulus and codes and the same `build/bin/lane_measure` command line that `benches/lane.sh` uses (runs `reruns/tt_c1`, `reruns/ss_c1`, `reruns/ff_c1`), and then through the whole bench at every corner in long mode and at tt in short mode (runs `cand_tt`, `cand_ss`, `cand_ff`, `cand_short_tt`). The baselines are the unchanged bench at the same commit (runs `base_tt`, `base_ss`, `base_ff`, `base_short_tt`). Training found the same codes, aggressor delay and stimulus in every candidate run as in its baseline, and each long candidate bench gave exactly the eye of its deck-only rerun.
 
@@ -56,13 +56,15 @@ None of the three alone reaches a third, so all three were put together (candida
 | ff, long | 461.30 → 462.16 mV (+0.86) | 0.6000 → 0.6027 UI (+0.0027) | 0 / 306, 0 / 306 | 2,056 → 1,463 s | 28.9 % |
 | tt, short | 708.05 → 707.81 mV (−0.24) | 0.7558 → 0.7575 UI (+0.0017) | 0 / 130, 0 / 130 | 939 → 633 s | 32.6 % |
 
-The deck-only reruns took 1,199 s at tt, 1,275 s at ss and 1,441 s at ff. Over the whole long run at tt the candidate needed 17,790 accepted and 1,062 rejected time points and 74,199 iterations; ss took 19,182 and 2,007 points and 75,522 iterations, and ff 20,306 and 3,254 points and 90,583 iterations. The ff deck has the most rejected points, and the ff lane gains least.
+The deck-only reruns took 1,199 s at tt, 1,275 s at ss and 1,441 s at ff. Over the whole long run at tt the candidate needed 17,790 accepted and 1,062 rejected time points and 74,199 iterations. At ss it needed 19,182 and 2,007 points and 75,522 iterations, and at ff 20,306 and 3,254 points and 90,583 iterations. The ff deck has the most rejected points, and the ff lane gains least.
 
-The other rows that the lane prints moved as little: energy by under 0.004 pJ/bit, the model's eye errors by under 0.5 points of a percent, and the aggressor alignment by under 0.5 ps.
+The other rows that the lane prints moved as little: energy by under 0.004 pJ/bit, the model's eye errors by under 0.5 percentage points, and the aggressor alignment by under 0.5 ps.
+
+Because the baselines and the candidates ran at different loads, both settings were also run side by side on the same 40 ns copy of the ff deck (runs `reruns/ff_base_pair40` and `reruns/ff_c1_pair40`). The baseline took 507 s and the candidate 339 s, 33 % less, with 26,987 against 22,178 iterations, 7,292 against 5,836 time points and 355 s against 227 s of device evaluation. An earlier full-length pair at ff (`reruns/ff_base_pair_killed`, `reruns/ff_c1_pair_killed`) was stopped before it finished and gave no figures.
 
 ## Result
 
-The candidate is accepted. It moves the eye by under 1 mV and under 0.005 UI at every corner in long mode and at tt in short mode, and it makes no error. The largest moves are at ff, 0.86 mV and 0.0027 UI, both toward a larger eye. The saving against the baseline benches is 29 to 33 %, just under a third, with the candidate benches run on a busier machine than the baselines.
+The candidate is accepted. It moves the eye by under 1 mV and under 0.005 UI at every corner in long mode and at tt in short mode, and it makes no error. The largest moves are at ff, 0.86 mV and 0.0027 UI, both toward a larger eye. Against the baseline benches the saving is 29 to 33 %, just under a third, with the candidate benches run on a busier machine than the baselines. Side by side at the same load at ff, the corner that gains least, it is 33 %.
 
 Settings not tried, and why:
 
