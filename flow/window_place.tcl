@@ -43,23 +43,31 @@ proc master {name} {
   return $found
 }
 
+# The cell driving a port, checked against a master pattern, is moved onto a new net, which is returned with the
+# cell and the port's own net.
+proc detach_port_driver {port_name pattern what name} {
+  set block [ord::get_db_block]
+  set port [$block findBTerm $port_name]
+  if {$port eq "NULL"} { window_fail "no port $port_name" }
+  set port_net [$port getNet]
+  set driver [net_driver $port_net]
+  if {![string match $pattern [[$driver getMaster] getName]]} {
+    window_fail "$port_name is driven by [[$driver getMaster] getName], not by its $what"
+  }
+  set output [signal_pin $driver 1]
+  set net [odb::dbNet_create $block $name]
+  $output disconnect
+  $output connect $net
+  return [list $driver $net $port_net]
+}
+
 # CELLS
 # A port's net stays on the last cell in front of it, so the SDC's ports and the flops' names are unchanged.
 set kept_cells {}
 set kept_nets {}
 set chains {}
 for {set bit 0} {$bit < 64} {incr bit} {
-  set port [$block findBTerm "d\[$bit\]"]
-  if {$port eq "NULL"} { window_fail "no port d\[$bit\]" }
-  set port_net [$port getNet]
-  set flop [net_driver $port_net]
-  if {![string match *__df* [[$flop getMaster] getName]]} {
-    window_fail "d\[$bit\] is driven by [[$flop getMaster] getName], not by its gearbox flop"
-  }
-  set flop_out [signal_pin $flop 1]
-  set net [odb::dbNet_create $block "d_flop_$bit"]
-  $flop_out disconnect
-  $flop_out connect $net
+  lassign [detach_port_driver "d\[$bit\]" *__df* "gearbox flop" "d_flop_$bit"] flop net port_net
   set chain [list $flop]
   lappend kept_nets $net
   set stage 0
@@ -82,17 +90,7 @@ for {set bit 0} {$bit < 64} {incr bit} {
 
 # ck250 carries 0.1 pF into the eight lanes, so it leaves through a clkbuf_16, its gate is an xor2_2 and its
 # toggle flop a dfrtp_2.
-set ck250_port [$block findBTerm ck250]
-if {$ck250_port eq "NULL"} { window_fail "no port ck250" }
-set ck250_net [$ck250_port getNet]
-set gate [net_driver $ck250_net]
-if {![string match *__xor2* [[$gate getMaster] getName]]} {
-  window_fail "ck250 is driven by [[$gate getMaster] getName], not by its gate"
-}
-set gate_out [signal_pin $gate 1]
-set gate_net [odb::dbNet_create $block ck250_gate]
-$gate_out disconnect
-$gate_out connect $gate_net
+lassign [detach_port_driver ck250 *__xor2* gate ck250_gate] gate gate_net ck250_net
 set driver [odb::dbInst_create $block [master sky130_fd_sc_hd__clkbuf_16] ck250_driver]
 [signal_pin $driver 0] connect $gate_net
 [signal_pin $driver 1] connect $ck250_net
@@ -160,7 +158,7 @@ set room [expr {2 * $site}]
 # row under its port. The 64 chains fill the next 16 rows in four columns, each column holding sixteen
 # chains in port order, so that a chain is never far from its port.
 set microns [$block getDbUnitsPerMicron]
-set centre [[$ck250_port getBBox] xCenter]
+set centre [[[$block findBTerm ck250] getBBox] xCenter]
 set x [expr {$centre - 20 * $microns}]
 foreach inst $ck250_chain {
   set x [expr {[put $inst [lindex $rows 0] $x] + ($inst in [list $copy $toggle] ? $room : 0)}]
