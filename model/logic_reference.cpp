@@ -64,7 +64,7 @@ int search_winner(const std::vector<Score>& settings)
       continue;
     if (best < 0 || score.error_free > settings[static_cast<std::size_t>(best)].error_free ||
         (score.error_free == settings[static_cast<std::size_t>(best)].error_free &&
-         score.total < settings[static_cast<std::size_t>(best)].total))
+         score.total > settings[static_cast<std::size_t>(best)].total))
       best = static_cast<int>(i);
   }
   return best;
@@ -79,7 +79,7 @@ int compare_winner(const std::vector<Score>& candidates, const std::vector<bool>
     const Score& score = candidates[i];
     const Score& standing = candidates[static_cast<std::size_t>(best)];
     if (legal[i] && (score.error_free > standing.error_free ||
-                     (score.error_free == standing.error_free && score.total < standing.total)))
+                     (score.error_free == standing.error_free && score.total > standing.total)))
       best = static_cast<int>(i);
   }
   return best;

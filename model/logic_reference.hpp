@@ -25,11 +25,11 @@ struct Score {
   void add(int errors);
 };
 
-// Most error-free points, then the lowest total; a full tie keeps the earlier setting. -1 if none is error-free.
+// Most error-free points, then the highest total; a full tie keeps the earlier setting. -1 if none is error-free.
 int search_winner(const std::vector<Score>& settings);
 
 // The first candidate stands, and a later legal one replaces it with more error-free points, or as many and a
-// lower total.
+// higher total.
 int compare_winner(const std::vector<Score>& candidates, const std::vector<bool>& legal);
 
 // Tap code of the 12-segment data set on 16 segments, round(code x 16 / 12) half up

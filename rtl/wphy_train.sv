@@ -362,8 +362,9 @@ module wphy_train
 
 
   // JUDGE OF ONE LANE
-  // A setting scores its error-free points, and the lower total breaks a tie. In the comparison the mapped
-  // post goes first, so a full tie keeps it.
+  // A setting scores its error-free points, and of two with the same score the one with more errors in total
+  // wins: its eye closes more sharply beyond those points, so its crossings spread less and the patterns that
+  // PRBS7 lacks close it less. In the comparison the mapped post goes first, so a full tie keeps it.
   logic        judge_win;
   logic        judge_final;
   logic [8:0]  judge_score;
@@ -376,7 +377,7 @@ module wphy_train
 
   logic        higher_q;
   logic        same_q;
-  logic        lower_total_q;
+  logic        higher_total_q;
   logic        legal_q;                        // the candidate post exists for this lane
   logic [2:0]  candidate_post_q;
   logic        first_candidate_q;
@@ -390,9 +391,9 @@ module wphy_train
 
   always_comb begin
     if (search_q) begin
-      judge_win = higher_q || (same_q && copy_score_q != 9'd0 && lower_total_q);
+      judge_win = higher_q || (same_q && copy_score_q != 9'd0 && higher_total_q);
     end else begin
-      judge_win = legal_q && (first_candidate_q || higher_q || (same_q && lower_total_q));
+      judge_win = legal_q && (first_candidate_q || higher_q || (same_q && higher_total_q));
     end
     judge_final   = search_q && (pre_q == 2'd2) && (post_q == 3'd5);
     judge_score   = judge_win ? copy_score_q : copy_best_score_q;
@@ -924,7 +925,7 @@ module wphy_train
       walk_verdict_q  <= '0;
       higher_q        <= 1'b0;
       same_q          <= 1'b0;
-      lower_total_q   <= 1'b0;
+      higher_total_q  <= 1'b0;
       legal_q           <= 1'b0;
       candidate_post_q  <= '0;
       first_candidate_q <= 1'b0;
@@ -1032,7 +1033,7 @@ module wphy_train
       walk_verdict_q  <= walk_verdict_d;
       higher_q        <= (op_score_q > op_best_score_q);
       same_q          <= (op_score_q == op_best_score_q);
-      lower_total_q   <= (op_total_q < op_best_total_q);
+      higher_total_q  <= (op_total_q > op_best_total_q);
       legal_q           <= candidate_legal(op_mapped_q, candidate_q);
       candidate_post_q  <= candidate_post(op_mapped_q, candidate_q);
       first_candidate_q <= (candidate_q == 2'd0);

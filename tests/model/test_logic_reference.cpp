@@ -85,9 +85,9 @@ int main()
     CHECK(search_winner({score(5, 900), score(3, 10)}) == 0);
   });
 
-  check::run("search ties break on the total, then keep the earlier", [] {
-    CHECK(search_winner({score(4, 90), score(4, 30)}) == 1);
-    CHECK(search_winner({score(4, 30), score(4, 90)}) == 0);
+  check::run("search ties break on the higher total, then keep the earlier", [] {
+    CHECK(search_winner({score(4, 90), score(4, 30)}) == 0);
+    CHECK(search_winner({score(4, 30), score(4, 90)}) == 1);
     CHECK(search_winner({score(4, 30), score(4, 30)}) == 0);
     CHECK(search_winner({score(0, 0), score(0, 5)}) == -1);
     CHECK(search_winner({score(0, 0), score(1, 5000)}) == 1);
@@ -96,7 +96,9 @@ int main()
   check::run("comparison keeps the first candidate unless a legal one beats it", [] {
     CHECK(compare_winner({score(10, 5), score(12, 50), score(11, 0)}, {true, true, true}) == 1);
     CHECK(compare_winner({score(10, 5), score(12, 50), score(11, 0)}, {true, false, true}) == 2);
-    CHECK(compare_winner({score(10, 5), score(10, 5), score(10, 4)}, {true, true, true}) == 2);
+    CHECK(compare_winner({score(10, 5), score(10, 5), score(10, 6)}, {true, true, true}) == 2);
+    CHECK(compare_winner({score(10, 6), score(10, 5), score(10, 4)}, {true, true, true}) == 0);
+    CHECK(compare_winner({score(10, 5), score(10, 7), score(10, 6)}, {true, true, true}) == 1);
     CHECK(compare_winner({score(10, 5), score(10, 5), score(9, 0)}, {true, true, true}) == 0);
     CHECK_ERROR(compare_winner({score(1, 1)}, {true, false}), "legality");
   });

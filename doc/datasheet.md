@@ -86,7 +86,7 @@ A start in long mode runs these steps in order, each with its own time-out and f
 
 1. Duty trims. Every lane sends the clock pattern with its segments parked, and the duty FSM walks each lane's main trim and then the clock path's trim from code 16 until its detector reads half, chopping the comparator.
 2. ZQ pull-down, then pull-up, each a chopped 6-bit successive approximation against 200 Ω, keeping the mean code.
-3. FFE search in margin mode: every (pre, post) of the data set, each over the 32 phase codes and the 9 offset codes, scored by its error-free points, with total errors breaking ties.
+3. FFE search in margin mode: every (pre, post) of the data set, each over the 32 phase codes and the 9 offset codes, scored by its error-free points, with the higher total error count breaking ties.
 4. The winner mapped to 16 segments and compared in long mode with its two nearest post settings.
 5. Clock trim: the even and odd samplers' error-free phase ranges are found apart, and the clock path's trim moves until their centres agree.
 6. Phase scan and centring: the byte's code is the centre of the overlap of all lanes' error-free ranges, modulo 32, and a last point runs at the trained codes.

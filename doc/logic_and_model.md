@@ -29,7 +29,7 @@ The logic (`wphy_byte`, SystemVerilog, `rtl/`) and the bit-by-bit C++ link model
 ## Training results
 
 - Only pu and pd fail training at the ends of their range. Tap code 0 is an ordinary result, and the phase wraps modulo 32.
-- Ties in the FFE search break on the total error count. A search with no error-free point ends with its own fail status and leaves every segment parked.
+- Ties in the FFE search and the long-mode comparison break on the higher total error count. A search with no error-free point ends with its own fail status and leaves every segment parked.
 - The FFE search steps in 1/12 on the 12-segment data set and then compares the winner, mapped to 16 segments, with its two nearest post settings in long mode.
 
 ## Duty trims

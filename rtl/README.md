@@ -109,8 +109,8 @@ CTRL.start runs the sequence of the mode written with it. Every mode begins with
 1. Duty trims (7). `duty_on` is set, every segment is parked and every lane sends the clock pattern (d = 0x55, so even line bits are 1). After four DUTY settle times, because a lane's detector starts from a rail when its lane has sent no clock pattern, `wphy_duty` trims each participating lane's main path in turn (`duty_sel` = lane) and then the clock path (`duty_sel` = 8). A path's trim follows its search, so it holds the result, or the last trial of a failed search. The search is described below.
 2. ZQ pull-down (1). `zq_pd_on` is set and pd is found by a 6-bit successive approximation, run with zq_swap 0 and then 1. The decision is above = zq_high ^ zq_swap, and above raises pd. The mean of the two runs, rounded half up, is kept.
 3. ZQ pull-up (2). `zq_pu_on` is set (and `zq_pd_on` cleared) and pu is found the same way against the new pd. Above lowers pu.
-4. FFE search in margin mode (3). All lanes take every (pre 0 to 2, post 0 to 5) together and, for each, every phase 0 to 31 and offset -4 to +4. A setting scores its error-free points, and the lower total error count breaks a tie. A full tie keeps the earlier setting (pre first, then post, both ascending).
-5. Long-mode comparison (4). The winner maps to 16 segments as pre16 = round(pre x 16/12) and post16 = round(post x 16/12), half up (pre 0, 1, 3 and post 0, 1, 3, 4, 5, 7). It is compared with post16 - 1 and post16 + 1 where legal, each by a scan of the 32 phase codes, on most error-free codes and then lowest total. The mapped post goes first, so a full tie keeps it.
+4. FFE search in margin mode (3). All lanes take every (pre 0 to 2, post 0 to 5) together and, for each, every phase 0 to 31 and offset -4 to +4. A setting scores its error-free points, and the higher total error count breaks a tie, because with as many error-free points its eye closes more sharply beyond them, so its crossings spread less and the patterns that PRBS7 lacks close it less (note "FFE ties on the statistical eye"). A full tie keeps the earlier setting (pre first, then post, both ascending).
+5. Long-mode comparison (4). The winner maps to 16 segments as pre16 = round(pre x 16/12) and post16 = round(post x 16/12), half up (pre 0, 1, 3 and post 0, 1, 3, 4, 5, 7). It is compared with post16 - 1 and post16 + 1 where legal, each by a scan of the 32 phase codes, on most error-free codes and then highest total. The mapped post goes first, so a full tie keeps it.
 6. Clock trim (8), at each lane's final taps and the other codes as step 7 uses them. It is described below.
 7. Phase scan in long mode (5) at each lane's final taps, giving each lane's error-free codes.
 8. Centring (6). Each lane's range is its longest circular run of error-free codes (modulo 32, ties to the run that ends first counting from code 0). The byte's code is the centre of the longest circular run of the overlap of all participating lanes' ranges, rounded down, and 16 if every code is in the overlap. The last point then runs at the trained codes and the codes are loaded.

@@ -38,7 +38,7 @@ The tail gives strong post-cursor ISI and there is no precursor, so the search p
 
 The harness opens a point at every change of the link's settings. A real point lasts SETTLE + ceil(BITS_PER_POINT / 16) + 13 cycles, and the errors read at its end belong to it. The one-cycle stretch between two settings and the run finder's wait after the scan also open points, and those carry the previous point's errors. The bench therefore keeps only points of that length (one more where the logic holds the settings through the step change), and checks that they come in the order that "Logic of the byte" (section Training) gives: 18 tap settings of 32 codes and 9 offsets, three candidates of 32 codes, and the 32-code scan.
 
-From the logic's own counts it then rebuilds each lane's choice by the same section's rules: most error-free points, then the lower total, an earlier setting on a full tie, the mapping to 16 segments, the comparison with the mapped post kept on a tie, the longest circular run of each lane, their overlap and its centre rounded down. `model/logic_reference.cpp` holds these rules and `tests/model/test_logic_reference.cpp` tests them on known masks and scores in both orders.
+From the logic's own counts it then rebuilds each lane's choice by the same section's rules: most error-free points, then the higher total, an earlier setting on a full tie, the mapping to 16 segments, the comparison with the mapped post kept on a tie, the longest circular run of each lane, their overlap and its centre rounded down. `model/logic_reference.cpp` holds these rules and `tests/model/test_logic_reference.cpp` tests them on known masks and scores in both orders.
 
 The loop delay comes from the link's timing alone. Returned bit m of clock period p is 2p + 32 + s, and the even sampler takes line bit 2p + floor((t_sample - launch_s - t_cross) / UI), so the checker must find D = 32 minus that slot. A checker that took odd delays, or read its latency in other steps, is caught here as well as by one_bit_slip.
 
