@@ -393,6 +393,52 @@ double mean_supply_current(const Waveform& wave, const std::vector<std::string>&
   return total;
 }
 
+TimeIntervalError time_interval_error(const std::vector<double>& cycles, const std::vector<double>& edges)
+{
+  if (cycles.size() != edges.size())
+    throw Error("time interval error needs one cycle number for each edge");
+  if (edges.size() < 3)
+    throw Error("time interval error needs at least three edges, not " + std::to_string(edges.size()));
+  for (std::size_t i = 0; i < edges.size(); ++i) {
+    if (!std::isfinite(cycles[i]) || !std::isfinite(edges[i]))
+      throw Error("time interval error needs finite cycle numbers and edge instants");
+    if (i > 0 && !(cycles[i] > cycles[i - 1] && edges[i] > edges[i - 1]))
+      throw Error("time interval error needs edges that rise in cycle and in time near " + ns_text(edges[i]));
+  }
+
+  // STRAIGHT-LINE FIT
+  // The sums are taken about the means, because the instants are tens of nanoseconds against residuals of picoseconds.
+  const double count = static_cast<double>(edges.size());
+  double cycle_mean = 0;
+  double edge_mean = 0;
+  for (std::size_t i = 0; i < edges.size(); ++i) {
+    cycle_mean += cycles[i] / count;
+    edge_mean += edges[i] / count;
+  }
+  double cycle_squares = 0;
+  double products = 0;
+  for (std::size_t i = 0; i < edges.size(); ++i) {
+    cycle_squares += (cycles[i] - cycle_mean) * (cycles[i] - cycle_mean);
+    products += (cycles[i] - cycle_mean) * (edges[i] - edge_mean);
+  }
+  const double period = products / cycle_squares;
+
+  // RESIDUALS
+  double lowest = std::numeric_limits<double>::infinity();
+  double highest = -lowest;
+  double squares = 0;
+  for (std::size_t i = 0; i < edges.size(); ++i) {
+    double residual = edges[i] - edge_mean - period * (cycles[i] - cycle_mean);
+    lowest = std::min(lowest, residual);
+    highest = std::max(highest, residual);
+    squares += residual * residual;
+  }
+  TimeIntervalError error;
+  error.peak_to_peak = highest - lowest;
+  error.rms = std::sqrt(squares / count);
+  return error;
+}
+
 LaneResult measure_lane(const Waveform& wave, const std::vector<int>& record, const LaneSettings& settings)
 {
   if (!(settings.vdd > 0) || !(settings.bitrate > 0))
@@ -408,10 +454,12 @@ LaneResult measure_lane(const Waveform& wave, const std::vector<int>& record, co
   std::vector<double> odd_edges;
   std::vector<int> even_labels;
   std::vector<int> odd_labels;
+  std::vector<double> compared_cycles;
   for (std::size_t k = alignment.first; k <= alignment.last; ++k) {
     if (!compared(cycles[k], k, alignment.latency, record.size()))
       continue;
     std::size_t bit = static_cast<std::size_t>(2 * (static_cast<long>(k) - alignment.latency));
+    compared_cycles.push_back(static_cast<double>(k));
     even_edges.push_back(cycles[k].rise);
     even_labels.push_back(record[bit]);
     odd_edges.push_back(cycles[k].fall);
@@ -422,6 +470,9 @@ LaneResult measure_lane(const Waveform& wave, const std::vector<int>& record, co
   result.even = measure_eye(vdiff, even_edges, even_labels, ui);
   result.odd = measure_eye(vdiff, odd_edges, odd_labels, ui);
   result.worst = worse_eye(result.even, result.odd);
+
+  // CLOCK'S TIME INTERVAL ERROR
+  result.clock_tie = time_interval_error(compared_cycles, even_edges);
 
   // SAMPLER'S OWN INSTANT
   if (settings.at_instant) {
@@ -475,6 +526,9 @@ void print_lane_figures(const LaneResult& result, std::ostream& out)
     figure(("eye_width" + std::string(suffix) + "_ui").c_str(), eye->width, "%.4f");
     figure(("eye_center" + std::string(suffix) + "_ps").c_str(), eye->center * 1e12, "%.2f");
   }
+
+  figure("clock_tie_pp_ps", result.clock_tie.peak_to_peak * 1e12, "%.2f");
+  figure("clock_tie_rms_ps", result.clock_tie.rms * 1e12, "%.2f");
 
   if (result.has_instant)
     figure("eye_height_sampler_mv", result.instant_height * 1e3, "%.2f");

@@ -86,6 +86,14 @@ double phase_offset(double phase, double reference, double ui);
 
 double mean_supply_current(const Waveform& wave, const std::vector<std::string>& names, double from, double to);
 
+struct TimeIntervalError {
+  double peak_to_peak = 0;  // s
+  double rms = 0;           // s
+};
+
+// Deviation of edge instants from the straight line fitted to them against their cycle numbers.
+TimeIntervalError time_interval_error(const std::vector<double>& cycles, const std::vector<double>& edges);
+
 struct LaneResult {
   Alignment alignment;
   Eye even;
@@ -98,6 +106,7 @@ struct LaneResult {
   double aggressor_offset = 0;  // s, the aggressor whose crossings sit farthest from the DQ's
   double current = 0;  // A
   double energy = 0;   // J per bit
+  TimeIntervalError clock_tie;  // rising clock edges over the compared cycles
 };
 
 LaneResult measure_lane(const Waveform& wave, const std::vector<int>& record, const LaneSettings& settings);

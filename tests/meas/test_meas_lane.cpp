@@ -50,6 +50,8 @@ struct Lane {
   bool parked_clock = false;
   bool invert_clock = false;
   bool invert_vdiff = false;
+  std::function<double(long)> rise_shift;  // s, each clock edge of cycle n moved from its place on the grid
+  std::function<double(long)> fall_shift;
   std::vector<Supply> supplies{{"i(vdd)", -5e-3, -5e-3}};
 
   int bit(long m) const
@@ -91,6 +93,8 @@ struct Lane {
     double period = 2 * ui;
     if (parked_clock)
       return vdd / 2 + 0.05 * std::sin(2 * pi * t / period);
+    if (rise_shift || fall_shift)
+      return invert_clock ? vdd - shifted_clock(t) : shifted_clock(t);
     double value = 0;
     if (t >= clock_start - clock_edge / 2) {
       double phase = std::fmod(t - clock_start + period, period);
@@ -104,6 +108,20 @@ struct Lane {
         value = phase < period / 2 ? vdd : 0;
     }
     return invert_clock ? vdd - value : value;
+  }
+
+  // Shifts must stay under a quarter period less half an edge.
+  double shifted_clock(double t) const
+  {
+    double period = 2 * ui;
+    long n = static_cast<long>(std::floor((t - clock_start + period / 4) / period));
+    if (n < 0)
+      return 0;
+    double nominal = clock_start + static_cast<double>(n) * period;
+    auto ramp = [&](double x) { return vdd * std::min(1.0, std::max(0.0, 0.5 + x / clock_edge)); };
+    if (t < nominal + period / 4)
+      return ramp(t - nominal - (rise_shift ? rise_shift(n) : 0));
+    return ramp(nominal + period / 2 + (fall_shift ? fall_shift(n) : 0) - t);
   }
 
   int decision(long cycle, bool odd) const
@@ -365,6 +383,123 @@ void test_inverted_clock()
   CHECK_NEAR(result.odd.center, -392.5e-12, 1e-12);
   CHECK_NEAR(result.worst.width, 0.43, 2e-3);
   CHECK_NEAR(result.worst.center, -392.5e-12, 1e-12);
+}
+
+// CLOCK'S TIME INTERVAL ERROR
+// Cycles 5 to 196 are compared when the lane has 197, so patterns symmetric about cycle 100.5 with whole periods
+// in that span have no slope or mean for the fit to take out.
+
+double centred_cycle(long n)
+{
+  return static_cast<double>(n) - 100.5;
+}
+
+double stepped(long n, double size)
+{
+  long phase = ((n - 5) % 4 + 4) % 4;
+  return phase == 0 || phase == 3 ? size : -size;
+}
+
+void test_clock_tie_clean()
+{
+  Lane lane;
+  lane.cycles = 197;
+  meas::LaneResult result = measure(lane);
+  CHECK(result.alignment.first == 5 && result.alignment.last == 196);
+  CHECK(result.clock_tie.peak_to_peak < 1e-15);
+  CHECK(result.clock_tie.rms < 1e-15);
+}
+
+void test_clock_tie_cosine()
+{
+  // Eight cycles a period sampled half a cycle off its crests, so the peaks reach cos(pi/8) of 20 ps.
+  Lane lane;
+  lane.cycles = 197;
+  lane.rise_shift = [](long n) { return 20e-12 * std::cos(2 * pi * centred_cycle(n) / 8); };
+  meas::LaneResult result = measure(lane);
+  CHECK(result.alignment.errors == 0 && result.alignment.first == 5 && result.alignment.last == 196);
+  CHECK_NEAR(result.clock_tie.peak_to_peak, 40e-12 * std::cos(pi / 8), 0.02e-12);
+  CHECK_NEAR(result.clock_tie.rms, 20e-12 / std::sqrt(2.0), 0.02e-12);
+}
+
+void test_clock_tie_stepped()
+{
+  Lane lane;
+  lane.cycles = 197;
+  lane.rise_shift = [](long n) { return stepped(n, 15e-12); };
+  meas::LaneResult result = measure(lane);
+  CHECK_NEAR(result.clock_tie.peak_to_peak, 30e-12, 0.02e-12);
+  CHECK_NEAR(result.clock_tie.rms, 15e-12, 0.02e-12);
+
+  lane.rise_shift = [](long n) { return -stepped(n, 15e-12) + 0.4e-12 * static_cast<double>(n); };
+  result = measure(lane);
+  CHECK_NEAR(result.clock_tie.peak_to_peak, 30e-12, 0.02e-12);
+  CHECK_NEAR(result.clock_tie.rms, 15e-12, 0.02e-12);
+}
+
+void test_clock_tie_period_offset()
+{
+  // 0.5 ps a cycle longer than 2 UI and 30 ps late throughout is a straight line, not an error.
+  Lane lane;
+  lane.cycles = 197;
+  auto drift = [](long n) { return 30e-12 + 0.5e-12 * static_cast<double>(n); };
+  lane.rise_shift = drift;
+  lane.fall_shift = drift;
+  meas::LaneResult result = measure(lane);
+  CHECK(result.alignment.errors == 0);
+  CHECK(result.clock_tie.peak_to_peak < 0.01e-12);
+  CHECK(result.clock_tie.rms < 0.01e-12);
+}
+
+void test_clock_tie_rising_edges_only()
+{
+  Lane lane;
+  lane.cycles = 197;
+  lane.fall_shift = [](long n) { return 60e-12 * std::cos(2 * pi * centred_cycle(n) / 6); };
+  meas::LaneResult quiet_rise = measure(lane);
+  CHECK(quiet_rise.clock_tie.peak_to_peak < 0.01e-12);
+
+  lane.rise_shift = [](long n) { return stepped(n, 5e-12); };
+  meas::LaneResult result = measure(lane);
+  CHECK_NEAR(result.clock_tie.peak_to_peak, 10e-12, 0.02e-12);
+  CHECK_NEAR(result.clock_tie.rms, 5e-12, 0.02e-12);
+
+  // Inverted, the falling edges of the clock as drawn are the rising ones that are measured.
+  lane.invert_clock = true;
+  lane.rise_shift = nullptr;
+  result = measure(lane);
+  CHECK(result.alignment.first == 5 && result.alignment.last == 196);
+  CHECK_NEAR(result.clock_tie.peak_to_peak, 120e-12 * std::cos(pi / 6), 0.02e-12);
+  CHECK_NEAR(result.clock_tie.rms, 60e-12 / std::sqrt(2.0), 0.02e-12);
+}
+
+void test_time_interval_error_direct()
+{
+  // Residuals 1, -2, 1, 0, 0, 1, -2, 1 ps on a 1.2 ns period have no slope or mean, and the same negated.
+  const std::vector<double> cycles{3, 4, 5, 6, 7, 8, 9, 10};
+  const std::vector<double> pattern{1, -2, 1, 0, 0, 1, -2, 1};
+  for (double sign : {1.0, -1.0}) {
+    std::vector<double> edges;
+    for (std::size_t i = 0; i < cycles.size(); ++i)
+      edges.push_back(40e-9 + 1.2e-9 * cycles[i] + sign * pattern[i] * 1e-12);
+    meas::TimeIntervalError error = meas::time_interval_error(cycles, edges);
+    CHECK_NEAR(error.peak_to_peak, 3e-12, 1e-16);
+    CHECK_NEAR(error.rms, std::sqrt(12.0 / 8) * 1e-12, 1e-16);
+  }
+
+  // A missing cycle number is skipped by the fit, not counted as an edge.
+  meas::TimeIntervalError gap = meas::time_interval_error({0, 1, 3, 4}, {0, 1e-9, 3e-9, 4e-9});
+  CHECK(gap.peak_to_peak < 1e-20);
+}
+
+void test_time_interval_error_bad_input()
+{
+  CHECK_ERROR(meas::time_interval_error({0, 1}, {0, 1e-9}), "at least three edges");
+  CHECK_ERROR(meas::time_interval_error({}, {}), "at least three edges");
+  CHECK_ERROR(meas::time_interval_error({0, 1, 2}, {0, 1e-9}), "one cycle number for each edge");
+  CHECK_ERROR(meas::time_interval_error({0, 1, 2}, {0, std::nan(""), 2e-9}), "finite");
+  CHECK_ERROR(meas::time_interval_error({0, 1, 2}, {0, 2e-9, 1e-9}), "rise in cycle and in time");
+  CHECK_ERROR(meas::time_interval_error({0, 1, 1}, {0, 1e-9, 2e-9}), "rise in cycle and in time");
 }
 
 // EYE
@@ -678,7 +813,8 @@ void test_command_line()
                                       "--current", "i(vdd_rx)"};
   Run run = lane_measure(base);
   CHECK(run.status == 0);
-  CHECK(run.figures.size() == 16);
+  CHECK(run.figures.size() == 18);
+  CHECK(run.figures["clock_tie_pp_ps"] < 0.01 && run.figures["clock_tie_rms_ps"] < 0.01);
   CHECK(run.figures["prbs_errors"] == 0);
   CHECK(run.figures["bits_checked"] == 300);
   CHECK(run.figures["latency_cycles"] == 5);
@@ -700,11 +836,11 @@ void test_command_line()
   std::vector<std::string> at_instant = base;
   at_instant.insert(at_instant.end(), {"--instant-ps", "240"});
   Run late = lane_measure(at_instant);
-  CHECK(late.status == 0 && late.figures.size() == 17);
+  CHECK(late.status == 0 && late.figures.size() == 19);
   CHECK_NEAR(late.figures["eye_height_sampler_mv"], 300, 0.01);
   CHECK_NEAR(late.figures["eye_height_mv"], 600, 0.01);
   Run plain = lane_measure({"--wave", wave_path, "--bits", bits_path, "--instant-ps", "0"});
-  CHECK(plain.status == 0 && plain.figures.size() == 15);
+  CHECK(plain.status == 0 && plain.figures.size() == 17);
   CHECK_NEAR(plain.figures["eye_height_sampler_mv"], 600, 0.01);
   CHECK(plain.figures.count("energy_pj_per_bit") == 0);
   Run phased = lane_measure({"--wave", wave_path, "--bits", bits_path, "--aggressor-phase-ps", "490",
@@ -773,6 +909,13 @@ int main()
   check::run("dead, parked and wrong-rate clocks", test_bad_clocks);
   check::run("clock edges through ringing", test_clock_edges);
   check::run("inverted clock", test_inverted_clock);
+  check::run("clock TIE of a clean clock", test_clock_tie_clean);
+  check::run("clock TIE of a cosine modulation", test_clock_tie_cosine);
+  check::run("clock TIE of a stepped modulation", test_clock_tie_stepped);
+  check::run("clock TIE with a period offset", test_clock_tie_period_offset);
+  check::run("clock TIE on rising edges only", test_clock_tie_rising_edges_only);
+  check::run("time interval error in both signs", test_time_interval_error_direct);
+  check::run("time interval error of bad input", test_time_interval_error_bad_input);
   check::run("eye width with jitter and duty error", test_eye_width_with_jitter_and_duty);
   check::run("eye height of even and odd", test_eye_height_even_and_odd);
   check::run("lowest one and highest zero in both orders", test_eye_lowest_one_highest_zero);

@@ -59,6 +59,10 @@ The eye is taken separately on the even windows (around rising edges) and the od
 
 The main figures take the smaller height and the smaller width of the even and odd eyes. Their centre is that of the narrower eye. An inverted sampler clock still pairs the decisions correctly, and only the eye shows it, with its centre near -0.75 UI.
 
+## Clock time interval error
+
+The time interval error of the sampler clock is taken on the rising edges of `clk` that open the compared cycles, so it covers exactly the bits that were checked. A straight line is fitted by least squares to the edge instants against their cycle numbers, and the residuals give the peak-to-peak and RMS figures. The fit takes out the phase and any constant period offset, so a clock whose period is slightly off 2 UI reads zero. Falling edges are not used, so duty error does not enter. Fewer than three edges, or cycle numbers and instants that do not both increase, stop the program.
+
 ## Energy
 
 Energy per bit is vdd (`--vdd`) times the sum of the magnitudes of the mean supply currents, divided by the bit rate (`--bitrate`). The means are trapezoidal integrals over the compared cycles, from the first compared rising edge to the rising edge that closes the last one.
@@ -75,6 +79,7 @@ Energy per bit is vdd (`--vdd`) times the sum of the magnitudes of the mean supp
 | `eye_height_mv`, `eye_height_even_mv`, `eye_height_odd_mv` | mV |
 | `eye_width_ui`, `eye_width_even_ui`, `eye_width_odd_ui` | UI |
 | `eye_center_ps`, `eye_center_even_ps`, `eye_center_odd_ps` | ps from the clock edge |
+| `clock_tie_pp_ps`, `clock_tie_rms_ps` | ps |
 | `supply_current_ma` | mA |
 | `energy_pj_per_bit` | pJ |
 
@@ -86,4 +91,4 @@ lane_measure --wave FILE --bits FILE --current NAME [--current NAME ...] [--clk 
 
 ## Tests
 
-`make unit` runs `build/test/test_meas_bits`, `test_meas_waveform` and `test_meas_lane`. They build signals with known answers (NRZ with linear edges, set jitter and duty error, known latency, single flipped bits, slips, stuck outputs, dead and inverted clocks, constant and rippled currents) and check the figures closely enough to catch a factor of 2, a swapped edge or a swapped sign. Every pick of a worst value is tested with unequal values in both orders. Hand-written good, truncated and garbled inputs are kept in `tests/cases/meas/`.
+`make unit` runs `build/test/test_meas_bits`, `test_meas_waveform` and `test_meas_lane`. They build signals with known answers (NRZ with linear edges, set jitter and duty error, known latency, single flipped bits, slips, stuck outputs, dead and inverted clocks, clock edges moved by a cosine, a stepped pattern or a constant period offset, constant and rippled currents) and check the figures closely enough to catch a factor of 2, a swapped edge or a swapped sign. Every pick of a worst value is tested with unequal values in both orders. Hand-written good, truncated and garbled inputs are kept in `tests/cases/meas/`.
