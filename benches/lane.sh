@@ -210,6 +210,9 @@ awk -v h="$(value eye_height_mv measure.txt)" -v w="$(value eye_width_ui measure
 printf 'model_prbs_errors = %s\nmodel_eye_height_sampler_mv = %s\nmodel_aggressor_offset_ps = %s\n' \
   "$(value prbs_errors model_measure.txt)" "$(value eye_height_sampler_mv model_measure.txt)" \
   "$(value aggressor_offset_ps model_measure.txt)"
+model_tie_pp=$(value clock_tie_pp_ps model_measure.txt)
+model_tie_rms=$(value clock_tie_rms_ps model_measure.txt)
+printf 'model_clock_tie_pp_ps = %s\nmodel_clock_tie_rms_ps = %s\n' "$model_tie_pp" "$model_tie_rms"
 
 # CODES AND CPU
 printf 'pu_code = %s\npd_code = %s\npre = %s\npost = %s\nphase_code = %s\naggressor_delay_ps = %.1f\n' \
