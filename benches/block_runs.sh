@@ -3,7 +3,8 @@
 set -euo pipefail
 
 usage() {
-  echo "usage: benches/block_runs.sh OUTDIR --ladder long4|long9|short4 --pu N --pd N --runs legs,edges,clock,sampler,aggressor,duty" >&2
+  echo "usage: benches/block_runs.sh OUTDIR --ladder long4|long9|short4 --pu N --pd N" >&2
+  echo "                                --runs legs,edges,clock,sampler,aggressor,duty,duty_mismatch" >&2
   echo "                                [--mode long|short]" >&2
   exit 2
 }
@@ -60,8 +61,8 @@ pd=$((10#$pd))
 declare -A wanted=()
 for name in ${runs//,/ }; do
   case $name in
-    legs|edges|clock|sampler|aggressor|duty) wanted[$name]=1 ;;
-    *) echo "block_runs: unknown run '$name' (legs, edges, clock, sampler, aggressor, duty)" >&2; exit 2 ;;
+    legs|edges|clock|sampler|aggressor|duty|duty_mismatch) wanted[$name]=1 ;;
+    *) echo "block_runs: unknown run '$name' (legs, edges, clock, sampler, aggressor, duty, duty_mismatch)" >&2; exit 2 ;;
   esac
 done
 if [ -n "${wanted[aggressor]:-}" ]; then
@@ -343,11 +344,48 @@ run_duty() {
   sed -n 's/^\(det_[a-z_]*\) = /duty_\1 = /p' duty.keys
 }
 
+# DUTY UNDER MISMATCH
+# Ten fixed seeds at the run's corner, each its own ngspice run because a run keeps its draw across
+# reset. The header's mismatch switch is turned on, and a header without it fails the run.
+mismatch_samples=10
+
+mismatch_header() {   # seed
+  grep -qx '\.param MC_MM_SWITCH=0 *' "$SIGNOFF_HEADER" || {
+    echo "block_runs: $SIGNOFF_HEADER has no '.param MC_MM_SWITCH=0' to turn on" >&2; return 1; }
+  sed -e 's/^\.param MC_MM_SWITCH=0 *$/.param MC_MM_SWITCH=1/' -e '/^\.option seed=/d' "$SIGNOFF_HEADER" > header.spice
+  echo ".option seed=$1" >> header.spice
+}
+
+run_duty_mismatch() {
+  enter duty_mismatch
+  local seed samples=()
+  for ((seed = 1; seed <= mismatch_samples; seed++)); do
+    mkdir "sample_$seed"
+    (
+      cd "sample_$seed"
+      kit_buffers
+      mismatch_header $seed
+      printf 'Xclock_p ck_p%s%s term vtx 0 pin_group legs=%d\n' "$(code_bits 1 3)" "$trims" "$clock_legs" > codes.sp
+      printf 'Xclock_n ck_n%s%s term vtx 0 pin_group legs=%d\n' "$(code_bits 1 3)" "$trims" "$clock_legs" >> codes.sp
+      if [ "$clock_legs" -ne 16 ]; then
+        printf 'Xclock_park_p ck_p 0 0 0%s term vtx 0 pin_group legs=%d\n' "$trims" $((16 - clock_legs)) >> codes.sp
+        printf 'Xclock_park_n ck_n 0 0 0%s term vtx 0 pin_group legs=%d\n' "$trims" $((16 - clock_legs)) >> codes.sp
+      fi
+      SIGNOFF_HEADER=$PWD/header.spice deck duty_mismatch benches/blocks/duty_mismatch.sp
+    )
+    cat "sample_$seed/cpu_total.txt" >> cpu_total.txt
+    samples+=(--sample "sample_$seed/duty_sample.keys")
+  done
+  "$bin/block_table" duty-spread "${samples[@]}" --keys "$out/duty_spread.keys" > figures.txt
+  sed 's/^/mismatch_/' figures.txt
+}
+
 # RUNS, EDGES AHEAD OF THE AGGRESSOR
 declare -A files=([legs]="legs.txt" [edges]="edges.txt edges.keys" [clock]="clock.keys" [sampler]="sampler.keys"
-                  [aggressor]="aggressor.txt aggressor.keys" [duty]="duty.txt duty.keys")
+                  [aggressor]="aggressor.txt aggressor.keys" [duty]="duty.txt duty.keys"
+                  [duty_mismatch]="duty_spread.keys")
 order=()
-for name in legs edges clock sampler aggressor duty; do
+for name in legs edges clock sampler aggressor duty duty_mismatch; do
   [ -n "${wanted[$name]:-}" ] || continue
   order+=("$name")
   for file in ${files[$name]}; do rm -f "$out/$file"; done

@@ -40,16 +40,17 @@ pu=$(sed -n 's/^pu_code = \([0-9][0-9]*\)$/\1/p' "$run/zq.txt")
 pd=$(sed -n 's/^pd_code = \([0-9][0-9]*\)$/\1/p' "$run/zq.txt")
 [ -n "$pu" ] && [ -n "$pd" ] || { echo "model: no pu_code or pd_code in $run/zq.txt" >&2; exit 1; }
 
-# EDGES, CLOCK, SAMPLER AND DUTY DETECTOR AT THOSE CODES ON THE NINE-PAIR LADDER
+# EDGES, CLOCK, SAMPLER, DUTY DETECTOR AND DUTY MISMATCH AT THOSE CODES ON THE NINE-PAIR LADDER
 step blocks bash "$root/benches/block_runs.sh" "$blocks" --ladder long9 --pu "$pu" --pd "$pd" \
-  --runs edges,clock,sampler,duty
+  --runs edges,clock,sampler,duty,duty_mismatch
 
 # TRAINING AND THE ESTIMATE
 step byte "$bin/wphy_model" byte --blocks "$blocks" --trace "$run/trace.txt" --bathtub "$run/bathtub.txt" \
   > "$run/byte.txt"
 
 # FIGURES
-for figure in timing_margin_ui lanes_trained rj_rms_ps noise_rms_mv offset_3sigma_mv tx_duty_error_pct \
+for figure in timing_margin_ui lanes_trained rj_rms_ps noise_rms_mv offset_3sigma_mv tx_duty_sigma_pct \
+  rx_duty_sigma_pct tx_duty_error_pct \
   rx_duty_error_pct trim_main trim_clock clock_skew_half_codes pu_code pd_code phase_code fail_code \
   cpu_seconds_per_lane_bit; do
   grep -qE "^$figure = -?[0-9.]+(e[-+]?[0-9]+)?$" "$run/byte.txt" || {

@@ -909,6 +909,30 @@ AggressorResult measure_aggressor(const Waveform& wave, const AggressorSettings&
   return result;
 }
 
+// DUTY UNDER MISMATCH
+
+DutySpread duty_spread(const std::vector<double>& duty_pct, const std::string& what)
+{
+  if (duty_pct.size() < 2)
+    throw Error(what + ": " + std::to_string(duty_pct.size()) + " samples, a spread needs at least two");
+  for (double value : duty_pct)
+    if (!std::isfinite(value) || std::fabs(value) > 50)
+      throw Error(what + ": a duty error of " + number_text(value) + " %, beyond half the period");
+  DutySpread spread;
+  spread.samples = duty_pct.size();
+  const double count = static_cast<double>(duty_pct.size());
+  for (double value : duty_pct)
+    spread.mean += value / count;
+  double squares = 0;
+  for (double value : duty_pct)
+    squares += (value - spread.mean) * (value - spread.mean);
+  spread.sigma = std::sqrt(squares / (count - 1));
+  if (!(spread.sigma > 0))
+    throw Error(what + ": every sample gives the same duty, so no mismatch was drawn");
+  spread.bound = std::max(std::fabs(spread.mean - 3 * spread.sigma), std::fabs(spread.mean + 3 * spread.sigma));
+  return spread;
+}
+
 // COMMAND LINE
 
 namespace {
@@ -921,7 +945,8 @@ const char* usage =
     "       block_table clock     --wave FILE --vdd V --from T --keys FILE [--ramp 50e-12] [--period 1e-9]\n"
     "       block_table sampler-window --wave FILE --vdd V --from T\n"
     "       block_table sampler   --coarse FILE --run LEVEL:FILE (0.1, 0.5, 0.9) --vdd V --from T --keys FILE\n"
-    "       block_table aggressor --wave FILE --vdd V --edges-keys FILE --table FILE --keys FILE [--span 12e-9]\n";
+    "       block_table aggressor --wave FILE --vdd V --edges-keys FILE --table FILE --keys FILE [--span 12e-9]\n"
+    "       block_table duty-spread --sample FILE [--sample FILE ...] --keys FILE\n";
 
 std::vector<std::string> pair_columns(int pairs)
 {
@@ -1090,6 +1115,29 @@ int run_sampler(const Options& options, std::ostream& out)
   return 0;
 }
 
+int run_duty_spread(const Options& options, std::ostream& out)
+{
+  std::vector<double> tx;
+  std::vector<double> rx;
+  for (const auto& path : options.all("--sample")) {
+    const auto keys = read_keys(path, {"tx_duty_pct", "rx_duty_pct"});
+    tx.push_back(keys.at("tx_duty_pct"));
+    rx.push_back(keys.at("rx_duty_pct"));
+  }
+  const DutySpread tx_spread = duty_spread(tx, "clock-pattern cursor path");
+  const DutySpread rx_spread = duty_spread(rx, "clk_rx");
+  std::vector<Key> keys{{"samples", static_cast<double>(tx_spread.samples)},
+                        {"tx_duty_mean_pct", tx_spread.mean},
+                        {"tx_duty_sigma_pct", tx_spread.sigma},
+                        {"rx_duty_mean_pct", rx_spread.mean},
+                        {"rx_duty_sigma_pct", rx_spread.sigma},
+                        {"rx_duty_bound_pct", rx_spread.bound}};
+  write_file(options.text("--keys"), keys_text(keys, {"duty errors under mismatch, per cent of the 1 ns period: "
+                                                      "clock-pattern cursor path at trim code 16 (tx) and clk_rx (rx)"}));
+  print_keys(keys, out);
+  return 0;
+}
+
 int run_aggressor(const Options& options, std::ostream& out)
 {
   AggressorSettings settings;
@@ -1151,7 +1199,10 @@ int block_table_main(const std::vector<std::string>& args, std::ostream& out, st
       return run_sampler_window(Options(rest, {"--wave", "--vdd", "--from"}), out);
     if (mode == "aggressor")
       return run_aggressor(Options(rest, {"--wave", "--vdd", "--edges-keys", "--table", "--keys", "--span"}), out);
-    throw Error("unknown mode '" + mode + "' (legs, words, edges, clock, sampler-window, sampler or aggressor)");
+    if (mode == "duty-spread")
+      return run_duty_spread(Options(rest, {"--sample", "--keys"}, {"--sample"}), out);
+    throw Error("unknown mode '" + mode +
+                "' (legs, words, edges, clock, sampler-window, sampler, aggressor or duty-spread)");
   } catch (const std::exception& error) {
     err << "block_table: " << error.what() << "\n";
     return 1;

@@ -185,6 +185,18 @@ double prbs_cross_delay(const std::vector<double>& step, double grid, double ui,
 
 AggressorResult measure_aggressor(const Waveform& wave, const AggressorSettings& settings);
 
+// DUTY UNDER MISMATCH
+struct DutySpread {
+  std::size_t samples = 0;
+  double mean = 0;   // per cent of the period
+  double sigma = 0;  // sample standard deviation
+  double bound = 0;  // the larger magnitude of mean - 3 sigma and mean + 3 sigma
+};
+
+// Spread of one duty figure over the mismatch samples. Fewer than two samples, a value beyond 50 % or
+// samples that all agree (no mismatch drawn) fail.
+DutySpread duty_spread(const std::vector<double>& duty_pct, const std::string& what);
+
 // COMMAND LINE
 int block_table_main(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 

@@ -29,8 +29,8 @@ struct Assumptions {
   double noise_rms = 1e-3;
   double offset_limit = 20e-3;       // sampler row, 3 sigma
   double duty_limit_pct = 1.0;       // RX duty row
-  double rx_duty_measured_pct = 1.18;
-  double tx_duty_sigma_pct = 1.37;   // mismatch of a cursor path's duty, before its trim
+  double rx_duty_measured_pct = 0;   // clk_rx under mismatch, mean's magnitude plus 3 sigma
+  double tx_duty_sigma_pct = 0;      // mismatch of a cursor path's duty, before its trim
   std::uint64_t offset_seed = 0x0ff5e7;
   std::uint64_t noise_seed = 0x9015e;
   std::uint64_t duty_seed = 0xd0d1;

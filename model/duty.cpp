@@ -56,6 +56,34 @@ DutyTable read_duty(const std::string& table_path, const std::string& keys_path)
   return duty;
 }
 
+MismatchSpread read_mismatch_spread(const std::string& path)
+{
+  const Keys keys = read_keys(path, {"samples", "tx_duty_mean_pct", "tx_duty_sigma_pct", "rx_duty_mean_pct",
+                                     "rx_duty_sigma_pct", "rx_duty_bound_pct"});
+  MismatchSpread spread;
+  spread.path = path;
+  const double samples = keys.get("samples");
+  if (!(samples >= 2) || samples != std::floor(samples))
+    throw Error(path + ": samples must be a whole number of at least 2");
+  spread.samples = static_cast<int>(samples);
+  spread.tx_mean_pct = keys.get("tx_duty_mean_pct");
+  spread.tx_sigma_pct = keys.get("tx_duty_sigma_pct");
+  spread.rx_mean_pct = keys.get("rx_duty_mean_pct");
+  spread.rx_sigma_pct = keys.get("rx_duty_sigma_pct");
+  spread.rx_bound_pct = keys.get("rx_duty_bound_pct");
+  for (double value : {spread.tx_mean_pct, spread.tx_sigma_pct, spread.rx_mean_pct, spread.rx_sigma_pct,
+                       spread.rx_bound_pct})
+    if (!std::isfinite(value) || std::fabs(value) > widest_duty_pct)
+      throw Error(path + ": a duty figure beyond 50 % of the period");
+  // A spread of zero means the run drew no mismatch.
+  if (!(spread.tx_sigma_pct > 0) || !(spread.rx_sigma_pct > 0))
+    throw Error(path + ": a duty sigma must be above 0");
+  const double bound = std::fabs(spread.rx_mean_pct) + 3 * spread.rx_sigma_pct;
+  if (std::fabs(spread.rx_bound_pct - bound) > 1e-6 * std::max(1.0, bound))
+    throw Error(path + ": rx_duty_bound_pct is not the mean's magnitude plus 3 sigma");
+  return spread;
+}
+
 double DutyTable::detector_v(int index, double duty_pct) const
 {
   return det_v_per_pct * duty_pct + (index == clock_path ? det_offset_clock_v : det_offset_v);

@@ -26,6 +26,19 @@ struct DutyTable {
 
 DutyTable read_duty(const std::string& table_path, const std::string& keys_path);
 
+// Duty spreads of the mismatch block run at the corner, per cent of the 1 ns period
+struct MismatchSpread {
+  std::string path;
+  int samples = 0;
+  double tx_mean_pct = 0;   // clock-pattern cursor path at trim code 16
+  double tx_sigma_pct = 0;
+  double rx_mean_pct = 0;   // clk_rx
+  double rx_sigma_pct = 0;
+  double rx_bound_pct = 0;  // larger magnitude of mean - 3 sigma and mean + 3 sigma
+};
+
+MismatchSpread read_mismatch_spread(const std::string& path);
+
 // Duty of each cursor path: the table at its code plus its own mismatch draw. Paths 0 to lanes - 1 are the
 // lanes' main paths and `clock_path` the clock path. The lanes are drawn with sigma and the worst of them set
 // to 3 sigma with its own sign, as the sampler offsets are, and the clock path, alone of its kind, at 3 sigma.

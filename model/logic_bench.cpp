@@ -72,10 +72,20 @@ struct Inputs {
   DutyTable duty;
 };
 
+// The cases keep fixed duty spreads of the size the mismatch runs gave at tt, so the synthetic tables and the
+// cases' expectations do not move with the circuits.
+Assumptions case_assumptions()
+{
+  Assumptions assumptions;
+  assumptions.rx_duty_measured_pct = 1.18;
+  assumptions.tx_duty_sigma_pct = 1.37;
+  return assumptions;
+}
+
 // Duty of every path with the model's own mismatch draws
 DutyPaths nominal_duty(const Inputs& inputs)
 {
-  const Assumptions assumptions;
+  const Assumptions assumptions = case_assumptions();
   return DutyPaths(inputs.duty, lanes, assumptions.tx_duty_sigma_pct, assumptions.duty_seed, false);
 }
 
@@ -521,7 +531,7 @@ Trained train_byte(const Blocks& blocks, const Inputs& inputs)
   const ZqLoop loop = nominal_loop(inputs.legs);
   for (int path = 0; path <= clock_path; ++path)
     trained.expected_trims.push_back(duty_walk(detector_volts(paths, path), loop.offset_v));
-  ByteLink link(blocks, byte_ladder(), Assumptions{});
+  ByteLink link(blocks, byte_ladder(), case_assumptions());
   Harness harness(&link, loop, &paths);
   harness.set_recording(true);
   harness.reset();
@@ -612,7 +622,7 @@ std::string taps_text(const Trained& trained)
 
 void zq_case(Case& c, const Inputs& inputs, const ZqLoop& loop, const std::string& premise)
 {
-  ByteLink link(inputs.centred, byte_ladder(), Assumptions{});
+  ByteLink link(inputs.centred, byte_ladder(), case_assumptions());
   Harness harness(&link, loop);
   harness.reset();
   Driver driver(harness);
@@ -632,7 +642,7 @@ void zq_case(Case& c, const Inputs& inputs, const ZqLoop& loop, const std::strin
 void no_eye_case(Case& c, const Inputs& inputs, const std::function<Hook(ByteLink&, Harness&)>& make_hook,
                  const std::function<void(ByteLink&, Harness&, Driver&)>& prepare = {})
 {
-  ByteLink link(inputs.centred, byte_ladder(), Assumptions{});
+  ByteLink link(inputs.centred, byte_ladder(), case_assumptions());
   const DutyPaths paths = nominal_duty(inputs);
   Harness harness(&link, nominal_loop(inputs.legs), &paths);
   harness.reset();
@@ -691,7 +701,7 @@ struct Spoiled {
 Spoiled spoiled_training(const Blocks& blocks, const DutyPaths& paths, const ZqLoop& loop, int control,
                          const std::function<void(Harness&, Driver&)>& prepare)
 {
-  ByteLink link(blocks, byte_ladder(), Assumptions{});
+  ByteLink link(blocks, byte_ladder(), case_assumptions());
   Harness harness(&link, loop, &paths);
   harness.reset();
   Driver driver(harness);
@@ -906,7 +916,7 @@ int main(int argc, char** argv)
     // Sixteen codes on, the samplers sit at the same place in the next bit, so the even sampler takes the odd
     // bits. The returned stream is then a one-bit slip of the sent one, which the checker must refuse.
     book.run("one_bit_slip", [&](Case& c) {
-      ByteLink link(inputs.centred, byte_ladder(), Assumptions{});
+      ByteLink link(inputs.centred, byte_ladder(), case_assumptions());
       Harness harness(&link, nominal_loop(inputs.legs));
       harness.reset();
       Driver driver(harness);
@@ -941,7 +951,7 @@ int main(int argc, char** argv)
 
     // Reset seeds send lane 0's sequence 16 bits later per lane; training must keep neighbours apart too.
     book.run("lane_streams", [&](Case& c) {
-      ByteLink link(inputs.centred, byte_ladder(), Assumptions{});
+      ByteLink link(inputs.centred, byte_ladder(), case_assumptions());
       Harness harness(&link, nominal_loop(inputs.legs));
       harness.reset();
       for (int lane = 0; lane < lanes; ++lane) {
@@ -998,7 +1008,7 @@ int main(int argc, char** argv)
     });
 
     book.run("ffe_timeout", [&](Case& c) {
-      ByteLink link(inputs.centred, byte_ladder(), Assumptions{});
+      ByteLink link(inputs.centred, byte_ladder(), case_assumptions());
       const DutyPaths paths = nominal_duty(inputs);
       Harness harness(&link, nominal_loop(inputs.legs), &paths);
       harness.reset();
@@ -1137,7 +1147,7 @@ int main(int argc, char** argv)
       c.expect(skewed.run.step_cycles.count(step_clock) > 0, "no clock step ran");
       c.expect(skewed.clock_skew == 0,
                text("CLOCK_SKEW reads %d half codes after the clock step", skewed.clock_skew));
-      const ByteLink link(inputs.skewed, byte_ladder(), Assumptions{});
+      const ByteLink link(inputs.skewed, byte_ladder(), case_assumptions());
       const double gain = link.clock_crossing_gain(false) - link.clock_crossing_gain(true);
       const double step = (inputs.duty.clock_pct[17] - inputs.duty.clock_pct[16]) / 100 * clock_period * gain;
       const double moved = (skewed.trim_clock - skewed.duty_trim_clock) * step;

@@ -27,9 +27,9 @@ const char* usage =
     "       wphy_model lane --blocks DIR --bits FILE [--mode long|short] [--legs FILE] [--wave FILE]\n"
     "                       [--pre P --post Q --phase F --trim-main M --trim-clock C] [--aggressor-shift-ps T]\n"
     "                       [--vdd 1.8]\n"
-    "ASSUMPTIONS: [--rj-ps 2] [--noise-mv 1] [--offset-limit-mv 20] [--duty-limit-pct 1] [--rx-duty-pct 1.18]\n"
-    "             [--tx-duty-sigma-pct 1.37] [--offset-seed S] [--noise-seed S] [--duty-seed S] [--zq-seed S]\n"
-    "             [--estimate-bits 32767]\n";
+    "ASSUMPTIONS: [--rj-ps 2] [--noise-mv 1] [--offset-limit-mv 20] [--duty-limit-pct 1] [--offset-seed S]\n"
+    "             [--noise-seed S] [--duty-seed S] [--zq-seed S] [--estimate-bits 32767]\n"
+    "The byte takes its duty spreads from DIR/duty_spread.keys, the mismatch block run at the corner.\n";
 
 constexpr long training_limit = 2000000;  // clk_word cycles; the logic's own time-outs end training sooner
 constexpr std::uint64_t default_zq_seed = 0x2a11;
@@ -66,21 +66,17 @@ Assumptions read_assumptions(const meas::Options& options)
   assumptions.noise_rms = options.number("--noise-mv", 1) * 1e-3;
   assumptions.offset_limit = options.number("--offset-limit-mv", 20) * 1e-3;
   assumptions.duty_limit_pct = options.number("--duty-limit-pct", 1);
-  assumptions.rx_duty_measured_pct = options.number("--rx-duty-pct", 1.18);
-  assumptions.tx_duty_sigma_pct = options.number("--tx-duty-sigma-pct", 1.37);
   assumptions.offset_seed = static_cast<std::uint64_t>(options.integer("--offset-seed", 0x0ff5e7));
   assumptions.noise_seed = static_cast<std::uint64_t>(options.integer("--noise-seed", 0x9015e));
   assumptions.duty_seed = static_cast<std::uint64_t>(options.integer("--duty-seed", 0xd0d1));
-  if (assumptions.rj_rms < 0 || assumptions.noise_rms < 0 || assumptions.offset_limit < 0 ||
-      assumptions.tx_duty_sigma_pct < 0)
-    throw Error("jitter, noise, offset and duty spread must not be negative");
+  if (assumptions.rj_rms < 0 || assumptions.noise_rms < 0 || assumptions.offset_limit < 0)
+    throw Error("jitter, noise and offset must not be negative");
   return assumptions;
 }
 
-const std::set<std::string> assumption_options{"--rj-ps",          "--noise-mv",    "--offset-limit-mv",
-                                               "--duty-limit-pct", "--rx-duty-pct", "--tx-duty-sigma-pct",
-                                               "--offset-seed",    "--noise-seed",  "--duty-seed",
-                                               "--zq-seed",        "--vdd",         "--estimate-bits"};
+const std::set<std::string> assumption_options{"--rj-ps",       "--noise-mv",   "--offset-limit-mv", "--duty-limit-pct",
+                                               "--offset-seed", "--noise-seed", "--duty-seed",       "--zq-seed",
+                                               "--vdd",         "--estimate-bits"};
 
 DutyTable read_duty_tables(const std::string& folder)
 {
@@ -326,7 +322,10 @@ int byte_main(const std::vector<std::string>& args)
 {
   meas::Options options(args, with({"--blocks", "--legs", "--trace", "--bathtub"}, assumption_options));
   const std::string folder = options.text("--blocks");
-  const Assumptions assumptions = read_assumptions(options);
+  const MismatchSpread spread = read_mismatch_spread(folder + "/duty_spread.keys");
+  Assumptions assumptions = read_assumptions(options);
+  assumptions.rx_duty_measured_pct = spread.rx_bound_pct;
+  assumptions.tx_duty_sigma_pct = spread.tx_sigma_pct;
   const long estimate_bits = options.integer("--estimate-bits", 32767);
   if (estimate_bits < 1024)
     throw Error("--estimate-bits must be at least 1024");
@@ -390,9 +389,15 @@ int byte_main(const std::vector<std::string>& args)
   for (int lane = 0; lane < 8; ++lane)
     worst_offset = std::max(worst_offset, std::fabs(link.sampler_offset(lane)));
   figure("offset_3sigma_mv", worst_offset * 1e3, "%.3f");
+  figure("tx_duty_sigma_pct", spread.tx_sigma_pct, "%.3f");
+  figure("rx_duty_sigma_pct", spread.rx_sigma_pct, "%.3f");
+  figure("rx_duty_mean_pct", spread.rx_mean_pct, "%.3f");
+  figure("duty_mismatch_samples", spread.samples, "%.0f");
   print_duty(paths, trained, lanes_mask);
   figure("clock_crossing_gain", link.clock_crossing_gain(false) - link.clock_crossing_gain(true), "%.3f");
   figure("rx_duty_error_pct", assumptions.rx_duty_pct(), "%.3f");
+  for (int lane = 0; lane < 8; ++lane)
+    figure("rx_duty_error_pct_" + std::to_string(lane), link.rx_shift(lane) / clock_period * 100, "%.3f");
   figure("pu_code", trained.pu, "%.0f");
   figure("pd_code", trained.pd, "%.0f");
   figure("phase_code", trained.phase, "%.0f");

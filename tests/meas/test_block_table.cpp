@@ -758,6 +758,82 @@ void test_crossings()
   CHECK_NEAR(banded[1].time, 4 + 0.5 / 0.6, 1e-12);
 }
 
+void test_duty_spread()
+{
+  // Mean 3, sample sigma sqrt(2.5); a population sigma would read 1.414 and miss
+  const double sigma = std::sqrt(2.5);
+  meas::DutySpread spread = meas::duty_spread({1, 2, 3, 4, 5}, "rising");
+  CHECK(spread.samples == 5);
+  CHECK_NEAR(spread.mean, 3, 1e-12);
+  CHECK_NEAR(spread.sigma, sigma, 1e-12);
+  CHECK_NEAR(spread.bound, 3 + 3 * sigma, 1e-12);
+
+  // The bound takes the side of the mean, whichever sign it has, and no order of the samples moves it.
+  spread = meas::duty_spread({-5, -4, -3, -2, -1}, "falling");
+  CHECK_NEAR(spread.mean, -3, 1e-12);
+  CHECK_NEAR(spread.bound, 3 + 3 * sigma, 1e-12);
+  spread = meas::duty_spread({0.9, -0.3}, "two");
+  CHECK_NEAR(spread.bound, 0.3 + 3 * std::sqrt(0.72), 1e-12);
+  spread = meas::duty_spread({-0.3, 0.9}, "two reversed");
+  CHECK_NEAR(spread.bound, 0.3 + 3 * std::sqrt(0.72), 1e-12);
+  spread = meas::duty_spread({0.3, -0.9}, "two mirrored");
+  CHECK_NEAR(spread.mean, -0.3, 1e-12);
+  CHECK_NEAR(spread.bound, 0.3 + 3 * std::sqrt(0.72), 1e-12);
+
+  CHECK_ERROR(meas::duty_spread({0.4}, "lone"), "a spread needs at least two");
+  CHECK_ERROR(meas::duty_spread({}, "none"), "0 samples");
+  CHECK_ERROR(meas::duty_spread({0.2, 0.2, 0.2}, "same"), "no mismatch was drawn");
+  CHECK_ERROR(meas::duty_spread({0.2, 51}, "fraction slip"), "beyond half the period");
+  CHECK_ERROR(meas::duty_spread({0.2, std::nan("")}, "nan"), "beyond half the period");
+}
+
+void test_duty_spread_command()
+{
+  std::vector<std::string> args{"duty-spread"};
+  const double tx[3] = {0.5, -1.5, 2.5};
+  const double rx[3] = {-0.2, 0.1, -0.5};
+  for (int k = 0; k < 3; ++k) {
+    const std::string path = check::temp_path("duty_sample_" + std::to_string(k) + ".keys");
+    char text[120];
+    std::snprintf(text, sizeof text, "# sample\ntx_duty_pct = %g\nrx_duty_pct = %g\n", tx[k], rx[k]);
+    check::write_text(path, text);
+    args.push_back("--sample");
+    args.push_back(path);
+  }
+  const std::string keys = check::temp_path("duty_spread.keys");
+  args.push_back("--keys");
+  args.push_back(keys);
+  std::string error;
+  CHECK(run_tool(args, error) == 0);
+  auto read = meas::read_keys(keys, {"samples", "tx_duty_mean_pct", "tx_duty_sigma_pct", "rx_duty_mean_pct",
+                                     "rx_duty_sigma_pct", "rx_duty_bound_pct"});
+  CHECK_NEAR(read.at("samples"), 3, 0);
+  CHECK_NEAR(read.at("tx_duty_mean_pct"), 0.5, 1e-8);
+  CHECK_NEAR(read.at("tx_duty_sigma_pct"), 2, 1e-8);
+  CHECK_NEAR(read.at("rx_duty_mean_pct"), -0.2, 1e-8);
+  CHECK_NEAR(read.at("rx_duty_sigma_pct"), 0.3, 1e-8);
+  CHECK_NEAR(read.at("rx_duty_bound_pct"), 1.1, 1e-8);
+
+  // A sample without its rx figure, a garbled one and a missing file each fail and write nothing.
+  const std::string bad = check::temp_path("duty_sample_bad.keys");
+  std::vector<std::string> with_bad = args;
+  with_bad[2] = bad;
+  check::write_text(bad, "tx_duty_pct = 0.5\n");
+  std::remove(keys.c_str());
+  CHECK(run_tool(with_bad, error) == 1);
+  CHECK(error.find("has no 'rx_duty_pct'") != std::string::npos);
+  CHECK(!std::ifstream(keys).good());
+  check::write_text(bad, "tx_duty_pct = 0.5\nrx_duty_pct = -0.2%\n");
+  CHECK(run_tool(with_bad, error) == 1);
+  CHECK(error.find("is not a number") != std::string::npos);
+  with_bad[2] = check::temp_path("no_such_sample.keys");
+  CHECK(run_tool(with_bad, error) == 1);
+  CHECK(error.find("cannot open key file") != std::string::npos);
+  CHECK(run_tool({"duty-spread", "--keys", keys}, error) == 1);
+  CHECK(error.find("a spread needs at least two") != std::string::npos);
+  CHECK(!std::ifstream(keys).good());
+}
+
 }  // namespace
 
 int main()
@@ -776,5 +852,7 @@ int main()
   check::run("tables and key files", test_files);
   check::run("crossings with a band", test_crossings);
   check::run("command line, its outputs and its failures", test_command_line);
+  check::run("duty spread under mismatch", test_duty_spread);
+  check::run("duty spread from the sample files", test_duty_spread_command);
   return check::finish("test_block_table");
 }

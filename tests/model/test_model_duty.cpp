@@ -228,6 +228,57 @@ int main()
     CHECK((after.second - before.second) - (after.first - before.first) > 20e-12);
   });
 
+  check::run("duty spreads of the mismatch run", [] {
+    const std::string path = check::temp_path("duty_spread.keys");
+    const std::string good = "samples = 10\ntx_duty_mean_pct = -0.4\ntx_duty_sigma_pct = 1.2\n"
+                             "rx_duty_mean_pct = -0.15\nrx_duty_sigma_pct = 0.3\nrx_duty_bound_pct = 1.05\n";
+    check::write_text(path, good);
+    const MismatchSpread spread = read_mismatch_spread(path);
+    CHECK(spread.samples == 10);
+    CHECK_NEAR(spread.tx_sigma_pct, 1.2, 1e-12);
+    CHECK_NEAR(spread.rx_sigma_pct, 0.3, 1e-12);
+    CHECK_NEAR(spread.rx_mean_pct, -0.15, 1e-12);
+    CHECK_NEAR(spread.rx_bound_pct, 1.05, 1e-12);
+
+    auto replaced = [&](const std::string& from, const std::string& to) {
+      std::string text = good;
+      text.replace(text.find(from), from.size(), to);
+      check::write_text(path, text);
+    };
+    replaced("rx_duty_bound_pct = 1.05", "rx_duty_bound_pct = 0.75");  // mean taken away, not added
+    CHECK_ERROR(read_mismatch_spread(path), "not the mean's magnitude plus 3 sigma");
+    replaced("rx_duty_bound_pct = 1.05", "rx_duty_bound_pct = 0.9");  // no mean at all
+    CHECK_ERROR(read_mismatch_spread(path), "not the mean's magnitude plus 3 sigma");
+    replaced("tx_duty_sigma_pct = 1.2", "tx_duty_sigma_pct = 0");
+    CHECK_ERROR(read_mismatch_spread(path), "sigma must be above 0");
+    replaced("rx_duty_sigma_pct = 0.3", "rx_duty_sigma_pct = -0.3");
+    CHECK_ERROR(read_mismatch_spread(path), "sigma must be above 0");
+    replaced("tx_duty_mean_pct = -0.4", "tx_duty_mean_pct = -60");
+    CHECK_ERROR(read_mismatch_spread(path), "beyond 50 %");
+    replaced("samples = 10", "samples = 1");
+    CHECK_ERROR(read_mismatch_spread(path), "at least 2");
+    replaced("samples = 10", "samples = 9.5");
+    CHECK_ERROR(read_mismatch_spread(path), "at least 2");
+    replaced("rx_duty_sigma_pct = 0.3\n", "");
+    CHECK_ERROR(read_mismatch_spread(path), "rx_duty_sigma_pct");
+    replaced("rx_duty_sigma_pct = 0.3", "rx_duty_sigma_pct = 0.3x");
+    CHECK_ERROR(read_mismatch_spread(path), "0.3x");
+    CHECK_ERROR(read_mismatch_spread(check::temp_path("no_such_spread.keys")), "no_such_spread.keys");
+  });
+
+  check::run("each lane's RX duty error follows the measured bound", [] {
+    // Below the row's limit the limit stands; above it the measured bound, with the sign alternating by lane.
+    Assumptions assumptions;
+    assumptions.duty_limit_pct = 1.0;
+    assumptions.rx_duty_measured_pct = 0.6;
+    CHECK_NEAR(assumptions.rx_duty_pct(), 1.0, 1e-12);
+    assumptions.rx_duty_measured_pct = 1.7;
+    CHECK_NEAR(assumptions.rx_duty_pct(), 1.7, 1e-12);
+    ByteLink link(lossless_blocks(), one_lane(), assumptions);
+    CHECK_NEAR(link.rx_shift(0), -17e-12, 1e-18);
+    CHECK_NEAR(link.rx_shift(1), 17e-12, 1e-18);
+  });
+
   check::run("samplers and launches follow the duty shifts", [] {
     ByteLink link(lossless_blocks(), one_lane(), Assumptions{});
     link.set_lane(0, Cursors{16, 0, 0, 0});

@@ -95,8 +95,11 @@ The model reads the block-run tables of one corner from one folder. Every reader
 | sampler.keys | `aperture_s`, `aperture_width_s`, `decision_s` | sampling instant, aperture, output timing of the waveform |
 | aggressor.txt, aggressor.keys | `agg_rise_m1`, `agg_rise_p1`; `agg_far_cross_s`, `dq_far_cross_s` (four-pair ladder only) | bench aggressors of the lane comparison |
 | duty.txt, duty.keys | `code main_duty_pct clock_duty_pct`, 32 codes; `det_v_per_pct`, `det_offset_v`, `det_tau_s` | duty trims and their detectors |
+| duty_spread.keys | `samples`, `tx_duty_mean_pct`, `tx_duty_sigma_pct`, `rx_duty_mean_pct`, `rx_duty_sigma_pct`, `rx_duty_bound_pct` | TX and RX duty errors (`byte` only) |
 
-The duty table must have its 32 codes in order, stay within ±50 % and rise from code 0 to code 31, and the detector keys must give a positive gain of at most 1 V a per cent, an offset within 1 V and a time constant between 0 and 10 µs. The edges table must settle: each own-pair step must end within 5 % of ±2L and move by less than 1 % of 2L in its last nanosecond. The segment responses hold only at the trim codes of the edges run, so the program stops when the logic drives the segments at other codes.
+The duty table must have its 32 codes in order, stay within ±50 % and rise from code 0 to code 31, and the detector keys must give a positive gain of at most 1 V a per cent, an offset within 1 V and a time constant between 0 and 10 µs. The edges table must settle: each own-pair step must end within 5 % of ±2L and move by less than 1 % of 2L in its last nanosecond. The segment responses hold only at the trim codes of the edges run, so the program stops when the logic drives the segments at other codes. The duty spreads must come from at least two samples, with both sigmas above 0 (a zero spread means no mismatch was drawn), every figure within ±50 % and the RX bound equal to the mean's magnitude plus 3σ; `byte` stops without the file.
+
+The duty mismatch run (`duty_mismatch` in `benches/block_runs.sh`, deck `benches/blocks/duty_mismatch.sp`) runs ten ngspice samples at the corner, seeds 1 to 10, with the kit's mismatch switch turned on in the corner's header. Each sample holds the clock-pattern cursor_path at trim code 16 on the clock segments at the run's leg codes, with its detector, and clk_rx driven as the clock_duty_mismatch row drives it (0.3 V amplitude through 25 Ω a side, both samplers as load), for 6 ns. Both duties are taken over the two periods after 3 ns, and `block_table duty-spread` turns the ten samples into the keys.
 
 ## Assumptions
 
@@ -107,8 +110,8 @@ Everything below is printed with each estimate.
 | random jitter | 2 ps rms, on every sampling instant | the architecture's budget |
 | input-referred noise | 1 mV rms | about three times the StrongARM's estimated input-pair noise (0.26 to 0.37 mV), to cover the rest of the receiver |
 | sampler offset | drawn per lane with σ = 20/3 mV, the worst lane then set to 20 mV with its sign (R4) | sampler row's limit |
-| TX duty error | what the logic's trims leave: the duty table at each path's code plus its mismatch draw, drawn with σ = 1.37 %, the worst lane then set to 3σ with its sign and the clock path at 3σ | the cursor_path mismatch bench's spread (V1); the trims correct it like every other code |
-| RX duty error | ±1.18 % of 1 ns on clkb against clk, - on even lanes | the larger of the row's 1 % and clk_rx's 3σ spread (T6) |
+| TX duty error | what the logic's trims leave: the duty table at each path's code plus its mismatch draw, drawn with σ = `tx_duty_sigma_pct` of the duty mismatch run, the worst lane then set to 3σ with its sign and the clock path at 3σ | the clock-pattern cursor_path's spread at the corner (V1); the trims correct it like every other code |
+| RX duty error | ± the larger of 1 % and `rx_duty_bound_pct` (\|mean\| + 3σ of clk_rx in the duty mismatch run) on clkb against clk, - on even lanes | the larger of the row's limit and clk_rx's spread at the corner (T6) |
 | seeds | sampler offsets 0x0ff5e7, noise and jitter 0x9015e, duty mismatch 0xd0d1, ZQ comparator 0x2a11 | fixed |
 
 The RX signs alternate between lanes, so the clock trim, which sees what the lanes share, cannot take them out and one phase code cannot centre every odd eye.
@@ -158,11 +161,11 @@ On the four-pair block runs at tt (a scratch bench of the model's run folder cal
 | `wphy_model zq --legs FILE` | ZQ by the logic on the leg table; prints pu_code and pd_code, fails on a range end |
 | `wphy_model byte --blocks DIR [--trace FILE] [--bathtub FILE]` | ZQ, training and the 1e-12 estimate of eight lanes on the nine-pair tables |
 | `wphy_model lane --blocks DIR --bits FILE [--mode long\|short] [--wave FILE] [--pre P --post Q --phase F --trim-main M --trim-clock C]` | the lane bench's setup; trains, or takes the codes given, and writes the waveform. With `--mode short` the logic trains in short mode and the waveform uses the short map, on blocks from `block_runs.sh --mode short` |
-| `bash benches/model.sh` | the `model` bench: leg run, ZQ, edges, clock, sampler and duty runs at those codes, then `byte` |
+| `bash benches/model.sh` | the `model` bench: leg run, ZQ, edges, clock, sampler, duty and duty mismatch runs at those codes, then `byte` |
 | `python3 scripts/plot_training.py TRACE` | error-free points of each tap setting and the phase ranges of each lane with their overlap |
 | `python3 scripts/plot_bathtub.py BATHTUB` | bathtubs of every sampler at the trained phase |
 
-`byte` prints timing_margin_ui, lanes_trained, rj_rms_ps, noise_rms_mv, offset_3sigma_mv, each lane's trim_main_n, mismatch and residual TX duty, trim_main and tx_duty_error_pct of the lane whose residual is largest, trim_clock with the clock path's mismatch and TX duty, clock_skew_half_codes (the logic's last clock pass), clock_crossing_gain, rx_duty_error_pct, pu_code, pd_code, phase_code, pre_n, post_n, fail_code and its name, each lane's odd less even eye centre (eye_centre_skew_ps_n, each against its own sampler's instant, and the worst as eye_centre_skew_ps), each lane's sampler offset, last-point errors and loop delay, the bits simulated, each sampler's 1e-12 eye width, margin, DJ and RJ, and the CPU of training and estimate with the CPU per lane-bit of training.
+`byte` prints timing_margin_ui, lanes_trained, rj_rms_ps, noise_rms_mv, offset_3sigma_mv, the measured spreads tx_duty_sigma_pct, rx_duty_sigma_pct and rx_duty_mean_pct with duty_mismatch_samples, each lane's trim_main_n, mismatch and residual TX duty, trim_main and tx_duty_error_pct of the lane whose residual is largest, trim_clock with the clock path's mismatch and TX duty, clock_skew_half_codes (the logic's last clock pass), clock_crossing_gain, rx_duty_error_pct and each lane's signed rx_duty_error_pct_n, pu_code, pd_code, phase_code, pre_n, post_n, fail_code and its name, each lane's odd less even eye centre (eye_centre_skew_ps_n, each against its own sampler's instant, and the worst as eye_centre_skew_ps), each lane's sampler offset, last-point errors and loop delay, the bits simulated, each sampler's 1e-12 eye width, margin, DJ and RJ, and the CPU of training and estimate with the CPU per lane-bit of training.
 
 ## Results
 
