@@ -388,6 +388,15 @@ this list's earlier rows.
      - minor
      - Low-threshold gates, with the cold crossing as rows of the chop bench.
      - Rows chop_on_resistance_cold and chop_settling_cold (passives bench).
+   * - M2
+     - The model bench passed no duty spread, so every corner assumed 1.18 % RX error and 1.37 % TX sigma
+       from mismatch runs of older circuits at tt.
+     - serious
+     - The model bench runs ten fixed-seed mismatch samples of the clock-pattern cursor_path and clk_rx at its
+       own corner, and the model draws each lane's duty errors from their spreads. A missing or garbled
+       result stops the bench (note "Duty spreads of the model from its own mismatch runs").
+     - test_block_table and test_model_duty (known spreads, both signs of the mean, garbled and missing
+       samples), row timing_margin.
    * - M3
      - The 1e-12 eye was built from one PRBS15 run with the lanes 4,093 bits apart, 32,767 joint patterns.
      - minor

@@ -72,7 +72,7 @@ struct Inputs {
   DutyTable duty;
 };
 
-// The cases keep fixed duty spreads of the size the mismatch runs gave at tt, so the synthetic tables and the
+// The cases keep fixed duty spreads of the size earlier mismatch runs gave at tt, so the synthetic tables and the
 // cases' expectations do not move with the circuits.
 Assumptions case_assumptions()
 {
