@@ -44,8 +44,8 @@ module duty_cosim #(
     end else begin
       strobe_ended <= zq_strobe;
       if (strobe_ended) begin
-        $display("duty_log: %0.3f ns code %0d swap %0d high %0d above %0d",
-                 $realtime, code, zq_swap, zq_high, zq_high ^ zq_swap);
+        $display("duty_log: %0.3f ns code %0d pair %0d swap %0d high %0d above %0d",
+                 $realtime, duty.code_q, duty.pair_q, zq_swap, zq_high, zq_high ^ zq_swap);
       end
     end
   end

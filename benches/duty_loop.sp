@@ -17,14 +17,15 @@ Vterm term 0 {vdd/2}
 * CK1G THROUGH 50 OHM AND THE CURSOR_PATH BENCH'S BUFFER
 * The kit clkbuf_8 of the lane bench holds ck1g high 51.8 % of the period at tt, and the loop then
 * walked four codes up to cancel it as well, which doubled the run. This buffer's ck1g is high
-* 50.5 % of the period at tt, and the walk tries three codes.
+* 50.5 % of the period at tt, and the walk tries three codes. ck1g_high comes from duty_timing.sp,
+* which sets the source's own high time for each case.
 .subckt bench_buffer in out vdd vss
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
-V1g ck1g_src 0 PULSE(0 {vdd} 0 50p 50p 0.45n 1n)
+V1g ck1g_src 0 PULSE(0 {vdd} 0 50p 50p {ck1g_high} 1n)
 R1g ck1g_src ck1g_in 50
 Xb1g ck1g_in ck1g vbench 0 bench_buffer
 
@@ -153,10 +154,71 @@ end
 let residual_duty_pct = 100*(high_time/1n - 0.5)
 let path_duty_pct = 100*(fall_delay - rise_delay)/1n
 
+* DUTY OF OUT AT CODE 16, BEFORE THE FIRST DECISION
+let start_high = 0
+let k = 0
+while k lt 4
+  let at = 40n + 2n*k
+  let out_r = 0
+  let out_f = 0
+  meas tran out_r when v(out)=$&half rise=1 td=$&at
+  meas tran out_f when v(out)=$&half fall=1 td=$&out_r
+  if (out_r le at) or (out_f le out_r)
+    echo "duty_loop: an edge of the code-16 window was not found after $&at s"
+    quit 1
+  end
+  let start_high = start_high + (out_f - out_r)/4
+  let k = k + 1
+end
+let start_duty_pct = 100*(start_high/1n - 0.5)
+
+* RIPPLE OF AN ALTERNATED PAIR AT ITS STROBES
+* done rises four cycles after the last strobe, and the first strobe of a code comes settle + 3 cycles
+* before it. The code's last bit differs a quarter and a whole and a quarter period before the strobe
+* only when the pair alternates. The ripple repeats every 16 ns and changes sign every 8 ns, while the
+* detector still settles towards the pair's mean, so a quarter of the second difference of the readings
+* at the strobe and 8 and 16 ns before it gives the ripple with the settling's linear part taken out.
+let det = v(det_p) - v(det_n)
+let strobe_two = 0
+let strobe_one = 0
+let seek_two = t_done - 4.5*period
+meas tran strobe_two when v(strobe)=$&half rise=1 td=$&seek_two
+let seek_one = strobe_two - (settle + 3.5)*period
+meas tran strobe_one when v(strobe)=$&half rise=1 td=$&seek_one
+if (strobe_two le seek_two) or (strobe_one le seek_one) or (strobe_one ge strobe_two)
+  echo "duty_loop: the last two strobes were not found"
+  quit 1
+end
+let late = strobe_two - period/4
+let early = strobe_two - 1.25*period
+meas tran bit_late find v(dt0) at=$&late
+meas tran bit_early find v(dt0) at=$&early
+let pair_trial = (bit_late gt half) ne (bit_early gt half)
+let pair_ripple_mv = 0
+if pair_trial
+  let back_one = strobe_one - 8n
+  let back_two = strobe_one - 16n
+  meas tran det_at find det at=$&strobe_one
+  meas tran det_back_one find det at=$&back_one
+  meas tran det_back_two find det at=$&back_two
+  let ripple_one_mv = 1000*(det_at + det_back_two - 2*det_back_one)/4
+  let back_one = strobe_two - 8n
+  let back_two = strobe_two - 16n
+  meas tran det_at find det at=$&strobe_two
+  meas tran det_back_one find det at=$&back_one
+  meas tran det_back_two find det at=$&back_two
+  let ripple_two_mv = 1000*(det_at + det_back_two - 2*det_back_one)/4
+  let pair_ripple_mv = (ripple_one_mv + ripple_two_mv)/2
+  echo "duty_pair: ripple $&ripple_one_mv mV at swap 0, $&ripple_two_mv mV at swap 1, detector $&det_at V"
+end
+
 echo "duty_code = $&code"
 echo "residual_duty_pct = $&residual_duty_pct"
 echo "path_duty_pct = $&path_duty_pct"
 echo "loop_ns = $&loop_ns"
+echo "start_duty_pct = $&start_duty_pct"
+echo "pair_trial = $&pair_trial"
+echo "pair_ripple_mv = $&pair_ripple_mv"
 .endc
 
 .end

@@ -376,6 +376,16 @@ this list's earlier rows.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - D1
+     - With the highest code below half and the lowest above as neighbours, the duty search kept the lower
+       one. The first step above code 16 is 0.86 % at tt and 1.51 % at ss, so a path at -0.80 % ended at
+       -0.80 %, where code 17 gives +0.06 %.
+     - serious
+     - Neighbouring bounds get one more chopped comparison with the trim alternated between them, and the
+       nearer code is kept. The alternation changes on the falling clock edge, so the strobe sees the
+       detector half a cycle after a change (note "Duty loop on transistors").
+     - Case duty_nearer_code_ss of the logic bench, case low of the duty_loop bench (row
+       duty_loop_residual), test_logic_reference and test_model_duty.
    * - D4
      - duty_det.sp tied the legs at pu 20 and pd 21 with live segments, while the product trims with the
        reset codes 32 and 32 and the main segments parked, before ZQ.

@@ -167,6 +167,14 @@ double Detectors::output(int path) const
   return output_[static_cast<std::size_t>(path)];
 }
 
+double pair_ripple_v(double step_v, double tau_s, double half_s, double since_s)
+{
+  if (!(tau_s > 0) || !(half_s > 0) || !(since_s >= 0) || since_s > half_s || !std::isfinite(step_v))
+    throw Error("a pair ripple needs a time constant, a half period and a time within it");
+  const double swing = 0.5 * step_v * std::tanh(half_s / (2 * tau_s));
+  return 0.5 * step_v - (0.5 * step_v + swing) * std::exp(-since_s / tau_s);
+}
+
 int duty_high(double detector_v, bool swap, double offset_v)
 {
   return (swap ? -detector_v : detector_v) + offset_v > 0 ? 1 : 0;

@@ -63,6 +63,10 @@ private:
 
 // The RC averages of every path's detector, each always running. A path that sends anything but the clock
 // pattern shows the share of ones on its line instead of its duty.
+// Detector reading less the mean of a pair of trims alternated every half_s, since_s after the change to the
+// upper one, in steady state, for a first-order detector of tau_s and a step of step_v between the two readings
+double pair_ripple_v(double step_v, double tau_s, double half_s, double since_s);
+
 class Detectors {
 public:
   explicit Detectors(const DutyTable& table, int paths);

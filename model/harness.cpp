@@ -152,10 +152,13 @@ void Harness::cycle()
   logic.eval();
 
   // MIDDLE CLK_SER EDGE
+  // The duty search alternates a pair of trims on the falling clk_word edge.
   logic.clk_ser = 1;
   logic.clk_word = 0;
   logic.eval();
   take_line_bits();
+  run_detectors();
+  take_trims();
 
   logic.clk_ser = 0;
   logic.eval();
@@ -419,13 +422,13 @@ void Harness::take_trims()
   }
 }
 
-// Each detector follows its path for one clk_word period. A lane's detector sees its path's duty only while
-// the lane sends the clock pattern.
+// Each detector follows its path for half a clk_word period. A lane's detector sees its path's duty only
+// while the lane sends the clock pattern.
 void Harness::run_detectors()
 {
   if (!detectors_ || trims_.front() < 0)
     return;
-  detectors_->advance(detector_duty(), word_period);
+  detectors_->advance(detector_duty(), word_period / 2);
 }
 
 std::vector<double> Harness::detector_duty() const

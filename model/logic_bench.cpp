@@ -70,6 +70,7 @@ struct Inputs {
   Blocks far;      // clkb eight phase codes late, beyond the clock trim
   Legs legs;
   DutyTable duty;
+  DutyTable duty_ss;  // steps of the ss detector block run
 };
 
 // The cases keep fixed duty spreads of the size earlier mismatch runs gave at tt, so the synthetic tables and the
@@ -799,6 +800,7 @@ int main(int argc, char** argv)
     inputs.far = read_case_blocks(folder, "clock_far.keys");
     inputs.legs = read_legs(folder + "/legs.txt");
     inputs.duty = read_duty(folder + "/duty.txt", folder + "/duty.keys");
+    inputs.duty_ss = read_duty(folder + "/duty_ss.txt", folder + "/duty_ss.keys");
 
     std::ofstream log_file;
     if (options.has("--log")) {
@@ -1029,8 +1031,8 @@ int main(int argc, char** argv)
 
     // DUTY STEP OF THE NOMINAL TRAINING
     // Every path's trim must be what the walk gives on its settled detector, so the wait before the first search
-    // and the settle time are long enough. The worst lane's duty is then within one trim step and the comparator's offset over the
-    // detector's gain.
+    // and the settle time are long enough. The worst lane's duty is then within half a trim step, the ripple of an
+    // alternated pair at the strobe and the comparator's offset, each over the detector's gain.
     book.run("duty_trims", [&](Case& c) {
       need_nominal();
       expect_status(c, nominal.run, fail_none, true);
@@ -1057,8 +1059,10 @@ int main(int argc, char** argv)
       c.expect(nominal.duty_trim_clock == nominal.expected_trims[clock_path],
                text("clock path trimmed to %d, its detector gives %d", nominal.duty_trim_clock,
                     nominal.expected_trims[clock_path]));
-      const double bound = inputs.duty.main_pct[1] - inputs.duty.main_pct[0] +
-                           std::fabs(nominal_loop(inputs.legs).offset_v) / inputs.duty.det_v_per_pct;
+      const double step = inputs.duty.main_pct[1] - inputs.duty.main_pct[0];
+      const double ripple = pair_ripple_v(step * inputs.duty.det_v_per_pct, inputs.duty.det_tau_s, 8e-9, 4e-9);
+      const double bound = step / 2 + (std::fabs(ripple) + std::fabs(nominal_loop(inputs.legs).offset_v)) /
+                                          inputs.duty.det_v_per_pct;
       c.expect(std::fabs(nominal.duty_worst_pct) <= bound,
                text("worst lane left at %.3f %% of duty, the bound is %.3f %%", nominal.duty_worst_pct, bound));
       c.note(text("main trims %s, clock %d, worst lane %.3f %%, %ld cycles", trims.c_str(), nominal.duty_trim_clock,
@@ -1066,11 +1070,12 @@ int main(int argc, char** argv)
     });
 
     // Lane 0's detector starts from a rail, as the lane sent no clock pattern before the duty step, and its
-    // duty at code 16 is 0.15 % high. After one settle time alone the detector would still read 0.3 % low and
-    // turn the walk the wrong way, so the trim must still be the settled detector's code 15.
+    // duty at code 16 is 0.275 % high. After one settle time alone the detector would still read 0.3 % low and
+    // turn the walk the wrong way, up to the pair of 16 and 17, which keeps 16. The settled walk goes down to
+    // the pair of 15 and 16, whose mean is 0.025 % high, so the trim must be code 15.
     book.run("duty_detector_from_rail", [&](Case& c) {
       DutyPaths paths = nominal_duty(inputs);
-      paths.set_mismatch(0, 0.15 - inputs.duty.main_pct[trim_centre]);
+      paths.set_mismatch(0, 0.275 - inputs.duty.main_pct[trim_centre]);
       const ZqLoop loop = nominal_loop(inputs.legs);
       const int wanted = duty_walk(detector_volts(paths, 0), loop.offset_v);
       const Spoiled run = spoiled_training(inputs.centred, paths, loop, reg::start | reg::mode_calibrate, {});
@@ -1079,6 +1084,40 @@ int main(int argc, char** argv)
       c.expect(run.trim_main[0] == wanted, text("lane 0 trimmed to %d, its settled detector gives %d", run.trim_main[0],
                                                 wanted));
       c.note(text("lane 0 at code %d", run.trim_main[0]));
+    });
+
+    // Each path is shifted on the ss steps so that its walk ends between two neighbouring codes, with the
+    // nearer one above in some paths and below in others. Lane 4 is 0.80 % low at code 16 and 0.71 % high at
+    // 17, and the search must keep the nearer code on every path, where rounding down keeps the lower one.
+    book.run("duty_nearer_code_ss", [&](Case& c) {
+      const Assumptions assumptions;
+      DutyPaths paths(inputs.duty_ss, lanes, 0, assumptions.duty_seed, true);
+      const double at_16[] = {-0.95, -0.556, 0.40, 0.62, -0.80, -0.30, 1.20, 0.029, -0.95};
+      const int nearer[] = {17, 16, 16, 15, 17, 16, 15, 16, 17};
+      for (int path = 0; path <= clock_path; ++path)
+        paths.set_mismatch(path, at_16[path] - inputs.duty_ss.main_pct[trim_centre]);
+      const ZqLoop loop = nominal_loop(inputs.legs);
+      const Spoiled run = spoiled_training(inputs.centred, paths, loop, reg::start | reg::mode_calibrate, {});
+      expect_status(c, run.run, fail_none, false);
+      std::string trims;
+      double worst = 0;
+      for (int path = 0; path <= clock_path; ++path) {
+        const int got = path == clock_path ? run.trim_clock : run.trim_main[static_cast<std::size_t>(path)];
+        const int wanted = duty_walk(detector_volts(paths, path), loop.offset_v);
+        c.expect(wanted == nearer[path], text("path %d: the settled detector gives code %d, the nearer code is %d",
+                                              path, wanted, nearer[path]));
+        c.expect(got == nearer[path], text("path %d trimmed to %d, the nearer code is %d", path, got, nearer[path]));
+        const double left = paths.duty_pct(path, got);
+        for (int other : {got - 1, got + 1})
+          c.expect(std::fabs(left) <= std::fabs(paths.duty_pct(path, other)),
+                   text("path %d left at %.3f %%, code %d gives %.3f %%", path, left, other,
+                        paths.duty_pct(path, other)));
+        if (std::fabs(left) > std::fabs(worst))
+          worst = left;
+        trims += text("%s%d", path ? " " : "", got);
+      }
+      c.note(text("trims %s (clock path last), worst path %.3f %%, %ld cycles", trims.c_str(), worst,
+                  run.run.cycles));
     });
 
     // Lane 5 sits 9 % high, beyond what code 0 takes out, and so walks down past code 0. Then the clock path
@@ -1134,6 +1173,40 @@ int main(int argc, char** argv)
       c.expect(duty >= 1020 + 256 && duty <= 1020 + 256 + 8,
                text("the duty step ran %ld cycles under a time-out of one unit", duty));
       c.note(text("duty step %ld cycles", duty));
+    });
+
+    // At settle 12 a code takes 30 cycles, and lane 0, 1.7 % high at code 16, walks down five codes to the pair
+    // of 12 and 13. The pair is the sixth trial, and the time-out of one unit falls inside it, so the trim must
+    // stop alternating with the fail.
+    book.run("duty_timeout_in_pair", [&](Case& c) {
+      DutyPaths paths = nominal_duty(inputs);
+      paths.set_mismatch(0, 1.7 - inputs.duty.main_pct[trim_centre]);
+      ByteLink link(inputs.centred, byte_ladder(), Assumptions{});
+      Harness harness(&link, nominal_loop(inputs.legs), &paths);
+      harness.reset();
+      Driver driver(harness);
+      driver.write(reg::duty, (harness.read(reg::duty) & ~reg::duty_settle_mask) | 12);
+      driver.write(reg::timeout_duty, 1);
+      long paired = 0;
+      int last = -1;
+      driver.set_watch([&] {
+        const int now = harness.trim_main(0);
+        if (harness.duty_on() && ((now == 12 && last == 13) || (now == 13 && last == 12)))
+          ++paired;
+        last = now;
+      });
+      const Run run = train(harness, driver, reg::start | reg::mode_calibrate);
+      expect_status(c, run, fail_duty_timeout, false);
+      // The walk's own step from 13 to 12 is one change.
+      c.expect(paired >= 4, text("lane 0's trim changed between 12 and 13 only %ld times before the time-out", paired));
+      const int held = harness.trim_main(0);
+      int changes = 0;
+      for (int k = 0; k < 16; ++k) {
+        driver.cycle();
+        changes += harness.trim_main(0) != held;
+      }
+      c.expect(changes == 0, text("lane 0's trim changed in %d of 16 cycles after the time-out", changes));
+      c.note(text("lane 0 left at %d after %ld cycles, %ld alternations seen", held, run.cycles, paired));
     });
 
     // CLOCK TRIM IN TRAINING

@@ -104,12 +104,12 @@ int duty_walk(const std::vector<double>& volts, double offset_v)
 {
   if (volts.size() != 32)
     throw std::invalid_argument("a duty walk needs the detector at all 32 codes");
-  auto decide = [&](int code) {
-    const double v = volts[static_cast<std::size_t>(code)];
+  auto chopped = [&](double v) {
     const bool first = v + offset_v > 0;     // zq_high with swap 0
     const bool second = !(-v + offset_v > 0); // zq_high with swap 1, inverted
     return first && second ? 1 : (!first && !second ? -1 : 0);
   };
+  auto decide = [&](int code) { return chopped(volts[static_cast<std::size_t>(code)]); };
   int below = -1, above = -1;
   for (int code = 16; code >= 0 && below < 0; --code) {
     const int decision = decide(code);
@@ -129,7 +129,13 @@ int duty_walk(const std::vector<double>& volts, double offset_v)
   }
   if (above < 0)
     return -1;
-  const int result = (below + above) / 2;
+
+  // NEIGHBOURS: ONE MORE DECISION ON THE MEAN OF THEIR DETECTOR READINGS
+  int result = (below + above) / 2;
+  if (above == below + 1) {
+    const double mean = 0.5 * (volts[static_cast<std::size_t>(below)] + volts[static_cast<std::size_t>(above)]);
+    result = chopped(mean) < 0 ? above : below;
+  }
   return result == 0 || result == 31 ? -1 : result;
 }
 

@@ -38,7 +38,9 @@ int long_tap(int code);
 // Result of the logic's duty walk on a path whose detector reads volts[code] (det_p less det_n, settled) through a
 // comparator with offset_v at its + input: from code 16, down until a code is below half on both chopped
 // decisions, then up from 17 until one is above on both, and the floor of the mean of the highest code below and
-// the lowest above. -1 when the walk must leave 0 to 31 or ends on 0 or 31.
+// the lowest above. Neighbouring bounds get one more chopped decision on the mean of their two readings, which
+// keeps the upper code when it reads below half and the lower one otherwise, ties included. -1 when the walk
+// must leave 0 to 31 or ends on 0 or 31.
 int duty_walk(const std::vector<double>& volts, double offset_v);
 
 // Clock trim step of the logic for an odd less even centre difference in half phase codes: gain trim steps a

@@ -36,6 +36,8 @@ module wphy_duty
   logic        have_above_q, have_above_d;
   logic [4:0]  below_q, below_d;         // highest code found below half
   logic [4:0]  above_q, above_d;         // lowest code found above half
+  logic        pair_q, pair_d;           // code_q and above_q alternate
+  logic        odd_n;                    // above_q on the trim this cycle
   logic        strobe_q;
   logic        high_q;                   // comparator decision, registered at its input (L4)
   logic [7:0]  tick_q, tick_d;
@@ -68,8 +70,12 @@ module wphy_duty
 
   always_comb begin
     logic [4:0] middle;
+    logic [4:0] result;
+    logic       finish;
 
     middle       = '0;
+    result       = '0;
+    finish       = 1'b0;
     state_d      = state_q;
     swap_d       = swap_q;
     first_d      = first_q;
@@ -79,6 +85,7 @@ module wphy_duty
     have_above_d = have_above_q;
     below_d      = below_q;
     above_d      = above_q;
+    pair_d       = pair_q;
     tick_d       = tick_q;
     units_d      = units_q;
     done_d       = done_q;
@@ -99,6 +106,7 @@ module wphy_duty
           code_d       = MidCode;
           have_below_d = 1'b0;
           have_above_d = 1'b0;
+          pair_d       = 1'b0;
           tick_d       = '0;
           units_d      = '0;
           done_d       = 1'b0;
@@ -129,38 +137,57 @@ module wphy_duty
           swap_d  = 1'b1;
         end else begin
           swap_d = 1'b0;
-          if (both_below) begin
-            have_below_d = 1'b1;
-            below_d      = code_q;
-          end
-          if (both_above) begin
-            have_above_d = 1'b1;
-            above_d      = code_q;
+
+          // The pair's detector reads the mean of both duties. Above half, the upper code lies farther
+          // from half, so the lower is kept, and a tie keeps the lower as well.
+          if (pair_q) begin
+            pair_d = 1'b0;
+            finish = 1'b1;
+            result = both_below ? above_q : code_q;
+          end else begin
+            if (both_below) begin
+              have_below_d = 1'b1;
+              below_d      = code_q;
+            end
+            if (both_above) begin
+              have_above_d = 1'b1;
+              above_d      = code_q;
+            end
+
+            // A walk goes down until it has found a code below, then up from the start until it finds one
+            // above. The tie band lies between the two. Neighbouring bounds are compared once more,
+            // alternated, and a wider band ends on its centre, rounded down.
+            middle = 5'(({1'b0, below_d} + {1'b0, above_d}) >> 1);
+            result = middle;
+            if (have_below_d && have_above_d) begin
+              if (middle == below_d) begin
+                pair_d = 1'b1;
+                code_d = below_d;
+              end else begin
+                finish = 1'b1;
+              end
+            end else if (have_below_d) begin
+              if (upper == 5'd31) begin
+                fail_d  = DutyEnd;
+                state_d = Finish;
+              end else begin
+                code_d = upper + 5'd1;
+              end
+            end else begin
+              if (lower == 5'd0) begin
+                fail_d  = DutyEnd;
+                state_d = Finish;
+              end else begin
+                code_d = lower - 5'd1;
+              end
+            end
           end
 
-          // The tie band lies between the highest code below and the lowest code above, and the result
-          // is its centre, rounded down. A walk goes down until it has found a code below, then up from
-          // the start until it finds one above.
-          middle = 5'(({1'b0, below_d} + {1'b0, above_d}) >> 1);
-          if (have_below_d && have_above_d) begin
-            code_d  = middle;
+          if (finish) begin
+            code_d  = result;
             state_d = Finish;
-            if (middle == 5'd0 || middle == 5'd31) begin
+            if (result == 5'd0 || result == 5'd31) begin
               fail_d = DutyEnd;
-            end
-          end else if (have_below_d) begin
-            if (upper == 5'd31) begin
-              fail_d  = DutyEnd;
-              state_d = Finish;
-            end else begin
-              code_d = upper + 5'd1;
-            end
-          end else begin
-            if (lower == 5'd0) begin
-              fail_d  = DutyEnd;
-              state_d = Finish;
-            end else begin
-              code_d = lower - 5'd1;
             end
           end
         end
@@ -177,6 +204,7 @@ module wphy_duty
 
     if (timed_out && state_q != Idle && state_q != Finish) begin
       fail_d  = DutyTimeout;
+      pair_d  = 1'b0;
       state_d = Finish;
     end
   end
@@ -193,6 +221,7 @@ module wphy_duty
       have_above_q <= 1'b0;
       below_q      <= '0;
       above_q      <= '0;
+      pair_q       <= 1'b0;
       strobe_q     <= 1'b0;
       high_q       <= 1'b0;
       tick_q       <= '0;
@@ -209,6 +238,7 @@ module wphy_duty
       have_above_q <= have_above_d;
       below_q      <= below_d;
       above_q      <= above_d;
+      pair_q       <= pair_d;
       strobe_q     <= (state_d == Strobe);
       high_q       <= zq_high;
       tick_q       <= tick_d;
@@ -218,11 +248,24 @@ module wphy_duty
     end
   end
 
+  // PAIR ALTERNATION
+  // The trim changes on the falling edge, so the strobe on the rising edge comes half a cycle after each
+  // change, where the detector's ripple about the pair's mean crosses zero (under 0.02 of the step's
+  // detector swing for a 15 ns pole). The code is not gated by pair_q: after the pair it may show above_q
+  // until the next falling edge, which no rising edge sees.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      odd_n <= 1'b0;
+    end else begin
+      odd_n <= pair_q && !odd_n;
+    end
+  end
+
   // OUTPUTS
   assign busy      = (state_q != Idle);
   assign zq_swap   = swap_q;
   assign zq_strobe = strobe_q;
-  assign code      = code_q;
+  assign code      = odd_n ? above_q : code_q;
   assign done      = done_q;
   assign fail      = fail_q;
 

@@ -131,8 +131,43 @@ int main()
     std::vector<double> low;
     for (int code = 0; code < 32; ++code)
       low.push_back(18e-3 * (code - 9.6));
-    CHECK(duty_walk(low, 0) == 9);
+    CHECK(duty_walk(low, 0) == 10);
     CHECK(duty_walk(low, 25e-3) == 9);
+  });
+
+  check::run("duty walk to the nearer of two neighbouring codes", [] {
+    // 30 mV a code: zero at 16.4 is nearer 16, at 16.6 nearer 17, and the same two steps above 16
+    auto ramp = [](double zero) {
+      std::vector<double> volts;
+      for (int code = 0; code < 32; ++code)
+        volts.push_back(30e-3 * (code - zero));
+      return volts;
+    };
+    CHECK(duty_walk(ramp(16.4), 0) == 16);
+    CHECK(duty_walk(ramp(16.6), 0) == 17);
+    CHECK(duty_walk(ramp(11.4), 0) == 11);
+    CHECK(duty_walk(ramp(11.6), 0) == 12);
+
+    // Steps of the ss detector block run (-0.995, 0.029, 1.535 % at codes 15 to 17) at 43 mV a per cent,
+    // shifted so that code 16 is 0.95 % low and then 0.556 % low: the nearer code is 17, then 16.
+    const double ss[] = {-0.995, 0.029, 1.535};
+    for (const double start : {-0.95, -0.556}) {
+      std::vector<double> volts;
+      for (int code = 0; code < 32; ++code) {
+        const double pct = code < 15 ? -5.0 : code > 17 ? 5.0 : ss[code - 15] - ss[1] + start;
+        volts.push_back(43e-3 * pct);
+      }
+      CHECK(duty_walk(volts, 0) == (start < -0.7 ? 17 : 16));
+      CHECK(duty_walk(volts, 5e-3) == (start < -0.7 ? 17 : 16));
+    }
+
+    // 10 mV of offset: codes 16 (-30 mV) and 17 (+20 mV) decide, their mean of -5 mV ties, so 16 stays
+    std::vector<double> tie(32, 0.0);
+    for (int code = 0; code < 32; ++code)
+      tie[static_cast<std::size_t>(code)] = code <= 16 ? -30e-3 - 10e-3 * (16 - code) : 20e-3 + 10e-3 * (code - 17);
+    CHECK(duty_walk(tie, 10e-3) == 16);
+    CHECK(duty_walk(tie, -10e-3) == 16);
+    CHECK(duty_walk(tie, 0) == 17);
   });
 
   check::run("duty walk fails at a range end and on a stuck comparison", [] {
@@ -142,10 +177,14 @@ int main()
       v = -v;
     CHECK(duty_walk(high, 0) == -1);
     CHECK(duty_walk(dead, 1.0) == -1);
-    std::vector<double> edge;
-    for (int code = 0; code < 32; ++code)
-      edge.push_back(18e-3 * (code - 0.6));
+    // zero at 0.4 ends on code 0 and fails, at 0.6 it ends on code 1
+    std::vector<double> edge, inside;
+    for (int code = 0; code < 32; ++code) {
+      edge.push_back(18e-3 * (code - 0.4));
+      inside.push_back(18e-3 * (code - 0.6));
+    }
     CHECK(duty_walk(edge, 0) == -1);
+    CHECK(duty_walk(inside, 0) == 1);
     CHECK_ERROR(duty_walk(std::vector<double>(31, 0.0), 0), "32 codes");
   });
 

@@ -191,6 +191,39 @@ int main()
     CHECK_ERROR(detectors.output(2), "no detector 2");
   });
 
+  check::run("alternated pair ripples about its mean", [] {
+    // 30 mV between the readings, 15 ns, a change every 8 ns: the reading swings 3.908 mV either side of the
+    // mean and is 0.518 mV above it half a period after turning to the upper code.
+    CHECK_NEAR(pair_ripple_v(30e-3, 15e-9, 8e-9, 0), -3.908e-3, 2e-6);
+    CHECK_NEAR(pair_ripple_v(30e-3, 15e-9, 8e-9, 8e-9), 3.908e-3, 2e-6);
+    CHECK_NEAR(pair_ripple_v(30e-3, 15e-9, 8e-9, 4e-9), 0.518e-3, 2e-6);
+    CHECK_NEAR(pair_ripple_v(-30e-3, 15e-9, 8e-9, 4e-9), -0.518e-3, 2e-6);
+
+    // The same from the detector model stepped in quarter periods, both codes in both orders
+    DutyTable duty = good_table();
+    duty.det_offset_v = 0;
+    duty.det_tau_s = 15e-9;
+    const double lower = -0.4, upper = 0.4;
+    const double step_v = duty.det_v_per_pct * (upper - lower);
+    for (const bool upper_first : {true, false}) {
+      Detectors detectors(duty, 1);
+      detectors.settle({upper_first ? upper : lower});
+      for (int half = 0; half < 40; ++half) {
+        const bool on_upper = (half % 2 == 0) == upper_first;
+        for (int quarter = 0; quarter < 2; ++quarter)
+          detectors.advance({on_upper ? upper : lower}, 4e-9);
+      }
+      Detectors mid = detectors;
+      mid.advance({upper_first ? upper : lower}, 4e-9);
+      const double ripple = mid.output(0) - duty.det_v_per_pct * 0.5 * (upper + lower);
+      CHECK_NEAR(ripple, pair_ripple_v(upper_first ? step_v : -step_v, 15e-9, 8e-9, 4e-9), 1e-9);
+    }
+
+    CHECK_ERROR(pair_ripple_v(30e-3, 0, 8e-9, 4e-9), "time constant");
+    CHECK_ERROR(pair_ripple_v(30e-3, 15e-9, 8e-9, 9e-9), "time constant");
+    CHECK_ERROR(pair_ripple_v(std::nan(""), 15e-9, 8e-9, 4e-9), "time constant");
+  });
+
   check::run("comparator on the detector bus follows the swap", [] {
     CHECK(duty_high(0.010, false, 0) == 1);
     CHECK(duty_high(0.010, true, 0) == 0);

@@ -33,6 +33,14 @@ DET_V_PER_PCT = 0.036
 DET_OFFSET = 0.0
 DET_TAU = 100e-9
 
+# Main-path duty of the ss detector block run at every code, for the case whose neighbouring codes lie 1.0 to
+# 1.5 % apart. Its detector has the same run's gain and time constant and no offset.
+SS_DUTY = [-13.6026, -12.681, -12.025, -11.286, -10.727, -9.971, -9.329, -8.634, -7.435, -6.659, -5.916, -5.021,
+           -4.328, -3.26, -2.187, -0.995, 0.029, 1.535, 2.945, 3.948, 5.584, 5.76, 6.775, 7.034, 9.172, 8.759,
+           9.527, 9.403, 10.554, 10.421, 11.179, 11.6042]
+SS_DET_V_PER_PCT = 0.0429763
+SS_DET_TAU = 22.2899e-9
+
 # CLOCK
 # clock.keys puts the byte's error-free codes (10 to 21) mid-range. clock_wrap.keys moves the clock 18 codes
 # earlier, so that the same eye straddles code 0 and the centre of its run wraps past code 31. clock_skew.keys
@@ -126,6 +134,18 @@ def write_duty(folder):
                    % (DET_V_PER_PCT, DET_OFFSET, DET_OFFSET, DET_TAU))
 
 
+def write_duty_ss(folder):
+    with open(os.path.join(folder, "duty_ss.txt"), "w") as table:
+        table.write("# ss duty steps of the logic bench, written by make_tables.py\n")
+        table.write("code main_duty_pct clock_duty_pct\n")
+        for code, pct in enumerate(SS_DUTY):
+            table.write("%d %.4f %.4f\n" % (code, pct, pct))
+    with open(os.path.join(folder, "duty_ss.keys"), "w") as keys:
+        keys.write("# ss duty detector of the logic bench, written by make_tables.py\n")
+        keys.write("det_v_per_pct = %g\ndet_offset_v = 0\ndet_offset_clock_v = 0\ndet_tau_s = %g\n"
+                   % (SS_DET_V_PER_PCT, SS_DET_TAU))
+
+
 def write_sampler(folder):
     with open(os.path.join(folder, "sampler.keys"), "w") as keys:
         keys.write("# synthetic sampler of the logic bench, written by make_tables.py\n")
@@ -139,6 +159,7 @@ def main():
     write_legs(folder)
     write_sampler(folder)
     write_duty(folder)
+    write_duty_ss(folder)
     write_clock(folder, "clock.keys", CLK_RISE)
     write_clock(folder, "clock_wrap.keys", CLK_RISE - WRAP_SHIFT * PHASE_STEP)
     write_clock(folder, "clock_skew.keys", CLK_RISE, SKEW_CODES * PHASE_STEP)

@@ -84,14 +84,14 @@ In margin mode an active offset segment is held high on one side and low on the 
 
 A start in long mode runs these steps in order, each with its own time-out and fail code:
 
-1. Duty trims. Every lane sends the clock pattern with its segments parked, and the duty FSM walks each lane's main trim and then the clock path's trim from code 16 until its detector reads half, chopping the comparator.
+1. Duty trims. Every lane sends the clock pattern with its segments parked, and the duty FSM walks each lane's main trim and then the clock path's trim from code 16 until its detector reads half, chopping the comparator. When the walk ends between two neighbouring codes, the FSM alternates the trim between them and keeps the nearer one.
 2. ZQ pull-down, then pull-up, each a chopped 6-bit successive approximation against 200 Ω, keeping the mean code.
 3. FFE search in margin mode: every (pre, post) of the data set, each over the 32 phase codes and the 9 offset codes, scored by its error-free points, with the higher total error count breaking ties.
 4. The winner mapped to 16 segments and compared in long mode with its two nearest post settings.
 5. Clock trim: the even and odd samplers' error-free phase ranges are found apart, and the clock path's trim moves until their centres agree.
 6. Phase scan and centring: the byte's code is the centre of the overlap of all lanes' error-free ranges, modulo 32, and a last point runs at the trained codes.
 
-Short mode runs the duty trims, ZQ, the clock trim and steps 6 with pre 0 and post off. Margin and calibrate modes run the duty trims and ZQ. At 125 MHz a long-mode training takes 552,403 clk_word cycles, 4.42 ms (logic bench run logic_r2, case trained_byte), and a short-mode one about 198 µs (computed from the same steps). The FFE search dominates, at 63 latency candidates and S + W + 73 cycles a point.
+Short mode runs the duty trims, ZQ, the clock trim and steps 6 with pre 0 and post off. Margin and calibrate modes run the duty trims and ZQ. At 125 MHz a long-mode training takes 531,229 clk_word cycles, 4.25 ms (logic bench run h_d1/logic_final2, case trained_byte), and a short-mode one about 208 µs (computed from the same steps). The FFE search dominates, at 63 latency candidates and S + W + 73 cycles a point.
 
 ## Results
 
@@ -163,7 +163,7 @@ cursor_path is 34.23 × 24.12 µm (828.19 µm²). It has no DRC error in the kit
 
 ### Logic
 
-wphy_byte synthesises with Yosys to 14,943 sky130hd cells, 3,282 flops and 0.153 mm² with no latch (`make rtl`, which fails above 15,000 cells). The logic bench runs 23 cases around the model with no failure, and no output is unknown after reset in Icarus (run logic_s1). The byte goes through the kit's stock OpenROAD flow in CI (bench `flow`) with the slow and fast Liberty, a 5 % derate early and late, and the gearbox window of d against the forwarded ck250 (0.2 to 1.8 ns after its rise) timed with each corner alone.
+wphy_byte synthesises with Yosys to 14,764 sky130hd cells, 3,285 flops and 0.152 mm² with no latch (`make rtl`, which fails above 15,000 cells). The logic bench runs 25 cases around the model with no failure, and no output is unknown after reset in Icarus (run h_d1/logic_final2). The byte goes through the kit's stock OpenROAD flow in CI (bench `flow`) with the slow and fast Liberty, a 5 % derate early and late, and the gearbox window of d against the forwarded ck250 (0.2 to 1.8 ns after its rise) timed with each corner alone.
 
 | Figure | ss_100C_1v60 | ff_n40C_1v95 | Limit |
 |---|---|---|---|

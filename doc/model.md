@@ -65,11 +65,11 @@ Path k (lanes 0 to 7, the clock path 8) at trim code c has the duty error
 
 D_k(c) = D_table(c) + m_k
 
-in per cent of 1 ns, with D_table the main or clock column of `duty.txt` and m_k its mismatch draw (Assumptions). Its detector follows the duty it sees with the detector's own time constant τ = `det_tau_s`, one step a clk_word period:
+in per cent of 1 ns, with D_table the main or clock column of `duty.txt` and m_k its mismatch draw (Assumptions). Its detector follows the duty it sees with the detector's own time constant τ = `det_tau_s`, one step each half clk_word period:
 
-V_k ← V∞ + (V_k - V∞) exp(-8 ns / τ),  V∞ = G D_seen + V_off
+V_k ← V∞ + (V_k - V∞) exp(-4 ns / τ),  V∞ = G D_seen + V_off
 
-with G = `det_v_per_pct` and V_off = `det_offset_v` for a lane's main path, whose segments are parked in the duty step, or `det_offset_clock_v` for the clock path, which drives its live clock segments. A lane's detector sees D_k(c) while the last 32 bits on its line are the clock pattern with its ones in slots launched by rising ck1g edges, -D_k(c) with them on falling edges, and otherwise 100 (share of ones - 1/2), so it starts from a rail at reset and a lane that sent no clock pattern would read as one. The clock path always sends the clock pattern. With `duty_on` the comparator reads the bus: zq_high = [V + V_cmp > 0] with zq_swap 0 and [-V + V_cmp > 0] with zq_swap 1, V the detector that `duty_sel` names and V_cmp the ZQ comparator's own offset, since it is the same StrongARM. Every change of a trim moves its path's duty on the line at once.
+with G = `det_v_per_pct` and V_off = `det_offset_v` for a lane's main path, whose segments are parked in the duty step, or `det_offset_clock_v` for the clock path, which drives its live clock segments. A lane's detector sees D_k(c) while the last 32 bits on its line are the clock pattern with its ones in slots launched by rising ck1g edges, -D_k(c) with them on falling edges, and otherwise 100 (share of ones - 1/2), so it starts from a rail at reset and a lane that sent no clock pattern would read as one. The clock path always sends the clock pattern. With `duty_on` the comparator reads the bus: zq_high = [V + V_cmp > 0] with zq_swap 0 and [-V + V_cmp > 0] with zq_swap 1, V the detector that `duty_sel` names and V_cmp the ZQ comparator's own offset, since it is the same StrongARM. Every change of a trim moves its path's duty on the line at once. The half-period steps let the model follow a pair of neighbouring trims that the duty search alternates on the falling clk_word edge, with its ripple at the rising edge where the comparator is strobed.
 
 D_table is the delay of out's edge after a ck1g rise less that after a fall. Codes above 16 load gate_p and delay the launches from rising ck1g edges, codes below 16 load gate_n and delay those from falling edges, so a lane at shift s = D_k(c) - D_table(16) has its bits from rising edges launched max(s, 0) later and those from falling edges max(-s, 0) later, in units of 1 ns / 100. The clock pattern's far end falls after a rising ck1g edge, and the model's clock stream, 1 on even bits, rises there, so for the clock path the same shift s moves the stream's launches from falling edges, which make its falling crossings and time the odd samplers.
 
@@ -136,7 +136,7 @@ The model also makes these approximations:
 
 rx_word of clk_word edge w holds the 16 decisions of clock periods 8(w-2) to 8(w-2)+7 in time order, even sampler in the even bits. Two windows of delay keep every sample on bits already read from `d`. The logic's checker then finds a loop delay of 42 line bits at tt (LATENCY_n = 13), inside its window of 16 to 140. A parked clock leaves both samplers holding their last decisions.
 
-Registers are written with `reg_we` for one clk_word cycle (register map in the logic's README, repeated once in `model/harness.hpp` for the model and the logic bench). A read through `reg_rdata` takes two clk_word cycles, because the address and the read data are registered. STATUS, ERRORS_n and LATENCY_n are taken from the byte's own signals instead, with no clock (Verilator's public access to `status_word`, `errors` and `latency`), because the harness records them at point boundaries and several in one cycle. Training is started with CTRL = 0x0001, ZQ alone with CTRL = 0x0007 and DUTY[15] set, since `wphy_model zq` has no detectors, and STATUS is polled every 64 cycles. The harness reads `trim_main` and `trim_clock` after every clk_word edge and passes a changed code to its path's duty on the line and at its detector, and a run without a duty table stops if the logic moves a trim from 16.
+Registers are written with `reg_we` for one clk_word cycle (register map in the logic's README, repeated once in `model/harness.hpp` for the model and the logic bench). A read through `reg_rdata` takes two clk_word cycles, because the address and the read data are registered. STATUS, ERRORS_n and LATENCY_n are taken from the byte's own signals instead, with no clock (Verilator's public access to `status_word`, `errors` and `latency`), because the harness records them at point boundaries and several in one cycle. Training is started with CTRL = 0x0001, ZQ alone with CTRL = 0x0007 and DUTY[15] set, since `wphy_model zq` has no detectors, and STATUS is polled every 64 cycles. The harness reads `trim_main` and `trim_clock` after every rising and falling clk_word edge and passes a changed code to its path's duty on the line and at its detector, and a run without a duty table stops if the logic moves a trim from 16.
 
 ### Pattern tables
 

@@ -117,11 +117,27 @@ CTRL.start runs the sequence of the mode written with it. Every mode begins with
 
 ### Duty search
 
-`wphy_duty` walks the trim of one path from code 16, one code at a time. Each code gets two comparisons, zq_swap 0 and then 1, each after DUTY[7:0] settle cycles (a swap waits too, for the comparator inputs), so a code costs 2 (settle + 3) cycles: settle, strobe, a cycle in which the decision is registered at the zq_high input, and the decision itself. With above = zq_high ^ zq_swap, a code is above half when both say above, below half when both say below, and a tie otherwise, because the comparator's offset is then larger than the detector's signal. The walk goes down from 16 until it finds a code below half, and then, unless it has already passed a code above half, up from 17 until it finds one. The result is the floor of the mean of the highest code below and the lowest code above, which is the centre of the tie band: the code at which the detector reads half once the comparator's offset is taken out. A walk that must step past 0 or 31, or a result of 0 or 31, fails.
+`wphy_duty` walks the trim of one path from code 16, one code at a time. Each code gets two comparisons, zq_swap 0 and then 1, each after DUTY[7:0] settle cycles (a swap waits too, for the comparator inputs), so a code costs 2 (settle + 3) cycles: settle, strobe, a cycle in which the decision is registered at the zq_high input, and the decision itself. With above = zq_high ^ zq_swap, a code is above half when both say above, below half when both say below, and a tie otherwise, because the comparator's offset is then larger than the detector's signal. The walk goes down from 16 until it finds a code below half, and then, unless it has already passed a code above half, up from 17 until it finds one. The tie band lies between the highest code below and the lowest code above. A walk that must step past 0 or 31, or a result of 0 or 31, fails.
+
+| Walk ends with | Then | Result |
+|---|---|---|
+| the highest code below and the lowest above two or more codes apart | nothing | the floor of their mean, the centre of the tie band |
+| the two codes neighbours (above = below + 1) | one more chopped comparison with the trim alternating between them | lower code if the pair reads above half or ties, upper code if it reads below half |
+
+When the two codes are neighbours, the trim alternates between them on every cycle for the settle time and for the swap that follows, so the detector's RC average settles to the mean of their two duties, and the pair costs one more comparison. If the mean is above half, the upper code lies farther from half, so the lower one is kept. Otherwise the upper one is kept. A pair whose two chopped decisions disagree keeps the lower code, as a single code's tie would. The `code` output alternates during the pair, and `trim_main` or `trim_clock` follows it while the path is searched.
+
+The alternation changes the trim on the falling clock edge (flop `odd_n`), so every strobe, on a rising edge, comes half a cycle after a change. The detector's ripple about the pair's mean is largest at a change and crosses zero near the middle of the cycle. For a first-order detector of time constant τ switched every T = 8 ns, with ΔV between the two codes' readings, the reading half a cycle after a change to the upper code sits about ΔV (T/2τ)² / 4 above the mean. That bias moves the point at which the pair's decision flips, so the result can be the farther code by up to that much. With the detector block runs' time constants and the steps next to code 16 (`pair_ripple_v` in the model):
+
+| Corner | τ | ΔV (step) | Bias half a cycle after a change | Bias at a change (strobe on the same edge) |
+|---|---|---|---|---|
+| tt | 15.2 ns | 31.7 mV (0.86 %) | 0.53 mV, 0.014 % | 4.07 mV, 0.110 % |
+| ss | 22.3 ns | 64.7 mV (1.51 %) | 0.51 mV, 0.012 % | 5.75 mV, 0.134 % |
+
+A strobe on the changing edge would leave up to 0.54 % at tt, over the duty loop's ±0.5 %. On transistors the duty_loop bench read 1.7 to 2.1 mV at tt, about 0.05 % (note "Duty loop on transistors"). The pair's two strobes are settle + 3 cycles apart, so at an even count both see the same code's half-cycle and the bias shifts the decision, and at an odd count it acts as an offset that the chop turns into a tie.
 
 We chose a walk over a successive approximation for three reasons. A walk moves the detector's RC average by one trim step at a time, so the settle time is set by a step of about 0.5 % rather than by an 8-code jump. Mismatch leaves most paths within a few codes of 16 (sigma 1.37 %, under three codes), where a walk tries two to four codes against the five trials of a successive approximation. And the chop's tie band has a natural place in a walk, at its centre, while a successive approximation would have to guess a direction for every tied trial. A comparator stuck at one level ties every code and walks to code 0, and a detector stuck high or low walks to an end, so both fail by name.
 
-Without a tie band the result is the highest code below half, which leaves between 0 and one step of duty too low, half a step on average. The clock trim takes out the part of this that the lanes share.
+Without a tie band the result is the nearer of the two codes, which leaves at most half a step and the ripple's bias: 0.44 % at tt and 0.77 % at ss next to code 16. Half of the 1.51 % step at ss is itself beyond ±0.5 %, so the search cannot hold that at ss with the present trim steps, and the duty loop's row is judged at tt only. The clock trim takes out the part of the residual that the lanes share.
 
 ### Clock trim
 
@@ -137,11 +153,11 @@ ZQ compares take settle + 3 cycles (the strobe is high for one cycle, zq_high is
 
 | Mode | Cycles at reset settings | Of which | Time at 125 MHz |
 |---|---|---|---|
-| long | 552,403 | duty 5,912, ZQ 181, search 503,262, comparison 9,381, clock 29,840 (four passes), scan 3,115, centring and last point 710 | 4.42 ms |
-| short | about 24,800 | duty 5,912, ZQ 181, clock about 14,900 (two passes), scan and centring about 3,800 | about 198 µs |
-| calibrate, margin | about 6,100 | duty 5,912, ZQ 181 | 49 µs |
+| long | 531,229 | duty 7,118, ZQ 181, search 503,262, comparison 9,381, clock 7,460 (one pass), scan 3,115, centring and last point 710 | 4.25 ms |
+| short | about 26,000 | duty 7,118, ZQ 181, clock about 14,900 (two passes), scan and centring about 3,800 | about 208 µs |
+| calibrate, margin | about 7,300 | duty 7,118, ZQ 181 | 58 µs |
 
-The long-mode figures were measured from the CTRL write to done in a Verilator run of the byte on the logic bench's synthetic tables with the model's mismatch draws (case trained_byte). The short and calibrate rows are computed from those steps. The duty step tries 2 to 12 codes a path at 134 cycles each, after a lead-in of 256 cycles. The reset FFE time-out (4,096 units, 1,048,576 cycles) covers steps 3 and 4 about twice over, and so still covers BITS_PER_POINT up to about 1,800. The phase time-out (64 units) covers steps 5 and 6 about four times over, and the clock time-out (192 units) four passes 1.6 times. The duty time-out (16 units) covers the longest healthy walk, 17 codes, 1.8 times at the reset settle, and must be raised with DUTY[7:0].
+The long-mode figures were measured from the CTRL write to done in a Verilator run of the byte on the logic bench's synthetic tables with the model's mismatch draws (case trained_byte). The short and calibrate rows are computed from those steps. The duty step tries 2 to 12 codes a path at 134 cycles each, and 134 cycles more when the walk ends on neighbours, after a lead-in of 256 cycles. With the nearer codes the clock path starts closer to its trained trim, and the nominal training's clock step needs one pass instead of four. The reset FFE time-out (4,096 units, 1,048,576 cycles) covers steps 3 and 4 about twice over, and so still covers BITS_PER_POINT up to about 1,800. The phase time-out (64 units) covers steps 5 and 6 about four times over, and the clock time-out (192 units) four passes 1.6 times. The duty time-out (16 units) covers the longest healthy walk, 17 codes and a pair, 1.7 times at the reset settle, and must be raised with DUTY[7:0].
 
 ## Fail codes
 
@@ -168,14 +184,14 @@ Only pu, pd and the duty trims fail at an end of their range, and the clock trim
 
 ## The duty FSM alone
 
-`wphy_duty` is also instantiated on its own in the duty detector's closed loop, compiled after `wphy_pkg.sv`. Its ports are clk, rst_n, start (one-cycle pulse), settle[7:0], timeout[15:0] (units of 256 cycles for the whole search, 0 = no limit), zq_high, zq_swap, zq_strobe, code[4:0], busy, done and fail[2:0] (0 none, 1 an end of the range, 2 time-out). The strobe timing is that of `wphy_zq`. The code holds the result after done, and done stays set until the next start.
+`wphy_duty` is also instantiated on its own in the duty detector's closed loop, compiled after `wphy_pkg.sv`. Its ports are clk, rst_n, start (one-cycle pulse), settle[7:0], timeout[15:0] (units of 256 cycles for the whole search, 0 = no limit), zq_high, zq_swap, zq_strobe, code[4:0], busy, done and fail[2:0] (0 none, 1 an end of the range, 2 time-out). The strobe timing is that of `wphy_zq`. During a pair the code alternates on the falling clock edge, and it holds the result after done. Done stays set until the next start.
 
 ## Checks
 
 | Check | Command | Result |
 |---|---|---|
 | lint | `make rtl` (`verilator --lint-only -Wall`) | no warning |
-| synthesis | `make rtl` (Yosys with read_slang to sky130_fd_sc_hd tt, flattened, netlist and log in build/rtl/) | 14,943 cells, 3,282 flops, 0.153 mm², no latch; fails above 15,000 cells |
+| synthesis | `make rtl` (Yosys with read_slang to sky130_fd_sc_hd tt, flattened, netlist and log in build/rtl/) | 14,764 cells, 3,285 flops, 0.152 mm², no latch; fails above 15,000 cells |
 | place and route | `make flow` or bench `flow` (the kit's stock OpenROAD flow, `flow/`) | route and antenna violations, setup and hold slack at ss and ff with the gearbox window, derate; what is not met yet stands in `signoff/pending` |
 | reset | `bash benches/reset.sh FOLDER` (Icarus, tests/logic/reset_tb.sv) | reset_unknown_outputs = 0 |
 
@@ -195,5 +211,16 @@ The synthesis fails on any latch cell and on any combinational loop (`check -ass
 - Under override every code comes from the registers, and start is ignored, because training needs the outputs.
 - The duty and ZQ searches register the comparator's decision before they use it, so the zq_high port reaches one flop and no adder (setup at ss was missed by 0.60 ns on that path in the flow); a comparison takes one cycle more.
 - Read data is registered, so a read takes one clk_word cycle and reg_addr to reg_rdata is no longer a path through the block.
+- A duty search that ends on two neighbouring codes compares them once more, alternated, and keeps the nearer code, where it kept the lower one. That left up to a whole trim step (0.86 % at tt and 1.51 % at ss next to code 16) against the duty loop's ±0.5 %. The figures are below.
 - The byte forwards ck250, launched from clk_ser flops, so the gearbox window is held against the edge that reaches the slice and the clock tree's insertion delay cancels.
 - The checker tries one latency candidate a cycle from each lane's PRBS7 state, under one sequencer for all lanes, instead of eight candidates a cycle from a 160-bit history. A point takes 60 cycles more, and training about 2.5 times as long. The clock time-out's reset value went from 64 to 128 units to cover three clock passes, and then to 192 units when the passes went from three to four (note "Clock trim passes").
+
+| Nearer-code search | Before | After |
+|---|---|---|
+| wphy_duty synthesised alone (tt Liberty) | 368 cells, 59 flops | 421 cells, 62 flops |
+| wphy_byte, `make rtl` | 14,943 cells, 3,282 flops, 153,013 µm² | 14,764 cells, 3,285 flops, 152,250 µm² |
+| falling-edge flops in wphy_duty | none | `odd_n` |
+| logic bench, nominal duty step and clock step (cycles) | 5,912 and 29,840 | 7,118 and 7,460 |
+| logic bench, worst lane's duty after its trim | -0.465 % | -0.235 % |
+
+The byte's count fell although wphy_duty grew by 53 cells, because abc maps the flattened byte differently after any change. The falling-edge flop reaches the outputs `trim_main` and `trim_clock`, which the SDC leaves untimed as static, and the byte's trim registers on a half-cycle path.

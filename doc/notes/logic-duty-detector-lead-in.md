@@ -13,3 +13,7 @@ A settle time sized for one trim step is too short for a swing from the rail, an
 ## Fix
 
 The duty step waits four settle times of clock pattern on every lane before its first search (256 cycles at the reset settle, 20 time constants). The model now settles each detector at reset on what its line sends, which is no clock pattern. With both, the case trims lane 0 to code 15 (model, run /work/runs/dutylogic/lb5).
+
+## The case under the nearer-code search
+
+Once the duty search kept the nearer of two neighbouring codes, lane 0 at 0.15 % high gave code 16 from the settled detector as well as from the rail, so the case failed its own premise and no longer told the two apart (run /work/runs/h_d1/logic_after, failures = 1). Lane 0 now sits 0.275 % high at code 16. The settled walk ends on the pair of 15 and 16, whose mean is 0.025 % high, and keeps 15, while a walk misled by the rail ends on the pair of 16 and 17 and keeps 16.
