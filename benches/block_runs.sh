@@ -96,6 +96,11 @@ kit_buffers() {
 idle_near() { printf 'R%sp %sp mid 50\nR%sn %sn mid 50\nX%sp %sp vtx 0 io_pad\nX%sn %sn vtx 0 io_pad\n' "$1" "$2" "$1" "$2" "$1" "$2" "$1" "$2"; }
 # A receiving end: pads and rx_term
 far_load() { printf 'X%sp %sp vrx 0 io_pad\nX%sn %sn vrx 0 io_pad\nX%st %sp %sn 0 rx_term\n' "$1" "$2" "$1" "$2" "$1" "$2" "$2"; }
+# A bench aggressor's end: pads on the bench supply, and rx_term when asked
+aggressor_end() {
+  printf 'X%sp %s vbench 0 io_pad\nX%sn %s vbench 0 io_pad\n' "$1" "$2" "$1" "$3"
+  [ -z "$4" ] || printf 'X%st %s %s 0 rx_term\n' "$1" "$2" "$3"
+}
 # Both samplers in reset, clocks tied low, as the data pair's load between decisions
 sampler_load() { printf 'X%se %sp %sn 0 %s_ep %s_en vrx 0 strongarm\nX%so %sp %sn 0 %s_op %s_on vrx 0 strongarm\n' \
   "$1" "$2" "$2" "$1" "$1" "$1" "$2" "$2" "$1" "$1"; }
@@ -295,13 +300,13 @@ run_aggressor() {
         esac
       done
       echo "Xchannel_$copy$near$far chan_$ladder"
-      # Aggressor ends as the lane has them: 50 ohm a side at both ends, 20 pF at the far centre.
+      # Aggressor ends as the lane has them: 50 ohm sources, pads at both ends, rx_term at the far end
       printf 'Ra%sp a%sp_src a%sp 50\nRa%sn a%sn_src a%sn 50\n' "$copy" "$copy" "$copy" "$copy" "$copy" "$copy"
       printf 'Rs%sp s%sp 0 50\nRs%sn s%sn vbench 50\n' "$copy" "$copy" "$copy" "$copy"
-      printf 'Rta%sp a%sp_far ta%s 50\nRta%sn a%sn_far ta%s 50\nCta%s ta%s 0 20p\n' \
-        "$copy" "$copy" "$copy" "$copy" "$copy" "$copy" "$copy" "$copy"
-      printf 'Rts%sp s%sp_far ts%s 50\nRts%sn s%sn_far ts%s 50\nCts%s ts%s 0 20p\n' \
-        "$copy" "$copy" "$copy" "$copy" "$copy" "$copy" "$copy" "$copy"
+      aggressor_end "near_a$copy" "a${copy}p" "a${copy}n" ""
+      aggressor_end "near_s$copy" "s${copy}p" "s${copy}n" ""
+      aggressor_end "far_a$copy" "a${copy}p_far" "a${copy}n_far" term
+      aggressor_end "far_s$copy" "s${copy}p_far" "s${copy}n_far" term
       idle_near "dqnear$copy" "dq${copy}_near"
       idle_near "cknear$copy" "ck${copy}_near"
       far_load "dqfar$copy" "dq$copy"

@@ -53,21 +53,26 @@ Rd7 d7_src d7_in 50
 Xbd7 d7_in 0 0 vbench vbench d7 sky130_fd_sc_hd__buf_4
 
 * AGGRESSOR DRIVERS, 50 OHM A SIDE, 60 PS EDGES
+* The aggressor pads sit on the bench supply, so their diode current stays out of energy_pj_per_bit.
 Ra1p agg1p_src a1p 50
 Ra1n agg1n_src a1n 50
 Ra2p agg2p_src a2p 50
 Ra2n agg2n_src a2n 50
+Xpad1p a1p vbench 0 io_pad
+Xpad1n a1n vbench 0 io_pad
+Xpad2p a2p vbench 0 io_pad
+Xpad2n a2n vbench 0 io_pad
 
 * CHANNEL: AGGRESSOR, DQ, AGGRESSOR, CLOCK
 Xchannel a1p a1n txp txn a2p a2n ckp_tx ckn_tx a1p_far a1n_far dqp dqn a2p_far a2n_far ckp ckn chan_long4
 
 * AGGRESSOR RECEIVERS
-Rt1p a1p_far t1 50
-Rt1n a1n_far t1 50
-Ct1 t1 0 20p
-Rt2p a2p_far t2 50
-Rt2n a2n_far t2 50
-Ct2 t2 0 20p
+Xpadf1p a1p_far vbench 0 io_pad
+Xpadf1n a1n_far vbench 0 io_pad
+Xterm1 a1p_far a1n_far 0 rx_term
+Xpadf2p a2p_far vbench 0 io_pad
+Xpadf2n a2n_far vbench 0 io_pad
+Xterm2 a2p_far a2n_far 0 rx_term
 
 * DRAM END
 Xdram dqp dqn ckp ckn q_even q_odd clk clkb vrx 0 dram_end
