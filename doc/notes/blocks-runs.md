@@ -14,7 +14,7 @@ The script runs from the project root inside a command bench. It reads `$SIGNOFF
 | edges | `benches/blocks/edges.sp` | word bits and bench clocks as in the lane, tx_front, all sixteen segments on the main cursor as one tx_segment (legs=16), pads, the ladder, far ends in pads, rx_term and both samplers in reset, idle pairs in 50 Ω to mid-rail with pads | edges.txt, edges.keys |
 | clock | `benches/blocks/clock.sp` | phase code 0 through 50 Ω and clkbuf_8, the clock cursor_path, 16 clock legs, pads, the four-pair ladder, dram_end | clock.keys |
 | sampler | `benches/blocks/sampler.sp` | dram_end, its clock pads driven at 0.3 V differential through 50 Ω, a data step through 50 Ω that slips against the clock | sampler.keys |
-| aggressor | `benches/blocks/aggressor.sp` | two copies of the four-pair ladder, one bench aggressor (50 Ω a side, 60 ps edge, vdd a side) stepping on pair 1 in one and on pair 3 in the other, DQ and clock pairs idle | aggressor.txt, aggressor.keys |
+| aggressor | `benches/blocks/aggressor.sp` | two copies of the four-pair ladder, one bench aggressor (50 Ω a side, 60 ps edge, vdd a side) stepping on pair 1 in one and on pair 3 in the other, the quiet aggressor held through 50 Ω, both aggressor pairs with pads at each end and rx_term at the far end, DQ and clock pairs idle | aggressor.txt, aggressor.keys |
 
 The formats are those of the interface between the blocks: tables with one header line and rows in SI units, key files of `name = number`, comments after `#`.
 

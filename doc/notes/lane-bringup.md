@@ -1,6 +1,6 @@
 # Lane bring-up
 
-The lane bench runs the slice on transistors: word bits and bench clocks through 50 Ω and kit buffers, the serialiser, the three cursor paths, the 16 segments of seg_drv and sst_leg per side, the forwarded clock, pads, the long four-pair channel with both aggressors switching, and the DRAM end with its termination, clock receiver and two StrongARM samplers. All figures here are from the schematic.
+The lane bench runs the slice on transistors: word bits and bench clocks through 50 Ω and kit buffers, the serialiser, the three cursor paths, the 16 segments of seg_drv and sst_leg per side, the forwarded clock, pads, the long four-pair channel with both aggressors switching (50 Ω sources, pads at both ends and rx_term at the far end, all on the bench supply), and the DRAM end with its termination, clock receiver and two StrongARM samplers. All figures here are from the schematic.
 
 ## Stand-ins first, then one block at a time
 
