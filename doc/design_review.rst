@@ -393,11 +393,29 @@ this list's earlier rows.
      - The bench parks the segments and holds the legs at the reset codes (note "Duty detector at the
        product's state").
      - Row duty_detector_offset at every corner.
+   * - D5
+     - The aggressor pairs ended in ideal 50 Ω and 20 pF at both ends, with no io_pad, while the channel has
+       200 fF a pad at each end.
+     - minor
+     - io_pad at both ends of each aggressor wire and rx_term at the far end, in lane.sp, lane_short.sp and
+       the aggressor block run alike. The pads slow the aggressors by 8 to 19 ps, which their launch delay
+       absorbs, so aggressor_alignment moved by at most 1.2 ps (note "Pads on the aggressor pairs").
+     - Rows aggressor_alignment and short_aggressor_alignment at every corner.
    * - D7
      - chop_switch reached 39.9 kΩ and 23.8 ns at ss, 1.71 V and -40 °C against 10 kΩ and 3 ns.
      - minor
      - Low-threshold gates, with the cold crossing as rows of the chop bench.
      - Rows chop_on_resistance_cold and chop_settling_cold (passives bench).
+   * - D8
+     - The DRAM clock's rising edges in the lanes showed 66, 109 and 41 ps of time interval error peak to
+       peak at tt, ss and ff against 25 ps budgeted for crosstalk on the forwarded clock.
+     - serious
+     - Not cut yet. lane_measure now prints the clock's time interval error, for the transistors and for
+       the model's wave alike. At tt it reads 67.5 ps, 1.7 ps with both aggressors held quiet and 1.8 ps
+       with only the clock's neighbour held, so the neighbour's crosstalk is the whole of it. Spacing or a
+       guard between the clock pair and its neighbour, or a clock crossing moved half a UI from the data
+       transitions, would cut it (note "Forwarded-clock jitter").
+     - Figures clock_tie_pp_ps and model_clock_tie_pp_ps of the lane benches; test_meas_lane.
    * - M2
      - The model bench passed no duty spread, so every corner assumed 1.18 % RX error and 1.37 % TX sigma
        from mismatch runs of older circuits at tt.
@@ -412,8 +430,9 @@ this list's earlier rows.
      - minor
      - A statistical eye from each stream's cursor distributions with independent bits, the clock
        neighbour's largest cursors held pattern by pattern (note "Statistical eye of the model"). The
-       margin at tt fell from 0.367 to 0.270 UI, below the 0.3 UI row, which stands in
-       ``signoff/pending``.
+       margin at tt fell from 0.367 to 0.270 UI. Training's FFE ties then went to the lower total, which
+       picked the setting with the wider tails; they now go to the higher total (note "FFE ties on the
+       statistical eye").
      - test_model_stateye (enumeration of all 2^10 patterns of a short pulse), row timing_margin.
    * - M4
      - An eye edge that never reached 1e-12 inside ±0.6 UI was returned as the scan limit and printed as a

@@ -36,7 +36,7 @@ The before figures are the committed deck, run on the same corner files (runs be
 
 On the real bus the deliberate offset is gone. At tt the two chop states flip at -0.42 and +1.02 mV, so comparator_offset_mv reads -0.72 mV (-0.82 mV at ss and -1.83 mV at ff) and the row duty_chop_offset_applied (at least 5 mV) is missed at every corner. The chopped threshold and the wrong decisions hold, but with no offset to cancel they show only that the bus and the comparator agree. A narrower input device also has less gate capacitance. When the strobe rises, both inputs dip through the input pair's gate capacitance behind the three chop gates and the bus (note "ZQ comparator kickback" gives 5 to 100 mV of dip), and the + input now dips about 14 % less. That difference is of the size of the 11.5 mV that the narrower device costs, and of the opposite sign, so the offset cancels itself. The bus also moves by a few millivolts where the decisions change, which is the kickback that the old deck's ideal sources hid.
 
-Because it would have missed duty_chop_offset_applied at every corner and doubled the bench's CPU, that version was not taken, and the committed chop deck still drives the bus from ideal sources (D3 stays open). The offset should come from a part of the comparator that leaves the input capacitance matched, for example a kit capacitor on one drain node or a width mismatch in one latch device, sized by the standalone deck in dev_offset and then checked on the bus. That is the next attempt.
+Because it would have missed duty_chop_offset_applied at every corner and doubled the bench's CPU, that version was not taken, and the committed chop deck still drives the bus from ideal sources (D3 stays open). The offset should come from a part of the comparator that leaves the input capacitance matched, for example a kit capacitor on one drain node or a width mismatch in one latch device, sized by the standalone deck in dev_offset and then checked on the bus. The second attempt below did that.
 
 ### Behavioural clock in that version
 
@@ -45,3 +45,21 @@ The first version of the deck made ck1g from a behavioural source, a triangle co
 ### CPU of that version
 
 The chop deck simulated about 430 devices for 498 ns where the committed one has about 100 behind ideal sources, and took 551 to 746 CPU s a corner against 6 to 8. The detector deck takes 457 to 556 CPU s a corner at the product's state (479 to 564 before).
+
+## Chopped comparator on the real bus, second attempt, not taken
+
+The second version ran the product's cells from ck1g to the decision: ck1g through 50 Ω and the detector deck's buffer, the clock-pattern cursor_path on its parked 16-leg loads, its duty_det, and zq_cal on the detector's bus with duty_on high. The offset came from a bench copy of the strongarm with the gate of a kit nfet (W 0.42 µm, L 0.3 µm) added on drain_p, so the input devices and their gate capacitance stayed as in the product. Alone, with ideal inputs, the copy flips at +12, +11 and +13 mV at tt, ss and ff. The bus was stepped by a second kit nfet (W 1 µm) leaking the buffer's first stage, placed by a 52 ns calibration of out's duty against its gate and two 75 ns probe runs of the real bus, and then ramped in 15 steps of 32 ns with one decision of each chop state per step.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| comparator_offset_mv (mV) | ≥ 5 | 9.97 | 8.07 | 14.02 |
+| chopped_threshold_mv (mV) | ±2 | -0.55 | -1.00 | -8.04 (missed) |
+| chop_wrong_decisions | 0 | 0 | 0 | 0 |
+| chop deck CPU (s) | | 776 | 500 | 884 |
+
+The figures are from `signoff sim` of bench `duty_det` on that deck (runs h_d23/after3_tt, h_d23/after2_ss and h_d23/after4_ff, extracted cursor_path and schematic cells). On the real bus the drain load's offset holds, and at tt and ss the chop cancels it to within 1 mV. At ff the ramp overshot the band where the two chop states disagree: swap 1 read below at -33.4 mV and above at -10.7 mV on its first two decisions, so its threshold came from a bracket 23 mV wide. Taken from each state's last transition the chopped threshold is near -2.5 mV, still outside the row.
+
+The probe runs show why the ramp is hard to place. With a decision every 16 ns the comparator's kickback held the real bus 28 mV below the detector deck's line at tt, and at ss and ff the skew moved the bus by only 0.52 and 0.27 of what the line predicts, because the pumped charge depends on the decisions and pulls the bus towards the disagreeing band. The FSM strobes every 48 ns at a settle of three cycles, a third as often.
+
+That version was not taken, because it misses duty_chop_threshold at ff and costs 500 to 900 CPU s a corner against 7 to 10 for the committed deck, while CI is already over its CPU budget. The committed chop deck still drives the bus from ideal sources, and D3 stays open in `signoff/pending`. A third attempt should strobe at the FSM's own 48 ns cadence and place the ramp from more probe points.
+
