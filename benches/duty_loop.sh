@@ -25,8 +25,8 @@ codes=$((10#${codes%%.*}))
 
 # CASES
 # nominal drives ck1g from a source high 450 ps of the period plus its edges. low holds the source high
-# 4.5 ps shorter. out is high while ck1g is low, so out is then near -0.8 % at code 16 and +0.15 % at
-# code 17 at tt, where the lower of two neighbouring codes is the farther one.
+# 4.5 ps shorter. out is high while ck1g is low, so out is then -0.77 % at code 16 at tt, where the lower
+# of two neighbouring codes can be the farther one.
 cases=(nominal low)
 declare -A ck1g_high=([nominal]=0.45e-9 [low]=0.4455e-9)
 

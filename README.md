@@ -64,7 +64,7 @@ CPU of the command benches at each corner, user and system time (schematic with 
 | model | the same with the duty mismatch run (runs h_m2/model_*) | 1,121 s | 1,081 s | 1,376 s |
 | margin | legs run and the offset walk (runs margin/*) | 177 s | 131 s | 185 s |
 | duty_det | detector and chopped comparator (run me/dutycfg) | 532 s | 515 s | 579 s |
-| duty_loop | closed loop at tt only, two cases side by side (run h_d1/loop_final_tt) | 2,746 s | | |
+| duty_loop | closed loop at tt only, two cases side by side (run h_d1/loop_final2_tt) | 2,360 s | | |
 | zq | closed loop and the side's impedance (run me/zq_tt) | 20 s | | |
 
 Block runs take 300 to 500 s for the edges run alone against the two minutes budgeted for each (pending item block_run_cpu), and lane_short takes about 65 CPU minutes for its three corners against 25 (pending item lane_short_cpu).

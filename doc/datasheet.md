@@ -153,7 +153,7 @@ Limits: 120 mV each way and no reversal. At the odd codes the common mode stays 
 | duty detector gain | 36.9 mV/% | 35.2 mV/% | 38.8 mV/% | extracted cursor_path, duty_det bench (me/dutycfg) |
 | duty detector offset | -0.56 mV | -8.05 mV | +4.76 mV | extracted cursor_path, duty_det bench with the segments parked and the legs at the reset codes (runs final_tt, final_ss and final_ff of note "Duty detector at the product's state", and duty_det_r1_ss) |
 | chopped comparator threshold, 11 mV offset applied | -1 mV | -1 mV | +1 mV | same |
-| closed duty loop on transistors: code, residual | 17, -0.39 % | | | extracted cursor_path, duty_loop bench at tt only (me/dutycfg) |
+| closed duty loop on transistors: code, residual | 17, -0.31 %, and 17, +0.18 % from -0.77 % on code 16 | | | extracted cursor_path, duty_loop bench at tt only (h_d1/loop_final2_tt) |
 
 Limits: 45 to 55 Ω after ZQ; the detector and loop rows are the project's own (gain 30 mV/% or more, offset within ±10 mV, residual within ±0.5 %).
 

@@ -52,12 +52,15 @@ Closed loop on transistors at tt (cursor_path extracted, the other blocks schema
 | Case, run | Codes decided | Code 16 | End | Residual | CPU |
 |---|---|---|---|---|---|
 | nominal, before (run /work/runs/h_d1/loop_before_tt) | 16 below, 17 below, 18 above | | 17, floor of 17 and 18 | -0.31 % | 673 s |
-| nominal, after (run /work/runs/h_d1/loop_final_tt) | 16 below, 17 below, 18 above, pair 17 and 18 above | -1.255 % | 17 | -0.315 % | 1,403 s |
+| nominal, after (run /work/runs/h_d1/loop_final2_tt) | 16 below, 17 below, 18 above, pair 17 and 18 above | -1.25 % | 17 | -0.31 % | 1,332 s |
 | low at -1.76 % on code 16 (run /work/runs/h_d1/loop_final_tt) | 16 below, 17 below, 18 tie, 19 above | -1.756 % | 18, centre of 17 to 19 | +0.05 % | 1,343 s |
+| low, after (run /work/runs/h_d1/loop_final2_tt) | 16 below, 17 tie, 18 above | -0.767 % | 17, centre of 16 to 18 | +0.18 % | 1,027 s |
 
-The two cases ran side by side. The script of the before run stopped after ngspice had finished, because the bench was edited while it ran, so its figures are read from its ngspice log.
+The two cases ran side by side, 2,360 CPU s together in the final run. The script of the before run stopped after ngspice had finished, because the bench was edited while it ran, so its figures are read from its ngspice log.
 
-In the nominal case the pair's strobes read the detector 1.69 and 2.06 mV below the pair's mean (second difference), against 0.53 mV for the first-order model. That is about 0.05 % of duty, and with it the worst residual at tt would be about 0.49 %. We have not separated the causes. The detector has a second pole and the trim reaches the path through kit buffers, and either moves the ripple's zero crossing away from the half cycle.
+In case low code 17 tied, so the walk ended on the centre of the tie band and took no pair. The earlier rule would have ended there too, and the case shows the residual within ±0.5 % from -0.77 %, not the pair itself. The pair ran on transistors in the nominal case, which ends on the nearer code 17 as before.
+
+In the nominal case (run /work/runs/h_d1/loop_final2_tt) the pair's strobes read the detector 1.69 and 2.06 mV below the pair's mean (second difference), against 0.53 mV for the first-order model. That is about 0.05 % of duty, and with it the worst residual at tt would be about 0.49 %. We have not separated the causes. The detector has a second pole and the trim reaches the path through kit buffers, and either moves the ripple's zero crossing away from the half cycle.
 
 The logic bench on the synthetic tables (model, runs /work/runs/h_d1/logic_before and /work/runs/h_d1/logic_final2):
 
