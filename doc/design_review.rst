@@ -383,7 +383,9 @@ this list's earlier rows.
      - serious
      - Neighbouring bounds get one more chopped comparison with the trim alternated between them, and the
        nearer code is kept. The alternation changes on the falling clock edge, so the strobe sees the
-       detector half a cycle after a change (note "Duty loop on transistors").
+       detector half a cycle after a change (note "Duty loop on transistors"). At ss half of the first
+       step is 0.755 %, so the nearer code alone can leave more than 0.5 % there; a finer step stands in
+       ``signoff/pending``.
      - Case duty_nearer_code_ss of the logic bench, case low of the duty_loop bench (row
        duty_loop_residual), test_logic_reference and test_model_duty.
    * - D4
