@@ -23,7 +23,7 @@ The datasheet gives every result with its run and its source. In short, on trans
 | short mode, errors / bits, eye height at the pad (same run) | 0 / 130, 707.8 mV | 0 / 132, 621.2 mV | 0 / 130, 729.3 mV | 0, 200 mV |
 | short mode, energy (same run) | 18.08 pJ/bit | 16.24 | 20.05 | 20 at tt, stretch |
 | margining offset, largest positive / negative (runs margin/*) | 218.1 / 218.1 mV | 223.0 / 223.1 mV | 209.7 / 209.7 mV | 120 mV, no reversal |
-| byte on the model, lanes trained, timing margin on the statistical eye with duty spreads from the bench's own mismatch runs (runs h_m2/model_*) | 8, 0.240 UI (missed) | 8, 0.312 UI | 8, 0.269 UI (missed) | 8, 0.3 UI |
+| byte on the model, lanes trained, timing margin on the statistical eye with duty spreads from the bench's own mismatch runs (runs me_int/model_*) | 8, 0.334 UI | 8, 0.280 UI (missed) | 8, 0.357 UI | 8, 0.3 UI |
 
 The duty trim's rise bank was widened for the clock path at ff in this step (note "Clock path out of trim range at ff"). Every open item stands in `signoff/pending` with its reason.
 
@@ -61,7 +61,7 @@ CPU of the command benches at each corner, user and system time (schematic with 
 | lane | block runs, training and the transistor lane, 320 bits (clean-clone CI run of 8df04b2) | 1,869 s | 1,906 s | 2,227 s |
 | lane_short | block runs and the transistor lane, 144 bits (same run) | 1,272 s | 1,240 s | 1,397 s |
 | model | block runs, training and the statistical eye (same run) | 982 s | 923 s | 1,080 s |
-| model | the same with the duty mismatch run (runs h_m2/model_*) | 1,121 s | 1,081 s | 1,376 s |
+| model | the same with the duty mismatch run (runs me_int/model_*) | 1,315 s | 1,245 s | 1,462 s |
 | margin | legs run and the offset walk (runs margin/*) | 177 s | 131 s | 185 s |
 | duty_det | detector and chopped comparator (run me/dutycfg) | 532 s | 515 s | 579 s |
 | duty_loop | closed loop at tt only, two cases side by side (run h_d1/loop_final2_tt) | 2,360 s | | |

@@ -123,15 +123,15 @@ Limits: no errors and 200 mV at every corner; 20 pJ/bit at tt is a stretch goal,
 
 ### The byte on the model
 
-Eight lanes and the clock pair on the nine-pair ladder, trained by the logic. The eye at an estimated 1e-12 is a statistical eye with independent bits on every lane (note "Statistical eye of the model"), with 2 ps rms of random jitter, 1 mV rms of noise, sampler offsets with the worst lane at 20 mV, TX duty mismatch with the worst lane and the clock path at 3 sigma, and RX duty errors of the larger of 1 % and clk_rx's mean ±3 sigma, alternating by lane. Both spreads come from the bench's own ten mismatch samples at the corner (note "Duty spreads of the model from its own mismatch runs"; runs h_m2/model_tt, h_m2/model_ss and h_m2/model_ff; model on block runs of the schematic with extracted cursor_path):
+Eight lanes and the clock pair on the nine-pair ladder, trained by the logic. The eye at an estimated 1e-12 is a statistical eye with independent bits on every lane (note "Statistical eye of the model"), with 2 ps rms of random jitter, 1 mV rms of noise, sampler offsets with the worst lane at 20 mV, TX duty mismatch with the worst lane and the clock path at 3 sigma, and RX duty errors of the larger of 1 % and clk_rx's mean ±3 sigma, alternating by lane. Both spreads come from the bench's own ten mismatch samples at the corner (note "Duty spreads of the model from its own mismatch runs"). Training breaks FFE ties towards the higher total error count (note "FFE ties on the statistical eye"), and the duty search keeps the nearer of two neighbouring codes. Runs me_int/model_tt, me_int/model_ss and me_int/model_ff, model on block runs of the schematic with extracted cursor_path:
 
 | Corner | TX duty sigma | RX duty sigma, mean | RX error | Lanes trained | Main trims | Clock trim | Phase | Timing margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.947 % | 0.180 %, +0.014 % | ±1 % | 8 | 15 to 18 | 23 | 14 | 0.240 UI |
-| ss | 1.669 % | 0.185 %, +0.149 % | ±1 % | 8 | 12 to 17 | 22 | 13 | 0.312 UI |
-| ff | 0.618 % | 0.180 %, -0.183 % | ±1 % | 8 | 16 to 20 | 25 | 16 | 0.269 UI |
+| tt | 0.947 % | 0.180 %, +0.014 % | ±1 % | 8 | 15 to 19 | 22 | 15 | 0.334 UI |
+| ss | 1.669 % | 0.185 %, +0.149 % | ±1 % | 8 | 12 to 17 | 21 | 13 | 0.280 UI |
+| ff | 0.618 % | 0.180 %, -0.183 % | ±1 % | 8 | 16 to 20 | 24 | 17 | 0.357 UI |
 
-Limit: 0.3 UI and all eight lanes at every corner, missed at tt by 0.060 UI and at ff by 0.031 UI (an open item in `signoff/pending`). With the spreads typed before (1.37 % TX sigma, 1.18 % RX error at every corner) the same bench gave 0.270, 0.313 and 0.301 UI (runs stateye_model_tt, _ss and _ff). The margin follows the phase code that training picks more than the spreads. An earlier estimate, averaged over one PRBS15 run with the lanes 4,093 bits apart, gave 0.367, 0.389 and 0.359 UI on the blocks and codes of those runs, because the rare patterns of the long channel's 29-bit pulse tail that set a 1e-12 edge were mostly missing from it. In run stateye_model_ff the clock trim sat at the clock step's limit of 30 with no skew left. With the measured spreads it is 25.
+Limit: 0.3 UI and all eight lanes at every corner, missed at ss by 0.020 UI (an open item in `signoff/pending`). The worst eye at ss is lane 4's odd one, 0.436 UI wide and 0.039 UI off the byte's sampling instant, because one phase code and one clock trim serve lanes whose even and odd eye centres lie 1 to 30 ps apart. With the spreads measured but the earlier tie rule and duty search the same bench gave 0.240, 0.312 and 0.269 UI (runs h_m2/model_tt, _ss and _ff). With the spreads typed before (1.37 % TX sigma, 1.18 % RX error at every corner) the same bench gave 0.270, 0.313 and 0.301 UI (runs stateye_model_tt, _ss and _ff). The margin follows the phase code that training picks more than the spreads. An earlier estimate, averaged over one PRBS15 run with the lanes 4,093 bits apart, gave 0.367, 0.389 and 0.359 UI on the blocks and codes of those runs, because the rare patterns of the long channel's 29-bit pulse tail that set a 1e-12 edge were mostly missing from it. In run stateye_model_ff the clock trim sat at the clock step's limit of 30 with no skew left. With the measured spreads it is 25.
 
 ### Margining
 

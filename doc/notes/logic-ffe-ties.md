@@ -25,3 +25,10 @@ Keeping the mapped post on every tie of the comparison was tried as well. Both w
 The higher total gives the larger worst case, so it was taken. It was first tried in the comparison only (run me_tm/H) and then in both steps (run me_tm/HH), with the same codes and margins at every corner, and both steps now follow the one rule. In those two trials an equal total also won, while the committed logic keeps the standing setting then (run me_tm/F). That moved lane 0's post at ss from 3 to 4, with the same margins.
 
 Before is runs stateye_model_tt, stateye_model_ss and stateye_model_ff. The other columns are `wphy_model byte` on those runs' block folders with the rebuilt logic (model, runs me_tm/A, me_tm/H and me_tm/HH, and me_tm/F for the committed change).
+
+## With the model's own duty spreads
+
+The model bench now draws its duty errors from its own mismatch runs, and the duty search keeps the nearer of two neighbouring codes. With both and the tie rule the byte trains at every corner with margins of 0.3338, 0.2802 and 0.3567 UI at tt, ss and ff (model, runs me_int/model_tt, me_int/model_ss and me_int/model_ff), so the row is met at tt and ff and missed at ss by 0.020 UI. This counts as the first recorded attempt on timing_margin.
+
+The worst eye at ss is lane 4's odd one, 0.436 UI wide, whose centre lies 0.039 UI from the byte's sampling instant. The even and odd eye centres of the lanes lie 1 to 30 ps apart, from the RX duty error of ±1 % alternating by lane and the TX residual that each lane's trim leaves, and one phase code with one clock trim cannot centre them all. The next attempt is a per-lane pass after the clock trim that moves each lane's main trim by its own even and odd samplers' skew, as the clock trim does for the byte.
+

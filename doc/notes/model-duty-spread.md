@@ -55,7 +55,7 @@ At tt the margin fell from 0.2700 to 0.2395 UI although the TX spread is smaller
 
 ## Status
 
-The row timing_margin is now missed at tt (0.2395 UI) and at ff (0.2691 UI), and met at ss (0.3118 UI). It stays in `signoff/pending` with these figures and is not eased. The training's choice of phase against the 1e-12 eye centre is the next thing to look at.
+With these spreads alone the row timing_margin was missed at tt (0.2395 UI) and at ff (0.2691 UI), and met at ss (0.3118 UI). Together with the FFE tie rule of note "FFE ties on the statistical eye" and the duty search's nearer code, the same bench gives 0.3338, 0.2802 and 0.3567 UI at tt, ss and ff (runs me_int/model_tt, me_int/model_ss and me_int/model_ff). The row stays in `signoff/pending` at ss and is not eased.
 
 ## CPU
 
