@@ -167,12 +167,12 @@ wphy_byte synthesises with Yosys to 14,764 sky130hd cells, 3,285 flops and 0.152
 
 | Figure | ss_100C_1v60 | ff_n40C_1v95 | Limit |
 |---|---|---|---|
-| setup slack | +0.044 ns | +1.268 ns | 0 or more |
-| hold slack | +0.140 ns | +0.072 ns | 0 or more |
+| setup slack | -1.515 ns (missed) | +1.224 ns | 0 or more |
+| hold slack | +0.211 ns | +0.071 ns | 0 or more |
 | router violations | 0 | | 0 |
 | antenna violations | 0 | | 0 |
 
-The figures are from the routed block of trial flow17 (parasitics extracted by the flow). The gearbox window holds by +0.257 ns at its late end at ss and +0.072 ns at its early end at ff, with the gearbox flops, their delay cells and ck250's cells placed by hand above their ports (note "Forwarded ck250").
+The figures are from the routed block of trial flow20 on the present logic (parasitics extracted by the flow). Setup at ss is missed in lane 2's gearbox and lane 4's checker, an open item in `signoff/pending` (note "Flow of the logic with the FFE tie rule and the duty pair"); trial flow17, on the logic before its FFE tie rule and duty pair, met every row with +0.044 ns of setup slack at ss. In flow17 the gearbox window holds by +0.257 ns at its late end at ss and +0.072 ns at its early end at ff, with the gearbox flops, their delay cells and ck250's cells placed by hand above their ports (note "Forwarded ck250").
 
 ## Plots
 
