@@ -364,8 +364,8 @@ Review of the repaired byte
 ---------------------------
 
 The review of the trained byte read its cells, benches, model and waveforms. Rows D1 to D8 and M1 to M4 come
-from it. The rows below are those repaired so far; the others stand open in ``signoff/pending`` or in
-this list's earlier rows.
+from it. The rows below are those repaired or analysed so far, D8 among them with its cause found and
+no cut yet; the others stand open in ``signoff/pending`` or in this list's earlier rows.
 
 .. list-table::
    :header-rows: 1
