@@ -157,6 +157,8 @@ Limits: 120 mV each way and no reversal. At the odd codes the common mode stays 
 
 Limits: 45 to 55 Ω after ZQ; the detector and loop rows are the project's own (gain 30 mV/% or more, offset within ±10 mV, residual within ±0.5 %).
 
+The ZQ codes hold 45 to 55 Ω only near the temperature and supply at which the loop found them. Codes found at one end of the temperature range and held at the other were seen to leave that range, so ZQ must be run again, by a new training, after the temperature or the supply has moved.
+
 ### Drawn block
 
 cursor_path is 34.23 × 24.12 µm (828.19 µm²). It has no DRC error in the kit's KLayout deck or in Magic's full rules, LVS matches its schematic, and its clock-pattern duty at code 16 is within the ±1 % of its row at tt, ss and ff on the extracted netlist (`signoff run signoff/wphy_cursor.toml`, SIGNOFF PASS, run me/cur9). Its duty trim spans +9.9 / -12.4 % at tt, +11.6 / -13.6 % at ss and +7.9 / -12.1 % at ff about code 16 (duty block runs of me/m9_*).
