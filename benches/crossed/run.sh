@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Crossed corners of the specification's range, run once outside CI: every deck bench of the
-# sign-off configuration, without mismatch, at each crossing of benches/crossed/wphy_crossed.toml.
-# The lane and levels are command benches of about 11 CPU minutes a corner and are left out.
+# sign-off configuration and the forwarded-clock bench, without mismatch, at each crossing of
+# benches/crossed/wphy_crossed.toml. The lane costs about 40 CPU minutes a crossing, so it runs at
+# ss_cold alone, where clk_rx is at risk. Levels and the other command benches are left out.
 set -uo pipefail
 
 out=${1:-build/crossed}
@@ -12,13 +13,17 @@ with open("signoff/wphy.toml", "rb") as config:
     print(" ".join(bench["name"] for bench in tomllib.load(config)["bench"] if "deck" in bench))
 ')} || { echo "crossed: cannot read the benches of signoff/wphy.toml" >&2; exit 1; }
 [ -n "$benches" ] || { echo "crossed: no deck bench found" >&2; exit 1; }
+commands=${CROSSED_COMMANDS:-clock_cold}
+lane_corners=${CROSSED_LANE_CORNERS:-ss_cold}
 
 # Every crossing runs even when one fails, so that the record is whole.
 mkdir -p "$out"
 status=0
 for corner in $corners; do
   echo "== $corner"
-  signoff sim benches/crossed/wphy_crossed.toml $benches --corner "$corner" --samples 0 -j 2 \
+  lane=""
+  [[ " $lane_corners " == *" $corner "* ]] && lane=lane
+  signoff sim benches/crossed/wphy_crossed.toml $lane $commands $benches --corner "$corner" --samples 0 -j 2 \
     --out "$out/$corner" 2>&1 | tee "$out/$corner.log"
   [ "${PIPESTATUS[0]}" -eq 0 ] || { echo "crossed: a row missed or a bench failed at $corner" >&2; status=1; }
 done

@@ -95,7 +95,7 @@ Close to their limits without missing: rx_term at ss_rc_low (42.9 Ω against 40)
 
 ## Make target
 
-The runs are repeated by `make crossed`, which runs every deck bench of `signoff/wphy.toml` at each crossing and writes one folder and one log a crossing under build/crossed. It runs every crossing even after a failure, and exits non-zero when any crossing missed a row or could not run a bench. It takes about 30 minutes on two cores.
+The runs are repeated by `make crossed`, which runs every deck bench of `signoff/wphy.toml` and the forwarded-clock bench `clock_cold` at each crossing, and the lane at ss_cold alone, where clk_rx stops (note "Forwarded clock at the cold crossing"). It writes one folder and one log a crossing under build/crossed, runs every crossing even after a failure, and exits non-zero when any crossing missed a row or could not run a bench. The deck benches take about 30 minutes on two cores, and the lane adds about 40 CPU minutes.
 
     .PHONY: crossed
     crossed:
