@@ -128,6 +128,23 @@ repeat 2
   let clock_pad_diff_min_mv = 1e3*diff_min_v
   print clock_pad_cm_mv clock_pad_diff_max_mv clock_pad_diff_min_mv
 
+  * PAD CROSSING DUTY OVER EIGHT PERIODS
+  * The duty of the pads' zero crossings is what the clock path delivers, so clk's duty less this one
+  * is the receiver's own share. clk_rx is AC-coupled and slices about the pads' mean instead.
+  meas tran pad_first when pad_diff=0 rise=1 from=9n
+  let pad_start = pad_first - 0.5n
+  let pad_high_time = 0
+  let k = 1
+  while k le 8
+    meas tran pad_rise_at when pad_diff=0 rise=$&k from=$&pad_start
+    meas tran pad_fall_at when pad_diff=0 fall=$&k from=$&pad_first
+    let pad_high_time = pad_high_time + pad_fall_at - pad_rise_at
+    let k = k + 1
+  end
+  meas tran pad_ninth when pad_diff=0 rise=9 from=$&pad_start
+  let clock_pad_duty_pct = 100*(pad_high_time/(pad_ninth - pad_first) - 0.5)
+  print clock_pad_duty_pct
+
   * CODES AND TEMPERATURE AS SIMULATED
   let rail = v(vtx)[length(time) - 1]
   let pu_bits = 32*v(pun5) + 16*v(pun4) + 8*v(pun3) + 4*v(pun2) + 2*v(pun1) + v(pun0)

@@ -61,10 +61,18 @@ std::pair<double, double> clock_crossings(const PairSteps& own, double falling_s
   if (link.span > bits / 4)
     throw Error("the own-pair steps do not settle within " + std::to_string(bits / 4) + " slots");
 
-  // Bisection within each 1 ps interval that changes sign.
+  // clk_rx is AC-coupled, so it slices the clock about the pattern's own mean over a period, not
+  // about zero. A duty shift at the TX moves that mean along with the crossings.
   const double begin = static_cast<double>(bits / 2) * unit_interval;
   const double grid = 1e-12;
-  auto v = [&](double t) { return link.voltage(0, t); };
+  double mean = 0;
+  long points = 0;
+  for (double t = begin; t < begin + clock_period; t += grid, ++points)
+    mean += link.voltage(0, t);
+  mean /= static_cast<double>(points);
+
+  // Bisection within each 1 ps interval that changes sign.
+  auto v = [&](double t) { return link.voltage(0, t) - mean; };
   double up = -1, down = -1;
   double before = v(begin);
   for (double t = begin + grid; t <= begin + clock_period && (up < 0 || down < 0); t += grid) {

@@ -251,14 +251,16 @@ int main()
     CHECK_NEAR(std::remainder(base.second - base.first, 1e-9), 0.5e-9, 1e-12);
     CHECK_NEAR(shifted.first - base.first, 0, 1e-12);
     CHECK_NEAR(shifted.second - base.second, 20e-12, 1e-12);
-    // A channel that passes the pattern's DC better than its fundamental moves both crossings apart, and
-    // more than the shift itself.
+    // clk_rx slices about the pattern's mean, which rises with the duty. A channel that passes the DC
+    // better than the fundamental then moves the crossings apart by less than the shift, where slicing at
+    // zero moved them by more.
     const PairSteps slow = clock_steps(300e-12);
     const auto before = clock_crossings(slow, 0);
     const auto after = clock_crossings(slow, 20e-12);
-    CHECK(after.first < before.first);
+    const double apart = (after.second - before.second) - (after.first - before.first);
     CHECK(after.second > before.second);
-    CHECK((after.second - before.second) - (after.first - before.first) > 20e-12);
+    CHECK(apart > 0);
+    CHECK(apart < 20e-12);
   });
 
   check::run("duty spreads of the mismatch run", [] {
@@ -318,18 +320,21 @@ int main()
     link.set_clock(Cursors{16, 0, 0, 0});
     const double even = link.sample_instant(0, even_sampler, 10);
     const double odd = link.sample_instant(0, odd_sampler, 10);
-    CHECK_NEAR(link.clock_crossing_gain(true), 0, 1e-3);
-    CHECK_NEAR(link.clock_crossing_gain(false), 1, 1e-3);
+    // The lossless steps ramp over 100 ps, a tenth of the period. Sliced about the mean, which rises by
+    // a tenth of the ramp's height for every tenth of the period that the high time grows, the rising
+    // crossing moves by 0.1 of the shift and the falling one by 0.9.
+    CHECK_NEAR(link.clock_crossing_gain(true), 0.1, 1e-3);
+    CHECK_NEAR(link.clock_crossing_gain(false), 0.9, 1e-3);
     link.set_clock_duty(2.0);
-    CHECK_NEAR(link.sample_instant(0, even_sampler, 10) - even, 0, 0.1e-12);
-    CHECK_NEAR(link.sample_instant(0, odd_sampler, 10) - odd, 20e-12, 0.1e-12);
+    CHECK_NEAR(link.sample_instant(0, even_sampler, 10) - even, 2e-12, 0.1e-12);
+    CHECK_NEAR(link.sample_instant(0, odd_sampler, 10) - odd, 18e-12, 0.1e-12);
     // A lower duty delays the launches from falling edges, a higher one those from rising edges.
     link.set_tx_duty(0, -1.5);
     CHECK_NEAR(link.tx_shift(0), 15e-12, 1e-18);
     link.set_tx_duty(0, 2.5);
     CHECK_NEAR(link.tx_shift(0), -25e-12, 1e-18);
 
-    // The waveform's clk falls 20 ps later with the clock path's duty 2 % higher.
+    // The waveform's clk falls 18 ps later with the clock path's duty 2 % higher (0.9 of the shift).
     const std::string plain = check::temp_path("duty_clk_plain.txt");
     const std::string shifted = check::temp_path("duty_clk_shifted.txt");
     for (int pass = 0; pass < 2; ++pass) {
@@ -342,7 +347,7 @@ int main()
       wave_link.extend_background(200);
       write_waveform(wave_link, 0, 20e-9, 1e-12, 1.8, pass == 0 ? plain : shifted);
     }
-    CHECK_NEAR(first_clk_fall(shifted, 1.8) - first_clk_fall(plain, 1.8), 20e-12, 0.5e-12);
+    CHECK_NEAR(first_clk_fall(shifted, 1.8) - first_clk_fall(plain, 1.8), 18e-12, 0.5e-12);
   });
 
   return check::finish("test_model_duty");
