@@ -252,12 +252,17 @@ run_clock() {
 # A coarse pass at 8 ps a cycle finds the flip at half weight against the clock source. Fine passes
 # then cover 40 ps around it at 2 ps a cycle, and 10 to 130 ps either side of it at 3 ps a cycle for
 # the 10 and 90 % points, which lie 30 to 70 ps from the centre (ff to ss).
+# The clock starts from rest at 1 ns, and clk_rx's input coupling takes some nanoseconds to centre
+# it, so each pass runs sampler_lead cycles before its scan and is read from sampler_from on.
+sampler_lead=8
+sampler_from=9.5e-9
 sampler_runs() {   # file: name level start vernier cycles
   local name level start vernier cycles
   while read -r name level start vernier cycles; do
+    start=$(awk -v s="$start" -v v="$vernier" -v n=$sampler_lead 'BEGIN { printf "%.4e", s - n * v }')
     printf '.control\nalterparam level = %s\nalterparam start = %s\nalterparam vernier = %s\nreset\n' \
       "$level" "$start" "$vernier"
-    printf 'tran 2p %s 0 10p\n' "$(awk -v c="$cycles" 'BEGIN { printf "%.4e", (c + 2) * 1e-9 }')"
+    printf 'tran 2p %s 0 10p\n' "$(awk -v c="$cycles" -v n=$sampler_lead 'BEGIN { printf "%.4e", (c + n + 2) * 1e-9 }')"
     printf 'wrdata sampler_%s.txt ckp_src clk dqp dqn xdram.even_p xdram.even_n\n.endc\n' "$name"
   done
 }
@@ -267,7 +272,7 @@ run_sampler() {
   echo "coarse 0.5 100e-12 8e-12 56" | sampler_runs > runs.sp
   deck sampler benches/blocks/sampler.sp
   local centre
-  centre=$("$bin/block_table" sampler-window --wave sampler_coarse.txt --vdd "$vdd" --from 1.5e-9 |
+  centre=$("$bin/block_table" sampler-window --wave sampler_coarse.txt --vdd "$vdd" --from $sampler_from |
     awk '$1 == "flip_source_offset_s" && $2 == "=" { print $3 }')
   [ -n "$centre" ] || { echo "block_runs: the coarse sampler pass gave no flip" >&2; exit 1; }
   awk -v c="$centre" 'BEGIN {
@@ -277,7 +282,7 @@ run_sampler() {
   }' | sampler_runs > runs.sp
   deck sampler benches/blocks/sampler.sp
   "$bin/block_table" sampler --coarse sampler_coarse.txt --run 0.1:sampler_fine10.txt --run 0.5:sampler_fine50.txt \
-    --run 0.9:sampler_fine90.txt --vdd "$vdd" --from 1.5e-9 --keys "$out/sampler.keys" > figures.txt
+    --run 0.9:sampler_fine90.txt --vdd "$vdd" --from $sampler_from --keys "$out/sampler.keys" > figures.txt
   cat figures.txt
 }
 

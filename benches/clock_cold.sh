@@ -104,16 +104,13 @@ awk '/^== cold pass/ { cold = 1; next } { print > (cold ? "cold_pass.txt" : "cor
 
 # A pass without exactly ten clk rises in its window has no duty, and its edge row fails.
 figures() {   # log suffix pu pd temperature
-  local log=$1 s=$2 edges duty pad_duty
+  local log=$1 s=$2 edges
   edges=$(printf '%.0f' "$(value clock_edges "$log")")
   printf 'clock_edges%s = %d
 ' "$s" "$edges"
-  pad_duty=$(value clock_pad_duty_pct "$log")
-  printf 'clock_pad_duty%s_pct = %.4f\n' "$s" "$pad_duty"
+  printf 'clock_pad_duty%s_pct = %.4f\n' "$s" "$(value clock_pad_duty_pct "$log")"
   if [ "$edges" -eq 10 ]; then
-    duty=$(value clock_duty_pct "$log")
-    printf 'clock_duty%s_pct = %.4f\n' "$s" "$duty"
-    awk -v clk="$duty" -v pad="$pad_duty" -v s="$s" 'BEGIN { printf "clock_rx_duty%s_pct = %.4f\n", s, clk - pad }'
+    printf 'clock_duty%s_pct = %.4f\n' "$s" "$(value clock_duty_pct "$log")"
   else
     echo "clock_cold: $edges clk rises in the window of the ${s:+cold }pass, so no duty" >&2
   fi

@@ -129,8 +129,8 @@ repeat 2
   print clock_pad_cm_mv clock_pad_diff_max_mv clock_pad_diff_min_mv
 
   * PAD CROSSING DUTY OVER EIGHT PERIODS
-  * The duty of the pads' zero crossings is what the clock path delivers, so clk's duty less this one
-  * is the receiver's own share. clk_rx is AC-coupled and slices about the pads' mean instead.
+  * The duty of the pads' zero crossings is what the clock path delivers. clk_rx is AC-coupled and
+  * slices about the pads' mean, so most of a DC part from the transmitter's duty error stays out of clk.
   meas tran pad_first when pad_diff=0 rise=1 from=9n
   let pad_start = pad_first - 0.5n
   let pad_high_time = 0

@@ -403,6 +403,13 @@ no cut yet; the others stand open in ``signoff/pending`` or in this list's earli
        the aggressor block run alike. The pads slow the aggressors by 8 to 19 ps, which their launch delay
        absorbs, so aggressor_alignment moved by at most 1.2 ps (note "Pads on the aggressor pairs").
      - Rows aggressor_alignment and short_aggressor_alignment at every corner.
+   * - D6
+     - clk_rx stopped at ss, 1.71 V and -40 °C, where the forwarded clock arrives at 0.74 V common mode.
+     - serious
+     - Inputs AC-coupled into self-biased low-threshold inverters, so any common mode works (note "Clock
+       receiver at the cold slow crossing").
+     - Rows clock_receiver_toggles, clock_duty_crossed, clock_cold_edges and clock_cold_duty; the lane at
+       ss_cold in make crossed.
    * - D7
      - chop_switch reached 39.9 kΩ and 23.8 ns at ss, 1.71 V and -40 °C against 10 kΩ and 3 ns.
      - minor

@@ -43,7 +43,7 @@ Clock period m holds the even sample after the m-th clk rising edge and the odd 
 - t_even(m) = m · 1 ns + t_clk + c · 31.25 ps + t_ap + Δ_rise(m) + j
 - t_odd(m) = t_even(m) + ((t_clkb - t_clk) mod 1 ns) + δ_RX + (g_fall - g_rise) δ_CK + Δ_fall(m) - Δ_rise(m)
 
-with t_clk = `clk_rise_s`, t_clkb = `clkb_rise_s`, c the phase code, t_ap = `aperture_s`, δ_RX the lane's RX duty error and j a random jitter draw. t_even also carries g_rise δ_CK. δ_CK is the clock path's duty shift against code 16 as a time, and g_rise and g_fall are the moves of the far-end clock's rising and falling zero crossings per second of that shift, found once from the own-pair steps by superposing a settled clock pattern with its falling-edge launches 10 ps late and 10 ps early. The channel passes the pattern's DC part better than its fundamental, so g_fall - g_rise is above 1 (1.76 on the long channel at tt, 1.11 on the logic bench's synthetic channel). Crosstalk on the clock pair at its far-end crossing moves the clock edge: Δ_rise = -v_9(t_cross) / S for a rising crossing and Δ_fall = +v_9(t_cross) / S for a falling one, with S = `clk_slope_v_per_s`. The far-end crossing is placed where the own-pair step of a data segment crosses its midpoint after the phase-coded ck1g edge, and the clock receiver's delay is the rest of `clk_rise_s` (or `clkb_rise_s`) modulo 1 ns.
+with t_clk = `clk_rise_s`, t_clkb = `clkb_rise_s`, c the phase code, t_ap = `aperture_s`, δ_RX the lane's RX duty error and j a random jitter draw. t_even also carries g_rise δ_CK. δ_CK is the clock path's duty shift against code 16 as a time, and g_rise and g_fall are the moves of the far-end clock's rising and falling crossings per second of that shift, found once from the own-pair steps by superposing a settled clock pattern with its falling-edge launches 10 ps late and 10 ps early. clk_rx is AC-coupled, so the crossings are taken about the pattern's own mean over a period. The mean follows the duty, so g_fall - g_rise is below 1 (0.27 for a single-pole channel of 300 ps in test_model_duty, and 0.8 for a lossless line with 100 ps edges), where slicing at zero gave more than 1 on a channel that passes the DC part better than the fundamental. Crosstalk on the clock pair at its far-end crossing moves the clock edge: Δ_rise = -v_9(t_cross) / S for a rising crossing and Δ_fall = +v_9(t_cross) / S for a falling one, with S = `clk_slope_v_per_s`. The far-end crossing is placed where the own-pair step of a data segment crosses its midpoint after the phase-coded ck1g edge, and the clock receiver's delay is the rest of `clk_rise_s` (or `clkb_rise_s`) modulo 1 ns.
 
 The StrongARM weighs its input over its aperture. The model applies a Gaussian weight with σ = `aperture_width_s` / 2.563 (10 to 90 % of its cumulative) to every step response seen by a sampler, and decides b̂ = [v(t) + n - V_os > 0] with n a noise draw and V_os the lane's sampler offset.
 

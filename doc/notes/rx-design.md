@@ -6,9 +6,9 @@ The receiving end of the slice is built from three leaf cells. The clock receive
 |---|---|---|
 | strongarm | inp inn clk outp outn vdd vss | 11 MOS, 5 wire loads |
 | sr_latch | s_n r_n q qb vdd vss | 8 MOS, 4 wire loads |
-| clk_rx | inp inn clk clkb vdd vss | 36 MOS, 14 wire loads |
+| clk_rx | inp inn clk clkb vdd vss | 28 MOS, 2 MIM capacitors, 2 xhigh-poly resistors, 14 wire loads |
 
-All devices are nfet_01v8 and pfet_01v8. No cell needs nfet_01v8_lvt, since the regular devices meet the slow corner at the lowest input common mode of 0.86 V.
+The samplers and latches use nfet_01v8 and pfet_01v8 only. clk_rx uses low-threshold devices in its amplifiers and converters, because a regular-Vt inverter biased at its trip point has no gain left at 1 GHz at ss, 1.71 V and -40 °C.
 
 ## Sampler
 
@@ -20,11 +20,13 @@ The SR latch is two NANDs driven directly by `outn` (set) and `outp` (reset). Ea
 
 ## Clock receiver
 
-The input stage is a pair of self-biased complementary differential amplifiers, each an nfet pair and a pfet pair sharing their drains, with both tails driven from the amplifier's own diode side. Amplifier A sees `inp` and `inn`, amplifier B sees them swapped. There is no separate bias network. Each amplifier is followed by three inverter stages (conversion, pre-driver and output driver), and every stage has a cross-coupled inverter pair between the A and B paths.
+Each input is AC-coupled through a 260 fF MIM into a CMOS inverter, which an 11 kΩ xhigh-poly resistor from its output to its input biases at its own trip point. Path A takes `inn` and path B takes `inp`, so `amp_a` is high when `inp` is above `inn`. Each amplifier is followed by three inverter stages (conversion, pre-driver and output driver), and every stage has a cross-coupled inverter pair between the A and B paths.
 
-The two paths are identical and driven in antiphase, so the rising edge of `clk` and the falling edge of `clkb` come from opposite edges of the two paths. The coupling pairs pull each of those edges to the mean of the two, which cancels the rise and fall asymmetry of a single path and keeps the duty error within a few tenths of a percent at every corner, common mode and amplitude. The coupling at the outputs matters most. Without it the duty error reached 0.8 % at ss, and a pair stronger than 1.5/3 µm pushed it past -0.4 % at ff.
+The coupling makes the receiver independent of the input common mode, which the forwarded clock sets itself (0.74 V at ss, 1.71 V and -40 °C, about 0.88 V at tt). The amplifiers (3 µm nfet at L=0.15, 12 µm pfet at L=0.35, the kit's shortest for pfet_01v8_lvt) and the converters (2 and 8 µm) are low-threshold devices at one ratio, so the converters trip at the amplifiers' own bias at every corner. The self-bias cancels each amplifier's threshold mismatch, and what is left is the difference of the two trip points at the amplifier outputs, divided by the stage's gain.
 
-The amplifier devices are 12 µm (nfet) and 24 µm (pfet) at L=0.15, which is wide for the current they draw. They were widened to bring down the duty error that mismatch causes, as described in the note "Clock receiver duty error under mismatch". The output drivers (4/8 µm) give 45 ps edges at ss into one sampler clock input (15 fF) and 5 fF of wire.
+The receiver slices each input about its own mean. A duty error of the transmitter leaves a DC part on the clock pair, which the coupling removes, so clk carries little of it (note "Clock receiver at the cold slow crossing").
+
+The two paths are identical and driven in antiphase, so the rising edge of `clk` and the falling edge of `clkb` come from opposite edges of the two paths. The coupling pairs pull each of those edges to the mean of the two, which cancels the rise and fall asymmetry of a single path. The coupling at the outputs matters most. The output drivers (4/8 µm) give edges under 50 ps at ss into one sampler clock input (15 fF) and 5 fF of wire.
 
 ## Benches
 
@@ -35,10 +37,10 @@ Every bench is a plain deck that signoff runs at a corner, for example `signoff 
 | strongarm | Twelve decisions at each input common mode (0.86 V and 0.95 V), with ±10 mV inputs after ±200 mV and after each other. A decision counts as an error unless `q` is right and the outputs are 80 % of vdd apart 450 ps after the clock edge. Also prints delays, reset time, kickback, power, clock charge and the input capacitance of two held copies at 1 GHz. |
 | strongarm_aperture | An input step that slips 2 ps a cycle against the clock, at five offsets. The cycle where the decision flips gives the time at which the input before the step carries 10, 30, 50, 70 and 90 % of the weight. |
 | sampler | Offset search on one strongarm: a coarse rising ramp of 2 mV a cycle, then a rising and a falling ramp of 0.2 mV a cycle around the crossing. A run keeps its mismatch sample across reset. |
-| clk_rx | Sine input at 0.3 V and 1 V differential amplitude, at 0.86 V and 0.95 V common mode, into clk_rx loaded by both samplers and their SR latches. Four periods are measured after 10 ns. |
+| clk_rx | Sine input at 0.3 V and 1 V differential amplitude, at 0.6, 0.9 and 1.2 V common mode, into clk_rx loaded by both samplers and their SR latches. Four periods are measured after 10 ns. The sweep runs at the corner and again at -40 °C and 105 °C with the corner's process, passives and supply, and counts the cases in which clk stops. |
 | clk_rx_mismatch | One case (0.3 V amplitude, 0.9 V common mode), run with mismatch samples. |
 
-The offset is the differential input (`inp` minus `inn`) at which the decision changes, taken as the mean of the rising and falling crossings. The duty error is the high time of `clk` or `clkb` at vdd/2 over the period, minus 50 %. Skew is the `clkb` edge minus the opposite `clk` edge. Delay is taken from the rising zero crossing of the input pair to the rising edge of `clk`. The clk_rx input capacitance is the fundamental of the input current over that of the pin voltage, so it includes the large-signal switching of the amplifiers.
+The offset is the differential input (`inp` minus `inn`) at which the decision changes, taken as the mean of the rising and falling crossings. The duty error is the high time of `clk` or `clkb` at vdd/2 over the period, minus 50 %. Skew is the `clkb` edge minus the opposite `clk` edge. Delay is taken from the rising zero crossing of the input pair to the rising edge of `clk`. The clk_rx input capacitance is the fundamental of the input current over that of the pin voltage, so it includes the coupling capacitor in series with the amplifier's input.
 
 ## Results
 
