@@ -40,7 +40,7 @@ The duty trim's rise bank was widened for the clock path at ff in this step (not
 | `signoff sim signoff/wphy.toml margin --corner ss` | the transistor tx_slice in margin mode on the long channel, offset codes -4 to +4 from the logic's segment map |
 | `bash benches/reset.sh FOLDER` | the Icarus reset test of the logic alone |
 | `make flow`, `make flow-plot` | the logic's OpenROAD flow into build/flow (also bench `flow`), and the routed-block plot from its GDS |
-| `make crossed` | every deck bench at the four crossed corners, outside CI (note "Crossed corners") |
+| `make crossed` | every deck bench and the forwarded-clock bench at the four crossed corners, and the lane at ss, 1.71 V, -40 °C, outside CI (note "Crossed corners") |
 | `python3 scripts/plot_training.py TRACE`, `python3 scripts/plot_bathtub.py BATHTUB` | the training-trace and bathtub plots from a model bench run's trace.txt and bathtub.txt |
 | `python3 scripts/plot_margin.py --run ss=... --run ff=... --trace ...` | the margin-scan plot from margin bench runs and a model bench trace |
 

@@ -14,6 +14,7 @@ At ss the deck repeats its 20 ns transient at -40 °C on the run's own supply, t
 | clock_duty_pct | high time of clk over eight periods from that rise, less 50 %, printed only with ten rises |
 | clock_pad_cm_mv | mean of the pad voltages of the clock pair at the DRAM, 9 to 19 ns |
 | clock_pad_diff_max_mv, clock_pad_diff_min_mv | extremes of the differential pad voltage over the same window |
+| clock_pad_duty_pct | high time of the pads' differential zero crossings over eight periods from the first rise after 9 ns, less 50 % |
 
 The cold pass prints the same figures with `_cold` after the name. A pass with no rise after 9 ns prints 0 edges and no duty, and the script still succeeds, so only the rows fail. Every other failed measure is an ngspice error and stops the bench.
 
@@ -21,17 +22,21 @@ Rows clock_edges and forwarded_clock_duty hold at every corner, and clock_cold_e
 
 ## Results
 
-All figures are from the schematic with the extracted cursor_path, and the run folders are under /work/runs/h_cold.
+All figures are from the schematic with the extracted cursor_path. The receiver of the time stopped at the cold pass (runs under /work/runs/h_cold), and the AC-coupled receiver toggles there (runs B/rx_tt, B/rx_ss, B/rx_ff).
 
-| Pass | Run | ZQ pu, pd | Edges | Duty | Pad common mode | Pad differential |
-|---|---|---|---|---|---|---|
-| tt | tt | 20, 21 | 10 | -5.71 % | 884.9 mV | +349.2 / -436.5 mV |
-| ss (105 °C) | ss | 36, 45 | 10 | -5.03 % | 795.7 mV | +342.9 / -410.8 mV |
-| ss, 1.71 V, -40 °C (cold pass) | ss | 35, 27 | 0 | none | 739.1 mV | +235.2 / -477.7 mV |
+| Pass | Receiver | ZQ pu, pd | Edges | clk duty | Pads' crossing duty | Pad common mode | Pad differential |
+|---|---|---|---|---|---|---|---|
+| tt | old | 20, 21 | 10 | -5.71 % | not printed | 884.9 mV | +349.2 / -436.5 mV |
+| ss (105 °C) | old | 36, 45 | 10 | -5.03 % | not printed | 795.7 mV | +342.9 / -410.8 mV |
+| ss, 1.71 V, -40 °C (cold pass) | old | 35, 27 | 0 | none | not printed | 739.1 mV | +235.2 / -477.7 mV |
+| tt | AC-coupled | 20, 21 | 10 | -0.13 % | -5.33 % | 884.6 mV | +346.8 / -433.8 mV |
+| ss (105 °C) | AC-coupled | 36, 45 | 10 | +0.33 % | -4.10 % | 795.4 mV | +341.9 / -408.9 mV |
+| ss, 1.71 V, -40 °C (cold pass) | AC-coupled | 35, 27 | 10 | -0.06 % | -15.87 % | 738.7 mV | +232.1 / -475.3 mV |
+| ff | AC-coupled | 8, 5 | 10 | -0.78 % | -6.26 % | 974.0 mV | +323.2 / -409.2 mV |
 
-The same bench run at the crossing itself through `benches/crossed/wphy_crossed.toml` (run ss_cold, one pass, 49 CPU s) gives exactly the cold pass's codes and figures, so the pass after `reset` runs the crossing. The cold pass shows the fault. The clock reaches the DRAM pads at a 739 mV common mode, and clk_rx gives no edge at all, with the aggressors switching. At 105 °C the same path arrives at 796 mV and clk_rx toggles every cycle. The receiver redesign of note "Clock receiver at the cold slow crossing" is not in `cells/clk_rx.sp`, so clock_cold_edges and clock_cold_duty stand in `signoff/pending`.
+The same bench run at the crossing itself through `benches/crossed/wphy_crossed.toml` (run h_cold/ss_cold, one pass, 49 CPU s) gave exactly the cold pass's codes and figures, so the pass after `reset` runs the crossing.
 
-The duty error of about -5 % is the untrimmed clock path. At tt and ss the differential swing is 68 to 87 mV larger on the negative side, because the channel passes the TX duty error's DC part better than the 1 GHz fundamental, and on a near-sine that offset moves the crossings. Training's clock trim cancels it (code 19 at tt and ss in the lane), but taking the trained trim from the bench's own block runs would cost 300 to 500 CPU s against the transient's 68 to 105 s, so forwarded_clock_duty is pending too.
+With the clock trim at its reset code the pads' crossings show the untrimmed clock path's duty error, and more of it on the long channel than at the TX, because the channel passes the DC part better than the 1 GHz fundamental. The old receiver sliced at zero and passed it on to clk. The AC-coupled receiver slices about the pads' mean, so clk stays within 0.8 % of 50 % at every pass. The cold pass has the widest pad error, -15.9 %.
 
 ## CPU
 
@@ -39,3 +44,5 @@ The duty error of about -5 % is the untrimmed clock path. At tt and ss the diffe
 |---|---|---|
 | tt | 68 s | 0.5 s |
 | ss, with the cold pass | 105 s | 1.2 s |
+
+These are the runs under /work/runs/h_cold with the old receiver. With the AC-coupled receiver the transient took 42 s at tt, 59 s at ss with the cold pass and 41 s at ff (runs B/rx_*), on a loaded machine.

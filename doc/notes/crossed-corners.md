@@ -86,7 +86,7 @@ A row named in the last column missed or gave no value. "Mismatch row only" mark
 
 ## Failures
 
-- **clk_rx at ss_cold.** The receiver stops toggling at 0.9 and 0.95 V input common mode with 0.3 V of amplitude, so clock_duty gets no value there and clk_rx_mismatch prints nothing. At 0.86 V it still toggles, with a duty error of up to -0.85 % (0.3 V, still drifting after 10 ns) and -0.55 % (1 V), but its delay grows to 742 and 489 ps against 241 to 257 ps at tt. Cold, slow and at 1.71 V, the self-biased amplifiers run starved: at 0.9 V common mode amp_a swings only from 1.00 to 1.24 V (rail to rail at ss and 105 °C), never reaching the converter's trip point near 0.72 V, so the cross-coupled converters hold their state. The receiver as it was before the T6 sizing fails the same way (run clkrx_orig_sscold), so the sizing did not cause it. Two quick changes did not mend it. With lvt nfet tails clk_rx_mismatch toggled (-0.79 %) but clk_rx still stopped at one condition (run clkrx_v1_sscold). With lvt nfet pairs and tails it toggled everywhere, with a duty error of -19 % at one condition (run clkrx_v2_sscold). The amplifier needs a redesign for headroom at this crossing, which is more than a repair.
+- **clk_rx at ss_cold.** The receiver of these runs stopped toggling at 0.9 and 0.95 V input common mode with 0.3 V of amplitude, so clock_duty got no value there and clk_rx_mismatch printed nothing. Cold, slow and at 1.71 V, its self-biased amplifiers ran starved and never reached the converter's trip point. On the lane's own forwarded clock, which arrives at 0.74 V common mode at this crossing, it gave no edge at all. The receiver is now AC-coupled into self-biased low-threshold inverters and toggles at every crossing of 1.71 to 1.89 V and -40 to 105 °C with tt, ss and ff devices (note "Clock receiver at the cold slow crossing"). The clk_rx bench repeats its sweep at -40 °C and 105 °C at every corner, and the clock_cold bench repeats the forwarded clock cold at ss, so rows clock_receiver_toggles, clock_duty_crossed, clock_cold_edges and clock_cold_duty hold these crossings in CI.
 - **chop_switch at ss_cold.** chop_on_resistance was 39.9 kΩ (limit 10 kΩ) and chop_settling 23.8 ns (limit 3 ns), because both devices of each transmission gate sat near threshold at vdd/2 when cold and slow. The gates are now low-threshold devices, and the crossing reads 4,375 Ω and 1.44 ns (note "Chop switch at the cold crossing"). The passives bench repeats its analysis at -40 °C, so rows chop_on_resistance_cold and chop_settling_cold hold this crossing in CI.
 - **serializer at ff_hot_low.** serial_duty is 1.08 % (limit 1 %). The serializer bench still loads the cursor paths with the stand-in. On the real load the cursor bench shows +0.62 % for the clock pattern at this crossing.
 - **leg_sweep at ff_rc_high.** trim_step_pu is 2.06 % (limit 2 %). The step between the pull-up branches grows when high poly meets fast switches.

@@ -72,15 +72,19 @@ The noise figure is an estimate and not a simulation, because ngspice has no dev
 
 | Clock receiver figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| duty error, worst signed (%) | -0.14 | +0.11 | -0.29 | clk_rx |
-| skew between `clk` and `clkb`, worst signed (ps) | -1.4 | +1.1 | +2.9 | clk_rx |
-| delay, input crossing to `clk` (ps) | 247 to 269 | 295 to 333 | 199 to 205 | clk_rx |
-| `clk` edge, 20 to 80 % (ps) | 38.5 | 45.3 | 31.6 | clk_rx |
-| supply current (µA) | 716 | 696 | 802 | clk_rx |
-| power (µW) | 1288 | 1191 | 1516 | clk_rx |
-| input capacitance at 1 GHz, each pin (fF) | 105 | 101 | 107 | clk_rx |
+| duty error, worst signed (%) | -0.14 | -0.07 | -0.30 | clk_rx |
+| duty error at -40 °C and 105 °C, worst signed (%) | -0.31 | -0.50 | -0.30 | clk_rx |
+| cases in which clk stops, of 18 | 0 | 0 | 0 | clk_rx |
+| skew between `clk` and `clkb`, worst signed (ps) | +1.4 | +0.7 | -3.0 | clk_rx |
+| delay, input crossing to `clk` (ps) | 185 to 213 | 246 to 291 | 132 to 143 | clk_rx |
+| `clk` edge, 20 to 80 % (ps) | 37.4 | 44.0 | 30.7 | clk_rx |
+| supply current (µA) | 1018 | 804 | 1406 | clk_rx |
+| power (µW) | 1832 | 1375 | 2658 | clk_rx |
+| input capacitance at 1 GHz, each pin (fF) | 36.6 | 32.9 | 46.6 | clk_rx |
+| clk rises in ten periods of the lane's forwarded clock | 10 | 10, and 10 at -40 °C | 10 | clock_cold |
+| clk duty on the lane's forwarded clock, trim at its reset code (%) | -0.13 | +0.33, and -0.06 at -40 °C | -0.78 | clock_cold |
 
-With 20 mismatch samples at tt the clk_rx_mismatch bench gives duty errors with a sigma of 0.38 %, and a mean ±3 sigma of -1.11 to +1.18 %. At 1 V amplitude the same offsets move the duty about three times less.
+The figures are from runs B/rx_tt, B/rx_ss and B/rx_ff, on the schematic with the extracted cursor_path. With 20 mismatch samples at tt the clk_rx_mismatch bench gives duty errors with a sigma of 0.216 %, and a mean ±3 sigma of -0.74 to +0.56 % (run B/mc_tt).
 
 ## Use as the ZQ comparator
 
@@ -88,6 +92,5 @@ The comparator draws about 17 fC from `inp` at each rising clock edge and return
 
 ## Open problems
 
-- The clock duty error under mismatch is 1.2 % at 3 sigma for the smallest amplitude, above the ±1 % that the clock path has in the timing budget. A trim of the amplifier balance or a duty-cycle loop would be needed to meet it at every sample.
 - The measured aperture of 86 ps at tt (96 ps at ss) is larger than the 0.05 UI that the timing budget holds for it. The budget line should be taken from the measured aperture.
 - Wire loads are estimates until the cells are drawn.
