@@ -192,8 +192,11 @@ run_edges() {
 
   deck edges benches/blocks/edges.sp
   [ -s edges_wave.txt ] || { echo "block_runs: the edges run wrote no waveform" >&2; exit 1; }
+  # At ss, 1.71 V and -40 C the retiming latch powers up high and e_main pulses once before 2 ns, so
+  # the mux inputs are read from 3 ns on. The pattern's first step comes near 5 ns at every corner.
   "$bin/block_table" edges --wave edges_wave.txt --bits sent.txt --vdd "$vdd" --pairs $pairs --own $dq_pair \
-    --segments "$data_legs" --pu $pu --pd $pd --span $span --table "$out/edges.txt" --keys "$out/edges.keys" > figures.txt
+    --segments "$data_legs" --pu $pu --pd $pd --span $span --quiet-after 3e-9 \
+    --table "$out/edges.txt" --keys "$out/edges.keys" > figures.txt
   cat figures.txt
 }
 
