@@ -127,12 +127,14 @@ run_legs() {
 # EDGES
 # Line bits: a rise on an even bit, a fall on an odd one, a rise on an odd one and a fall on an even one,
 # each followed by at least the table's span of constant bits.
+# The first rise waits ten bits. At ss, 1.71 V and -40 C the retiming latch powers up high and sends
+# one pulse before 2 ns, whose tail on the long channel needs about 5 ns to settle.
 ui=500e-12
 span=12e-9
 gap=24   # span in bits
 edge_bits() {
   local bits="" n total
-  local rise_even=2
+  local rise_even=10
   local fall_odd=$((rise_even + gap + 1))
   local rise_odd=$((fall_odd + gap))
   local fall_even=$((rise_odd + gap + 1))
@@ -192,8 +194,8 @@ run_edges() {
 
   deck edges benches/blocks/edges.sp
   [ -s edges_wave.txt ] || { echo "block_runs: the edges run wrote no waveform" >&2; exit 1; }
-  # At ss, 1.71 V and -40 C the retiming latch powers up high and e_main pulses once before 2 ns, so
-  # the mux inputs are read from 3 ns on. The pattern's first step comes near 5 ns at every corner.
+  # The power-up pulse of e_main at the cold crossing ends before 2 ns, so the mux inputs are read from
+  # 3 ns on, well before the pattern's first step.
   "$bin/block_table" edges --wave edges_wave.txt --bits sent.txt --vdd "$vdd" --pairs $pairs --own $dq_pair \
     --segments "$data_legs" --pu $pu --pd $pd --span $span --quiet-after 3e-9 \
     --table "$out/edges.txt" --keys "$out/edges.keys" > figures.txt
