@@ -123,15 +123,15 @@ Limits: no errors and 200 mV at every corner; 20 pJ/bit at tt is a stretch goal,
 
 ### The byte on the model
 
-Eight lanes and the clock pair on the nine-pair ladder, trained by the logic. The eye at an estimated 1e-12 is a statistical eye with independent bits on every lane (note "Statistical eye of the model"), with 2 ps rms of random jitter, 1 mV rms of noise, sampler offsets with the worst lane at 20 mV, TX duty mismatch with the worst lane and the clock path at 3 sigma, and RX duty errors of the larger of 1 % and clk_rx's mean ±3 sigma, alternating by lane. Both spreads come from the bench's own ten mismatch samples at the corner (note "Duty spreads of the model from its own mismatch runs"). Training breaks FFE ties towards the higher total error count (note "FFE ties on the statistical eye"), and the duty search keeps the nearer of two neighbouring codes. Runs me_int/model_tt, me_int/model_ss and me_int/model_ff, model on block runs of the schematic with extracted cursor_path:
+Eight lanes and the clock pair on the nine-pair ladder, trained by the logic. The eye at an estimated 1e-12 is a statistical eye with independent bits on every lane (note "Statistical eye of the model"), with 2 ps rms of random jitter, 1 mV rms of noise, sampler offsets with the worst lane at 20 mV, TX duty mismatch with the worst lane and the clock path at 3 sigma, and RX duty errors of the larger of 1 % and clk_rx's mean ±3 sigma, alternating by lane. Both spreads come from the bench's own ten mismatch samples at the corner (note "Duty spreads of the model from its own mismatch runs"). Training breaks FFE ties towards the higher total error count (note "FFE ties on the statistical eye"), and the duty search keeps the nearer of two neighbouring codes. clk_rx is AC-coupled and slices the clock about its own mean, so the model takes the clock's crossings about the pattern's mean too, and a step of the clock trim moves clk by less than it moves the clock pair's zero crossings. Runs L/model2_tt, L/model2_ss and L/model2_ff, model on block runs of the schematic with extracted cursor_path:
 
 | Corner | TX duty sigma | RX duty sigma, mean | RX error | Lanes trained | Main trims | Clock trim | Phase | Timing margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.947 % | 0.180 %, +0.014 % | ±1 % | 8 | 15 to 19 | 22 | 15 | 0.334 UI |
-| ss | 1.669 % | 0.185 %, +0.149 % | ±1 % | 8 | 12 to 17 | 21 | 13 | 0.280 UI |
-| ff | 0.618 % | 0.180 %, -0.183 % | ±1 % | 8 | 16 to 20 | 24 | 17 | 0.357 UI |
+| tt | 0.947 % | 0.374 %, -0.108 % | ±1.23 % | 8 | 15 to 19 | 24 | 16 | 0.317 UI |
+| ss | 1.669 % | 0.453 %, -0.085 % | ±1.44 % | 8 | 12 to 17 | 21 | 14 | 0.307 UI |
+| ff | 0.618 % | 0.331 %, -0.270 % | ±1.26 % | 8 | 16 to 20 | 30 | 18 | 0.357 UI |
 
-Limit: 0.3 UI and all eight lanes at every corner, missed at ss by 0.020 UI (an open item in `signoff/pending`). The worst eye at ss is lane 4's odd one, 0.436 UI wide and 0.039 UI off the byte's sampling instant, because one phase code and one clock trim serve lanes whose even and odd eye centres lie 1 to 30 ps apart. With the spreads measured but the earlier tie rule and duty search the same bench gave 0.240, 0.312 and 0.269 UI (runs h_m2/model_tt, _ss and _ff). With the spreads typed before (1.37 % TX sigma, 1.18 % RX error at every corner) the same bench gave 0.270, 0.313 and 0.301 UI (runs stateye_model_tt, _ss and _ff). The margin follows the phase code that training picks more than the spreads. An earlier estimate, averaged over one PRBS15 run with the lanes 4,093 bits apart, gave 0.367, 0.389 and 0.359 UI on the blocks and codes of those runs, because the rare patterns of the long channel's 29-bit pulse tail that set a 1e-12 edge were mostly missing from it. In run stateye_model_ff the clock trim sat at the clock step's limit of 30 with no skew left. With the measured spreads it is 25.
+Limit: 0.3 UI and all eight lanes at every corner, met. The duty mismatch run reads clk_rx 3 ns after its sine starts, so its RX spread (0.33 to 0.45 % sigma) is wider than the 0.216 % of the clk_rx_mismatch bench, which reads it after 9 ns, and the model's RX error is above the row's 1 % at every corner. At ff the clock trim ends at 30, the clock step's limit, because the AC-coupled receiver passes less of each trim step to clk (an open item in `signoff/pending`). Before clk_rx was AC-coupled, the same bench gave 0.334, 0.280 and 0.357 UI (runs me_int/model_tt, _ss and _ff), missing at ss by 0.020 UI, where lane 4's odd eye lay 0.039 UI off the byte's sampling instant.
 
 ### Margining
 

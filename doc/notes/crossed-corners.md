@@ -93,6 +93,17 @@ A row named in the last column missed or gave no value. "Mismatch row only" mark
 
 Close to their limits without missing: rx_term at ss_rc_low (42.9 Ω against 40), chop_settling at ss_rc_low (2.65 ns against 3), and the serializer hold slack at ff_rc_high (0.086 ns against 0.05). The cursor path's nominal duty error reaches -1.49 % at ss_cold and -1.08 % at ss_rc_low on the real load, which the duty corrector's range must cover. The sampler aperture widens to 104 ps at ss_cold.
 
+## AC-coupled clock receiver
+
+The clk_rx and clock_cold benches were run again with the AC-coupled receiver at the four crossings (`CROSSED_BENCHES="clk_rx clk_rx_mismatch" CROSSED_LANE_CORNERS=none bash benches/crossed/run.sh`, run X, schematic with the extracted cursor_path, no mismatch). Every row of both benches was met. The clk_rx figures cover its own crossing and that crossing at -40 °C and 105 °C.
+
+| Crossing | clk_rx duty error, at the crossing and at both temperature ends | clk_rx delay | Forwarded clock: clk rises in ten periods, clk duty, pads' crossing duty, pad common mode |
+|---|---|---|---|
+| ss_cold | -0.50 %, -0.50 % | 225 to 262 ps | 10, -0.06 %, -15.9 %, 739 mV |
+| ff_hot_low | +0.05 %, -0.37 % | 177 to 206 ps | 10, -0.12 %, -4.2 %, 890 mV |
+| ss_rc_low | -0.23 %, -0.42 % | 203 to 228 ps | 10, -0.07 %, -7.2 %, 867 mV |
+| ff_rc_high | -0.14 %, -0.33 % | 168 to 197 ps | 10, -0.14 %, -5.0 %, 902 mV |
+
 ## Make target
 
 The runs are repeated by `make crossed`, which runs every deck bench of `signoff/wphy.toml` and the forwarded-clock bench `clock_cold` at each crossing, and the lane at ss_cold alone, where clk_rx stops (note "Forwarded clock at the cold crossing"). It writes one folder and one log a crossing under build/crossed, runs every crossing even after a failure, and exits non-zero when any crossing missed a row or could not run a bench. The deck benches take about 30 minutes on two cores, and the lane adds about 40 CPU minutes.
