@@ -99,27 +99,29 @@ Figures below come from `signoff sim signoff/wphy.toml BENCH --corner C` runs an
 
 ### Long mode, one lane on transistors
 
-PRBS7 at 2 Gb/s through the long channel (10.4 dB at 1 GHz) with both neighbouring aggressors switching, codes trained by the logic on the model (clean-clone CI run of commit 8df04b2, schematic with extracted cursor_path):
+PRBS7 at 2 Gb/s through the long channel (10.4 dB at 1 GHz) with both neighbouring aggressors switching, codes trained by the logic on the model (runs L/lane2_tt, L/lane2_ss and L/lane2_ff, schematic with extracted cursor_path):
 
-| Corner | Phase, main and clock trims | Errors / bits | Eye height | Eye width | Energy | Model against transistors, height and width |
-|---|---|---|---|---|---|---|
-| tt | 15, 18, 19 | 0 / 308 | 401.3 mV | 0.490 UI | 29.24 pJ/bit | 7.0 %, 11.8 % |
-| ss | 13, 16, 19 | 0 / 308 | 439.1 mV | 0.527 UI | 26.76 pJ/bit | 7.2 %, 11.6 % |
-| ff | 17, 19, 21 | 0 / 306 | 462.2 mV | 0.603 UI | 33.30 pJ/bit | 6.1 %, 6.8 % |
+| Corner | Phase, main and clock trims | Errors / bits | Eye height | Eye width | Energy | Model against transistors, height and width | Clock time interval error, transistors and model |
+|---|---|---|---|---|---|---|---|
+| tt | 17, 18, 19 | 0 / 308 | 415.2 mV | 0.524 UI | 29.41 pJ/bit | 0.8 %, 9.5 % | 56.1, 54.2 ps |
+| ss | 14, 17, 19 | 0 / 308 | 445.5 mV | 0.529 UI | 26.77 pJ/bit | 4.0 %, 12.8 % | 76.9, 76.5 ps |
+| ff | 19, 19, 21 | 0 / 306 | 484.5 mV | 0.670 UI | 33.73 pJ/bit | 0.5 %, 0.8 % | 36.5, 35.3 ps |
+
+At ss, 1.71 V and -40 °C the same transistor lane with the ss run's trained taps, phase and trims and the ZQ codes of the crossing (pu 35, pd 27) carried 0 errors in 308 bits, with a 359.9 mV and 0.409 UI eye and 25.60 pJ/bit (run L/cold_lane, the deck of L/lane_ss at -40 °C). The lane bench itself does not yet train at that crossing (an open item in `signoff/pending`).
 
 Limits: no errors, 120 mV and 0.5 UI at the sampler inputs (the width at ss), 35 pJ/bit at tt, 20 % between model and transistors.
 
 ### Short mode, one lane on transistors
 
-Post off, 8 data and 2 clock segments parked, the short channel (3.3 dB at 1 GHz), codes trained by the logic on the model in short mode (same CI run):
+Post off, 8 data and 2 clock segments parked, the short channel (3.3 dB at 1 GHz), codes trained by the logic on the model in short mode (runs L/short_tt, L/short_ss and L/short_ff; the tt run's edges block run began its pattern at bit 2, the others at bit 10):
 
 | Corner | Phase, main and clock trims | Errors / bits | Eye height at the pad | Eye width | Energy |
 |---|---|---|---|---|---|
-| tt | 15, 18, 19 | 0 / 130 | 707.8 mV | 0.758 UI | 18.08 pJ/bit |
-| ss | 14, 16, 17 | 0 / 132 | 621.2 mV | 0.521 UI | 16.24 pJ/bit |
-| ff | 17, 19, 21 | 0 / 130 | 729.3 mV | 0.783 UI | 20.05 pJ/bit |
+| tt | 17, 18, 19 | 0 / 130 | 707.5 mV | 0.771 UI | 18.24 pJ/bit |
+| ss | 15, 17, 17 | 0 / 130 | 672.5 mV | 0.704 UI | 16.21 pJ/bit |
+| ff | 19, 19, 19 | 0 / 130 | 743.0 mV | 0.826 UI | 20.47 pJ/bit |
 
-Limits: no errors and 200 mV at every corner; 20 pJ/bit at tt is a stretch goal, met. The model's eye width in short mode is 56 % off the transistors' at ss (an open item in `signoff/pending`).
+Limits: no errors and 200 mV at every corner; 20 pJ/bit at tt is a stretch goal, met. The model's eye width in short mode is within 14 % of the transistors' at every corner (13.8 % at ss).
 
 ### The byte on the model
 

@@ -104,6 +104,15 @@ The clk_rx and clock_cold benches were run again with the AC-coupled receiver at
 | ss_rc_low | -0.23 %, -0.42 % | 203 to 228 ps | 10, -0.07 %, -7.2 %, 867 mV |
 | ff_rc_high | -0.14 %, -0.33 % | 168 to 197 ps | 10, -0.14 %, -5.0 %, 902 mV |
 
+## Lane at ss_cold
+
+The lane bench at the crossing (`signoff sim benches/crossed/wphy_crossed.toml lane --corner ss_cold`, run L/lane_ss_cold) stops in its block runs, before training and the transistor lane.
+
+- The edges run first failed because the retiming latch powers up high at this crossing and e_main pulses once before 2 ns, whose tail on the long channel had not settled before the pattern's first step. The edges run now reads the mux inputs from 3 ns and begins its pattern at bit 10, 4 ns later than before, at every corner.
+- The duty run then fails. After the main path's step to code 24 the detector readings at 10, 14 and 18 ns (-171, -145 and -118 mV) do not settle as one exponential (ratio 1.014), and at code 16 they settle with a time constant near 34 ns, against a few nanoseconds at the sign-off corners. The cause is not found yet, so the training's duty step at this crossing, and whether its walk ends at the trim range, are not checked (`crossed_lane_ss_cold` in `signoff/pending`).
+
+The transistor lane itself runs at the crossing. The deck of run L/lane_ss, with the ss run's trained taps, phase and trims, the crossing's ZQ codes (pu 35, pd 27, from the leg table at -40 °C) and the temperature set to -40 °C, carried 0 errors in 308 bits with a 359.9 mV, 0.409 UI eye, 72.3 ps of clock time interval error and 25.60 pJ/bit (run L/cold_lane, 622 CPU s).
+
 ## Make target
 
 The runs are repeated by `make crossed`, which runs every deck bench of `signoff/wphy.toml` and the forwarded-clock bench `clock_cold` at each crossing, and the lane at ss_cold alone, where clk_rx stops (note "Forwarded clock at the cold crossing"). It writes one folder and one log a crossing under build/crossed, runs every crossing even after a failure, and exits non-zero when any crossing missed a row or could not run a bench. The deck benches take about 30 minutes on two cores, and the lane adds about 40 CPU minutes.
