@@ -99,39 +99,41 @@ Figures below come from `signoff sim signoff/wphy.toml BENCH --corner C` runs an
 
 ### Long mode, one lane on transistors
 
-PRBS7 at 2 Gb/s through the long channel (10.4 dB at 1 GHz) with both neighbouring aggressors switching, codes trained by the logic on the model (clean-clone CI run of commit 8df04b2, schematic with extracted cursor_path):
+PRBS7 at 2 Gb/s through the long channel (10.4 dB at 1 GHz) with both neighbouring aggressors switching, codes trained by the logic on the model (runs L/lane2_tt, L/lane2_ss and L/lane2_ff, schematic with extracted cursor_path):
 
-| Corner | Phase, main and clock trims | Errors / bits | Eye height | Eye width | Energy | Model against transistors, height and width |
-|---|---|---|---|---|---|---|
-| tt | 15, 18, 19 | 0 / 308 | 401.3 mV | 0.490 UI | 29.24 pJ/bit | 7.0 %, 11.8 % |
-| ss | 13, 16, 19 | 0 / 308 | 439.1 mV | 0.527 UI | 26.76 pJ/bit | 7.2 %, 11.6 % |
-| ff | 17, 19, 21 | 0 / 306 | 462.2 mV | 0.603 UI | 33.30 pJ/bit | 6.1 %, 6.8 % |
+| Corner | Phase, main and clock trims | Errors / bits | Eye height | Eye width | Energy | Model against transistors, height and width | Clock time interval error, transistors and model |
+|---|---|---|---|---|---|---|---|
+| tt | 17, 18, 19 | 0 / 308 | 415.2 mV | 0.524 UI | 29.41 pJ/bit | 0.8 %, 9.5 % | 56.1, 54.2 ps |
+| ss | 14, 17, 19 | 0 / 308 | 445.5 mV | 0.529 UI | 26.77 pJ/bit | 4.0 %, 12.8 % | 76.9, 76.5 ps |
+| ff | 19, 19, 21 | 0 / 306 | 484.5 mV | 0.670 UI | 33.73 pJ/bit | 0.5 %, 0.8 % | 36.5, 35.3 ps |
+
+At ss, 1.71 V and -40 °C the same transistor lane with the ss run's trained taps, phase and trims and the ZQ codes of the crossing (pu 35, pd 27) carried 0 errors in 308 bits, with a 359.9 mV and 0.409 UI eye and 25.60 pJ/bit (run L/cold_lane, the deck of L/lane_ss at -40 °C). The lane bench itself does not yet train at that crossing (an open item in `signoff/pending`).
 
 Limits: no errors, 120 mV and 0.5 UI at the sampler inputs (the width at ss), 35 pJ/bit at tt, 20 % between model and transistors.
 
 ### Short mode, one lane on transistors
 
-Post off, 8 data and 2 clock segments parked, the short channel (3.3 dB at 1 GHz), codes trained by the logic on the model in short mode (same CI run):
+Post off, 8 data and 2 clock segments parked, the short channel (3.3 dB at 1 GHz), codes trained by the logic on the model in short mode (runs L/short_tt, L/short_ss and L/short_ff; the tt run's edges block run began its pattern at bit 2, the others at bit 10):
 
 | Corner | Phase, main and clock trims | Errors / bits | Eye height at the pad | Eye width | Energy |
 |---|---|---|---|---|---|
-| tt | 15, 18, 19 | 0 / 130 | 707.8 mV | 0.758 UI | 18.08 pJ/bit |
-| ss | 14, 16, 17 | 0 / 132 | 621.2 mV | 0.521 UI | 16.24 pJ/bit |
-| ff | 17, 19, 21 | 0 / 130 | 729.3 mV | 0.783 UI | 20.05 pJ/bit |
+| tt | 17, 18, 19 | 0 / 130 | 707.5 mV | 0.771 UI | 18.24 pJ/bit |
+| ss | 15, 17, 17 | 0 / 130 | 672.5 mV | 0.704 UI | 16.21 pJ/bit |
+| ff | 19, 19, 19 | 0 / 130 | 743.0 mV | 0.826 UI | 20.47 pJ/bit |
 
-Limits: no errors and 200 mV at every corner; 20 pJ/bit at tt is a stretch goal, met. The model's eye width in short mode is 56 % off the transistors' at ss (an open item in `signoff/pending`).
+Limits: no errors and 200 mV at every corner; 20 pJ/bit at tt is a stretch goal, met. The model's eye width in short mode is within 14 % of the transistors' at every corner (13.8 % at ss).
 
 ### The byte on the model
 
-Eight lanes and the clock pair on the nine-pair ladder, trained by the logic. The eye at an estimated 1e-12 is a statistical eye with independent bits on every lane (note "Statistical eye of the model"), with 2 ps rms of random jitter, 1 mV rms of noise, sampler offsets with the worst lane at 20 mV, TX duty mismatch with the worst lane and the clock path at 3 sigma, and RX duty errors of the larger of 1 % and clk_rx's mean ±3 sigma, alternating by lane. Both spreads come from the bench's own ten mismatch samples at the corner (note "Duty spreads of the model from its own mismatch runs"). Training breaks FFE ties towards the higher total error count (note "FFE ties on the statistical eye"), and the duty search keeps the nearer of two neighbouring codes. Runs me_int/model_tt, me_int/model_ss and me_int/model_ff, model on block runs of the schematic with extracted cursor_path:
+Eight lanes and the clock pair on the nine-pair ladder, trained by the logic. The eye at an estimated 1e-12 is a statistical eye with independent bits on every lane (note "Statistical eye of the model"), with 2 ps rms of random jitter, 1 mV rms of noise, sampler offsets with the worst lane at 20 mV, TX duty mismatch with the worst lane and the clock path at 3 sigma, and RX duty errors of the larger of 1 % and clk_rx's mean ±3 sigma, alternating by lane. Both spreads come from the bench's own ten mismatch samples at the corner (note "Duty spreads of the model from its own mismatch runs"). Training breaks FFE ties towards the higher total error count (note "FFE ties on the statistical eye"), and the duty search keeps the nearer of two neighbouring codes. clk_rx is AC-coupled and slices the clock about its own mean, so the model takes the clock's crossings about the pattern's mean too, and a step of the clock trim moves clk by less than it moves the clock pair's zero crossings. Runs L/model2_tt, L/model2_ss and L/model2_ff, model on block runs of the schematic with extracted cursor_path:
 
 | Corner | TX duty sigma | RX duty sigma, mean | RX error | Lanes trained | Main trims | Clock trim | Phase | Timing margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.947 % | 0.180 %, +0.014 % | ±1 % | 8 | 15 to 19 | 22 | 15 | 0.334 UI |
-| ss | 1.669 % | 0.185 %, +0.149 % | ±1 % | 8 | 12 to 17 | 21 | 13 | 0.280 UI |
-| ff | 0.618 % | 0.180 %, -0.183 % | ±1 % | 8 | 16 to 20 | 24 | 17 | 0.357 UI |
+| tt | 0.947 % | 0.374 %, -0.108 % | ±1.23 % | 8 | 15 to 19 | 24 | 16 | 0.317 UI |
+| ss | 1.669 % | 0.453 %, -0.085 % | ±1.44 % | 8 | 12 to 17 | 21 | 14 | 0.307 UI |
+| ff | 0.618 % | 0.331 %, -0.270 % | ±1.26 % | 8 | 16 to 20 | 30 | 18 | 0.357 UI |
 
-Limit: 0.3 UI and all eight lanes at every corner, missed at ss by 0.020 UI (an open item in `signoff/pending`). The worst eye at ss is lane 4's odd one, 0.436 UI wide and 0.039 UI off the byte's sampling instant, because one phase code and one clock trim serve lanes whose even and odd eye centres lie 1 to 30 ps apart. With the spreads measured but the earlier tie rule and duty search the same bench gave 0.240, 0.312 and 0.269 UI (runs h_m2/model_tt, _ss and _ff). With the spreads typed before (1.37 % TX sigma, 1.18 % RX error at every corner) the same bench gave 0.270, 0.313 and 0.301 UI (runs stateye_model_tt, _ss and _ff). The margin follows the phase code that training picks more than the spreads. An earlier estimate, averaged over one PRBS15 run with the lanes 4,093 bits apart, gave 0.367, 0.389 and 0.359 UI on the blocks and codes of those runs, because the rare patterns of the long channel's 29-bit pulse tail that set a 1e-12 edge were mostly missing from it. In run stateye_model_ff the clock trim sat at the clock step's limit of 30 with no skew left. With the measured spreads it is 25.
+Limit: 0.3 UI and all eight lanes at every corner, met. The duty mismatch run reads clk_rx 3 ns after its sine starts, so its RX spread (0.33 to 0.45 % sigma) is wider than the 0.216 % of the clk_rx_mismatch bench, which reads it after 9 ns, and the model's RX error is above the row's 1 % at every corner. At ff the clock trim ends at 30, the clock step's limit, because the AC-coupled receiver passes less of each trim step to clk (an open item in `signoff/pending`). Before clk_rx was AC-coupled, the same bench gave 0.334, 0.280 and 0.357 UI (runs me_int/model_tt, _ss and _ff), missing at ss by 0.020 UI, where lane 4's odd eye lay 0.039 UI off the byte's sampling instant.
 
 ### Margining
 

@@ -86,16 +86,36 @@ A row named in the last column missed or gave no value. "Mismatch row only" mark
 
 ## Failures
 
-- **clk_rx at ss_cold.** The receiver stops toggling at 0.9 and 0.95 V input common mode with 0.3 V of amplitude, so clock_duty gets no value there and clk_rx_mismatch prints nothing. At 0.86 V it still toggles, with a duty error of up to -0.85 % (0.3 V, still drifting after 10 ns) and -0.55 % (1 V), but its delay grows to 742 and 489 ps against 241 to 257 ps at tt. Cold, slow and at 1.71 V, the self-biased amplifiers run starved: at 0.9 V common mode amp_a swings only from 1.00 to 1.24 V (rail to rail at ss and 105 °C), never reaching the converter's trip point near 0.72 V, so the cross-coupled converters hold their state. The receiver as it was before the T6 sizing fails the same way (run clkrx_orig_sscold), so the sizing did not cause it. Two quick changes did not mend it. With lvt nfet tails clk_rx_mismatch toggled (-0.79 %) but clk_rx still stopped at one condition (run clkrx_v1_sscold). With lvt nfet pairs and tails it toggled everywhere, with a duty error of -19 % at one condition (run clkrx_v2_sscold). The amplifier needs a redesign for headroom at this crossing, which is more than a repair.
+- **clk_rx at ss_cold.** The receiver of these runs stopped toggling at 0.9 and 0.95 V input common mode with 0.3 V of amplitude, so clock_duty got no value there and clk_rx_mismatch printed nothing. Cold, slow and at 1.71 V, its self-biased amplifiers ran starved and never reached the converter's trip point. On the lane's own forwarded clock, which arrives at 0.74 V common mode at this crossing, it gave no edge at all. The receiver is now AC-coupled into self-biased low-threshold inverters and toggles at every crossing of 1.71 to 1.89 V and -40 to 105 °C with tt, ss and ff devices (note "Clock receiver at the cold slow crossing"). The clk_rx bench repeats its sweep at -40 °C and 105 °C at every corner, and the clock_cold bench repeats the forwarded clock cold at ss, so rows clock_receiver_toggles, clock_duty_crossed, clock_cold_edges and clock_cold_duty hold these crossings in CI.
 - **chop_switch at ss_cold.** chop_on_resistance was 39.9 kΩ (limit 10 kΩ) and chop_settling 23.8 ns (limit 3 ns), because both devices of each transmission gate sat near threshold at vdd/2 when cold and slow. The gates are now low-threshold devices, and the crossing reads 4,375 Ω and 1.44 ns (note "Chop switch at the cold crossing"). The passives bench repeats its analysis at -40 °C, so rows chop_on_resistance_cold and chop_settling_cold hold this crossing in CI.
 - **serializer at ff_hot_low.** serial_duty is 1.08 % (limit 1 %). The serializer bench still loads the cursor paths with the stand-in. On the real load the cursor bench shows +0.62 % for the clock pattern at this crossing.
 - **leg_sweep at ff_rc_high.** trim_step_pu is 2.06 % (limit 2 %). The step between the pull-up branches grows when high poly meets fast switches.
 
 Close to their limits without missing: rx_term at ss_rc_low (42.9 Ω against 40), chop_settling at ss_rc_low (2.65 ns against 3), and the serializer hold slack at ff_rc_high (0.086 ns against 0.05). The cursor path's nominal duty error reaches -1.49 % at ss_cold and -1.08 % at ss_rc_low on the real load, which the duty corrector's range must cover. The sampler aperture widens to 104 ps at ss_cold.
 
+## AC-coupled clock receiver
+
+The clk_rx and clock_cold benches were run again with the AC-coupled receiver at the four crossings (`CROSSED_BENCHES="clk_rx clk_rx_mismatch" CROSSED_LANE_CORNERS=none bash benches/crossed/run.sh`, run X, schematic with the extracted cursor_path, no mismatch). Every row of both benches was met. The clk_rx figures cover its own crossing and that crossing at -40 °C and 105 °C.
+
+| Crossing | clk_rx duty error, at the crossing and at both temperature ends | clk_rx delay | Forwarded clock: clk rises in ten periods, clk duty, pads' crossing duty, pad common mode |
+|---|---|---|---|
+| ss_cold | -0.50 %, -0.50 % | 225 to 262 ps | 10, -0.06 %, -15.9 %, 739 mV |
+| ff_hot_low | +0.05 %, -0.37 % | 177 to 206 ps | 10, -0.12 %, -4.2 %, 890 mV |
+| ss_rc_low | -0.23 %, -0.42 % | 203 to 228 ps | 10, -0.07 %, -7.2 %, 867 mV |
+| ff_rc_high | -0.14 %, -0.33 % | 168 to 197 ps | 10, -0.14 %, -5.0 %, 902 mV |
+
+## Lane at ss_cold
+
+The lane bench at the crossing (`signoff sim benches/crossed/wphy_crossed.toml lane --corner ss_cold`, run L/lane_ss_cold) stops in its block runs, before training and the transistor lane.
+
+- The edges run first failed because the retiming latch powers up high at this crossing and e_main pulses once before 2 ns, whose tail on the long channel had not settled before the pattern's first step. The edges run now reads the mux inputs from 3 ns and begins its pattern at bit 10, 4 ns later than before, at every corner.
+- The duty run then fails. After the main path's step to code 24 the detector readings at 10, 14 and 18 ns (-171, -145 and -118 mV) do not settle as one exponential (ratio 1.014), and at code 16 they settle with a time constant near 34 ns, against a few nanoseconds at the sign-off corners. The cause is not found yet, so the training's duty step at this crossing, and whether its walk ends at the trim range, are not checked (`crossed_lane_ss_cold` in `signoff/pending`).
+
+The transistor lane itself runs at the crossing. The deck of run L/lane_ss, with the ss run's trained taps, phase and trims, the crossing's ZQ codes (pu 35, pd 27, from the leg table at -40 °C) and the temperature set to -40 °C, carried 0 errors in 308 bits with a 359.9 mV, 0.409 UI eye, 72.3 ps of clock time interval error and 25.60 pJ/bit (run L/cold_lane, 622 CPU s).
+
 ## Make target
 
-The runs are repeated by `make crossed`, which runs every deck bench of `signoff/wphy.toml` at each crossing and writes one folder and one log a crossing under build/crossed. It runs every crossing even after a failure, and exits non-zero when any crossing missed a row or could not run a bench. It takes about 30 minutes on two cores.
+The runs are repeated by `make crossed`, which runs every deck bench of `signoff/wphy.toml` and the forwarded-clock bench `clock_cold` at each crossing, and the lane at ss_cold alone, where clk_rx stops (note "Forwarded clock at the cold crossing"). It writes one folder and one log a crossing under build/crossed, runs every crossing even after a failure, and exits non-zero when any crossing missed a row or could not run a bench. The deck benches take about 30 minutes on two cores, and the lane adds about 40 CPU minutes.
 
     .PHONY: crossed
     crossed:
