@@ -28,20 +28,6 @@ for tool in prbs_pwl block_table wphy_model; do
 done
 [ -f "$root/build/channel/long4.sp" ] || { echo "clock_cold: build/channel/long4.sp is missing; run make first" >&2; exit 1; }
 
-# value NAME FILE prints the number printed as "NAME = number", and stops the bench without one
-value() {
-  local found
-  found=$(sed -n "s/^$1 = \(-\{0,1\}[0-9][0-9.]*\(e[-+]\{0,1\}[0-9]*\)\{0,1\}\)\$/\1/p" "$2" | tail -n 1)
-  [ -n "$found" ] || { echo "clock_cold: no $1 in $2" >&2; exit 1; }
-  printf '%s' "$found"
-}
-
-# step NAME COMMAND... runs one part, keeping its user and system CPU in cpu_NAME.txt
-step() {
-  local name=$1
-  shift
-  /usr/bin/time -f '%U %S' -o "$run/cpu_$name.txt" "$@" || { echo "clock_cold: the $name step failed" >&2; exit 1; }
-}
 
 mkdir -p "$run"
 cd "$run"

@@ -48,20 +48,6 @@ for tool in prbs_pwl lane_measure wphy_model; do
 done
 [ -f "$root/build/channel/$ladder.sp" ] || { echo "lane: build/channel/$ladder.sp is missing; run make first" >&2; exit 1; }
 
-# value NAME FILE prints the number a tool printed as "NAME = number", and stops the bench without one
-value() {
-  local found
-  found=$(sed -n "s/^$1 = \(-\{0,1\}[0-9][0-9.]*\(e[-+]\{0,1\}[0-9]*\)\{0,1\}\)\$/\1/p" "$2" | tail -n 1)
-  [ -n "$found" ] || { echo "lane: no $1 in $2" >&2; exit 1; }
-  printf '%s' "$found"
-}
-
-# step NAME COMMAND... runs one part, keeping its user and system CPU in cpu_NAME.txt
-step() {
-  local name=$1
-  shift
-  /usr/bin/time -f '%U %S' -o "$run/cpu_$name.txt" "$@" || { echo "lane: the $name step failed" >&2; exit 1; }
-}
 
 mkdir -p "$run"
 cd "$run"

@@ -34,20 +34,6 @@ for tool in iverilog vvp; do
   command -v $tool > /dev/null || { echo "margin: $tool is not on PATH" >&2; exit 1; }
 done
 
-# value NAME FILE prints the number a tool printed as "NAME = number", and stops the bench without one
-value() {
-  local found
-  found=$(sed -n "s/^$1 = \(-\{0,1\}[0-9][0-9.]*\(e[-+]\{0,1\}[0-9]*\)\{0,1\}\)\$/\1/p" "$2" | tail -n 1)
-  [ -n "$found" ] || { echo "margin: no $1 in $2" >&2; exit 1; }
-  printf '%s' "$found"
-}
-
-# step NAME COMMAND... runs one part, keeping its user and system CPU in cpu_NAME.txt
-step() {
-  local name=$1
-  shift
-  /usr/bin/time -f '%U %S' -o "$run/cpu_$name.txt" "$@" || { echo "margin: the $name step failed" >&2; exit 1; }
-}
 
 mkdir -p "$run"
 cd "$run"

@@ -1,4 +1,5 @@
 # Shared by the command benches that run a whole level: sourced, not run.
+# value and step at the end serve the benches that read tool figures and time their parts.
 # run_deck BENCH DECK copies the corner's header and cells, the levels and DECK into the run folder
 # (the current directory), writes the run's .spiceinit and runs ngspice, timing it into cpu.txt.
 # It stops the bench on any failure of ngspice.
@@ -51,4 +52,19 @@ kit_buffers() {
   ' "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > kit_buffers.spice
   [ "$(grep -c '^\.subckt' kit_buffers.spice)" -eq $# ] || {
     echo "kit_buffers: not every one of $* was found in the kit" >&2; return 1; }
+}
+
+# value NAME FILE prints the number a tool printed as "NAME = number", and stops the bench without one
+value() {
+  local found
+  found=$(sed -n "s/^$1 = \(-\{0,1\}[0-9][0-9.]*\(e[-+]\{0,1\}[0-9]*\)\{0,1\}\)\$/\1/p" "$2" | tail -n 1)
+  [ -n "$found" ] || { echo "$(basename "$0" .sh): no $1 in $2" >&2; exit 1; }
+  printf '%s' "$found"
+}
+
+# step NAME COMMAND... runs one part, keeping its user and system CPU in $run/cpu_NAME.txt
+step() {
+  local name=$1
+  shift
+  /usr/bin/time -f '%U %S' -o "$run/cpu_$name.txt" "$@" || { echo "$(basename "$0" .sh): the $name step failed" >&2; exit 1; }
 }
