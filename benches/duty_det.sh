@@ -1,9 +1,12 @@
 #!/usr/bin/env bash
-# Duty detector bench: the detector on a clock-pattern cursor path, then the chopped comparator on its bus.
+# Duty detector bench: the detector on a clock-pattern cursor path, then the chopped comparator on its bus;
+# at ss the detector runs again at -40 C.
 set -euo pipefail
 
 root=$(pwd)
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
+: "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
 source "$root/benches/run_deck.sh"
 
 mkdir -p "$run"
@@ -15,7 +18,7 @@ figures() {
   local figure
   for figure in "$@"; do
     grep -E "^$figure = -?[0-9.]+(e[-+]?[0-9]+)?$" ngspice.log || {
-      echo "duty_det: ngspice printed no $figure, see $run/ngspice.log" >&2; exit 1; }
+      echo "duty_det: ngspice printed no $figure, see $PWD/ngspice.log" >&2; exit 1; }
   done
 }
 
@@ -34,3 +37,22 @@ figures swap0_threshold_mv swap1_threshold_mv comparator_offset_mv chopped_thres
 awk '{ printf "cpu_chop_s = %.1f\n", $1 + $2 }' cpu.txt
 mv ngspice.log chop.log
 mv cpu.txt cpu_chop.txt
+
+# DETECTOR COLD
+# At ss the detector deck runs again at -40 C on the run's supply, the crossing of ss, 1.71 V and
+# high poly with the cold end of the range, where the bus switches pass vdd/2 with the least drive.
+# At tt and ff it would be no crossing, so it is left out there.
+if [ "$corner" = ss ]; then
+  mkdir -p cold
+  grep -q '^\.temp ' "$SIGNOFF_HEADER" || { echo "duty_det: $SIGNOFF_HEADER sets no .temp" >&2; exit 1; }
+  sed 's/^\.temp .*/.temp -40/' "$SIGNOFF_HEADER" > cold/header.spice
+  cp zq_cal.sp cold/
+  (
+    cd cold
+    SIGNOFF_HEADER=$PWD/header.spice run_deck duty_det benches/duty_det.sp
+    figures det_mv_per_pct det_offset_mv det_tau_ns |
+      sed -e 's/^det_mv_per_pct =/det_cold_mv_per_pct =/' -e 's/^det_offset_mv =/det_cold_offset_mv =/' \
+        -e 's/^det_tau_ns =/det_cold_tau_ns =/'
+    awk '{ printf "cpu_detector_cold_s = %.1f\n", $1 + $2 }' cpu.txt
+  )
+fi

@@ -99,7 +99,7 @@ Figures below come from `signoff sim signoff/wphy.toml BENCH --corner C` runs an
 
 ### Long mode, one lane on transistors
 
-PRBS7 at 2 Gb/s through the long channel (10.4 dB at 1 GHz) with both neighbouring aggressors switching, codes trained by the logic on the model (runs L/lane2_tt, L/lane2_ss and L/lane2_ff, schematic with extracted cursor_path):
+PRBS7 at 2 Gb/s through the long channel (10.4 dB at 1 GHz) with both neighbouring aggressors switching, codes trained by the logic on the model (runs L3/lane at tt, ss and ff, with the low-threshold detector switches, equal in every lane figure to runs L/lane2_tt, _ss and _ff before them, schematic with extracted cursor_path):
 
 | Corner | Phase, main and clock trims | Errors / bits | Eye height | Eye width | Energy | Model against transistors, height and width | Clock time interval error, transistors and model |
 |---|---|---|---|---|---|---|---|
@@ -125,15 +125,15 @@ Limits: no errors and 200 mV at every corner; 20 pJ/bit at tt is a stretch goal,
 
 ### The byte on the model
 
-Eight lanes and the clock pair on the nine-pair ladder, trained by the logic. The eye at an estimated 1e-12 is a statistical eye with independent bits on every lane (note "Statistical eye of the model"), with 2 ps rms of random jitter, 1 mV rms of noise, sampler offsets with the worst lane at 20 mV, TX duty mismatch with the worst lane and the clock path at 3 sigma, and RX duty errors of the larger of 1 % and clk_rx's mean ±3 sigma, alternating by lane. Both spreads come from the bench's own ten mismatch samples at the corner (note "Duty spreads of the model from its own mismatch runs"). Training breaks FFE ties towards the higher total error count (note "FFE ties on the statistical eye"), and the duty search keeps the nearer of two neighbouring codes. clk_rx is AC-coupled and slices the clock about its own mean, so the model takes the clock's crossings about the pattern's mean too, and a step of the clock trim moves clk by less than it moves the clock pair's zero crossings. Runs L/model2_tt, L/model2_ss and L/model2_ff, model on block runs of the schematic with extracted cursor_path:
+Eight lanes and the clock pair on the nine-pair ladder, trained by the logic. The eye at an estimated 1e-12 is a statistical eye with independent bits on every lane (note "Statistical eye of the model"), with 2 ps rms of random jitter, 1 mV rms of noise, sampler offsets with the worst lane at 20 mV, TX duty mismatch with the worst lane and the clock path at 3 sigma, and RX duty errors of the larger of 1 % and clk_rx's mean ±3 sigma, alternating by lane. Both spreads come from the bench's own ten mismatch samples at the corner (note "Duty spreads of the model from its own mismatch runs"). Training breaks FFE ties towards the higher total error count (note "FFE ties on the statistical eye"), and the duty search keeps the nearer of two neighbouring codes. clk_rx is AC-coupled and slices the clock about its own mean, so the model takes the clock's crossings about the pattern's mean too, and a step of the clock trim moves clk by less than it moves the clock pair's zero crossings. Runs L3/model (tt, ss and ff), model on block runs of the schematic with extracted cursor_path:
 
 | Corner | TX duty sigma | RX duty sigma, mean | RX error | Lanes trained | Main trims | Clock trim | Phase | Timing margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.947 % | 0.374 %, -0.108 % | ±1.23 % | 8 | 15 to 19 | 24 | 16 | 0.317 UI |
-| ss | 1.669 % | 0.453 %, -0.085 % | ±1.44 % | 8 | 12 to 17 | 21 | 14 | 0.307 UI |
-| ff | 0.618 % | 0.331 %, -0.270 % | ±1.26 % | 8 | 16 to 20 | 30 | 18 | 0.357 UI |
+| tt | 0.947 % | 0.147 %, -0.143 % | ±1.00 % | 8 | 15 to 19 | 22 | 16 | 0.2922 UI |
+| ss | 1.669 % | 0.192 %, -0.105 % | ±1.00 % | 8 | 12 to 17 | 19 | 14 | 0.2811 UI |
+| ff | 0.618 % | 0.141 %, -0.303 % | ±1.00 % | 8 | 16 to 20 | 30 | 18 | 0.2999 UI |
 
-Limit: 0.3 UI and all eight lanes at every corner, met. The duty mismatch run reads clk_rx 3 ns after its sine starts, so its RX spread (0.33 to 0.45 % sigma) is wider than the 0.216 % of the clk_rx_mismatch bench, which reads it after 9 ns, and the model's RX error is above the row's 1 % at every corner. At ff the clock trim ends at 30, the clock step's limit, because the AC-coupled receiver passes less of each trim step to clk (an open item in `signoff/pending`). Before clk_rx was AC-coupled, the same bench gave 0.334, 0.280 and 0.357 UI (runs me_int/model_tt, _ss and _ff), missing at ss by 0.020 UI, where lane 4's odd eye lay 0.039 UI off the byte's sampling instant.
+Limit: 0.3 UI and all eight lanes at every corner. All eight lanes train, but the margin is missed at every corner, by 0.019 UI at ss (an open item in `signoff/pending`). When the duty detector's switches changed, the TX duty draws of the ten samples stayed the same to four digits while clk_rx's changed, because the detector's devices come before clk_rx in the mismatch run's deck and take their own draws. The RX sigma fell from 0.37, 0.45 and 0.33 % to the figures above (clk_rx_mismatch reads 0.216 % with twenty samples), the RX error fell to its 1 % floor, training chose other clock trims, and the margins fell from 0.317, 0.307 and 0.357 UI (runs L/model2_tt, _ss and _ff). The margin therefore moves by up to 0.06 UI between two sets of ten draws. The worst eyes lie 17 to 21 ps off the byte's one sampling instant. At ff the clock trim ends at 30, the clock step's limit, because the AC-coupled receiver passes less of each trim step to clk (an open item in `signoff/pending`).
 
 ### Margining
 
@@ -152,12 +152,13 @@ Limits: 120 mV each way and no reversal. At the odd codes the common mode stays 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
 | pull-up, pull-down after ZQ | 49.3, 50.6 Ω | 48.6, 48.3 Ω | 50.5, 50.8 Ω | schematic, zq bench (me/zq_tt at tt, the clean-clone run of 8751555 at ss and ff) |
-| duty detector gain | 36.9 mV/% | 35.2 mV/% | 38.8 mV/% | extracted cursor_path, duty_det bench (me/dutycfg) |
-| duty detector offset | -0.56 mV | -8.05 mV | +4.76 mV | extracted cursor_path, duty_det bench with the segments parked and the legs at the reset codes (runs final_tt, final_ss and final_ff of note "Duty detector at the product's state", and duty_det_r1_ss) |
-| chopped comparator threshold, 11 mV offset applied | -1 mV | -1 mV | +1 mV | same |
+| duty detector gain | 36.9 mV/% | 35.3 mV/% | 38.6 mV/% | extracted cursor_path, duty_det bench with the segments parked and the legs at the reset codes (run L3/model) |
+| duty detector offset | -0.62 mV | -8.42 mV | +4.74 mV | same |
+| duty detector at ss, 1.71 V, -40 °C: gain, offset, settling | | 35.7 mV/%, +20.8 mV (missed), 19.5 ns | | same run, the bench's cold pass at ss |
+| chopped comparator threshold, 9 to 12 mV offset applied | 0 mV | -1 mV | +1 mV | same |
 | closed duty loop on transistors: code, residual | 17, -0.31 %, and 17, +0.18 % from -0.77 % on code 16 | | | extracted cursor_path, duty_loop bench at tt only (h_d1/loop_final2_tt) |
 
-Limits: 45 to 55 Ω after ZQ; the detector and loop rows are the project's own (gain 30 mV/% or more, offset within ±10 mV, residual within ±0.5 %).
+Limits: 45 to 55 Ω after ZQ; the detector and loop rows are the project's own (gain 30 mV/% or more, offset within ±10 mV, residual within ±0.5 %). The offset is taken against out's own duty. At ss, 1.71 V and -40 °C out and outb of the cursor path differ in duty by 0.9 %, and against the mean of the two, which is what the detector averages, its offset is +1.1 mV (note "Duty detector at the cold slow crossing").
 
 The ZQ codes hold 45 to 55 Ω only near the temperature and supply at which the loop found them. Codes found at one end of the temperature range and held at the other were seen to leave that range, so ZQ must be run again, by a new training, after the temperature or the supply has moved.
 

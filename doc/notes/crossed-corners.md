@@ -106,16 +106,33 @@ The clk_rx and clock_cold benches were run again with the AC-coupled receiver at
 
 ## Lane at ss_cold
 
-The lane bench at the crossing (`signoff sim benches/crossed/wphy_crossed.toml lane --corner ss_cold`, run L/lane_ss_cold) stops in its block runs, before training and the transistor lane.
+The lane bench trains at the crossing and runs the transistor lane (`signoff sim benches/crossed/wphy_crossed.toml lane --corner ss_cold --samples 0`, run S2/ss_cold). ZQ gives pu 35 and pd 27, training phase 14 with pre 0 and post 4, and the duty step ends on main trim 23 and clock trim 23, inside the trim range. The lane carried 0 errors in 308 bits with a 483.3 mV, 0.562 UI eye, 73.1 ps of clock time interval error and 26.17 pJ/bit. The model matched the eye within 0.23 % in height and 4.88 % in width.
 
-- The edges run first failed because the retiming latch powers up high at this crossing and e_main pulses once before 2 ns, whose tail on the long channel had not settled before the pattern's first step. The edges run now reads the mux inputs from 3 ns and begins its pattern at bit 10, 4 ns later than before, at every corner.
-- The duty run then fails. After the main path's step to code 24 the detector readings at 10, 14 and 18 ns (-171, -145 and -118 mV) do not settle as one exponential (ratio 1.014), and at code 16 they settle with a time constant near 34 ns, against a few nanoseconds at the sign-off corners. The cause is not found yet, so the training's duty step at this crossing, and whether its walk ends at the trim range, are not checked (`crossed_lane_ss_cold` in `signoff/pending`).
+Two parts of the bench needed changes for the crossing. The edges run reads the mux inputs from 3 ns and begins its pattern at bit 10, because the retiming latch powers up high there and e_main pulses once before 2 ns. The duty run needed the detector's bus switches made low-threshold (note "Duty detector at the cold slow crossing").
 
-The transistor lane itself runs at the crossing. The deck of run L/lane_ss, with the ss run's trained taps, phase and trims, the crossing's ZQ codes (pu 35, pd 27, from the leg table at -40 °C) and the temperature set to -40 °C, carried 0 errors in 308 bits with a 359.9 mV, 0.409 UI eye, 72.3 ps of clock time interval error and 25.60 pJ/bit (run L/cold_lane, 622 CPU s).
+One row missed. aggressor_alignment reads 52.6 ps against ±50 ps. The bench aligns its aggressors on the model's DQ wave, whose far-end crossings there lie 38 ps from the transistors' (model_aggressor_offset_ps 14.1 ps). At ss the same gap is 32 ps and the row holds at 37.0 ps (run L3/lane).
+
+## Duty detector and closed loop
+
+The duty_det bench was run at the four crossings (runs S2/ss_cold and S2/dd_x) and the closed loop at ss_cold with room for ten codes (`--at codes=10`, run S2/loop10b_ss_cold, after the stop fix of note "Duty detector at the cold slow crossing").
+
+| Crossing | Detector gain, offset, settling | Chopped threshold, wrong decisions | Rows missed |
+|---|---|---|---|
+| ss_cold | 35.7 mV/%, +20.8 mV, 19.5 ns | +1 mV, 0 | duty_detector_offset |
+| ff_hot_low | 35.0 mV/%, +5.5 mV, 13.1 ns | -20 mV, 10 | duty_chop_threshold, duty_chop_errors, duty_chop_offset_applied |
+| ss_rc_low | 36.8 mV/%, +9.7 mV, 12.2 ns | +1 mV, 0 | none |
+| ff_rc_high | 36.9 mV/%, -10.2 mV, 20.7 ns | -4 mV, 0 | duty_detector_offset, duty_chop_threshold |
+
+- At ss_cold the offset is out's duty against outb's. Against the mean of the two, which the detector averages, it is +1.1 mV (note "Duty detector at the cold slow crossing").
+- At ff_hot_low the chopped comparator decides the same way at every input from -20 to +20 mV. With duty_on high, the off half of zq_cal's duty switch joins det_p to the steering node, which the zq pad holds at vdd through the off-chip 200 Ω while ZQ is idle. At 105 °C its low-threshold devices leak about 1 µA into the 40 kΩ of the bus side, and det_p sits 36 mV above its source. With the zq pad held at vdd/2 instead, det_p and det_n follow their sources within the deliberate offset's 9 mV (scratch decks D/ch, D/ch2 and D/ch3, the bench's deck with the strobe held low and then the pad at vdd/2). det_n sees ref at vdd/2 through the same devices and no leak, so the bus offset is differential. Not mended yet.
+- At ff_rc_high the detector's offset misses by 0.2 mV, and the chopped threshold sits at -4 mV against ±2 mV.
+- The closed loop at ss_cold starts from -4.97 % in its nominal case and ends on code 21 with a residual of -0.38 % (limit ±0.5 %). In its low case it starts from -4.38 % and ends on code 20 with -0.57 %, a miss. The residual is out's own duty, and out lies 0.46 % below the mean of out and outb at this crossing, which the loop nulls, so against that mean the two cases end at +0.08 % and -0.11 %.
+
+The ZQ bench met both its rows at the four crossings, with the pull-up at 47.2 to 50.9 Ω and the pull-down at 49.3 to 50.7 Ω (run S2/zq_x). Its comparator input error reached -10.7 mV at ff_hot_low against about 1 mV elsewhere, but the loop still lands inside 45 to 55 Ω.
 
 ## Make target
 
-The runs are repeated by `make crossed`, which runs every deck bench of `signoff/wphy.toml` and the forwarded-clock bench `clock_cold` at each crossing, and the lane at ss_cold alone, where clk_rx stops (note "Forwarded clock at the cold crossing"). It writes one folder and one log a crossing under build/crossed, runs every crossing even after a failure, and exits non-zero when any crossing missed a row or could not run a bench. The deck benches take about 30 minutes on two cores, and the lane adds about 40 CPU minutes.
+The runs are repeated by `make crossed`, which runs every deck bench of `signoff/wphy.toml`, the forwarded-clock bench `clock_cold` and the duty_det bench at each crossing, and the lane and the closed duty loop (with `--at codes=10`) at ss_cold alone. It writes one folder and one log a crossing under build/crossed, runs every crossing even after a failure, and exits non-zero when any crossing missed a row or could not run a bench. The rows that the sign-off configuration holds at ss alone, the cold passes of clock_cold and duty_det, print no value at the crossings, where those benches run no cold pass, so `make crossed` exits non-zero for them too. The deck benches take about 30 minutes on two cores, and the lane and loop add about 70 CPU minutes.
 
     .PHONY: crossed
     crossed:

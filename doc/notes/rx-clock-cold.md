@@ -45,4 +45,4 @@ All figures are from the schematic. The crossings were run with a scratch deck (
 
 The supply current is 624 µA at ss, 1.71 V, -40 °C and 1,816 µA at ff, 1.89 V, 105 °C (1,094 µA at tt).
 
-On the lane's own forwarded clock the receiver gives ten clk rises in ten periods at the cold pass, with a duty error of -0.06 % (bench `clock_cold`, run B/rx_ss). The transistor lane at the crossing, with the ss run's trained codes and the crossing's ZQ codes, carried 0 errors in 308 bits with a 359.9 mV, 0.409 UI eye (run L/cold_lane, note "Crossed corners"). The lanes at tt, ss and ff, retrained on the model with the new receiver, carried 0 errors with eye widths of 0.524, 0.529 and 0.670 UI (runs L/lane2_*), against 0.490, 0.527 and 0.603 UI before.
+On the lane's own forwarded clock the receiver gives ten clk rises in ten periods at the cold pass, with a duty error of -0.06 % (bench `clock_cold`, run B/rx_ss). The lane bench, trained at the crossing itself, carried 0 errors in 308 bits with a 483.3 mV, 0.562 UI eye (run S2/ss_cold, once the duty detector's bus switches were made low-threshold, note "Duty detector at the cold slow crossing"). The lanes at tt, ss and ff, retrained on the model with the new receiver, carried 0 errors with eye widths of 0.524, 0.529 and 0.670 UI (runs L/lane2_*), against 0.490, 0.527 and 0.603 UI before.
