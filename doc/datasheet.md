@@ -133,7 +133,7 @@ Eight lanes and the clock pair on the nine-pair ladder, trained by the logic. Th
 | ss | 1.669 % | 0.192 %, -0.105 % | ±1.00 % | 8 | 12 to 17 | 19 | 14 | 0.2811 UI |
 | ff | 0.618 % | 0.141 %, -0.303 % | ±1.00 % | 8 | 16 to 20 | 30 | 18 | 0.2999 UI |
 
-Limit: 0.3 UI and all eight lanes at every corner. All eight lanes train, but the margin is missed at every corner, by 0.019 UI at ss (an open item in `signoff/pending`). When the duty detector's switches changed, the TX duty draws of the ten samples stayed the same to four digits while clk_rx's changed, because the detector's devices come before clk_rx in the mismatch run's deck and take their own draws. The RX sigma fell from 0.37, 0.45 and 0.33 % to the figures above (clk_rx_mismatch reads 0.216 % with twenty samples), the RX error fell to its 1 % floor, training chose other clock trims, and the margins fell from 0.317, 0.307 and 0.357 UI (runs L/model2_tt, _ss and _ff). The margin therefore moves by up to 0.06 UI between two sets of ten draws. The worst eyes lie 17 to 21 ps off the byte's one sampling instant. At ff the clock trim ends at 30, the clock step's limit, because the AC-coupled receiver passes less of each trim step to clk (an open item in `signoff/pending`).
+Limit: 0.3 UI and all eight lanes at every corner. All eight lanes train, but the margin is missed at every corner, by 0.019 UI at ss (an open item in `signoff/pending`). When the duty detector's switches changed, the TX duty draws of the ten samples stayed the same to four digits while clk_rx's changed, because the detector's devices come before clk_rx in the mismatch run's deck and take their own draws. The RX sigma fell from 0.37, 0.45 and 0.33 % to the figures above (clk_rx_mismatch reads 0.216 % with twenty samples), the RX error fell to its 1 % floor, training chose other clock trims, and the margins fell from 0.317, 0.307 and 0.357 UI (runs L/model2_tt, _ss and _ff). The margin therefore moves by up to 0.06 UI between two sets of ten draws. On the same block runs an RX error of 1.0, 1.2 and 1.45 % gives 0.281, 0.330 and 0.307 UI at ss, because training's clock trim and phase move with it, and at ff the same codes give 0.2999 UI at 1.2 % and 0.3567 UI at 1.45 %, because the RX error's sign alternates by lane and helps a lane whose own skew has the other sign (scratch runs D/mx, both open items in `signoff/pending`). The worst eyes lie 17 to 21 ps off the byte's one sampling instant. At ff the clock trim ends at 30, the clock step's limit, because the AC-coupled receiver passes less of each trim step to clk (an open item in `signoff/pending`).
 
 ### Margining
 

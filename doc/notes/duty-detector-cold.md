@@ -29,7 +29,7 @@ The bench takes the duty from out's own crossings, while the detector averages o
 
 The duty_det bench repeats its detector deck at -40 °C at ss (its cold pass), which is exactly this crossing, so three rows at corners = ["ss"] hold it in CI: duty_detector_settling_cold (19.5 ns, at most 25), duty_detector_gain_cold (35.7 mV/%, at least 30) and duty_detector_offset_cold (+20.8 mV, within ±10, missed). The cold figures take their own names, so a cold deck that prints nothing cannot pass on the warm figures. At tt, ss and ff the figures barely moved: gain 36.9, 35.3 and 38.6 mV/%, offset -0.62, -8.42 and +4.74 mV, settling 16.2, 21.3 and 12.2 ns (run L3/model). The lanes at tt, ss and ff trained to the same codes and gave the same errors, eyes, energies and clock jitter as before (run L3/lane against L/lane2_*).
 
-The byte on the model moved, though not through the detector. The mismatch run draws its ten samples in the order of the devices in its deck, and the detector's devices come before clk_rx, so clk_rx drew new values. The RX duty sigma fell from 0.374, 0.453 and 0.331 % to 0.147, 0.192 and 0.141 % (clk_rx_mismatch reads 0.216 % from twenty samples), training chose other clock trims, and timing_margin fell from 0.317, 0.307 and 0.357 UI to 0.2922, 0.2811 and 0.2999 UI, under its 0.3 UI at every corner (runs L/model2_* and L3/model). The TX draws stayed the same to four digits.
+The byte on the model moved, though not through the detector. The mismatch run draws its ten samples in the order of the devices in its deck, and the detector's devices come before clk_rx, so clk_rx drew new values. The RX duty sigma fell from 0.374, 0.453 and 0.331 % to 0.147, 0.192 and 0.141 % (clk_rx_mismatch reads 0.216 % from twenty samples), training chose other clock trims, and timing_margin fell from 0.317, 0.307 and 0.357 UI to 0.2922, 0.2811 and 0.2999 UI, under its 0.3 UI at every corner (runs L/model2_* and L3/model). The TX draws stayed the same to four digits. On the same block runs the margin does not fall as the assumed RX error grows (0.281, 0.330 and 0.307 UI at ss for 1.0, 1.2 and 1.45 %, scratch runs D/mx), so it is set by training's clock trim and phase choices and by the lane-alternating RX sign more than by the detector; both stand in `signoff/pending`.
 
 ## Lane at the crossing
 
