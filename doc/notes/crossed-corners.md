@@ -123,7 +123,7 @@ The duty_det bench was run at the four crossings (runs S2/ss_cold and S2/dd_x) a
 | ss_rc_low | 36.8 mV/%, +9.7 mV, 12.2 ns | +1 mV, 0 | none |
 | ff_rc_high | 36.9 mV/%, -10.2 mV, 20.7 ns | -4 mV, 0 | duty_detector_offset, duty_chop_threshold |
 
-- At ss_cold the offset is out's duty against outb's. Against the mean of the two, which the detector averages, it is +1.1 mV (note "Duty detector at the cold slow crossing").
+- At ss_cold the offset comes from out's duty differing from outb's by 0.9 %. Against the mean of the two, which the detector averages, it is +1.1 mV (note "Duty detector at the cold slow crossing").
 - At ff_hot_low the chopped comparator decides the same way at every input from -20 to +20 mV. With duty_on high, the off half of zq_cal's duty switch joins det_p to the steering node, which the zq pad holds at vdd through the off-chip 200 Ω while ZQ is idle. At 105 °C its low-threshold devices leak about 1 µA into the 40 kΩ of the bus side, and det_p sits 36 mV above its source. With the zq pad held at vdd/2 instead, det_p and det_n follow their sources within the deliberate offset's 9 mV (scratch decks D/ch, D/ch2 and D/ch3, the bench's deck with the strobe held low and then the pad at vdd/2). det_n sees ref at vdd/2 through the same devices and no leak, so the bus offset is differential. Not mended yet.
 - At ff_rc_high the detector's offset misses by 0.2 mV, and the chopped threshold sits at -4 mV against ±2 mV.
 - The closed loop at ss_cold starts from -4.97 % in its nominal case and ends on code 21 with a residual of -0.38 % (limit ±0.5 %). In its low case it starts from -4.38 % and ends on code 20 with -0.57 %, a miss. The residual is out's own duty, and out lies 0.46 % below the mean of out and outb at this crossing, which the loop nulls, so against that mean the two cases end at +0.08 % and -0.11 %.
@@ -132,7 +132,7 @@ The ZQ bench met both its rows at the four crossings, with the pull-up at 47.2 t
 
 ## Make target
 
-The runs are repeated by `make crossed`, which runs every deck bench of `signoff/wphy.toml`, the forwarded-clock bench `clock_cold` and the duty_det bench at each crossing, and the lane and the closed duty loop (with `--at codes=10`) at ss_cold alone. It writes one folder and one log a crossing under build/crossed, runs every crossing even after a failure, and exits non-zero when any crossing missed a row or could not run a bench. The rows that the sign-off configuration holds at ss alone, the cold passes of clock_cold and duty_det, print no value at the crossings, where those benches run no cold pass, so `make crossed` exits non-zero for them too. The deck benches take about 30 minutes on two cores, and the lane and loop add about 70 CPU minutes.
+The runs are repeated by `make crossed`, which runs every deck bench of `signoff/wphy.toml`, the forwarded-clock bench `clock_cold` and the duty_det and zq benches at each crossing, and the lane and the closed duty loop (with `--at codes=10`) at ss_cold alone. It writes one folder and one log a crossing under build/crossed, runs every crossing even after a failure, and exits non-zero when any crossing missed a row or could not run a bench. The rows that the sign-off configuration holds at ss alone, the cold passes of clock_cold and duty_det, print no value at the crossings, where those benches run no cold pass, so `make crossed` exits non-zero for them too. The deck benches take about 30 minutes on two cores, and the lane and loop add about 70 CPU minutes.
 
     .PHONY: crossed
     crossed:
