@@ -28,7 +28,6 @@ for tool in prbs_pwl block_table wphy_model; do
 done
 [ -f "$root/build/channel/long4.sp" ] || { echo "clock_cold: build/channel/long4.sp is missing; run make first" >&2; exit 1; }
 
-
 mkdir -p "$run"
 cd "$run"
 
@@ -42,9 +41,7 @@ step legs bash -c "cd '$root' && bash benches/block_runs.sh '$run/blocks' --ladd
 pu=$(value pu_code zq.txt)
 pd=$(value pd_code zq.txt)
 if [ $cold -eq 1 ]; then
-  mkdir -p cold
-  grep -q '^\.temp ' "$SIGNOFF_HEADER" || { echo "clock_cold: $SIGNOFF_HEADER sets no .temp" >&2; exit 1; }
-  sed 's/^\.temp .*/.temp -40/' "$SIGNOFF_HEADER" > cold/header.spice
+  cold_header cold
   step legs_cold env SIGNOFF_HEADER="$run/cold/header.spice" SIGNOFF_DIR="$run/cold" \
     bash -c "cd '$root' && bash benches/block_runs.sh '$run/cold/blocks' --ladder long4 --pu 32 --pd 32 --runs legs" \
     > legs_cold_run.txt

@@ -6,7 +6,6 @@ set -euo pipefail
 root=$(pwd)
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
-: "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
 source "$root/benches/run_deck.sh"
 
 mkdir -p "$run"
@@ -43,9 +42,7 @@ mv cpu.txt cpu_chop.txt
 # high poly with the cold end of the range, where the bus switches pass vdd/2 with the least drive.
 # At tt and ff it would be no crossing, so it is left out there.
 if [ "$corner" = ss ]; then
-  mkdir -p cold
-  grep -q '^\.temp ' "$SIGNOFF_HEADER" || { echo "duty_det: $SIGNOFF_HEADER sets no .temp" >&2; exit 1; }
-  sed 's/^\.temp .*/.temp -40/' "$SIGNOFF_HEADER" > cold/header.spice
+  cold_header cold
   cp zq_cal.sp cold/
   (
     cd cold

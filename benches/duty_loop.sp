@@ -84,8 +84,8 @@ save ck1g out det_p det_n strobe swap high done fail2 fail1 fail0 dt4 dt3 dt2 dt
 
 * RUN TO DONE, THEN 12 NS WITH THE CODE FOUND
 * The run stops once done rises, so a walk of two codes costs no more than two. t_stop only bounds
-* a walk that does not end. The stop level must lie above half of the lowest supply: at 0.8 V the run
-* stopped at 1.71 V with done still under the 0.855 V that the check below reads as high.
+* a walk that does not end. The stop level lies above half of every supply, where the check below
+* reads done as high, and below the lowest supply.
 stop when v(done) > 1.2
 run
 let points = length(time)

@@ -48,7 +48,6 @@ for tool in prbs_pwl lane_measure wphy_model; do
 done
 [ -f "$root/build/channel/$ladder.sp" ] || { echo "lane: build/channel/$ladder.sp is missing; run make first" >&2; exit 1; }
 
-
 mkdir -p "$run"
 cd "$run"
 "$bin/prbs_pwl" bits --seed $seed_dq --bits $((words * 8)) > sent.txt

@@ -34,7 +34,6 @@ for tool in iverilog vvp; do
   command -v $tool > /dev/null || { echo "margin: $tool is not on PATH" >&2; exit 1; }
 done
 
-
 mkdir -p "$run"
 cd "$run"
 

@@ -1,5 +1,6 @@
 # Shared by the command benches that run a whole level: sourced, not run.
-# value and step at the end serve the benches that read tool figures and time their parts.
+# value and step at the end serve the benches that read tool figures and time their parts, and
+# cold_header the benches with a cold pass.
 # run_deck BENCH DECK copies the corner's header and cells, the levels and DECK into the run folder
 # (the current directory), writes the run's .spiceinit and runs ngspice, timing it into cpu.txt.
 # It stops the bench on any failure of ngspice.
@@ -67,4 +68,11 @@ step() {
   local name=$1
   shift
   /usr/bin/time -f '%U %S' -o "$run/cpu_$name.txt" "$@" || { echo "$(basename "$0" .sh): the $name step failed" >&2; exit 1; }
+}
+
+# cold_header DIR writes DIR/header.spice, the corner's header at -40 C, for a cold pass at the run's supply
+cold_header() {
+  mkdir -p "$1"
+  grep -q '^\.temp ' "${SIGNOFF_HEADER:?}" || { echo "$(basename "$0" .sh): $SIGNOFF_HEADER sets no .temp" >&2; exit 1; }
+  sed 's/^\.temp .*/.temp -40/' "$SIGNOFF_HEADER" > "$1/header.spice"
 }

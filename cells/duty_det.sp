@@ -14,9 +14,8 @@ Xr2n mid_n held_n vss sky130_fd_pr__res_high_po w=0.69 l=41.4
 Xc2n held_n vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * BUS SWITCHES
-* The transmission gates pass vdd/2 and are low-threshold. With standard devices both sat below
-* threshold at ss, 1.71 V and -40 C (source at vdd/2, body effect on both), the bus then followed the
-* averages with a 34 ns time constant and the lane's duty step could not settle.
+* Low-threshold, because at vdd/2 the body effect puts standard devices below threshold at ss,
+* 1.71 V and -40 C.
 Xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ static select
 Xenn enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsnp avg_p en held_p vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as chop_switch's, 4.4 kohm at vdd/2 cold and slow, small beside 20 kohm
