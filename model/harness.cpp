@@ -358,6 +358,7 @@ void Harness::take_settings()
     point.first_cycle = cycle_;
     point.cycles = 0;
     point.step = step;
+    point.trim_clock = trim_clock();
     point.errors.clear();
     points_.push_back(point);
   }
@@ -381,6 +382,7 @@ void Harness::take_settings()
       point.first_cycle = cycle_;
       point.step = status().step;
       point.phase = link_->phase();
+      point.trim_clock = trim_clock();
       for (int lane = 0; lane < lanes_of_logic; ++lane)
         point.lanes.push_back(link_->lane_cursors(lane));
       points_.push_back(point);

@@ -47,6 +47,9 @@ constexpr int prbs = 1 << 4;
 
 // DUTY
 constexpr int duty_settle_mask = 0xff;
+
+// SETTLE
+constexpr int half_trim_shift = 12;
 constexpr int clock_gain_shift = 8;
 constexpr int clock_scans_shift = 12;
 constexpr int skip_clock = 1 << 14;
@@ -107,6 +110,7 @@ struct Point {
   long cycles = 0;
   int step = 0;
   int phase = 0;
+  int trim_clock = 16;  // at the point's start
   std::vector<Cursors> lanes;
   std::vector<int> errors;
 };

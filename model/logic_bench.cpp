@@ -437,6 +437,8 @@ struct Trained {
   int trim_clock = 0;
   int clock_skew = 0;
   int duty_trim_clock = 0;       // clock trim as the duty step left it
+  int scan_trim_clock = -1;      // clock trim of the phase scan, as the clock step left it
+  int half_trim = 0;             // SETTLE[15:12]
   std::vector<int> expected_trims;  // of the duty walk on the settled detectors, lanes then the clock path
   std::vector<int> paths;           // detector bus in order while duty_on
   long duty_cycles = 0;
@@ -519,6 +521,7 @@ void read_codes(Harness& harness, Trained& trained)
     trained.trim_main.push_back(harness.read(reg::trim_main + lane) & 31);
   }
   trained.trim_clock = harness.read(reg::trim_clock) & 31;
+  trained.half_trim = (harness.read(reg::settle) >> reg::half_trim_shift) & 15;
   const int skew = harness.read(reg::clock_skew) & 0xffff;
   trained.clock_skew = skew >= 0x8000 ? skew - 0x10000 : skew;
 }
@@ -577,6 +580,8 @@ Trained train_byte(const Blocks& blocks, const Inputs& inputs)
   }
   trained.predicted = predicted_delay(link);
   trained.points = real_points(harness, trained.settle, trained.bits);
+  if (!trained.points.scan.empty())
+    trained.scan_trim_clock = trained.points.scan.front().trim_clock;
   return trained;
 }
 
@@ -606,8 +611,15 @@ void expect_trained(Case& c, const Trained& trained, Expected& expected)
   c.expect(expected.byte.length > 0, "the lanes' ranges do not overlap");
   c.expect((expected.overlap >> trained.phase) & 1u,
            text("phase %d outside the overlap %s", trained.phase, mask_text(expected.overlap).c_str()));
-  c.expect(trained.phase == expected.byte.centre,
-           text("phase %d, the centre of the overlap is %d", trained.phase, expected.byte.centre));
+  int scan_trims = 0;
+  for (const auto& point : trained.points.scan)
+    scan_trims += point.trim_clock != trained.scan_trim_clock;
+  c.expect(scan_trims == 0, text("the clock trim changed within the phase scan at %d points", scan_trims));
+  const Centring centred = centring(expected.byte, trained.scan_trim_clock, trained.half_trim);
+  c.expect(trained.phase == centred.phase && trained.trim_clock == centred.trim,
+           text("phase %d and clock trim %d, the overlap's centre %d of %d codes at trim %d gives %d and %d",
+                trained.phase, trained.trim_clock, expected.byte.centre, expected.byte.length,
+                trained.scan_trim_clock, centred.phase, centred.trim));
 }
 
 std::string taps_text(const Trained& trained)
@@ -1223,17 +1235,18 @@ int main(int argc, char** argv)
       const ByteLink link(inputs.skewed, byte_ladder(), case_assumptions());
       const double gain = link.clock_crossing_gain(false) - link.clock_crossing_gain(true);
       const double step = (inputs.duty.clock_pct[17] - inputs.duty.clock_pct[16]) / 100 * clock_period * gain;
-      const double moved = (skewed.trim_clock - skewed.duty_trim_clock) * step;
+      const double moved = (skewed.scan_trim_clock - skewed.duty_trim_clock) * step;
       const double skew = 2 * phase_step;
       c.expect(std::fabs(moved + skew) <= 0.5 * phase_step + step,
                text("the clock trim moved the odd samplers by %.1f ps against a skew of %.1f ps", moved * 1e12,
                     skew * 1e12));
       need_nominal();
-      const int nominal_moved = nominal.trim_clock - nominal.duty_trim_clock;
+      const int nominal_moved = nominal.scan_trim_clock - nominal.duty_trim_clock;
       c.expect(std::abs(nominal_moved) * step <= 0.5 * phase_step + step,
                text("without a skew the clock trim moved %d steps", nominal_moved));
-      c.note(text("clock trim %d -> %d (%.1f ps at the samplers), without the skew %d -> %d", skewed.duty_trim_clock,
-                  skewed.trim_clock, moved * 1e12, nominal.duty_trim_clock, nominal.trim_clock));
+      c.note(text("clock trim %d -> %d (%.1f ps at the samplers), without the skew %d -> %d; %d and %d after the centring",
+                  skewed.duty_trim_clock, skewed.scan_trim_clock, moved * 1e12, nominal.duty_trim_clock,
+                  nominal.scan_trim_clock, skewed.trim_clock, nominal.trim_clock));
     });
 
     // clkb eight phase codes late, 250 ps, more than the whole trim moves it

@@ -1,5 +1,6 @@
 #include "model/logic_reference.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <stdexcept>
@@ -144,6 +145,22 @@ int clock_correction(int skew_half_codes, int gain, bool damped)
   const int product = skew_half_codes * gain;
   const int size = damped ? (std::abs(product) + 2) / 4 : (std::abs(product) + 1) / 2;
   return product < 0 ? -size : size;
+}
+
+Centring centring(const Arc& overlap, int trim, int half_trim)
+{
+  Centring result;
+  result.phase = overlap.centre;
+  result.trim = trim;
+  if (half_trim <= 0 || overlap.length % 2 != 0 || overlap.length == 32)
+    return result;
+  if (trim == 16) {
+    result.trim = std::min(16 + half_trim, 31);
+    return result;
+  }
+  result.phase = (overlap.centre + 1) % 32;
+  result.trim = trim > 16 ? std::max(trim - half_trim, 16) : std::min(trim + half_trim, 16);
+  return result;
 }
 
 }  // namespace model

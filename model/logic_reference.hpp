@@ -47,6 +47,17 @@ int duty_walk(const std::vector<double>& volts, double offset_v);
 // phase code, the product halved, or quartered once the skew has changed sign, and rounded away from zero.
 int clock_correction(int skew_half_codes, int gain, bool damped);
 
+// Phase code and clock trim after the centring. An overlap of an odd number of codes, or of all 32, keeps its centre
+// and the trim. An even one, with half_trim above 0, takes the later of its two middle codes with the trim moved
+// towards 16 by half_trim steps, stopping at 16, or, at a trim of 16, the earlier code with the trim half_trim
+// higher.
+struct Centring {
+  int phase = 0;
+  int trim = 16;
+};
+
+Centring centring(const Arc& overlap, int trim, int half_trim);
+
 // Loop delay in line bits that the checker must find. Returned bit m of clock period p is 2p + 32 + s (rx_word
 // of clk_word edge w holds periods 8(w - 2) to 8(w - 2) + 7), and the even sampler of period p, at `instant`
 // into the period, takes line bit 2p + floor((instant - launch - crossing) / UI).

@@ -71,6 +71,7 @@ module wphy_byte
   logic [LANES-1:0]  lanes_q;
   logic [7:0]        settle_words_q;
   logic [3:0]        settle_zq_q;
+  logic [3:0]        half_trim_q;      // clock trim steps of half a phase code in the centring
   logic [1:0]        pre_q [LANES];
   logic [2:0]        post_q [LANES];
   logic [6:0]        seed_q [LANES];
@@ -156,6 +157,7 @@ module wphy_byte
       lanes_q         <= '1;
       settle_words_q  <= 8'd8;
       settle_zq_q     <= 4'd4;
+      half_trim_q     <= 4'd4;
       timeout_zq_q    <= 16'd4;
       timeout_ffe_q   <= 16'd4096;
       timeout_phase_q <= 16'd64;
@@ -243,6 +245,7 @@ module wphy_byte
           AddrSettle: begin
             settle_words_q <= reg_wdata[7:0];
             settle_zq_q    <= reg_wdata[11:8];
+            half_trim_q    <= reg_wdata[15:12];
           end
           AddrDuty: begin
             duty_settle_q  <= reg_wdata[7:0];
@@ -301,7 +304,7 @@ module wphy_byte
       AddrPhase:        read_data = {11'd0, phase_q};
       AddrOffset:       read_data = {{12{offset_q[3]}}, offset_q};
       AddrLanes:        read_data = 16'(lanes_q);
-      AddrSettle:       read_data = {4'd0, settle_zq_q, settle_words_q};
+      AddrSettle:       read_data = {half_trim_q, settle_zq_q, settle_words_q};
       AddrDuty:         read_data = {skip_duty_q, skip_clock_q, clock_passes_q, clock_gain_q, duty_settle_q};
       AddrTimeoutZq:    read_data = timeout_zq_q;
       AddrTimeoutFfe:   read_data = timeout_ffe_q;
@@ -401,6 +404,7 @@ module wphy_byte
     .clock_passes     (clock_passes_q),
     .timeout_clock    (timeout_clock_q),
     .clock_trim_start (trim_clock_q),
+    .half_trim        (half_trim_q),
     .clock_trim_on    (clock_trim_on),
     .link_clock_trim  (link_clock_trim),
     .clock_load       (clock_load),

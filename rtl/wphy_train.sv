@@ -29,6 +29,7 @@ module wphy_train
   input  logic [1:0]          clock_passes,    // passes at most, less one (1 to 4)
   input  logic [15:0]         timeout_clock,
   input  logic [4:0]          clock_trim_start,
+  input  logic [3:0]          half_trim,       // trim steps of half a phase code at the samplers, 0 = none
   output logic                clock_trim_on,   // link_clock_trim drives the clock path
   output logic [4:0]          link_clock_trim,
   output logic                clock_load,      // the clock step ended well
@@ -138,6 +139,7 @@ module wphy_train
   logic [8:0]        product_q, product_d;         // skew magnitude times the gain
   logic signed [8:0] move_q, move_d;               // trim move, halved or quartered product
   logic [4:0]        trim_next_q, trim_next_d;     // clamped to 1 to 30
+  logic              trim_load_q, trim_load_d;     // load the centring's trim into the byte
   logic              at_limit_q, at_limit_d;
   logic              judged_q, judged_d;           // the judge walk of this setting is over
 
@@ -432,6 +434,31 @@ module wphy_train
   assign at_limit_d  = (trim_next < 11'sd1 && clock_trim_q == 5'd1) || (trim_next > 11'sd30 && clock_trim_q == 5'd30);
   assign trim_next_d = (trim_next < 11'sd1) ? 5'd1 : (trim_next > 11'sd30) ? 5'd30 : 5'(trim_next);
 
+  // HALF-CODE STEP OF THE CENTRING
+  // An overlap of an even number of codes has its centre between two codes. Through the AC-coupled clk_rx a trim
+  // step moves both sampler clocks by about half its duty step and their spacing by only a fifth of it, so the
+  // clock trim serves as the half code. No code moves an edge earlier: codes above 16 delay one ck1g edge and
+  // codes below 16 the other, so a move towards 16 brings the clocks earlier and a move away from it later. The
+  // later of the two codes is taken with the trim moved towards 16 by half_trim steps, stopping at 16; a trim at 16
+  // keeps the earlier code and moves up, to 31 at most.
+  logic [4:0] trim_less;   // low four bits less half_trim, borrow in bit 4
+  logic [4:0] trim_more;   // low four bits plus half_trim, carry in bit 4
+  logic [4:0] centred_trim;
+  logic       half_step;
+  logic       half_later;
+  logic [4:0] centred_phase;
+
+  assign trim_less     = {1'b0, clock_trim_q[3:0]} - {1'b0, half_trim};
+  assign trim_more     = {1'b0, clock_trim_q[3:0]} + {1'b0, half_trim};
+  assign half_step     = !arc_length[0] && arc_length != 6'd32 && half_trim != 4'd0;
+  assign half_later    = half_step && clock_trim_q != 5'd16;
+  assign centred_phase = arc_centre + {4'd0, half_later};
+  always_comb begin
+    if (!clock_trim_q[4])                centred_trim = trim_more[4] ? 5'd16 : trim_more;
+    else if (clock_trim_q[3:0] == 4'd0)  centred_trim = {1'b1, half_trim};
+    else                                 centred_trim = {1'b1, trim_less[4] ? 4'd0 : trim_less[3:0]};
+  end
+
   always_comb begin
     state_d        = state_q;
     step_d         = step_q;
@@ -480,7 +507,8 @@ module wphy_train
     zq_start       = 1'b0;
     arc_start      = 1'b0;
     duty_start     = 1'b0;
-    clock_load     = 1'b0;
+    clock_load     = trim_load_q;
+    trim_load_d    = 1'b0;
     for (int l = 0; l < Lanes; l++) begin
       score_d[l]       = score_q[l];
       total_d[l]       = total_q[l];
@@ -760,10 +788,14 @@ module wphy_train
               fail_d  = FailNoOverlap;
               state_d = Finish;
             end else begin
-              result_phase_d = arc_centre;
-              phase_d        = arc_centre;
+              result_phase_d = centred_phase;
+              phase_d        = centred_phase;
               settle_d       = settle_words;
               state_d        = Settle;
+              if (half_step) begin
+                clock_trim_d = centred_trim;
+                trim_load_d  = 1'b1;
+              end
             end
           end else if (arc_length == 6'd0) begin
             fail_d  = FailNoErrorFree;
@@ -914,6 +946,7 @@ module wphy_train
       move_q          <= '0;
       magnitude_q     <= '0;
       trim_next_q     <= '0;
+      trim_load_q     <= 1'b0;
       at_limit_q      <= 1'b0;
       judged_q        <= 1'b0;
       arc_start_q     <= 1'b0;
@@ -1022,6 +1055,7 @@ module wphy_train
       move_q          <= move_d;
       magnitude_q     <= magnitude_d;
       trim_next_q     <= trim_next_d;
+      trim_load_q     <= trim_load_d;
       at_limit_q      <= at_limit_d;
       judged_q        <= judged_d;
       arc_start_q     <= arc_start;

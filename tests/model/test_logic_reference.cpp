@@ -202,5 +202,32 @@ int main()
     CHECK(clock_correction(5, 3, true) == 4);
   });
 
+  check::run("centring takes the later middle code of an even overlap and moves the trim towards 16", [] {
+    const Arc even = longest_arc(0x3ffu << 11);  // codes 11 to 20, centre 15
+    CHECK(even.centre == 15);
+    Centring c = centring(even, 22, 4);
+    CHECK(c.phase == 16 && c.trim == 18);
+    c = centring(even, 19, 4);
+    CHECK(c.phase == 16 && c.trim == 16);
+    c = centring(even, 10, 4);
+    CHECK(c.phase == 16 && c.trim == 14);
+    c = centring(even, 14, 4);
+    CHECK(c.phase == 16 && c.trim == 16);
+    c = centring(even, 16, 4);
+    CHECK(c.phase == 15 && c.trim == 20);
+    c = centring(even, 16, 15);
+    CHECK(c.phase == 15 && c.trim == 31);
+    c = centring(even, 22, 0);
+    CHECK(c.phase == 15 && c.trim == 22);
+    // An odd overlap and the full circle keep the centre and the trim.
+    c = centring(longest_arc(0x7ffu << 11), 22, 4);
+    CHECK(c.phase == 16 && c.trim == 22);
+    c = centring(longest_arc(0xffffffffu), 22, 4);
+    CHECK(c.phase == 16 && c.trim == 22);
+    // A run across code 0 wraps its later code: codes 28 to 3, centre 31, later code 0.
+    c = centring(longest_arc(0xf000000fu), 30, 4);
+    CHECK(c.phase == 0 && c.trim == 26);
+  });
+
   return check::finish("test_logic_reference");
 }

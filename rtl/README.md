@@ -48,7 +48,7 @@ Registers are 16 bits, written on a clk_word rising edge with `reg_we`. Read dat
 | 0x03 | PHASE | [4:0] phase code | 0 | writable under override, loaded by training |
 | 0x04 | OFFSET | [3:0] signed offset code, reads sign-extended | 0 | writable under override, clamped to -4 to +4 |
 | 0x05 | LANES | [7:0] lanes taking part | 0x00FF | read-write |
-| 0x06 | SETTLE | [7:0] words settled before each point, [11:8] ZQ settle cycles | 0x0408 | read-write, ZQ settle 0 acts as 1 |
+| 0x06 | SETTLE | [7:0] words settled before each point, [11:8] ZQ settle cycles, [15:12] clock trim steps of half a phase code in the centring, 0 = none | 0x4408 | read-write, ZQ settle 0 acts as 1 |
 | 0x07 | DUTY | [7:0] settle cycles of a duty comparison, [11:8] clock trim steps a phase code, [13:12] clock passes at most, less one, [14] skip the clock step, [15] skip the duty step | 0x3440 | read-write, settle 0 acts as 1 |
 | 0x08 + n | TAPS_n | [1:0] pre, [6:4] post of lane n | 0 | writable under override, loaded by training |
 | 0x10 + n | ERRORS_n | [15:0] errors of lane n in its last point, saturating | 0 | read-only |
@@ -113,7 +113,9 @@ CTRL.start runs the sequence of the mode written with it. Every mode begins with
 5. Long-mode comparison (4). The winner maps to 16 segments as pre16 = round(pre x 16/12) and post16 = round(post x 16/12), half up (pre 0, 1, 3 and post 0, 1, 3, 4, 5, 7). It is compared with post16 - 1 and post16 + 1 where legal, each by a scan of the 32 phase codes, on most error-free codes and then highest total. The mapped post goes first, so a full tie keeps it.
 6. Clock trim (8), at each lane's final taps and the other codes as step 7 uses them. It is described below.
 7. Phase scan in long mode (5) at each lane's final taps, giving each lane's error-free codes.
-8. Centring (6). Each lane's range is its longest circular run of error-free codes (modulo 32, ties to the run that ends first counting from code 0). The byte's code is the centre of the longest circular run of the overlap of all participating lanes' ranges, rounded down, and 16 if every code is in the overlap. The last point then runs at the trained codes and the codes are loaded.
+8. Centring (6). Each lane's range is its longest circular run of error-free codes (modulo 32, ties to the run that ends first counting from code 0). The byte's code is the centre of the longest circular run of the overlap of all participating lanes' ranges, rounded down, and 16 if every code is in the overlap. A run of an even number of codes has its centre between two codes, and the clock trim then supplies the half code (below). The last point then runs at the trained codes and the codes are loaded.
+
+Through the AC-coupled clk_rx a trim step moves both sampler clocks, by about 0.39 and 0.61 of its duty step on the long channel (the model's crossing gains at tt, ss and ff), and their spacing by only 0.20 to 0.22 of it. The trim is thus mainly a fine delay of the byte's sampling instant, a few picoseconds a step. No trim code moves an edge earlier: codes above 16 delay the edges after a ck1g rise and codes below 16 those after a fall, so a move towards 16 brings the clocks earlier and a move away from it later. When the overlap's run is even and SETTLE[15:12] is not 0, the centring takes the later of the two middle codes and moves the clock trim towards 16 by SETTLE[15:12] steps, stopping at 16. A trim of 16 keeps the earlier code and moves up by that many steps, to 31 at most. The reset value of 4 steps is half a phase code, 15.6 ps, at about 4 ps a step of the sampler clocks at tt next to the trims that the clock step leaves (codes 18 to 26; the byte on the model at tt gave its best margin 8 steps apart at neighbouring phase codes). TRIM_CLOCK then reads the centred trim, and CLOCK_SKEW still shows the clock step's last pass.
 
 ### Duty search
 
@@ -145,7 +147,7 @@ The even and odd samplers' eye centres should sit at the same phase code, since 
 
 A pass scans the 32 phase codes with only the even samplers' bits counted, finds each participating lane's longest run of error-free codes, and then scans again with only the odd samplers' bits counted. In these points the checker also aligns on the counted sampler's bits alone, because near the edge of one sampler's range the other sampler slips by a bit and would take a shared alignment with it (note "Clock trim and the checker's alignment"). Each participating lane's longest run of error-free codes for each sampler is ANDed into an even and an odd overlap. The skew is the odd overlap's centre less the even one's, in half phase codes modulo 64, and CLOCK_SKEW shows it. A skew of 0 ends the step. Otherwise the trim moves by skew x DUTY[11:8] / 2, rounded away from zero and held within 1 to 30, and another pass follows, up to DUTY[13:12] + 1 passes (four at reset), after which the last trim stands. Once the skew has changed sign between passes the move is a quarter of the product instead of a half, because near the centre the scan's half-code steps would otherwise swing the trim between codes on either side of the best. A positive skew means the odd eyes sit later, so the trim goes up, out stays high longer and clkb comes later.
 
-The trim fails (FailClockEnd) only when it sits at 1 or 30 and the skew still asks for a whole phase code or more beyond it. Half a code is the scan's own resolution, so a trim that reached its limit with that much left stands. The reset gain of 4 steps a phase code is 31.25 ps over a trim step of 0.5 % of 1 ns and the channel's gain from the TX duty to the samplers' clk/clkb spacing, 1.1 on the logic bench's synthetic channel and 1.8 on the long channel at tt (the model's `clock_crossing_gain`). Those give 5.6 and 3.5 steps a code, and a gain between them converges within two passes.
+The trim fails (FailClockEnd) only when it sits at 1 or 30 and the skew still asks for a whole phase code or more beyond it. Half a code is the scan's own resolution, so a trim that reached its limit with that much left stands. The reset gain of 4 steps a phase code is 31.25 ps over a trim step of 0.5 % of 1 ns and the channel's gain from the TX duty to the samplers' clk/clkb spacing, 1.1 on the logic bench's synthetic channel and 1.8 on the long channel with a DC-coupled clk_rx. Those give 5.6 and 3.5 steps a code, and a gain between them converges within two passes. Through the AC-coupled clk_rx the long channel's gain (the model's `clock_crossing_gain`) is 0.20 to 0.22, so a pass moves the spacing by about a fifth of what the reset gain assumes, and the trim's whole range above code 16 moves it by about 20 ps (an open item in `signoff/pending`).
 
 ### Time
 
