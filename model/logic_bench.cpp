@@ -68,6 +68,7 @@ struct Inputs {
   Blocks wrapped;  // the same eye across code 0
   Blocks skewed;   // clkb two phase codes late at the samplers
   Blocks far;      // clkb eight phase codes late, beyond the clock trim
+  Blocks half;     // the eye half a code later, its run of error-free codes even
   Legs legs;
   DutyTable duty;
   DutyTable duty_ss;  // steps of the ss detector block run
@@ -810,6 +811,7 @@ int main(int argc, char** argv)
     inputs.wrapped = read_case_blocks(folder, "clock_wrap.keys");
     inputs.skewed = read_case_blocks(folder, "clock_skew.keys");
     inputs.far = read_case_blocks(folder, "clock_far.keys");
+    inputs.half = read_case_blocks(folder, "clock_half.keys");
     inputs.legs = read_legs(folder + "/legs.txt");
     inputs.duty = read_duty(folder + "/duty.txt", folder + "/duty.keys");
     inputs.duty_ss = read_duty(folder + "/duty_ss.txt", folder + "/duty_ss.keys");
@@ -905,6 +907,23 @@ int main(int argc, char** argv)
         c.note("overlap " + mask_text(expected.overlap));
       }
       c.note(text("phase %d", wrapped.phase));
+    });
+
+    // An overlap of an even number of codes: the later middle code with the clock trim moved towards 16 by
+    // SETTLE[15:12] steps, which expect_trained checks against the reference, and no error at those codes.
+    book.run("half_code_centring", [&](Case& c) {
+      const Trained half = train_byte(inputs.half, inputs);
+      Expected expected;
+      expect_trained(c, half, expected);
+      c.expect(half.half_trim == 4, text("SETTLE[15:12] resets to %d, not 4", half.half_trim));
+      if (expected.complete) {
+        c.expect(expected.byte.length % 2 == 0 && expected.byte.length < 32,
+                 text("the overlap holds %d codes, not an even number below 32", expected.byte.length));
+        c.expect(half.trim_clock != half.scan_trim_clock,
+                 text("the clock trim stayed at %d through the centring", half.trim_clock));
+        c.note("overlap " + mask_text(expected.overlap));
+      }
+      c.note(text("phase %d, clock trim %d -> %d", half.phase, half.scan_trim_clock, half.trim_clock));
     });
 
     book.run("no_eye_stuck_low", [&](Case& c) { no_eye_case(c, inputs, held_line(-16)); });

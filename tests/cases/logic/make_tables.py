@@ -45,9 +45,11 @@ SS_DET_TAU = 22.2899e-9
 # clock.keys puts the byte's error-free codes (10 to 21) mid-range. clock_wrap.keys moves the clock 18 codes
 # earlier, so that the same eye straddles code 0 and the centre of its run wraps past code 31. clock_skew.keys
 # holds clkb two codes late against clk, a skew of the DRAM end that the clock trim must take out, and
-# clock_far.keys eight codes late, beyond the trim's reach.
+# clock_far.keys eight codes late, beyond the trim's reach. clock_half.keys moves the clock half a code earlier,
+# which gives the byte an error-free run of an even number of codes, so that its centre falls between two.
 CLK_RISE = 0.8125e-9
 WRAP_SHIFT = 18
+HALF_SHIFT = 0.5
 PHASE_STEP = 31.25e-12
 SKEW_CODES = 2
 FAR_CODES = 8
@@ -164,6 +166,7 @@ def main():
     write_clock(folder, "clock_wrap.keys", CLK_RISE - WRAP_SHIFT * PHASE_STEP)
     write_clock(folder, "clock_skew.keys", CLK_RISE, SKEW_CODES * PHASE_STEP)
     write_clock(folder, "clock_far.keys", CLK_RISE, FAR_CODES * PHASE_STEP)
+    write_clock(folder, "clock_half.keys", CLK_RISE - HALF_SHIFT * PHASE_STEP)
 
 
 if __name__ == "__main__":
