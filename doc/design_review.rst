@@ -450,3 +450,8 @@ no cut yet; the others stand open in ``signoff/pending`` or in this list's earli
      - The side is flagged and counted in eye_edges_beyond_scan, prints no width, and an eye whose nearer
        edge is beyond the scan stops the estimate with an error.
      - test_model_tails (both sides, both orders).
+   * - M5
+     - The centring rounded an even overlap down, half a code early: 0.292 and 0.300 UI at tt and ff.
+     - minor
+     - Later middle code, clock trim moved towards 16 by SETTLE[15:12].
+     - Logic case half_code_centring, row timing_margin.

@@ -23,7 +23,7 @@ The datasheet gives every result with its run and its source. In short, on trans
 | short mode, errors / bits, eye height at the pad (runs L/short_tt, _ss, _ff) | 0 / 130, 707.5 mV | 0 / 130, 672.5 mV | 0 / 130, 743.0 mV | 0, 200 mV |
 | short mode, energy (same runs) | 18.24 pJ/bit | 16.21 | 20.47 | 20 at tt, stretch |
 | margining offset, largest positive / negative (runs margin/*) | 218.1 / 218.1 mV | 223.0 / 223.1 mV | 209.7 / 209.7 mV | 120 mV, no reversal |
-| byte on the model, lanes trained, timing margin on the statistical eye with duty spreads from the bench's own mismatch runs (run L3/model) | 8, 0.2922 UI | 8, 0.2811 UI | 8, 0.2999 UI | 8, 0.3 UI, missed |
+| byte on the model, lanes trained, timing margin on the statistical eye with duty spreads from the bench's own mismatch runs (clean-clone CI run of b91d824) | 8, 0.3582 UI | 8, 0.3161 UI | 8, 0.3100 UI | 8, 0.3 UI |
 
 clk_rx is AC-coupled, so it runs at any input common mode and at every crossing of the specification's supply and temperature range (note "Clock receiver at the cold slow crossing"), and the lane trains and carries PRBS7 without error at ss, 1.71 V and -40 °C (note "Crossed corners"). Every open item stands in `signoff/pending` with its reason.
 
