@@ -1,4 +1,5 @@
 #include <cmath>
+#include <cstdint>
 #include <stdexcept>
 #include <vector>
 
@@ -205,28 +206,24 @@ int main()
   check::run("centring takes the later middle code of an even overlap and moves the trim towards 16", [] {
     const Arc even = longest_arc(0x3ffu << 11);  // codes 11 to 20, centre 15
     CHECK(even.centre == 15);
-    Centring c = centring(even, 22, 4);
-    CHECK(c.phase == 16 && c.trim == 18);
-    c = centring(even, 19, 4);
-    CHECK(c.phase == 16 && c.trim == 16);
-    c = centring(even, 10, 4);
-    CHECK(c.phase == 16 && c.trim == 14);
-    c = centring(even, 14, 4);
-    CHECK(c.phase == 16 && c.trim == 16);
-    c = centring(even, 16, 4);
-    CHECK(c.phase == 15 && c.trim == 20);
-    c = centring(even, 16, 15);
-    CHECK(c.phase == 15 && c.trim == 31);
-    c = centring(even, 22, 0);
-    CHECK(c.phase == 15 && c.trim == 22);
-    // An odd overlap and the full circle keep the centre and the trim.
-    c = centring(longest_arc(0x7ffu << 11), 22, 4);
-    CHECK(c.phase == 16 && c.trim == 22);
-    c = centring(longest_arc(0xffffffffu), 22, 4);
-    CHECK(c.phase == 16 && c.trim == 22);
-    // A run across code 0 wraps its later code: codes 28 to 3, centre 31, later code 0.
-    c = centring(longest_arc(0xf000000fu), 30, 4);
-    CHECK(c.phase == 0 && c.trim == 26);
+    // {overlap, trim, half_trim, phase, trim after}
+    struct Row {
+      std::uint32_t mask;
+      int trim, half, phase, centred;
+    };
+    const Row rows[] = {
+        {0x3ffu << 11, 22, 4, 16, 18}, {0x3ffu << 11, 19, 4, 16, 16}, {0x3ffu << 11, 10, 4, 16, 14},
+        {0x3ffu << 11, 14, 4, 16, 16}, {0x3ffu << 11, 16, 4, 15, 20}, {0x3ffu << 11, 16, 15, 15, 31},
+        {0x3ffu << 11, 22, 0, 15, 22},
+        // An odd overlap and the full circle keep the centre and the trim.
+        {0x7ffu << 11, 22, 4, 16, 22}, {0xffffffffu, 22, 4, 16, 22},
+        // A run across code 0 wraps its later code: codes 28 to 3, centre 31, later code 0.
+        {0xf000000fu, 30, 4, 0, 26},
+    };
+    for (const Row& row : rows) {
+      const Centring c = centring(longest_arc(row.mask), row.trim, row.half);
+      CHECK(c.phase == row.phase && c.trim == row.centred);
+    }
   });
 
   return check::finish("test_logic_reference");
