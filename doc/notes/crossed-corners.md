@@ -108,9 +108,11 @@ The clk_rx and clock_cold benches were run again with the AC-coupled receiver at
 
 The lane bench trains at the crossing and runs the transistor lane (`signoff sim benches/crossed/wphy_crossed.toml lane --corner ss_cold --samples 0`, run S2/ss_cold). ZQ gives pu 35 and pd 27, training phase 14 with pre 0 and post 4, and the duty step ends on main trim 23 and clock trim 23, inside the trim range. The lane carried 0 errors in 308 bits with a 483.3 mV, 0.562 UI eye, 73.1 ps of clock time interval error and 26.17 pJ/bit. The model matched the eye within 0.23 % in height and 4.88 % in width.
 
+With the centring's half code the lane trains there to phase 15 and clock trim 19 (the clock step's 23 moved 4 steps towards 16), with the same ZQ codes, taps and main trim (run M/ss_cold). Its transistor lane was cut off by the bench's 100-minute time-out while CI shared the machine, so the same deck was run again in that folder and read by lane_measure with the bench's own options: 0 errors in 308 bits, a 478.3 mV, 0.557 UI eye (454.8 mV at the sampler's instant), 70.7 ps of clock time interval error and 26.14 pJ/bit. The model's side of the comparison was not run for these codes.
+
 Two parts of the bench needed changes for the crossing. The edges run reads the mux inputs from 3 ns and begins its pattern at bit 10, because the retiming latch powers up high there and e_main pulses once before 2 ns. The duty run needed the detector's bus switches made low-threshold (note "Duty detector at the cold slow crossing").
 
-One row missed. aggressor_alignment reads 52.6 ps against ±50 ps. The bench aligns its aggressors on the model's DQ wave, whose far-end crossings there lie 38 ps from the transistors' (model_aggressor_offset_ps 14.1 ps). At ss the same gap is 32 ps and the row holds at 37.0 ps (run L3/lane).
+One row missed. aggressor_alignment reads 52.6 ps against ±50 ps (52.5 ps at the new codes). The bench aligns its aggressors on the model's DQ wave, whose far-end crossings there lie 38 ps from the transistors' (model_aggressor_offset_ps 14.1 ps). At ss the same gap is 32 ps and the row holds at 37.0 ps (run L3/lane).
 
 ## Duty detector and closed loop
 
