@@ -47,13 +47,13 @@ constexpr int prbs = 1 << 4;
 
 // DUTY
 constexpr int duty_settle_mask = 0xff;
-
-// SETTLE
-constexpr int half_trim_shift = 12;
 constexpr int clock_gain_shift = 8;
 constexpr int clock_scans_shift = 12;
 constexpr int skip_clock = 1 << 14;
 constexpr int skip_duty = 1 << 15;
+
+// SETTLE
+constexpr int half_trim_shift = 12;
 }  // namespace reg
 
 // Fail codes of STATUS

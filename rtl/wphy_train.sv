@@ -32,7 +32,7 @@ module wphy_train
   input  logic [3:0]          half_trim,       // trim steps of half a phase code at the samplers, 0 = none
   output logic                clock_trim_on,   // link_clock_trim drives the clock path
   output logic [4:0]          link_clock_trim,
-  output logic                clock_load,      // the clock step ended well
+  output logic                clock_load,      // the clock step ended well, or the centring moved the trim
   output logic signed [5:0]   clock_skew,      // odd less even eye centre of the last pass, half codes
 
   // ZQ
