@@ -299,7 +299,7 @@ Review of the trained byte
 
 The landed logic was then synthesised with its hierarchy kept and timed at the slow and fast Liberty
 before placement, with ideal clocks, a 5 % late derate and no wires. Rows L1 to L5 come from that reading
-of the logic against its flow.
+of the logic against its flow, and L6 from a routed run of the flow.
 
 .. list-table::
    :header-rows: 1
@@ -359,6 +359,12 @@ of the logic against its flow.
        and every port list in the SDC by exact name.
      - Flow bench, rows route_violations, antenna_violations, setup and hold slack at each corner and
        timing_derate.
+   * - L6
+     - Routed, setup at ss missed by 1.058 ns in lane 3's checker (expected stream to newer count), with
+       the register block's writes within 0.1 ns of zero.
+     - serious
+     - Newer count in halves of four bits; timing-driven global placement; the repair's last pass on.
+     - Flow bench, row setup_slack_slow; logic bench.
 
 Review of the repaired byte
 ---------------------------

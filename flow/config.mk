@@ -30,7 +30,10 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
 export PLACE_DENSITY     = 0.45
 export IO_CONSTRAINTS    = $(FLOW_DIR)/io.tcl
-export GPL_TIMING_DRIVEN = 0
+# Timing-driven global placement pulls the cells of the longest clk_word paths together, so the repair
+# after global routing starts from a shorter path and ends with positive slack (trial flow25 against
+# flow24 on the same logic).
+export GPL_TIMING_DRIVEN = 1
 export GPL_ROUTABILITY_DRIVEN = 1
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 4
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
@@ -44,7 +47,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export SETUP_SLACK_MARGIN     = 0.05
 export HOLD_SLACK_MARGIN      = 0.1
-export SKIP_LAST_GASP         = 1
+# The repair's last pass on the endpoints that are still failing stays on.
+export SKIP_LAST_GASP         = 0
 
 # Delay cells stay out of buffering, so that the reset tree and the port buffers are built of buffers.
 export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate4sd* sky130_fd_sc_hd__dlymetal6s*

@@ -44,7 +44,7 @@ module wphy_check
   // SEQUENCER, SHARED BY THE LANES
   state_e      state_q, state_d;
   logic [12:0] left_q, left_d;                 // cycles of the search, then words to try
-  logic [1:0]  counted_q, counted_d;           // newer_q, score_q hold a counted word
+  logic [1:0]  counted_q, counted_d;           // the newer counts, score_q hold a counted word
   logic        ranking_q, ranking_d;           // score_q holds a candidate
   logic        final_q, final_d;               // best candidate known
   logic        last_q, last_d;                 // score_q holds the last counted word
@@ -121,8 +121,11 @@ module wphy_check
   // ONE LANE
   for (genvar l = 0; l < Lanes; l++) begin : g_lane
     logic [6:0]      probe_q, probe_d;          // state after the first seven bits of the next window
-    logic [1:0][3:0] older_q, older_d;          // mismatches of the next window's older word, even and odd bits
-    logic [1:0][3:0] newer_q, newer_d;          // mismatches of this window's newer word
+    logic [1:0][3:0]      older_q, older_d;     // mismatches of the next window's older word, even and odd bits
+    // The newer word's mismatches are counted in halves of four bits each, added in the next stage, so its
+    // longer XOR tree and one four-bit count fit a clk_word cycle at the slow corner.
+    logic [1:0][2:0]      newer_lo_q, newer_lo_d;  // mismatches of this window's newer word, bits 0 to 7
+    logic [1:0][2:0]      newer_hi_q, newer_hi_d;  // and bits 8 to 15, even and odd bits
     logic [4:0]      older_sum_q, older_sum_d;
     logic [5:0]      score_q, score_d;
     logic            better_q, better_d;        // the candidate ranked last cycle is the best so far
@@ -158,10 +161,14 @@ module wphy_check
     always_comb begin
       for (int p = 0; p < 2; p++) begin
         older_d[p] = '0;
-        newer_d[p] = '0;
         for (int j = 0; j < 8; j++) begin
           older_d[p] = older_d[p] + {3'd0, stream[2 * j + p] ^ rx_word[2 * j + p]};
-          newer_d[p] = newer_d[p] + {3'd0, stream[Stride + 2 * j + p] ^ rx_word[2 * j + p]};
+        end
+        newer_lo_d[p] = '0;
+        newer_hi_d[p] = '0;
+        for (int j = 0; j < 4; j++) begin
+          newer_lo_d[p] = newer_lo_d[p] + {2'd0, stream[Stride + 2 * j + p] ^ rx_word[2 * j + p]};
+          newer_hi_d[p] = newer_hi_d[p] + {2'd0, stream[Stride + 8 + 2 * j + p] ^ rx_word[8 + 2 * j + p]};
         end
       end
     end
@@ -169,8 +176,9 @@ module wphy_check
     // SCORE OF THE SELECTED SAMPLERS
     always_comb begin
       older_sum_d = (even_on ? 5'(older_q[0]) : 5'd0) + (odd_on ? 5'(older_q[1]) : 5'd0);
-      score_d     = (counted_q[0] ? 6'd0 : 6'(older_sum_q)) + (even_on ? 6'(newer_q[0]) : 6'd0) +
-                    (odd_on ? 6'(newer_q[1]) : 6'd0);
+      score_d     = (counted_q[0] ? 6'd0 : 6'(older_sum_q)) +
+                    (even_on ? 6'(newer_lo_q[0]) + 6'(newer_hi_q[0]) : 6'd0) +
+                    (odd_on ? 6'(newer_lo_q[1]) + 6'(newer_hi_q[1]) : 6'd0);
     end
 
     // BEST CANDIDATE
@@ -236,7 +244,8 @@ module wphy_check
       if (!rst_n) begin
         probe_q      <= '0;
         older_q      <= '0;
-        newer_q      <= '0;
+        newer_lo_q   <= '0;
+        newer_hi_q   <= '0;
         older_sum_q  <= '0;
         score_q      <= '0;
         better_q     <= 1'b0;
@@ -249,7 +258,8 @@ module wphy_check
       end else begin
         probe_q      <= probe_d;
         older_q      <= older_d;
-        newer_q      <= newer_d;
+        newer_lo_q   <= newer_lo_d;
+        newer_hi_q   <= newer_hi_d;
         older_sum_q  <= older_sum_d;
         score_q      <= score_d;
         better_q     <= better_d;

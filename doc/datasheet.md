@@ -168,16 +168,16 @@ cursor_path is 34.23 × 24.12 µm (828.19 µm²). It has no DRC error in the kit
 
 ### Logic
 
-wphy_byte synthesises with Yosys to 14,790 sky130hd cells, 3,290 flops and 0.153 mm² with no latch (`make rtl`, which fails above 15,000 cells). The logic bench runs 26 cases around the model with no failure, and no output is unknown after reset in Icarus (run M/logic3). The byte goes through the kit's stock OpenROAD flow in CI (bench `flow`) with the slow and fast Liberty, a 5 % derate early and late, and the gearbox window of d against the forwarded ck250 (0.2 to 1.8 ns after its rise) timed with each corner alone.
+wphy_byte synthesises with Yosys to 14,856 sky130hd cells, 3,322 flops and 0.154 mm² with no latch (`make rtl`, which fails above 15,000 cells). The logic bench runs 26 cases around the model with no failure, and no output is unknown after reset in Icarus (run F/logic1). The byte goes through the kit's stock OpenROAD flow in CI (bench `flow`) with the slow and fast Liberty, a 5 % derate early and late, and the gearbox window of d against the forwarded ck250 (0.2 to 1.8 ns after its rise) timed with each corner alone.
 
 | Figure | ss_100C_1v60 | ff_n40C_1v95 | Limit |
 |---|---|---|---|
-| setup slack | -1.058 ns (missed) | +1.253 ns | 0 or more |
-| hold slack | +0.194 ns | +0.082 ns | 0 or more |
+| setup slack | +0.041 ns | +1.225 ns | 0 or more |
+| hold slack | +0.245 ns | +0.046 ns | 0 or more |
 | router violations | 0 | | 0 |
 | antenna violations | 0 | | 0 |
 
-The figures are from the routed block of the flow bench in the clean-clone CI run of b91d824, on the present logic (parasitics extracted by the flow). Setup at ss is missed in lane 3's checker (probe_q to newer_q), an open item in `signoff/pending`; trial flow20, on the logic before the centring's half code, missed it by 1.515 ns in lane 2's gearbox and lane 4's checker (note "Flow of the logic with the FFE tie rule and the duty pair"); trial flow17, on the logic before its FFE tie rule and duty pair, met every row with +0.044 ns of setup slack at ss. In flow17 the gearbox window holds by +0.257 ns at its late end at ss and +0.072 ns at its early end at ff, with the gearbox flops, their delay cells and ck250's cells placed by hand above their ports (note "Forwarded ck250").
+The figures are from the routed block of trial flow26, the configuration in `flow/` on eight cores as CI runs it, on the present logic (parasitics extracted by the flow). The worst setup path at ss is the gearbox window's ck250 copy flop (+0.041 ns), and the worst clk_word path +0.245 ns; the gearbox window holds by +0.177 ns at its late end at ss and +0.045 ns at its early end at ff. Nine of the placer's timing buffers drive 21 to 30 pins against the SDC's fanout limit of 20; no net is over its slew or capacitance limit. The setup slack at ss was -1.058 ns in lane 3's checker before its mismatch count was split in halves and global placement made timing-driven (note "Flow of the logic with the FFE tie rule and the duty pair").
 
 ## Plots
 

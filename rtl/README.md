@@ -34,7 +34,7 @@ Every output comes from a flop or from static logic on flops, and every flop has
 
 The lane registers its word (PRBS7 or `word`) on clk_word. The clk_ser side copies it on the clk_ser edge in the middle of the clk_word cycle and sends bits [7:0] in the clk_ser cycle that starts with the next clk_word edge and bits [15:8] in the one after. That middle edge is found by sampling a clk_word toggle flop on every rising clk_ser edge, and a load select is registered for the whole clk_ser cycle before the middle edge. At a shared edge the sample must be the toggle's value from before the clk_word edge. The flow's hold check from clk_word to clk_ser holds that in silicon, and the model's harness and the Icarus test raise both clocks in one time step, which gives the same. The byte for d is chosen a cycle ahead into a register of its own, and the d flops take that register's output with no logic between, because the flow places them by the d ports, far from the rest of the lane (the new word's low byte goes in at the middle edge and its high byte is held for the cycle after). The word register and the gearbox then meet on full 4 ns paths, with no falling-edge flop. An earlier form sampled the toggle on falling clk_ser edges, and after the clock tree that half-cycle path missed by 0.7 ns at the slow corner, because the clk_word tree is about 1 ns deeper than the clk_ser tree.
 
-Number the line bits n = 8e + j for d[j] after clk_ser rising edge e, and the returned bits m = 16w + j for rx_word[j] registered at clk_word rising edge w, with e = 2w on a shared edge. Returned bit m must then be line bit m - D, and the checker finds D as long as it is even and 16 ≤ D ≤ 140. LATENCY_n reads k = (D - 16) / 2. Inside, the checker tries 63 latencies of 48 + 2k bits from the lane's PRBS7 state to the rx register, one a cycle, k = 0 to 62. It generates the expected bits from that state, stepped to each candidate's latency, and compares them with the live window of the last two rx words, so a point can be checked only while the lanes send PRBS7 from their own state. A 126-bit span stays under the 127-bit period of PRBS7, so a one-bit slip (odd D) aliases outside the window and counts errors. One sequencer steps the search and the count for all eight lanes, and each lane keeps its own expected state, score, best candidate and error count.
+Number the line bits n = 8e + j for d[j] after clk_ser rising edge e, and the returned bits m = 16w + j for rx_word[j] registered at clk_word rising edge w, with e = 2w on a shared edge. Returned bit m must then be line bit m - D, and the checker finds D as long as it is even and 16 ≤ D ≤ 140. LATENCY_n reads k = (D - 16) / 2. Inside, the checker tries 63 latencies of 48 + 2k bits from the lane's PRBS7 state to the rx register, one a cycle, k = 0 to 62. It generates the expected bits from that state, stepped to each candidate's latency, and compares them with the live window of the last two rx words, so a point can be checked only while the lanes send PRBS7 from their own state. A 126-bit span stays under the 127-bit period of PRBS7, so a one-bit slip (odd D) aliases outside the window and counts errors. One sequencer steps the search and the count for all eight lanes, and each lane keeps its own expected state, score, best candidate and error count. Each sampler's mismatches in the newer word are counted in two halves of four bits, and the halves are added into the score in the next stage, so that the expected stream's XOR tree and one four-bit count fit a clk_word cycle at the slow corner; the score is the same in every cycle as with one eight-bit count.
 
 ## Registers
 
@@ -193,7 +193,7 @@ Only pu, pd and the duty trims fail at an end of their range, and the clock trim
 | Check | Command | Result |
 |---|---|---|
 | lint | `make rtl` (`verilator --lint-only -Wall`) | no warning |
-| synthesis | `make rtl` (Yosys with read_slang to sky130_fd_sc_hd tt, flattened, netlist and log in build/rtl/) | 14,764 cells, 3,285 flops, 0.152 mm², no latch; fails above 15,000 cells |
+| synthesis | `make rtl` (Yosys with read_slang to sky130_fd_sc_hd tt, flattened, netlist and log in build/rtl/) | 14,856 cells, 3,322 flops, 0.154 mm², no latch; fails above 15,000 cells |
 | place and route | `make flow` or bench `flow` (the kit's stock OpenROAD flow, `flow/`) | route and antenna violations, setup and hold slack at ss and ff with the gearbox window, derate; what is not met yet stands in `signoff/pending` |
 | reset | `bash benches/reset.sh FOLDER` (Icarus, tests/logic/reset_tb.sv) | reset_unknown_outputs = 0 |
 
