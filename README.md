@@ -71,4 +71,4 @@ Block runs take 300 to 500 s for the edges run alone against the two minutes bud
 
 The logic's flow runs in CI as bench `flow`. Trial flow17, with the configuration then in `flow/`, took about 135 CPU minutes (user time of every stage, most in detailed routing and its two antenna repairs) against the 15 budgeted (pending item flow_cpu, note "CPU of the logic's flow"). Routed, it has no router or antenna violation, setup slack of +0.044 ns at ss and +1.268 ns at ff, and hold slack of +0.140 ns at ss and +0.072 ns at ff, with a 5 % derate early and late. `doc/plots/flow_layout.png` shows the routed block (met2 to met5). On the present logic, with the checker's newer count in halves, timing-driven global placement and the repair's last pass, trial flow26 (eight cores, as CI runs it) meets every flow row: setup slack +0.041 ns at ss and +1.225 ns at ff, hold slack +0.245 ns at ss and +0.046 ns at ff, no router or antenna violation (note "Flow of the logic with the FFE tie rule and the duty pair").
 
-The clean-clone `.ci/run` of commit b91d824 (the centring's half code) took 106 minutes of wall time, with other runs sharing the machine. `signoff run signoff/wphy.toml` passed 96 of 100 items: the model bench met timing_margin at tt, ss and ff (0.3582, 0.3161, 0.3100 UI), which failed the run only because that commit's pending list still held the row ("remove the row", done since); the three others (setup_slack_slow at -1.058 ns, serial_duty at 1.028 % at ss, duty_detector_offset_cold at +20.8 mV) stand under their pending rows, and the faults were caught 3 of 3; `signoff run signoff/wphy_cursor.toml` ended SIGNOFF PASS. The clean-clone `.ci/run` of commit 4fc342b took 3,412 s of wall time on this machine's 8 cores (57 minutes) and 23,775 CPU seconds (396 CPU minutes, user and system). `signoff run signoff/wphy.toml` ended SIGNOFF OPEN with 95 of 99 rows passed, the four others (timing_margin, setup_slack_slow, serial_duty, duty_detector_offset_cold) under their pending rows, and the faults caught 3 of 3; `signoff run signoff/wphy_cursor.toml` ended SIGNOFF PASS. The bench figures equal those of the runs named in the datasheet (timing margin 0.2811 UI at ss as in run L3/model, detector offset +20.8 mV at the cold pass of ss). The clean-clone `.ci/run` of commit 37c7157 took 5,330 s of wall time on this machine's 8 cores (89 minutes) and 35,788 CPU seconds (596 CPU minutes, user and system). `signoff run signoff/wphy.toml` ended SIGNOFF OPEN with 87 of 90 rows passed, the three others (timing_margin at ss, setup_slack_slow, serial_duty) under their pending rows, and the faults caught 3 of 3; `signoff run signoff/wphy_cursor.toml` ended SIGNOFF PASS. The flow bench gave exactly trial flow20's figures. The clean-clone `.ci/run` of commit 8df04b2 took 5,224 s of wall time on this machine's 8 cores (87 minutes) and 34,987 CPU seconds (583 CPU minutes, user and system), against the 30 minutes that the specification aims at and the architecture's 200 CPU minutes. `signoff run signoff/wphy.toml` ended SIGNOFF OPEN with 88 of 90 rows passed, the two others under their pending rows, and the faults caught 3 of 3; `signoff run signoff/wphy_cursor.toml` ended SIGNOFF PASS. The flow bench took 42 minutes and 127 CPU minutes and gave exactly trial flow17's figures. The transistor lane took 1,144 to 1,371 CPU s in long mode and 588 to 609 s in short mode, a third less than before its deck options changed (note "CPU of the transistor lane"); the lanes' block runs (627 to 838 s a corner), the model bench (923 to 1,080 s) and the flow are the places to cut next.
+The clean-clone `.ci/run` of commit 2f00a6e (the checker's newer count in halves and timing-driven placement) took 43 minutes of wall time on this machine's 8 cores and exited 0. `signoff run signoff/wphy.toml` ended SIGNOFF OPEN with 97 of 99 spec items passed, the two others (serial_duty at 1.028 % at ss, duty_detector_offset_cold at +20.8 mV) under their pending rows, setup_slack_slow met at +0.0414 ns, timing_margin at 0.3582 / 0.3161 / 0.3100 UI, and the faults caught 3 of 3; `signoff run signoff/wphy_cursor.toml` ended SIGNOFF PASS. The flow bench gave exactly trial flow26's figures in 18.7 minutes of wall time and 59 CPU minutes. The clean-clone `.ci/run` of commit b91d824 (the centring's half code) took 106 minutes of wall time, with other runs sharing the machine. `signoff run signoff/wphy.toml` passed 96 of 100 items: the model bench met timing_margin at tt, ss and ff (0.3582, 0.3161, 0.3100 UI), which failed the run only because that commit's pending list still held the row ("remove the row", done since); the three others (setup_slack_slow at -1.058 ns, serial_duty at 1.028 % at ss, duty_detector_offset_cold at +20.8 mV) stand under their pending rows, and the faults were caught 3 of 3; `signoff run signoff/wphy_cursor.toml` ended SIGNOFF PASS. The clean-clone `.ci/run` of commit 4fc342b took 3,412 s of wall time on this machine's 8 cores (57 minutes) and 23,775 CPU seconds (396 CPU minutes, user and system). `signoff run signoff/wphy.toml` ended SIGNOFF OPEN with 95 of 99 rows passed, the four others (timing_margin, setup_slack_slow, serial_duty, duty_detector_offset_cold) under their pending rows, and the faults caught 3 of 3; `signoff run signoff/wphy_cursor.toml` ended SIGNOFF PASS. The bench figures equal those of the runs named in the datasheet (timing margin 0.2811 UI at ss as in run L3/model, detector offset +20.8 mV at the cold pass of ss). The clean-clone `.ci/run` of commit 37c7157 took 5,330 s of wall time on this machine's 8 cores (89 minutes) and 35,788 CPU seconds (596 CPU minutes, user and system). `signoff run signoff/wphy.toml` ended SIGNOFF OPEN with 87 of 90 rows passed, the three others (timing_margin at ss, setup_slack_slow, serial_duty) under their pending rows, and the faults caught 3 of 3; `signoff run signoff/wphy_cursor.toml` ended SIGNOFF PASS. The flow bench gave exactly trial flow20's figures. The clean-clone `.ci/run` of commit 8df04b2 took 5,224 s of wall time on this machine's 8 cores (87 minutes) and 34,987 CPU seconds (583 CPU minutes, user and system), against the 30 minutes that the specification aims at and the architecture's 200 CPU minutes. `signoff run signoff/wphy.toml` ended SIGNOFF OPEN with 88 of 90 rows passed, the two others under their pending rows, and the faults caught 3 of 3; `signoff run signoff/wphy_cursor.toml` ended SIGNOFF PASS. The flow bench took 42 minutes and 127 CPU minutes and gave exactly trial flow17's figures. The transistor lane took 1,144 to 1,371 CPU s in long mode and 588 to 609 s in short mode, a third less than before its deck options changed (note "CPU of the transistor lane"); the lanes' block runs (627 to 838 s a corner), the model bench (923 to 1,080 s) and the flow are the places to cut next.

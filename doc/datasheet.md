@@ -177,7 +177,7 @@ wphy_byte synthesises with Yosys to 14,856 sky130hd cells, 3,322 flops and 0.154
 | router violations | 0 | | 0 |
 | antenna violations | 0 | | 0 |
 
-The figures are from the routed block of trial flow26, the configuration in `flow/` on eight cores as CI runs it, on the present logic (parasitics extracted by the flow). The worst setup path at ss is the gearbox window's ck250 copy flop (+0.041 ns), and the worst clk_word path +0.245 ns; the gearbox window holds by +0.177 ns at its late end at ss and +0.045 ns at its early end at ff. Nine of the placer's timing buffers drive 21 to 30 pins against the SDC's fanout limit of 20; no net is over its slew or capacitance limit. The setup slack at ss was -1.058 ns in lane 3's checker before its mismatch count was split in halves and global placement made timing-driven (note "Flow of the logic with the FFE tie rule and the duty pair").
+The figures are from the routed block of trial flow26, the configuration in `flow/` on eight cores as CI runs it, on the present logic (parasitics extracted by the flow); the flow bench of the clean-clone CI run of 2f00a6e gave the same figures. The worst setup path at ss is the gearbox window's ck250 copy flop (+0.041 ns), and the worst clk_word path +0.245 ns; the gearbox window holds by +0.177 ns at its late end at ss and +0.045 ns at its early end at ff. Nine of the placer's timing buffers drive 21 to 30 pins against the SDC's fanout limit of 20; no net is over its slew or capacitance limit. The setup slack at ss was -1.058 ns in lane 3's checker before its mismatch count was split in halves and global placement made timing-driven (note "Flow of the logic with the FFE tie rule and the duty pair").
 
 ## Plots
 
